@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each
+finding below came with a failing case worked by hand. A second reading of the plan added R-10 and R-11.
+"Runs yet" says whether the covering test or run is part of CI today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 22 6
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Runs yet
+   * - DR-1
+     - high
+     - With K = 4 the pair sits in moderate inversion and Ibase follows about R^-1.4, so bcs resistors with ss
+       devices leave Ibase above the 13.6 uA edge of the trim window.
+     - Pair in weak inversion (gm/ID 20 to 27 /V), K = 8, gate areas 32 and 256 um2. Ibase follows 1/R.
+     - trim_27c, 40 samples at each corner, prints i0_ua beside err27_pct. The resistor crossings are not run yet.
+     - yes (crossings: no)
+   * - DR-2
+     - high
+     - The K-side drain follows vdd, and drain-induced threshold shift moves Ibase 1 to 3 % over the supply range.
+     - The K-side pair device is cascoded (mc2), with its gate on a diode stacked on m1, so both pair drains sit near vbn.
+     - trim_range at 1.08, 1.2 and 1.32 V, with supply_pct printed as its own figure
+     - yes
+   * - DR-3
+     - high
+     - A settling time counted from the ramp end goes negative on the 1 ms ramp, and a core that falls back to zero
+       passes against its own final value.
+     - settle_us counts from the ramp end, is zero where the current settled earlier, is judged against the same
+       corner's DC value, and fails where the final current lies outside 7.9 to 13.6 uA.
+     - startup_10us and startup_1ms rows, pytest cases for early settling and for a core that never starts
+     - yes
+   * - DR-4
+     - medium
+     - A cascode output loses current as the output rises, so a signed change is negative against a lone maximum.
+       A signed model difference has the same fault.
+     - change_pct = 100 (max - min) / I(0 V). agree_pct is the largest absolute difference over the 32 codes.
+     - compliance row and pytest cases. The model_agree row waits for the model.
+     - compliance yes, model no
+   * - DR-5
+     - medium
+     - A bench on the drawn core alone must drive vbp and vbn from ideal sources and drops the core's mismatch.
+     - The array bench is the whole circuit with only tektrim_array drawn and extracted.
+     - array_steps row of the tektrim_array configuration
+     - no (layout not drawn)
+   * - DR-6
+     - medium
+     - Long NMOS sink units leak 1.4 to 4.8 % of a unit each when off at fast and 125 C.
+     - Summed off-leakage budget of 1 % of Ibase at fast and 125 C. The 0.6/14 unit leaks 3.8 nA (2 % of a unit),
+       so 16 off units take about 0.5 % of Ibase and the stack of shorter segments was not needed.
+     - trim_range at 125 C and steps at the fast corner. The model's leakage term waits for the model.
+     - yes (model no)
+   * - DR-7
+     - medium
+     - Releasing reset into 01111 swings 60 um2 of unit gates from vdd to vbp and pulls vbp by 60 to 80 mV.
+       Sink bit 8 does the same to the sink diode node.
+     - MOS bypass of about 20 pF on vbp. The sink diode node gets 2 pF only (see R-10).
+     - startup deck prints code_settle_us for 00111 to 01000 and 10111 to 11000
+     - yes
+   * - DR-8
+     - medium
+     - A failed DC operating point becomes ngspice's pseudo-transient, about 2 % short of settled, and moves steps
+       and the trim search.
+     - .nodeset on vbp, vbn, vcn and x in every DC deck. The measurement code fails on the fallback note.
+     - pytest case with a log that holds the fallback note. Every post-processor and command bench checks its log.
+     - yes
+   * - DR-9
+     - medium
+     - About 390 runs and a 1 ms transient at a 10 ns step take 35 minutes against the 30-minute aim.
+     - The start-up time step is a thousandth of the ramp. Faults aim at rows of at most six runs.
+     - .ci/run prints its wall time. doc/notes.md records each bench's one-sample CPU time.
+     - yes
+   * - R-10
+     - medium
+     - The start-up row ran only code 00000, with the sink array off. A fast part trimmed near k = -14 depends on the
+       sink diode node, whose bypass had no settling budget. Sized for a 10 mV kick it would need about 33 pF and
+       25 us to charge from 0.65 uA.
+     - The startup deck runs 00000 and 11111 (window scaled by 0.75) and prints the worse settling. The sink bypass
+       is 2 pF, so the node charges within the ramp, and the code change 10111 to 11000 is timed too.
+     - startup_10us and startup_1ms rows, code_settle_us
+     - yes
+   * - R-11
+     - medium
+     - A production table indexed by the code-00000 current cannot see sink strength, so a 3-sigma part trimmed
+       from the table misses 2 % while the search picks the right code.
+     - The table gives a starting code. Production measures it and walks to the neighbour while the error falls,
+       and keeps the closest. The trim bench uses this procedure now, and the yield model will use it too.
+     - trim and trim_range benches. The table and yield model are not built yet.
+     - bench yes, table no

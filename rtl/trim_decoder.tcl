@@ -1,0 +1,14 @@
+yosys -import
+
+set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+read_slang rtl/trim_decoder.sv
+synth -flatten -top trim_decoder
+
+# CELL MAPPING
+abc -liberty $liberty
+hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+opt_clean -purge
+
+stat -liberty $liberty
+write_verilog -noattr -noexpr build/decoder/trim_decoder_mapped.v

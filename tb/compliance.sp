@@ -1,0 +1,27 @@
+* tektrimref output compliance, code 00000, output swept from 0 to 0.5 V
+.include ../ip/tektrim_array.sp
+.include ../ip/tektrimref.sp
+.include harness.sp
+
+xbench supply rst_in b4_in b3_in b2_in b1_in b0_in iout tektrimref_bench
+vamm iout out 0
+vout out 0 0
+
+vsup supply 0 {vdd}
+vrst rst_in 0 {vdd}
+vb4 b4_in 0 0
+vb3 b3_in 0 0
+vb2 b2_in 0 0
+vb1 b1_in 0 0
+vb0 b0_in 0 0
+
+.include nodeset.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vout 0 0.5 0.01
+wrdata compliance.dat i(vamm)
+echo "tektrim_end"
+.endc
+.end

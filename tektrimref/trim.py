@@ -1,0 +1,130 @@
+import os
+import sys
+from pathlib import Path
+
+from . import code
+from .figures import TARGET, finite
+from .spice import Session, SpiceError
+
+PINS = ("vb4", "vb3", "vb2", "vb1", "vb0")
+
+BENCH = """\
+.include {root}/ip/tektrim_array.sp
+.include {root}/ip/tektrimref.sp
+.include {root}/tb/harness.sp
+.include {root}/tb/nodeset.sp
+
+xbench supply rst_in b4_in b3_in b2_in b1_in b0_in iout tektrimref_bench
+vamm iout tree 0
+xload tree tektrimref_load
+vsup supply 0 {{vdd}}
+vrst rst_in 0 {{vdd}}
+vb4 b4_in 0 0
+vb3 b3_in 0 0
+vb2 b2_in 0 0
+vb1 b1_in 0 0
+vb0 b0_in 0 0
+
+.save vamm#branch vsup#branch
+.end
+"""
+
+
+def setting(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise SpiceError(f"{name} is not set")
+    return value
+
+
+def closest_code(measure, target=TARGET):
+    """Production trim: predict from code 0, then walk while the error falls.
+
+    measure(k) returns the output current at signed code k.
+    Returns (k, current at k, current at code 0).
+    """
+    measured = {0: measure(0)}
+    predicted = round(64 * (target / measured[0] - 1))
+    best = min(max(predicted, code.LOWEST), code.HIGHEST)
+    if best not in measured:
+        measured[best] = measure(best)
+
+    step = 1 if measured[best] < target else -1
+    while code.LOWEST <= best + step <= code.HIGHEST:
+        neighbour = best + step
+        if neighbour not in measured:
+            measured[neighbour] = measure(neighbour)
+        if abs(measured[neighbour] - target) >= abs(measured[best] - target):
+            break
+        best = neighbour
+    return best, measured[best], measured[0]
+
+
+class Bench:
+    """The reference with its harness and load in one ngspice session."""
+
+    def __init__(self, name):
+        self.folder = Path(setting("SIGNOFF_DIR"))
+        self.supply = finite(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
+        self.word = 0
+        root = Path.cwd()
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(
+            f"tektrimref {name} bench\n"
+            f".include {Path(setting('SIGNOFF_HEADER')).resolve()}\n"
+            f".include {Path(setting('SIGNOFF_NETLIST')).resolve()}\n"
+            + BENCH.format(root=root))
+        init = Path(setting("SPICE_USERINIT_DIR"))
+        if not (init / ".spiceinit").is_file():
+            raise SpiceError(f"{init} holds no .spiceinit")
+        self.session = Session(deck, self.folder / f"{name}.log", init)
+
+    def set_code(self, k):
+        self.word = code.encode(k)
+        for pin, level in zip(PINS, code.bits(self.word)):
+            self.session.command(f"alter {pin} dc={level * self.supply}")
+
+    def set_supply(self, supply):
+        self.supply = supply
+        self.session.command(f"alter vsup dc={supply}")
+        self.session.command(f"alter vrst dc={supply}")
+        self.set_code(code.decode(self.word)[2])
+
+    def set_temperature(self, temperature):
+        self.session.command(f"option temp={temperature}")
+
+    def current(self):
+        """Output current into the load at the present code, supply and temperature."""
+        self.session.command("op")
+        current = self.session.value("vamm#branch")
+        self.session.command("destroy all")
+        return current
+
+    def measure(self, k):
+        self.set_code(k)
+        return self.current()
+
+    def close(self):
+        self.session.close()
+
+
+def error_pct(current):
+    return 100 * (current - TARGET) / TARGET
+
+
+def main():
+    bench = Bench("trim")
+    bench.set_supply(bench.supply)
+    k, current, first = closest_code(bench.measure)
+    bench.close()
+
+    print(f"err27_pct = {error_pct(current):.4f}")
+    print(f"code = {k}")
+    print(f"i0_ua = {first * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SpiceError, ValueError, OSError) as error:
+        sys.exit(f"trim: {error}")

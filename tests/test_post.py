@@ -1,0 +1,176 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from tektrimref import post
+from tektrimref.spice import SpiceError
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def folder_with(tmp_path, log):
+    shutil.copy(CASES / log, tmp_path / "run.log")
+    return tmp_path
+
+
+def copy_case(tmp_path, name):
+    shutil.copytree(CASES / name, tmp_path / name)
+    return tmp_path / name
+
+
+# STEPS
+
+def test_ideal_steps_from_an_ngspice_log(tmp_path):
+    figures = post.steps(folder_with(tmp_path, "steps_good.log"))
+    assert [name for name, value in figures] == ["step_pct"] * 31
+    assert [value for name, value in figures] == pytest.approx([1.5625] * 31, abs=1e-9)
+
+
+@pytest.mark.parametrize("log", ["steps_truncated.log", "steps_garbled.log",
+                                 "steps_fallback.log", "steps_failed_alter.log"])
+def test_bad_steps_logs_fail(tmp_path, log):
+    with pytest.raises((SpiceError, ValueError)):
+        post.steps(folder_with(tmp_path, log))
+
+
+def edited_log(tmp_path, old, new):
+    text = (CASES / "steps_good.log").read_text()
+    assert old in text
+    (tmp_path / "run.log").write_text(text.replace(old, new))
+    return tmp_path
+
+
+def test_repeated_code_fails(tmp_path):
+    with pytest.raises(ValueError, match="repeated"):
+        post.steps(edited_log(tmp_path, "steps_point 1 ", "steps_point 0 "))
+
+
+def test_missing_code_fails(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        post.steps(edited_log(tmp_path, "steps_point 1 1.05625E-05\n", ""))
+
+
+def test_nan_current_fails(tmp_path):
+    with pytest.raises(ValueError):
+        post.steps(edited_log(tmp_path, "steps_point 1 1.05625E-05", "steps_point 1 nan"))
+
+
+def test_negative_currents_are_taken_as_magnitudes(tmp_path):
+    text = (CASES / "steps_good.log").read_text()
+    lines = [line.replace(" 1.", " -1.").replace(" 9.", " -9.").replace(" 8.", " -8.")
+             if line.startswith("steps_point") else line for line in text.splitlines()]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    assert [value for name, value in post.steps(tmp_path)] == pytest.approx([1.5625] * 31)
+
+
+# COMPLIANCE
+
+def test_falling_output_current_gives_positive_change(tmp_path):
+    assert post.compliance(copy_case(tmp_path, "compliance")) == [("change_pct", pytest.approx(1.0))]
+
+
+def test_short_sweep_fails(tmp_path):
+    folder = copy_case(tmp_path, "compliance")
+    data = folder / "compliance.dat"
+    data.write_text("\n".join(data.read_text().splitlines()[:-2]) + "\n")
+    with pytest.raises(ValueError, match="not 0 to 0.5 V"):
+        post.compliance(folder)
+
+
+def test_garbled_sweep_fails(tmp_path):
+    folder = copy_case(tmp_path, "compliance")
+    data = folder / "compliance.dat"
+    data.write_text(data.read_text().replace("-9.97000000e-06", "-9.97OOOOOOe-06"))
+    with pytest.raises(ValueError):
+        post.compliance(folder)
+
+
+def test_cut_row_fails(tmp_path):
+    folder = copy_case(tmp_path, "compliance")
+    data = folder / "compliance.dat"
+    data.write_text(data.read_text() + " 6.00000000e-01\n")
+    with pytest.raises(ValueError, match="garbled"):
+        post.compliance(folder)
+
+
+def test_missing_sweep_fails(tmp_path):
+    folder = copy_case(tmp_path, "compliance")
+    (folder / "compliance.dat").unlink()
+    with pytest.raises(OSError):
+        post.compliance(folder)
+
+
+# START-UP
+
+def test_startup_cases(tmp_path):
+    figures = dict(post.startup(copy_case(tmp_path, "startup")))
+    assert figures["settle_us"] == pytest.approx(3.7778, abs=1e-4)
+    assert figures["idd_max_ua"] == pytest.approx(41.0)
+    assert figures["code_settle_us"] == pytest.approx(1.0670, abs=1e-4)
+
+
+def test_startup_without_its_trace_fails(tmp_path):
+    folder = copy_case(tmp_path, "startup")
+    (folder / "code_up.dat").unlink()
+    with pytest.raises(OSError):
+        post.startup(folder)
+
+
+def test_startup_log_without_end_marker_fails(tmp_path):
+    folder = copy_case(tmp_path, "startup")
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace("tektrim_end\n", ""))
+    with pytest.raises(SpiceError, match="truncated"):
+        post.startup(folder)
+
+
+def test_startup_scale_moves_the_window(tmp_path):
+    folder = copy_case(tmp_path, "startup")
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace("1.0e-05 1\n", "1.0e-05 2\n"))
+    figures = dict(post.startup(folder))
+    assert figures["settle_us"] == pytest.approx(20.0)
+
+
+def test_core_that_never_starts_gives_the_observed_span(tmp_path):
+    folder = copy_case(tmp_path, "startup")
+    data = folder / "startup_slow.dat"
+    lines = data.read_text().splitlines()
+    data.write_text("\n".join(lines[:2] + [" ".join(line.split()[:1] + ["1e-8"] + line.split()[2:]) for line in lines[2:]]) + "\n")
+    figures = dict(post.startup(folder))
+    assert figures["settle_us"] == pytest.approx(1e6 * float(lines[-1].split()[0]) - 10)
+
+
+def test_trace_that_stops_before_the_ramp_ends_fails(tmp_path):
+    folder = copy_case(tmp_path, "startup")
+    data = folder / "startup_slow.dat"
+    data.write_text("\n".join(data.read_text().splitlines()[:3]) + "\n")
+    with pytest.raises(ValueError, match="before"):
+        post.startup(folder)
+
+
+# COMMAND LINE
+
+def run_post(name, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "tektrimref.post", name], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def test_command_prints_figures(tmp_path):
+    result = run_post("startup", copy_case(tmp_path, "startup"))
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == [
+        "settle_us = 3.7778", "idd_max_ua = 41.0000", "code_settle_us = 1.0670"]
+
+
+def test_command_fails_on_a_fallback_log(tmp_path):
+    result = run_post("steps", folder_with(tmp_path, "steps_fallback.log"))
+    assert result.returncode != 0
+    assert "transient fallback" in result.stderr
+    assert result.stdout == ""
