@@ -60,7 +60,9 @@ foreach code 0 31
 end
 
 * CODE CHANGE ACROSS A MAJOR CARRY
-* 00111 to 01000 moves every source unit, 10111 to 11000 every sink unit
+* 00111 to 01000 moves every source unit, 10111 to 11000 every sink unit. The supply is
+* already up, and the ramp point is moved ahead of the change to keep the PWL times in order.
+alterparam tramp = 0.5u
 foreach change 7 23
   let newcode = $change + 1
   alterparam code_start = $&newcode

@@ -29,3 +29,21 @@
 - The sink units run about 8 % strong against the source units, because the sink reference copy sees 0.85 V across it
   while the main device sees 0.35 V. The negative steps are about 1.7 % against 1.56 % on the positive side, inside the
   10 % ratio budget.
+
+## Bench run times
+
+CPU time of one run of each bench at one corner and one sample, on one thread of this machine (schematic):
+
+| Bench | One run | Runs in the sign-off |
+|---|---|---|
+| trim | about 1.2 s | 123 (function rows and trim_27c) |
+| trim_range | about 8 s | 3 |
+| steps | 24 s | 120 |
+| compliance | 1.2 s | 3 |
+| startup, 10 us ramp | 31 s | 7 |
+| startup, 1 ms ramp | 17 s | 7 |
+
+The whole `signoff run signoff/tektrimref.toml` took 10 minutes of wall time and 69 minutes of CPU time on 8 cores,
+the planted fault included. The steps bench holds most of it, because each of its 32 operating points starts from the
+node sets again. `itl1=1000` in the simulator options came in after one mismatch sample failed its operating point
+at code -8 (typical, 1.08 V, -40 C), and it lengthened the steps run from about 10 to 24 s.

@@ -1,0 +1,98 @@
+# tektrimref
+
+tektrimref is a trimmed 10 uA reference current for the bias tree of a power-management chip, on IHP SG13G2 lv
+devices, for 1.08 to 1.32 V and -40 to 125 C. A self-biased beta-multiplier core sets Ibase near 10.4 uA, a cascoded
+PMOS mirror copies it to the output, and two binary arrays add or remove multiples of Ibase/64 at the source of the
+single output cascode. Every trim unit is switched at its gate, so no switch sits in a current path and the steps keep
+their size at low supply, slow and cold.
+
+```
+ vdd ──┬────────────┬───────────────────────────────────────────────┐
+       │            │                   tektrim_array               │
+ ┌─────┴─────┐ ┌────┴──────┐  vbp  ┌───────────────────────────────┐│
+ │ startup   │ │ core      ├──────►│ main PMOS, 64 units ───┐       ││
+ │ injector  ├►│ beta mult.│       │ source array 1,2,4,8 ──┼─► x ──┤ cascode ──► iout
+ │           │◄┤ rsil+rppd │  vbn  │ sink array 1,2,4,8,+1 ◄┘       │   (0 to 0.5 V load)
+ └───────────┘ └───────────┘       └──────▲──────────────▲─────────┘
+   vcn    vbp                              │              │
+  b4..b0, rst_n ──► decoder (kit cells) ──┴ sp3..sp0      └ sn3..sn0, snx
+```
+
+## Trim code
+
+Iout = Ibase (1 + k/64), with k = Sp - Sn, Sp = (1 - b4) sum 2^i b_i and Sn = b4 (1 + sum 2^i b_i) over i = 0 to 3.
+The range is -25 % to +23.4 % in steps of 1.5625 %.
+
+| B | k | Iout / Ibase |
+|---|---|---|
+| 11111 | -16 | 0.75 |
+| 10000 | -1 | 0.984 |
+| 00000 | 0 | 1 |
+| 01111 | +15 | 1.234 |
+
+All decoder outputs are low while rst_n is low, which leaves the untrimmed Ibase at the output.
+
+## Results
+
+All figures below come from one run of `signoff run signoff/tektrimref.toml` on the schematic (no layout is drawn
+yet), at the corners typ (tt, 1.2 V, 27 C), slow (ss with wcs passives, 1.08 V, -40 C) and fast (ff with bcs
+passives, 1.32 V, 125 C), with the conditions and mismatch samples that each row of the specification asks for.
+
+| Row | Limit | Worst | Status |
+|---|---|---|---|
+| Trimmed output at 27 C, 1.2 V, typical | +/-2 % | +0.26 % | met |
+| Trimmed output at 27 C, 1.2 V, every corner | +/-2 % | +0.59 % (fast) | met |
+| Trimmed output at 27 C, 1.2 V, 40 mismatch samples at each corner | +/-2 % | +1.05 % (fast) | met |
+| Trimmed output over supply and temperature | +/-7 % (stretch +/-5 %) | +4.49 % (fast) | met |
+| Adjacent step at 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.23 to 1.90 % | met |
+| Output change over 0 to 0.5 V at 1.08 V | 2 % | 0.089 % (fast) | met |
+| Settling after a 10 us supply ramp, -40 and 125 C | 20 us | 1.9 us (slow, 125 C) | met |
+| Settling after a 1 ms supply ramp, -40 and 125 C | 20 us | 0 us | met |
+| Supply current at typical, start-up included | 60 uA | 23.2 uA | met |
+| Model against transistors, 32 codes | 0.4 % | | model not built |
+
+The same run gives an untrimmed Ibase at 27 C and 1.2 V of 10.56 uA at typical, with a mismatch sigma of 1.37 %
+(40 samples). The start-up deck also times a code change across a major carry (00111 to 01000 and 10111 to 11000),
+which settles to 1 % within 0.85 to 1.41 us at every corner. That is the production test time per code.
+
+## Blocks
+
+| Block | Ports | File |
+|---|---|---|
+| tektrim_startup | vdd vss vbp vcn | ip/tektrim_startup.sp |
+| tektrim_core | vdd vss vbp vbn vcn | ip/tektrim_core.sp |
+| tektrim_mirror | vdd vss vbp vbn x iout | ip/tektrim_mirror.sp |
+| tektrim_source_array | vdd vss vbp x sp0..sp3 | ip/tektrim_source_array.sp |
+| tektrim_sink_array | vdd vss vbp x sn0..sn3 snx | ip/tektrim_sink_array.sp |
+| tektrim_array | vdd vss vbp vbn iout sp0..sp3 sn0..sn3 snx | ip/tektrim_array.sp |
+| tektrim_decoder | vdd vss rst_n b0..b4 sp0..sp3 sn0..sn3 snx | ip/tektrim_decoder.sp (generated from rtl/trim_decoder.sv) |
+| tektrimref | vdd vss iout rst_n b4 b3 b2 b1 b0 | ip/tektrimref.sp |
+
+The start-up injector feeds vcn, the cascode bias node of the core, whose diode stacks on the pair's diode. Its
+current therefore reaches vbn too, which starts the cascode and the pair together.
+
+## Use
+
+Two commands do all the set-up on a fresh machine of this kind (ngspice, Yosys and the IHP SG13G2 kit under
+PDK_ROOT, as installed here):
+
+```
+make trim    # trims the reference at the typical corner and prints the code, Ibase and the trimmed error
+make test    # pytest, then signoff run on every configuration in signoff/, the open items and the wall time
+```
+
+`make trim` prints `code` (the signed code k), `i0_ua` (Ibase, the code-00000 current) and `err27_pct`. `make gmid`
+writes the gm/ID tables of the devices used to build/gmid/ and doc/plots/gmid.png.
+
+## Sign-off
+
+The project needs the `signoff` command, installed on this machine, which judges every row of the specification.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in signoff/pending, which lists every figure not met and every part not built yet (the model, the logic bench
+and flow, the layout and its rules, the drawn array's configuration, and the planted faults still to come).
+
+## Files
+
+ip/ blocks, rtl/ decoder and its netlist generator, tb/ decks and the bench harness, tektrimref/ measurement code,
+trim benches and gm/ID tables, signoff/ configuration, copied limits and open items, tests/ pytest cases, inputs
+and planted faults, doc/ design review, design notes and plots.
