@@ -40,3 +40,9 @@ test: setup decoder
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== wall time $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# DATASHEET PLOTS
+# drawn from the logs of the last signoff run, so run make test first
+.PHONY: plots
+plots:
+	$(PYTHON) -m tektrimref.plots

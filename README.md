@@ -51,7 +51,9 @@ passives, 1.32 V, 125 C), with the conditions and mismatch samples that each row
 | Supply current at typical, start-up included | 60 uA | 23.2 uA | met |
 | Model against transistors, 32 codes | 0.4 % | | model not built |
 
-The same run gives an untrimmed Ibase at 27 C and 1.2 V of 10.56 uA at typical, with a mismatch sigma of 1.37 %
+![Output against code at 1.08 V and -40 C, 40 mismatch samples at each corner](doc/plots/steps.png)
+
+The plot is drawn by `make plots` from the steps runs of the same sign-off run. The same run gives an untrimmed Ibase at 27 C and 1.2 V of 10.56 uA at typical, with a mismatch sigma of 1.37 %
 (40 samples). The start-up deck also times a code change across a major carry (00111 to 01000 and 10111 to 11000),
 which settles to 1 % within 0.85 to 1.41 us at every corner. That is the production test time per code.
 
