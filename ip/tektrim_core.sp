@@ -13,8 +13,8 @@ xm1 vbn vbn vss vss sg13_lv_nmos w=16u l=2u          ; 32 um2 for the 1.5 % sigm
 xm2 d2 vbn s2 vss sg13_lv_nmos w=16u l=2u m=8        ; K = 8, 256 um2
 
 * CASCODE
-* mda stacks on the diode m1 at a lower current density than mc2, so d2 sits about
-* 80 mV above vbn and m2 keeps 4 Vt of drain at fast and 125 C. The start-up injects
+* mda stacks on the diode m1 at a lower current density than mc2, so d2 sits 60 to
+* 90 mV above vbn and m2 keeps 4 Vt of drain at fast and 125 C. The start-up injects
 * into vcn, and that current reaches vbn through mda, which starts both the cascode
 * gate and the pair.
 xmda vcn vcn vbn vss sg13_lv_nmos w=1u l=1u

@@ -12,6 +12,9 @@
   threshold is low and it carried 1.2 uA. The injector never released and the output doubled to 21 uA. The pull-down
   is now a stack of four 0.15/40 devices (about 0.15 uA) against a four-unit sense copy of 0.65 uA. This slip is kept
   as the planted fault tests/faults/startup_pulldown.patch.
+- **Injector leaking into vcn.** The first injector (2/1) leaked 1.6 nA at fast and 125 C with 1 V across it,
+  above its 1 nA budget, and that current lands in the core. A 1/2 device leaks 0.5 nA there and still drives 2 uA
+  from a 0.7 V supply at slow and cold (scratch device runs, schematic).
 - **Sink bypass drawn as a diode.** The MOS capacitor on vsn had its drain on vsn, which made it a wide diode in
   parallel with the reference, and vsn fell to 0.15 V so the sink units carried almost nothing. Its drain and source
   now go to vss.
