@@ -47,6 +47,6 @@ CPU time of one run of each bench at one corner and one sample, on one thread of
 | startup, 1 ms ramp | 17 s | 7 |
 
 The whole `signoff run signoff/tektrimref.toml` took 10 minutes of wall time and 69 minutes of CPU time on 8 cores,
-the planted fault included, and a whole .ci/run on a clean clone took 473 s. The steps bench holds most of it, because each of its 32 operating points starts from the
+the planted fault included, and a whole .ci/run on a clean clone took 473 to 506 s. The steps bench holds most of it, because each of its 32 operating points starts from the
 node sets again. `itl1=1000` in the simulator options came in after one mismatch sample failed its operating point
 at code -8 (typical, 1.08 V, -40 C), and it lengthened the steps run from about 10 to 24 s.
