@@ -6,7 +6,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from .post import records  # noqa: E402
+from . import code  # noqa: E402
+from .post import step_currents  # noqa: E402
 
 RUNS = Path("build/signoff/tektrimref/spec/steps")
 COLOURS = {"typ": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
@@ -17,10 +18,8 @@ def step_curves(folder=RUNS):
     curves = {}
     for log in sorted(folder.glob("*/run.log")):
         corner = log.parent.name.split("_")[0]
-        points = sorted((int(k), abs(float(current)) * 1e6) for k, current in records(log.read_text(), "steps_point", 2))
-        if len(points) != 32:
-            raise ValueError(f"{log} holds {len(points)} codes, not 32")
-        curves.setdefault(corner, []).append(tuple(zip(*points)))
+        currents = [1e6 * current for current in step_currents(log.parent)]
+        curves.setdefault(corner, []).append((range(code.LOWEST, code.HIGHEST + 1), currents))
     if not curves:
         raise FileNotFoundError(f"no steps runs under {folder}; run signoff run signoff/tektrimref.toml first")
     return curves

@@ -52,7 +52,8 @@ def read_table(path, columns):
 
 # STEPS
 
-def steps(folder):
+def step_currents(folder):
+    """The 32 output currents of a steps run in signed order, from its checked run.log."""
     points = {}
     for k, current in records(read_log(folder), "steps_point", 2):
         value = finite(k, "code")
@@ -66,8 +67,11 @@ def steps(folder):
     extra = sorted(set(points) - set(range(code.LOWEST, code.HIGHEST + 1)))
     if missing or extra:
         raise ValueError(f"codes missing {missing}, out of range {extra}")
-    currents = [points[k] for k in range(code.LOWEST, code.HIGHEST + 1)]
-    return [("step_pct", step) for step in step_pct(currents)]
+    return [points[k] for k in range(code.LOWEST, code.HIGHEST + 1)]
+
+
+def steps(folder):
+    return [("step_pct", step) for step in step_pct(step_currents(folder))]
 
 
 # COMPLIANCE
