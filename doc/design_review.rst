@@ -52,7 +52,7 @@ finding below came with a failing case worked by hand. A second reading of the p
    * - DR-6
      - medium
      - Long NMOS sink units leak 1.4 to 4.8 % of a unit each when off at fast and 125 C.
-     - Summed off-leakage budget of 1 % of Ibase at fast and 125 C. The 0.6/14 unit leaks 3.8 nA (2 % of a unit),
+     - Summed off-leakage budget of 1 % of Ibase at fast and 125 C. The 0.6/14 unit leaks 3.8 nA (2 % of a unit, scratch device run at fast and 125 C, schematic),
        so 16 off units take about 0.5 % of Ibase and the stack of shorter segments was not needed.
      - trim_range at 125 C and steps at the fast corner. The model's leakage term waits for the model.
      - yes (model no)

@@ -22,7 +22,8 @@
   slow corner. A 0.3/8 diode gives about 0.3 V across the main device.
 - **False supply spike in start-up.** Starting the transient with uic gave a 559 uA supply spike at the first time
   point, from device charges that do not match the all-zero state. The deck now takes the operating point at zero
-  supply, which is the zero initial state, and the spike is gone (23 uA peak at typical).
+  supply, which is the zero initial state, and the spike is gone (23 uA peak at typical). Both figures come from
+  `signoff sim signoff/tektrimref.toml startup --corner typ` on the schematic.
 
 ## Open points
 
@@ -31,7 +32,7 @@
   10 nA hot. The supply limit of the specification is set at typical only.
 - The sink units run about 8 % strong against the source units, because the sink reference copy sees 0.85 V across it
   while the main device sees 0.35 V. The negative steps are about 1.7 % against 1.56 % on the positive side, inside the
-  10 % ratio budget.
+  10 % ratio budget (scratch whole-circuit DC runs at typical and the steps bench at typical, schematic).
 
 ## Bench run times
 
