@@ -41,6 +41,16 @@ test: setup decoder
 	echo "== wall time $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
+# LAYOUT
+.PHONY: layout layout-plot
+layout:
+	mkdir -p build/layout
+	$(PYTHON) layout/tektrim_array.py build/layout/tektrim_array.gds
+
+layout-plot:
+	mkdir -p build/layout doc/plots
+	$(PYTHON) layout/tektrim_array.py build/layout/tektrim_array.gds --png doc/plots/layout.png
+
 # DATASHEET PLOTS
 # drawn from the logs of the last signoff run, so run make test first
 .PHONY: plots

@@ -3,14 +3,79 @@
 * PMOS MIRROR
 * every PMOS here is the array's unit, 0.8/6 at gm/ID near 11 and 0.16 uA, so the
 * output mirror copies vbp at a plain unit ratio
-xp1 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u m=32    ; 32 units, 1x branch, 5.2 uA
-xp2 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u m=32    ; 32 units, K branch diode
-xpc vcn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u m=2     ; 2 units, cascode bias feed
+* 32 units in the 1x branch (5.2 uA), 32 in the K-branch diode and two feeding the
+* cascode bias, each its own instance
+xp1_00 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_01 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_02 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_03 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_04 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_05 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_06 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_07 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_08 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_09 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_10 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_11 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_12 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_13 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_14 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_15 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_16 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_17 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_18 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_19 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_20 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_21 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_22 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_23 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_24 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_25 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_26 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_27 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_28 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_29 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_30 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp1_31 vbn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_00 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_01 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_02 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_03 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_04 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_05 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_06 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_07 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_08 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_09 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_10 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_11 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_12 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_13 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_14 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_15 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_16 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_17 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_18 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_19 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_20 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_21 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_22 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_23 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_24 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_25 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_26 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_27 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_28 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_29 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_30 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xp2_31 vbp vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xpc_0 vcn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xpc_1 vcn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
 
 * NMOS PAIR
 * weak inversion (gm/ID 20 to 27), so dVgs = n Vt ln 8 and Ibase follows 1/R
-xm1 vbn vbn vss vss sg13_lv_nmos w=16u l=2u          ; 32 um2 for the 1.5 % sigma budget
-xm2 d2 vbn s2 vss sg13_lv_nmos w=16u l=2u m=8        ; K = 8, 256 um2
+xm1 vbn vbn vss vss sg13_lv_nmos w=16u l=2u ng=2     ; 32 um2 for the 1.5 % sigma budget
+xm2 d2 vbn s2 vss sg13_lv_nmos w=16u l=2u ng=2 m=8   ; K = 8, 256 um2
 
 * CASCODE
 * mda stacks on the diode m1 at a lower current density than mc2, so d2 sits 60 to
@@ -23,10 +88,10 @@ xmc2 vbp vcn d2 vss sg13_lv_nmos w=4u l=1u m=16
 * RESISTOR
 * rsil at 3100 ppm/K against the pair's PTAT dVgs; the rppd share tilts the drift
 * upward at 125 C, and the flattest drift came at this smallest share
-xr1 s2 r1 vss rsil w=0.5u l=253u
-xr2 r1 r2 vss rsil w=0.5u l=253u
-xr3 r2 r3 vss rsil w=0.5u l=253u
-xr4 r3 r4 vss rsil w=0.5u l=253u
+xr1 s2 r1 vss rsil w=0.5u l=260u
+xr2 r1 r2 vss rsil w=0.5u l=260u
+xr3 r2 r3 vss rsil w=0.5u l=260u
+xr4 r3 r4 vss rsil w=0.5u l=260u
 xr5 r4 vss vss rppd w=0.5u l=1u
 
 * WIRE LOADS

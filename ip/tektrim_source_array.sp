@@ -1,11 +1,22 @@
 .subckt tektrim_source_array vdd vss vbp x sp0 sp1 sp2 sp3
 
 * UNITS
-* one kit instance per bit, since the kit scales mismatch with the multiplier
-xu0 x g0 vdd vdd sg13_lv_pmos w=0.8u l=6u m=1
-xu1 x g1 vdd vdd sg13_lv_pmos w=0.8u l=6u m=2
-xu2 x g2 vdd vdd sg13_lv_pmos w=0.8u l=6u m=4
-xu3 x g3 vdd vdd sg13_lv_pmos w=0.8u l=6u m=8
+* every unit is its own instance so each draws its own dW and dL
+xu0_0 x g0 vdd vdd sg13_lv_pmos w=0.8u l=6u
+xu1_0 x g1 vdd vdd sg13_lv_pmos w=0.8u l=6u
+xu1_1 x g1 vdd vdd sg13_lv_pmos w=0.8u l=6u
+xu2_0 x g2 vdd vdd sg13_lv_pmos w=0.8u l=6u
+xu2_1 x g2 vdd vdd sg13_lv_pmos w=0.8u l=6u
+xu2_2 x g2 vdd vdd sg13_lv_pmos w=0.8u l=6u
+xu2_3 x g2 vdd vdd sg13_lv_pmos w=0.8u l=6u
+xu3_0 x g3 vdd vdd sg13_lv_pmos w=0.8u l=6u
+xu3_1 x g3 vdd vdd sg13_lv_pmos w=0.8u l=6u
+xu3_2 x g3 vdd vdd sg13_lv_pmos w=0.8u l=6u
+xu3_3 x g3 vdd vdd sg13_lv_pmos w=0.8u l=6u
+xu3_4 x g3 vdd vdd sg13_lv_pmos w=0.8u l=6u
+xu3_5 x g3 vdd vdd sg13_lv_pmos w=0.8u l=6u
+xu3_6 x g3 vdd vdd sg13_lv_pmos w=0.8u l=6u
+xu3_7 x g3 vdd vdd sg13_lv_pmos w=0.8u l=6u
 
 * GATE SWITCHES
 * on: the bit's gates see vbp through a transmission gate; off: pulled to vdd
@@ -30,10 +41,5 @@ xup1 g1 sp1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xup2 g2 sp2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xup3 g3 sp3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* WIRE LOADS
-cw_g0 g0 vss 10f
-cw_g1 g1 vss 15f
-cw_g2 g2 vss 25f
-cw_g3 g3 vss 40f
 .ends tektrim_source_array
 

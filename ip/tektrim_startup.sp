@@ -4,12 +4,25 @@
 * a four-unit copy of the core current against a weak pull-down; once the core
 * conducts, sense rises to vdd and the pull-down alone sets the idle draw.
 * A single 0.15/40 device still carries 0.6 uA because the long-channel threshold
-* is low, so the pull-down is a stack of four.
+* is low, so the pull-down is a stack of sixteen 0.15/10 segments (0.15/160 in all,
+* each inside the model range).
 xms1 sense vbp vdd vdd sg13_lv_pmos w=0.8u l=6u m=4    ; 0.65 uA
-xms2 sense vdd pd1 vss sg13_lv_nmos w=0.15u l=40u
-xms3 pd1 vdd pd2 vss sg13_lv_nmos w=0.15u l=40u
-xms4 pd2 vdd pd3 vss sg13_lv_nmos w=0.15u l=40u
-xms5 pd3 vdd vss vss sg13_lv_nmos w=0.15u l=40u      ; 0.16 to 0.2 uA
+xms2_00 sense vdd pd1 vss sg13_lv_nmos w=0.15u l=10u
+xms2_01 pd1 vdd pd2 vss sg13_lv_nmos w=0.15u l=10u
+xms2_02 pd2 vdd pd3 vss sg13_lv_nmos w=0.15u l=10u
+xms2_03 pd3 vdd pd4 vss sg13_lv_nmos w=0.15u l=10u
+xms2_04 pd4 vdd pd5 vss sg13_lv_nmos w=0.15u l=10u
+xms2_05 pd5 vdd pd6 vss sg13_lv_nmos w=0.15u l=10u
+xms2_06 pd6 vdd pd7 vss sg13_lv_nmos w=0.15u l=10u
+xms2_07 pd7 vdd pd8 vss sg13_lv_nmos w=0.15u l=10u
+xms2_08 pd8 vdd pd9 vss sg13_lv_nmos w=0.15u l=10u
+xms2_09 pd9 vdd pd10 vss sg13_lv_nmos w=0.15u l=10u
+xms2_10 pd10 vdd pd11 vss sg13_lv_nmos w=0.15u l=10u
+xms2_11 pd11 vdd pd12 vss sg13_lv_nmos w=0.15u l=10u
+xms2_12 pd12 vdd pd13 vss sg13_lv_nmos w=0.15u l=10u
+xms2_13 pd13 vdd pd14 vss sg13_lv_nmos w=0.15u l=10u
+xms2_14 pd14 vdd pd15 vss sg13_lv_nmos w=0.15u l=10u
+xms2_15 pd15 vdd vss vss sg13_lv_nmos w=0.15u l=10u
 
 * INJECTOR
 * 0.5 nA of leakage at fast and 125 C with its gate at vdd, and 2 uA into vcn from a

@@ -1,0 +1,70 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from .figures import finite
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURES = ("lu_b_um", "wide_space_errors")
+
+
+class BenchError(Exception):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def run(command, name):
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"{name} exited with {result.returncode}: {result.stderr.strip()}")
+    return result.stdout
+
+
+def parse(text):
+    values = {}
+    for line in text.splitlines():
+        name, separator, value = line.partition(" = ")
+        if not separator or name not in FIGURES:
+            raise BenchError(f"unexpected line from layout/rules.py: {line!r}")
+        if name in values:
+            raise BenchError(f"{name} came back twice")
+        values[name] = finite(value, name)
+
+    missing = [name for name in FIGURES if name not in values]
+    if missing:
+        raise BenchError(f"layout/rules.py gave no {', '.join(missing)}")
+    if not values["wide_space_errors"].is_integer():
+        raise BenchError(f"wide_space_errors {values['wide_space_errors']} is not a count")
+    return values
+
+
+def main():
+    folder = Path(setting("SIGNOFF_DIR"))
+    python = setting("PYTHON_EXE")
+    if not folder.is_dir():
+        raise BenchError(f"{folder} is not a folder")
+
+    # drawn here on every run, so a stale GDS cannot stand in for the script's own output
+    gds = folder.resolve() / "tektrim_array.gds"
+    gds.unlink(missing_ok=True)
+    run([sys.executable, "layout/tektrim_array.py", str(gds)], "layout/tektrim_array.py")
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise BenchError(f"layout/tektrim_array.py left no GDS at {gds}")
+
+    values = parse(run([python, "layout/rules.py", str(gds)], "layout/rules.py"))
+    print(f"lu_b_um = {values['lu_b_um']:.3f}")
+    print(f"wide_space_errors = {int(values['wide_space_errors'])}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        sys.exit(f"rules: {error}")
