@@ -27,13 +27,13 @@ setup:
 
 # MAIN JOB
 # trims the reference at the typical corner and prints the code, Ibase and the trimmed error
-trim: setup decoder
+trim: setup decoder layout
 	signoff sim signoff/tektrimref.toml trim --corner typ
 
 # TESTS AND SIGN-OFF
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: setup decoder
+test: setup decoder layout
 	@start=$$(date +%s); status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \

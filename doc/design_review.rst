@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each
-finding below came with a failing case worked by hand. A second reading of the plan added R-10 and R-11.
+finding below came with a failing case worked by hand. A second reading of the plan added R-10 and R-11, and the
+review of the first circuit added R-12 to R-19.
 "Runs yet" says whether the covering test or run is part of CI today.
 
 .. list-table::
@@ -47,8 +48,8 @@ finding below came with a failing case worked by hand. A second reading of the p
      - medium
      - A bench on the drawn core alone must drive vbp and vbn from ideal sources and drops the core's mismatch.
      - The array bench is the whole circuit with only tektrim_array drawn and extracted.
-     - array_steps row of the tektrim_array configuration
-     - no (layout not drawn)
+     - array_steps row of the tektrim_array configuration (tb/array.sp)
+     - yes (the row stands in signoff/pending, because signoff also wants the start-up, core and decoder drawn)
    * - DR-6
      - medium
      - Long NMOS sink units leak 1.4 to 4.8 % of a unit each when off at fast and 125 C.
@@ -93,3 +94,59 @@ finding below came with a failing case worked by hand. A second reading of the p
        and keeps the closest. The trim bench uses this procedure now, and the yield model will use it too.
      - trim and trim_range benches. The table and yield model are not built yet.
      - bench yes, table no
+   * - R-12
+     - high
+     - The sink units ran 8 to 9 % strong (unit ratio 1.080 to 1.091 at 1.08 V, -40 C), so code 11111 gave 0.729
+       Ibase and the ratio's drift tilted the strongly negative codes over temperature.
+     - Cascodes on the sink reference copy (xprc) and between x and the unit drains (xcs), so the diode and the units
+       see matching drain voltages. Attempts and figures are in the design notes.
+     - steps bench prints unit_ratio at each corner (1.0012 to 1.0066 with the array extracted), trim_range
+     - yes
+   * - R-13
+     - medium
+     - With ss transistors and bcs passives Ibase reached 12.65 uA, within 1.2 % of the 13.33 uA that code 11111
+       brings to 10 uA with exact sink units.
+     - rsil segments at 260 um, typical Ibase 10.26 uA, about 3.9 and 4.2 % margins at 3 sigma.
+     - trim_27c prints i0_ua at 40 samples at every corner, crossing runs of ss with bcs and ff with wcs (design notes)
+     - yes (crossings run once, outside CI)
+   * - R-14
+     - medium
+     - The sink units and diode (0.6/14), start-up pull-down (0.15/40), core pair and output cascode (single fingers
+       of 16 and 20 um) lay outside the models' stated range.
+     - Long devices as series segments, wide devices as fingers.
+     - tests/test_sizes.py scans every netlist
+     - yes
+   * - R-15
+     - high
+     - The trim benches included ip/tektrim_array.sp after the signoff netlist and left tektrim_array off their cell
+       lists, so they would still have simulated the schematic array after it was drawn.
+     - tektrim_array is listed with its layout in signoff/tektrimref.toml and in every command bench's cells, and no
+       deck or command bench includes an ip/ file of a listed cell.
+     - tests/test_decks.py writes the trim deck and fails on such an include, trim_27c and steps over 40 samples
+     - yes
+   * - R-16
+     - medium
+     - A rules bench that read the GDS already in build/ would never see a patched drawing.
+     - The rules bench draws the GDS into its own run folder from the script, then measures it. A missing or empty
+       GDS is its own error.
+     - rule_latchup and rule_wide_metal rows, the planted fault wide_spine_spacing, tests/test_rules.py
+     - yes
+   * - R-17
+     - medium
+     - Every operating point starts with gmin stepping after itl1 = 1000 failed Newton iterations.
+     - Node sets and a single code sweep were tried and did not remove the fallback (design notes). itl1 is 250, which
+       halves the steps run with the same currents.
+     - design notes record the attempts and the one-run times, .ci/run prints its wall time
+     - partly (the fallback remains)
+   * - R-18
+     - medium
+     - m copies share one dW and dL draw, and a model from the Pelgrom terms alone underestimates a unit's sigma.
+     - Every unit is its own instance. The model's part waits for the model.
+     - steps and trim_27c with 40 samples, the model bench's fitted terms
+     - schematic yes, model no
+   * - R-19
+     - low
+     - The combinational decoder has no constrained path without a virtual clock, so the flow's slacks pass vacuously.
+     - A virtual clock with input and output delays, and a flow bench that fails when no path is constrained.
+     - flow bench
+     - no (flow not built)

@@ -1,5 +1,4 @@
 * tektrimref output compliance, code 00000, output swept from 0 to 0.5 V
-.include ../ip/tektrim_array.sp
 .include ../ip/tektrimref.sp
 .include harness.sp
 

@@ -1,5 +1,4 @@
 * tektrimref start-up from zero after a supply ramp, and settling after a code change
-.include ../ip/tektrim_array.sp
 .include ../ip/tektrimref.sp
 .include harness.sp
 

@@ -1,5 +1,4 @@
 * tektrimref trim steps, all 32 codes in signed order
-.include ../ip/tektrim_array.sp
 .include ../ip/tektrimref.sp
 .include harness.sp
 

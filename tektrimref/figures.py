@@ -25,6 +25,16 @@ def step_pct(currents):
     return [100 * (currents[n + 1] - currents[n]) / reference for n in range(31)]
 
 
+def unit_ratio(currents):
+    """Mean sink step (codes -16 to 0) over mean source step (codes 0 to 15) of the 32 currents."""
+    steps = step_pct(currents)
+    sink, source = steps[:16], steps[16:]
+    mean_source = sum(source) / len(source)
+    if mean_source <= 0:
+        raise ValueError(f"mean source step {mean_source} is not positive")
+    return (sum(sink) / len(sink)) / mean_source
+
+
 def change_pct(currents):
     """Spread of the currents over an output sweep, in % of the first (0 V) point."""
     if len(currents) < 2:

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy
 
 from . import code
-from .figures import NotSettled, change_pct, code_settle_us, finite, settle_us, step_pct, worst
+from .figures import (NotSettled, change_pct, code_settle_us, finite, settle_us, step_pct, unit_ratio,
+                      worst)
 from .spice import SpiceError, check_log
 
 WINDOW = (7.9e-6, 13.6e-6)
@@ -71,7 +72,9 @@ def step_currents(folder):
 
 
 def steps(folder):
-    return [("step_pct", step) for step in step_pct(step_currents(folder))]
+    """Every adjacent step, then the sink-to-source unit ratio (a figure of the project's own, unlocked)."""
+    currents = step_currents(folder)
+    return [("step_pct", step) for step in step_pct(currents)] + [("unit_ratio", unit_ratio(currents))]
 
 
 # COMPLIANCE

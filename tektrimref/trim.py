@@ -8,8 +8,8 @@ from .spice import Session, SpiceError
 
 PINS = ("vb4", "vb3", "vb2", "vb1", "vb0")
 
+# the listed cells, the drawn array among them, come from $SIGNOFF_NETLIST; only the top level is read here
 BENCH = """\
-.include {root}/ip/tektrim_array.sp
 .include {root}/ip/tektrimref.sp
 .include {root}/tb/harness.sp
 .include {root}/tb/nodeset.sp
@@ -60,6 +60,14 @@ def closest_code(measure, target=TARGET):
     return best, measured[best], measured[0]
 
 
+def deck_text(name, header, netlist, root):
+    """The bench deck: the corner's header, the cells' netlist, then the top level, harness and load."""
+    return (f"tektrimref {name} bench\n"
+            f".include {header.resolve()}\n"
+            f".include {netlist.resolve()}\n"
+            + BENCH.format(root=root))
+
+
 class Bench:
     """The reference with its harness and load in one ngspice session."""
 
@@ -67,13 +75,9 @@ class Bench:
         self.folder = Path(setting("SIGNOFF_DIR"))
         self.supply = finite(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
         self.word = 0
-        root = Path.cwd()
         deck = self.folder / f"{name}.sp"
-        deck.write_text(
-            f"tektrimref {name} bench\n"
-            f".include {Path(setting('SIGNOFF_HEADER')).resolve()}\n"
-            f".include {Path(setting('SIGNOFF_NETLIST')).resolve()}\n"
-            + BENCH.format(root=root))
+        deck.write_text(deck_text(name, Path(setting("SIGNOFF_HEADER")), Path(setting("SIGNOFF_NETLIST")),
+                                  Path.cwd()))
         init = Path(setting("SPICE_USERINIT_DIR"))
         if not (init / ".spiceinit").is_file():
             raise SpiceError(f"{init} holds no .spiceinit")

@@ -27,8 +27,8 @@ def copy_case(tmp_path, name):
 
 def test_ideal_steps_from_an_ngspice_log(tmp_path):
     figures = post.steps(folder_with(tmp_path, "steps_good.log"))
-    assert [name for name, value in figures] == ["step_pct"] * 31
-    assert [value for name, value in figures] == pytest.approx([1.5625] * 31, abs=1e-9)
+    assert [name for name, value in figures] == ["step_pct"] * 31 + ["unit_ratio"]
+    assert [value for name, value in figures] == pytest.approx([1.5625] * 31 + [1.0], abs=1e-9)
 
 
 @pytest.mark.parametrize("log", ["steps_truncated.log", "steps_garbled.log",
@@ -65,7 +65,17 @@ def test_negative_currents_are_taken_as_magnitudes(tmp_path):
     lines = [line.replace(" 1.", " -1.").replace(" 9.", " -9.").replace(" 8.", " -8.")
              if line.startswith("steps_point") else line for line in text.splitlines()]
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
-    assert [value for name, value in post.steps(tmp_path)] == pytest.approx([1.5625] * 31)
+    assert [value for name, value in post.steps(tmp_path)] == pytest.approx([1.5625] * 31 + [1.0])
+
+
+def test_unit_ratio_of_strong_sink_units(tmp_path):
+    # sink units 10% stronger than source units: code k carries 10 uA (1 + 0.011 k) below 0
+    lines = [f"steps_point {k} {1e-5 * (1 + (0.011 if k < 0 else 0.01) * k):.9E}" for k in range(-16, 16)]
+    text = (CASES / "steps_good.log").read_text()
+    kept = [line for line in text.splitlines() if not line.startswith("steps_point")]
+    (tmp_path / "run.log").write_text("\n".join(lines + kept) + "\n")
+    figures = dict(post.steps(tmp_path)[-1:])
+    assert figures["unit_ratio"] == pytest.approx(1.1)
 
 
 # COMPLIANCE

@@ -63,15 +63,33 @@ which settles to 1 % within 0.85 to 1.41 us at every corner. That is the product
 |---|---|---|
 | tektrim_startup | vdd vss vbp vcn | ip/tektrim_startup.sp |
 | tektrim_core | vdd vss vbp vbn vcn | ip/tektrim_core.sp |
-| tektrim_mirror | vdd vss vbp vbn x iout | ip/tektrim_mirror.sp |
+| tektrim_mirror | vdd vss vbp vbn x iout vcp | ip/tektrim_mirror.sp |
 | tektrim_source_array | vdd vss vbp x sp0..sp3 | ip/tektrim_source_array.sp |
-| tektrim_sink_array | vdd vss vbp x sn0..sn3 snx | ip/tektrim_sink_array.sp |
+| tektrim_sink_array | vdd vss vbp vcp x sn0..sn3 snx | ip/tektrim_sink_array.sp |
 | tektrim_array | vdd vss vbp vbn iout sp0..sp3 sn0..sn3 snx | ip/tektrim_array.sp |
 | tektrim_decoder | vdd vss rst_n b0..b4 sp0..sp3 sn0..sn3 snx | ip/tektrim_decoder.sp (generated from rtl/trim_decoder.sv) |
 | tektrimref | vdd vss iout rst_n b4 b3 b2 b1 b0 | ip/tektrimref.sp |
 
 The start-up injector feeds vcn, the cascode bias node of the core, whose diode stacks on the pair's diode. Its
 current therefore reaches vbn too, which starts the cascode and the pair together.
+
+The mirror hands its cascode gate (vcp) to the sink array, whose reference copy is cascoded from it, and the sink
+units hang below their own NMOS cascode. Both halves of the sink mirror then see matching drain voltages, and a sink
+unit carries a source unit's current within 1 % at every corner. Every unit is its own instance. Two points differ
+from the plan. The mirror and arrays hold 84 PMOS and 21 NMOS units in all, since the sink cascode's bias adds one
+unit of each to the 64 main, 15 source and 4 reference PMOS units and the 16 sink units and 4-unit diode. Each NMOS
+unit is three 0.4/7 segments in series, so that every device stays inside the models' size range.
+
+## Layout
+
+tektrim_array, the output mirror with both arrays, is drawn by layout/tektrim_array.py (gdstk, run by `make layout`,
+which writes build/layout/tektrim_array.gds) in 134.2 by 142.6 um. The PMOS units sit in one common-centroid grid and
+the NMOS units in another, each inside a ring of dummies, with the cascodes, bias devices and switches in a periphery
+row and the nets on a Metal3 spine. `signoff run signoff/tektrim_array.toml` checks it against the kit's DRC deck and
+the schematic, extracts it, and reruns the steps deck with the array extracted and the other blocks as schematics.
+layout/rules.py measures the latch-up tie distance and the wide-metal spacing on the GDS.
+
+![tektrim_array as drawn by layout/tektrim_array.py](doc/plots/layout.png)
 
 ## Use
 
@@ -91,10 +109,11 @@ writes the gm/ID tables of the devices used to build/gmid/ and doc/plots/gmid.pn
 The project needs the `signoff` command, installed on this machine, which judges every row of the specification.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in signoff/pending, which lists every figure not met and every part not built yet (the model, the logic bench
-and flow, the layout and its rules, the drawn array's configuration, and the planted faults still to come).
+and flow, the production trim table, and the planted faults still to come).
 
 ## Files
 
-ip/ blocks, rtl/ decoder and its netlist generator, tb/ decks and the bench harness, tektrimref/ measurement code,
+ip/ blocks, rtl/ decoder and its netlist generator, layout/ drawing and rule scripts, tb/ decks, the bench harness and
+the crossing corners, tektrimref/ measurement code,
 trim benches and gm/ID tables, signoff/ configuration, copied limits and open items, tests/ pytest cases, inputs
 and planted faults, doc/ design review, design notes and plots.

@@ -10,8 +10,8 @@
   vbn + 80 mV, and Ibase at typical moves by less than 1 % from -40 to 125 C (scratch core runs, schematic).
 - **Start-up pull-down too strong.** A single 0.15/20 NMOS was meant to sink tens of nA, but the long-channel
   threshold is low and it carried 1.2 uA. The injector never released and the output doubled to 21 uA. The pull-down
-  is now a stack of four 0.15/40 devices (about 0.15 uA) against a four-unit sense copy of 0.65 uA. This slip is kept
-  as the planted fault tests/faults/startup_pulldown.patch.
+  is now a stack of sixteen 0.15/10 segments (0.15/160 in all, about 0.15 uA) against a four-unit sense copy of
+  0.65 uA. A stack of two such segments is kept as the planted fault tests/faults/startup_pulldown.patch.
 - **Injector leaking into vcn.** The first injector (2/1) leaked 1.6 nA at fast and 125 C with 1 V across it,
   above its 1 nA budget, and that current lands in the core. A 1/2 device leaks 0.5 nA there and still drives 2 uA
   from a 0.7 V supply at slow and cold (scratch device runs, schematic).
@@ -25,14 +25,117 @@
   supply, which is the zero initial state, and the spike is gone (23 uA peak at typical). Both figures come from
   `signoff sim signoff/tektrimref.toml startup --corner typ` on the schematic.
 
+## Repairs after the review of the first circuit
+
+### Sink units strong (R-12)
+
+The sink units ran 8 to 9 % strong against the source units. Two scratch runs split the error. Holding the drain of
+the PMOS reference copy at x took off about 1 point, and holding every unit drain at vsn took off the rest, so the
+NMOS diode and the units saw different drain voltages. The fix puts a cascode (xprc, gate on vcp) on the PMOS copy and
+a cascode (xcs, gate on vcasn) between x and the unit drains, with its bias from the diode xbc on a unit-sized stack.
+The ratio is the mean negative step over the mean positive step, from the steps deck at 1.08 V and -40 C
+(`signoff sim signoff/tektrimref.toml steps`, schematic, one run at each corner):
+
+| Run | typ | slow | fast |
+|---|---|---|---|
+| Before the repair | 1.0777 | 1.0927 | 1.0325 |
+| PMOS drain held at x (scratch) | 1.0688 | 1.0775 | 1.0281 |
+| Unit drains held at vsn (scratch) | 1.0090 | 1.0164 | 0.9837 |
+| Units 2 x 0.6/7, xcs 4/1, xbc 0.5/1 | | | 0.9762 |
+| Units 3 x 0.4/7 | | | 0.9794 |
+| xcs 8/2 | | | 0.9822 |
+| xbc 0.3/1.5 | | | 0.9840 |
+| xbc 0.2/2 (kept) | 1.0036 | 1.0065 | 0.9855 |
+
+The kept design also gives 1.0044 at typical and -40 C, 0.9995 at typical and 125 C, 1.0047 at slow and 125 C and
+1.0016 at fast and -40 C (scratch steps runs, schematic). With the array extracted the steps bench prints
+unit_ratio 1.0042, 1.0066 and 1.0012 at typ, slow and fast (`signoff run signoff/tektrim_array.toml`).
+
+### Ibase centring (R-13)
+
+With exact units, codes +15 and -16 bring 8.10 and 13.33 uA to 10 uA. After R-12 we moved the four rsil segments
+from 253 to 261 um, then back to 260 um to even the margins. The untrimmed Ibase at 27 C and 1.2 V is then 10.264 uA
+at typical, 12.290 uA with ss and bcs passives and 8.777 uA with ff and wcs passives, which with the 1.37 % mismatch
+sigma at 3 sigma leaves about 3.9 % below and 4.2 % above (trim bench at each of those corners, schematic). The drift
+at typical is -0.78 % at -40 C and +2.19 % at 125 C against 27 C, as flat as before.
+
+### Devices outside the model range (R-14)
+
+Every MOS now lies inside L 0.13 to 10 um and W 0.15 to 10 um a finger, and tests/test_sizes.py scans every
+netlist for it. The sink units and their diode are three 0.4/7 segments in series (one 0.6/14 device before), the
+start-up pull-down is sixteen 0.15/10 segments (four 0.15/40 before), and the core pair devices and the output cascode
+are drawn with two fingers (16 and 20 um wide before, as one finger).
+
+### One instance a unit (R-18)
+
+The kit draws dW and dL once an instance, so m copies share them. Every unit of the arrays, the mirror and the core
+is its own instance.
+
+### DC convergence (R-17)
+
+Every operating point still starts with dynamic gmin stepping. Newton from the node sets does not converge, and each
+op spends itl1 iterations before the fallback (about 2 ms an iteration). The attempts, all at 32 codes of the steps
+deck:
+
+1. Node sets on vbp, vbn, vcn, x and vsn, and on the buffered pins and decoder outputs for each code (set through
+   alterparam and reset): 13 of 32 codes still took the fallback at typical and 27 C (scratch ngspice runs of the
+   steps deck, schematic).
+2. Adding the sink nodes y and h0 to hx for each code: 5 of 32 took the fallback at typical and 27 C, none at fast,
+   125 C and 1.32 V, but all 32 at typical and at slow, -40 C and 1.08 V, which is where the steps row runs. Node
+   values taken from a -40 C run did not help (31 of 32 at typical). The codes that failed at 27 C did not converge
+   within 4,000 Newton iterations either.
+3. The 32 codes as one DC sweep of a code source, with the pins driven from it through tables and the kit buffers:
+   the sweep points took the fallback too, 23 of the first 30.
+
+The full set of about 1,300 node voltages from a previous run converges in 4 iterations, so the difficulty lies in
+the many stacked nodes (unit segments, the start-up pull-down) that the short lists miss, and most of those nets do
+not survive extraction under their names. We kept the fallback and cut itl1 from 1000 to 250. The currents are the
+same to the printed digit and one steps run at typical, -40 C and 1.08 V went from 99 to 43 s (scratch runs of the
+extracted deck on a loaded machine). The 40-sample runs of CI check that no operating point falls through to the
+transient op.
+
+## Crossings
+
+Each block's shortest bench ran once at the crossings of the specification's ranges, outside CI, with
+`signoff sim tb/crossings.toml BENCH --corner NAME --samples 0` (tektrim_array extracted, other blocks as
+schematics). The slow corner of CI is already slow and cold. Rows with their own conditions keep them at each
+crossing: Ibase and the trimmed error at 27 C and 1.2 V, compliance at 1.08 V, and start-up settling as the worse of
+-40 and 125 C after a 10 us ramp. Steps run at the crossing's own supply and temperature, and the supply column is the
+peak supply current during start-up there. The start-up runs were made with `--corner` listing all six crossings and
+`--out build/crossings/startup`.
+
+| Crossing | Ibase at 27 C, 1.2 V | Trimmed error (code) | Steps | unit_ratio | Compliance | Start-up 10 us | Supply |
+|---|---|---|---|---|---|---|---|
+| fast_hot_low (ff, bcs, 1.08 V, 125 C) | 12.216 uA | -0.72 % (-12) | 1.5247 to 1.558 % | 0.9852 | 0.1192 % | 0.00 us | 27.9 uA |
+| slow_hot_low (ss, wcs, 1.08 V, 125 C) | 8.8011 uA | +0.36 % (9) | 1.5541 to 1.5716 % | 1.0048 | 0.052 % | 3.88 us | 19.6 uA |
+| ss_bcs (ss, bcs, 1.2 V, 27 C) | 12.29 uA | -0.23 % (-12) | 1.5581 to 1.576 % | 1.0055 | 0.021 % | 2.48 us | 27.1 uA |
+| ff_wcs (ff, wcs, 1.2 V, 27 C) | 8.7774 uA | +0.10 % (9) | 1.5523 to 1.5724 % | 0.9998 | 0.021 % | 0.00 us | 19.7 uA |
+| rppd_high_rsil_low (tt, rppd 286 and rsil 6.02 ohm/sq) | 12.155 uA | +0.61 % (-11) | 1.5582 to 1.5746 % | 1.0034 | 0.0309 % | 0.16 us | 26.9 uA |
+| rppd_low_rsil_high (tt, rppd 234 and rsil 7.98 ohm/sq) | 8.869 uA | -0.24 % (8) | 1.5589 to 1.5768 % | 1.0038 | 0.0184 % | 0.84 us | 19.8 uA |
+
+Every row of the specification that these benches judge is met at every crossing, so no row or pending item was
+added.
+
+## Drawn core
+
+layout/tektrim_array.py draws tektrim_array in 134.2 by 142.6 um: the 64 main, 15 source, 4 reference and one bias
+PMOS units in one common-centroid grid, the 16 sink NMOS units, their four-unit diode and the bias unit in another, dummies around both, and the
+cascodes, bias devices and switches in a periphery row. `signoff run signoff/tektrim_array.toml` gives zero DRC
+errors and an LVS match (137 devices, 81 nets), and array_steps lies between 1.5548 and 1.5774 % at 1.08 V and -40 C
+at every corner with the array extracted. signoff does not yet sign the row off because the start-up, core and
+decoder have no layout, which the specification does not ask for (signoff/pending).
+
+The rules bench draws the GDS afresh and measures it with layout/rules.py (`signoff sim signoff/tektrimref.toml
+rules`). The clean drawing gives lu_b_um 16.76 and wide_space_errors 0. The planted fault
+tests/faults/wide_spine_spacing.patch draws the Metal3 spine at the narrow spacing throughout and gives
+wide_space_errors 4 with lu_b_um unchanged (layout/rules.py on the patched drawing).
+
 ## Open points
 
 - The decoder leaks 1.1 nA at typical and 27 C, inside its 10 nA budget, but 160 to 270 nA at fast and 125 C
   (scratch ngspice run of the mapped netlist). One kit inverter alone leaks 5 to 15 nA there, so no mapping meets
   10 nA hot. The supply limit of the specification is set at typical only.
-- The sink units run about 8 % strong against the source units, because the sink reference copy sees 0.85 V across it
-  while the main device sees 0.35 V. The negative steps are about 1.7 % against 1.56 % on the positive side, inside the
-  10 % ratio budget (scratch whole-circuit DC runs at typical and the steps bench at typical, schematic).
+- DC operating points still take the gmin fallback (R-17 above).
 
 ## Bench run times
 
