@@ -119,11 +119,12 @@ added.
 ## Drawn core
 
 layout/tektrim_array.py draws tektrim_array in 134.2 by 142.6 um: the 64 main, 15 source, 4 reference and one bias
-PMOS units in one common-centroid grid, the 16 sink NMOS units, their four-unit diode and the bias unit in another, dummies around both, and the
-cascodes, bias devices and switches in a periphery row. `signoff run signoff/tektrim_array.toml` gives zero DRC
-errors and an LVS match (137 devices, 81 nets), and array_steps lies between 1.5548 and 1.5774 % at 1.08 V and -40 C
-at every corner with the array extracted. signoff does not yet sign the row off because the start-up, core and
-decoder have no layout, which the specification does not ask for (signoff/pending).
+PMOS units in one common-centroid grid, the 16 sink NMOS units, their four-unit diode and the bias unit in another,
+dummies around both, and the cascodes, bias devices and switches in a periphery row. `signoff run
+signoff/tektrim_array.toml` gives zero DRC errors and an LVS match (137 devices, 81 nets), and array_steps lies
+between 1.5548 and 1.5774 % at 1.08 V and -40 C at every corner with the array extracted. signoff does not yet sign
+the row off because the start-up, core and decoder have no layout, which the specification does not ask for
+(signoff/pending).
 
 The rules bench draws the GDS afresh and measures it with layout/rules.py (`signoff sim signoff/tektrimref.toml
 rules`). The clean drawing gives lu_b_um 16.76 and wide_space_errors 0. The planted fault
@@ -139,18 +140,21 @@ wide_space_errors 4 with lu_b_um unchanged (layout/rules.py on the patched drawi
 
 ## Bench run times
 
-CPU time of one run of each bench at one corner and one sample, on one thread of this machine (schematic):
+Wall time of one `signoff sim CONFIG BENCH --corner typ --samples 0` of each bench, with `--schematic` for the
+schematic column, four such commands at a time on 8 cores. The start-up bench makes six runs at typical (10 us and
+1 ms ramps at 27, -40 and 125 C), and its figure is for all six.
 
-| Bench | One run | Runs in the sign-off |
-|---|---|---|
-| trim | about 1.2 s | 123 (function rows and trim_27c) |
-| trim_range | about 8 s | 3 |
-| steps | 24 s | 120 |
-| compliance | 1.2 s | 3 |
-| startup, 10 us ramp | 31 s | 7 |
-| startup, 1 ms ramp | 17 s | 7 |
+| Bench | Schematic | tektrim_array extracted | Runs in the sign-off |
+|---|---|---|---|
+| trim | 4.1 s | 6.5 s | 123 (function rows and trim_27c) |
+| trim_range | 37 s | 45 s | 3 |
+| steps | 31 s | 45 s | 120 |
+| compliance | 3.2 s | 4.9 s | 3 |
+| startup, six runs | 419 s | 626 s | 14, and the planted start-up fault |
+| array (tektrim_array configuration) | | 39 s | 3 |
 
-The whole `signoff run signoff/tektrimref.toml` took 10 minutes of wall time and 69 minutes of CPU time on 8 cores,
-the planted fault included, and a whole .ci/run on a clean clone took 473 to 506 s. The steps bench holds most of it, because each of its 32 operating points starts from the
-node sets again. `itl1=1000` in the simulator options came in after one mismatch sample failed its operating point
-at code -8 (typical, 1.08 V, -40 C), and it lengthened the steps run from about 10 to 24 s.
+Within a start-up run the 10 us ramp at 125 C is the longest (175 s schematic, 277 s extracted), because the
+transient step is a thousandth of the ramp. The steps bench holds most of the sign-off's CPU time, because each of
+its 32 operating points takes the gmin fallback (R-17). itl1 was raised from the default 100 to 1000 after one
+mismatch sample of the first circuit failed its operating point at code -8 (typical, 1.08 V, -40 C), and it is 250
+now.
