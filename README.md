@@ -34,28 +34,37 @@ All decoder outputs are low while rst_n is low, which leaves the untrimmed Ibase
 
 ## Results
 
-All figures below come from the `signoff run signoff/tektrimref.toml` of a whole .ci/run on a clean clone, on the
-schematic (no layout is drawn yet), at the corners typ (tt, 1.2 V, 27 C), slow (ss with wcs passives, 1.08 V, -40 C) and fast (ff with bcs
-passives, 1.32 V, 125 C), with the conditions and mismatch samples that each row of the specification asks for.
+All figures below come from one `signoff run signoff/tektrimref.toml`, made by .ci/run on a clean clone of the
+commit that drew the core (wall time 2,993 s), at the corners typ (tt, 1.2 V, 27 C), slow (ss with wcs passives,
+1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V, 125 C), with the conditions and mismatch samples that each row
+of the specification asks for. Every bench simulates tektrim_array extracted from its layout (capacitance only) and
+the start-up, core and decoder as schematics. The netlist column of spec/values.csv therefore says schematic for
+every transistor row, since signoff names a deck extracted only when all of its blocks are drawn, and the
+specification draws tektrim_array alone. The two rule rows are measured on the drawn GDS.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| Trimmed output at 27 C, 1.2 V, typical | +/-2 % | +0.264 % | met |
-| Trimmed output at 27 C, 1.2 V, every corner | +/-2 % | +0.592 % (fast) | met |
-| Trimmed output at 27 C, 1.2 V, 40 mismatch samples at each corner | +/-2 % | +1.048 % (fast) | met |
-| Trimmed output over supply and temperature | +/-7 % (stretch +/-5 %) | +4.46 % (fast) | met |
-| Adjacent step at 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.225 to 1.902 % | met |
-| Output change over 0 to 0.5 V at 1.08 V | 2 % | 0.0885 % (fast) | met |
-| Settling after a 10 us supply ramp, -40 and 125 C | 20 us | 2.03 us (slow, 125 C) | met |
+| Trimmed output at 27 C, 1.2 V, typical | +/-2 % | -0.588 % | met |
+| Trimmed output at 27 C, 1.2 V, every corner | +/-2 % | -0.716 % (fast) | met |
+| Trimmed output at 27 C, 1.2 V, 40 mismatch samples at each corner | +/-2 % | -0.937 % (fast) | met |
+| Trimmed output over supply and temperature | +/-7 % (stretch +/-5 %) | +3.03 % (slow) | met |
+| Adjacent step at 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.341 to 1.785 % | met |
+| Output change over 0 to 0.5 V at 1.08 V | 2 % | 0.119 % (fast) | met |
+| Settling after a 10 us supply ramp, -40 and 125 C | 20 us | 3.88 us (slow, 125 C) | met |
 | Settling after a 1 ms supply ramp, -40 and 125 C | 20 us | 0 us | met |
-| Supply current at typical, start-up included | 60 uA | 23.1 uA | met |
+| Supply current at typical, start-up included | 60 uA | 22.8 uA | met |
 | Model against transistors, 32 codes | 0.4 % | | model not built |
+| Latch-up tie distance (LU.b), drawn core | 20 um | 16.76 um | met |
+| Spacings beside wide metal below the rule, drawn core | 0 | 0 | met |
 
 ![Output against code at 1.08 V and -40 C, 40 mismatch samples at each corner](doc/plots/steps.png)
 
-The plot is drawn by `make plots` from the steps runs of the same sign-off run. The same run gives an untrimmed
-Ibase at 27 C and 1.2 V of 10.56 uA at typical, with a mismatch sigma of 1.37 % (40 samples). The start-up deck also times a code change across a major carry (00111 to 01000 and 10111 to 11000),
-which settles to 1 % within 0.85 to 1.41 us at every corner. That is the production test time per code.
+The plot is drawn by `make plots` from the steps runs of the same sign-off run, which also gives an untrimmed Ibase
+at 27 C and 1.2 V of 10.26 uA at typical, with a mismatch sigma of 1.11 % (40 samples, mean 10.27 uA), and 8.81 and
+12.23 uA mean at slow and fast. The mean sink-to-source unit ratio over the 40 samples is 1.0034, 1.0056 and 1.0006
+at typ, slow and fast. The start-up deck also times a code change across a major carry (00111 to 01000 and 10111 to
+11000), which settles to 1 % within 1.38 to 2.17 us at every corner and temperature end. That is the production test
+time per code.
 
 ## Blocks
 

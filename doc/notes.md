@@ -86,6 +86,14 @@ deck:
    within 4,000 Newton iterations either.
 3. The 32 codes as one DC sweep of a code source, with the pins driven from it through tables and the kit buffers:
    the sweep points took the fallback too, 23 of the first 30.
+4. The same sweep with every pin ramped linearly between adjacent codes in steps of a twentieth of a code, so that
+   each point starts from its neighbour: 21 gmin fallbacks within the first 150 s, slower than 32 plain operating
+   points, and stopped there (scratch run of the extracted steps deck at typical, -40 C, 1.08 V).
+
+Solver options were each timed with one `signoff sim` steps run at typical beside a loaded sign-off run (42 s with
+noopiter, which skips the first Newton attempt): KLU 99 s, source stepping in place of gmin stepping (gminsteps=0)
+69 s, gminfactor=100 47 s and rshunt=1e12 59 s. Each still needed a stepping fallback at all 32 points and gave the same
+steps to within 0.001 %, so none was kept.
 
 The full set of about 1,300 node voltages from a previous run converges in 4 iterations, so the difficulty lies in
 the many stacked nodes (unit segments, the start-up pull-down) that the short lists miss, and most of those nets do
@@ -158,3 +166,20 @@ transient step is a thousandth of the ramp. The steps bench holds most of the si
 its 32 operating points takes the gmin fallback (R-17). itl1 was raised from the default 100 to 1000 after one
 mismatch sample of the first circuit failed its operating point at code -8 (typical, 1.08 V, -40 C), and it is 250
 now.
+
+## Sign-off run on a clean clone
+
+.ci/run on a clean clone of the commit that added the bench run times, with an empty HOME, ended green: SIGNOFF OPEN
+for both configurations with only the rows of signoff/pending open, and the wall time printed as 2,993 s. That is
+over the 20 minutes aimed at for this stage. The tektrimref sign-off took 2,432 s for its rows, of which the 120
+steps runs took about 1,660 s and the 14 start-up runs about 610 s, and 465 s for the two planted faults. Both
+faults were caught: startup_pulldown (two 0.15/10 segments in place of the pull-down stack) fails startup_10us, and
+wide_spine_spacing fails rule_wide_metal. With eight runs at a time each steps run took 90 to 120 s, against 45 s
+alone. Single scratch simulations ran beside the sign-off for about 15 of its 50 minutes.
+
+The steps runs are bound by the gmin fallback of their 32 operating points (R-17 above). The start-up runs are bound
+by the transient step. One start-up run at typical, 125 C and a 10 us ramp took 310 s with the step held to a
+thousandth of the ramp and 92 s with a largest step of a hundredth of the ramp and 50 ns in the code-change runs, and
+gave the same figures to 0.006 us and 0.001 uA (settle_us 0.5024 and 0.5084 us, idd_max_ua 23.436 and 23.437 uA,
+code_settle_us 1.8893 and 1.8876 us; scratch `signoff sim` runs of the extracted deck).
+
