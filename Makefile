@@ -51,6 +51,20 @@ layout-plot:
 	mkdir -p build/layout doc/plots
 	$(PYTHON) layout/tektrim_array.py build/layout/tektrim_array.gds --png doc/plots/layout.png
 
+# DECODER FLOW
+# the decoder through the kit's stock OpenROAD flow, timed at slow and fast
+.PHONY: flow
+flow:
+	signoff sim signoff/tektrimref.toml flow --out build/flow
+
+# PRODUCTION TRIM TABLE
+# the model bench at the three corners, then the bands of the code-00000 current and their check
+.PHONY: trim-table
+trim-table: setup decoder layout
+	rm -rf build/trim_table
+	signoff sim signoff/tektrimref.toml model --corner typ,slow,fast -j 3 --out build/trim_table
+	$(PYTHON) -m tektrimref.trim_table build/trim_table tektrimref/trim_table.csv
+
 # DATASHEET PLOTS
 # drawn from the logs of the last signoff run, so run make test first
 .PHONY: plots

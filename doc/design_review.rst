@@ -42,8 +42,8 @@ review of the first circuit added R-12 to R-19.
      - A cascode output loses current as the output rises, so a signed change is negative against a lone maximum.
        A signed model difference has the same fault.
      - change_pct = 100 (max - min) / I(0 V). agree_pct is the largest absolute difference over the 32 codes.
-     - compliance row and pytest cases. The model_agree row waits for the model.
-     - compliance yes, model no
+     - compliance and model_agree rows, pytest cases for a falling current and a negative model difference
+     - yes
    * - DR-5
      - medium
      - A bench on the drawn core alone must drive vbp and vbn from ideal sources and drops the core's mismatch.
@@ -55,8 +55,9 @@ review of the first circuit added R-12 to R-19.
      - Long NMOS sink units leak 1.4 to 4.8 % of a unit each when off at fast and 125 C.
      - Summed off-leakage budget of 1 % of Ibase at fast and 125 C. The 0.6/14 unit leaks 3.8 nA (2 % of a unit, scratch device run at fast and 125 C, schematic),
        so 16 off units take about 0.5 % of Ibase and the stack of shorter segments was not needed.
-     - trim_range at 125 C and steps at the fast corner. The model's leakage term waits for the model.
-     - yes (model no)
+     - trim_range at 125 C and steps at the fast corner. The model bench fits an off-leakage term per unit that is
+       exponential in temperature, 1.42 nA per off sink unit at fast and 125 C, so 16 off units take 0.19 % of Ibase.
+     - yes
    * - DR-7
      - medium
      - Releasing reset into 01111 swings 60 um2 of unit gates from vdd to vbp and pulls vbp by 60 to 80 mV.
@@ -92,8 +93,9 @@ review of the first circuit added R-12 to R-19.
        from the table misses 2 % while the search picks the right code.
      - The table gives a starting code. Production measures it and walks to the neighbour while the error falls,
        and keeps the closest. The trim bench uses this procedure now, and the yield model will use it too.
-     - trim and trim_range benches. The table and yield model are not built yet.
-     - bench yes, table no
+     - trim and trim_range benches, the model's yield (same procedure), and the production trim table, whose
+       start-and-walk procedure is checked against the closest-code search over every yield sample (design notes)
+     - yes
    * - R-12
      - high
      - The sink units ran 8 to 9 % strong (unit ratio 1.080 to 1.091 at 1.08 V, -40 C), so code 11111 gave 0.729
@@ -141,12 +143,13 @@ review of the first circuit added R-12 to R-19.
    * - R-18
      - medium
      - m copies share one dW and dL draw, and a model from the Pelgrom terms alone underestimates a unit's sigma.
-     - Every unit is its own instance. The model's part waits for the model.
-     - steps and trim_27c with 40 samples, the model bench's fitted terms
-     - schematic yes, model no
+     - Every unit is its own instance. The model applies all four kit terms to every unit instance at the units'
+       operating points, and each side's weight has a temperature term fitted at -40, 27 and 125 C.
+     - steps and trim_27c with 40 samples, the model bench's fitted terms, range_agree_pct at the trim_range extremes
+     - yes
    * - R-19
      - low
      - The combinational decoder has no constrained path without a virtual clock, so the flow's slacks pass vacuously.
      - A virtual clock with input and output delays, and a flow bench that fails when no path is constrained.
-     - flow bench
-     - no (flow not built)
+     - flow bench, which prints constrained_paths (26 at each corner and check) and fails at zero
+     - yes

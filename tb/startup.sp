@@ -32,6 +32,7 @@ vb0 b0_in 0 pwl(0 {bit(code_start,0)*vstart} {tramp} {bit(code_start,0)*vdd} {tc
 set wr_singlescale
 set wr_vecnames
 let step = ramp_seconds / 1000
+let longest = ramp_seconds / 100
 let stop = ramp_seconds + 60u
 
 * START-UP AT THE TWO ENDS OF THE CODE RANGE
@@ -53,7 +54,7 @@ foreach code 0 31
   end
   alterparam vstart = 0
   reset
-  tran $&step $&stop 0 $&step
+  tran $&step $&stop 0 $&longest
   let idd = i(vsup)
   wrdata startup_{$code}.dat i(vamm) idd
 end
@@ -75,7 +76,7 @@ foreach change 7 23
   alterparam code_start = $change
   alterparam tchange = 1u
   reset
-  tran 10n 31u 0 10n
+  tran 10n 31u 0 50n
   let idd = i(vsup)
   wrdata code_{$change}.dat i(vamm) idd
 end

@@ -37,15 +37,19 @@ def setting(name):
     return value
 
 
-def closest_code(measure, target=TARGET):
+def ideal_start(first, target=TARGET):
+    """Starting code from the code-0 current with ideal unit weights."""
+    return round(64 * (target / first - 1))
+
+
+def closest_code(measure, target=TARGET, start=ideal_start):
     """Production trim: predict from code 0, then walk while the error falls.
 
-    measure(k) returns the output current at signed code k.
+    measure(k) returns the output current at signed code k, and start(current at code 0) the first code tried.
     Returns (k, current at k, current at code 0).
     """
     measured = {0: measure(0)}
-    predicted = round(64 * (target / measured[0] - 1))
-    best = min(max(predicted, code.LOWEST), code.HIGHEST)
+    best = min(max(start(measured[0]), code.LOWEST), code.HIGHEST)
     if best not in measured:
         measured[best] = measure(best)
 

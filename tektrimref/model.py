@@ -1,0 +1,442 @@
+import dataclasses
+import json
+import math
+import zlib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import code
+from .figures import TARGET
+from .trim import closest_code
+from .trim_range import SUPPLIES, TEMPERATURES
+
+REFERENCE_TEMPERATURE = 27.0
+REFERENCE_SUPPLY = 1.2
+UNITS = 64
+
+SOURCE_UNITS = np.array([1, 2, 4, 8])
+SINK_UNITS = np.array([1, 2, 4, 8, 1])    # bits 0 to 3, then the extra unit
+SOURCE_TOTAL = int(SOURCE_UNITS.sum())
+SINK_TOTAL = int(SINK_UNITS.sum())
+
+CODES = np.arange(code.LOWEST, code.HIGHEST + 1)
+
+
+class ModelError(ValueError):
+    """A fit that the block runs do not determine, or a parameter that is missing or not finite."""
+
+
+# SWITCH MATRICES
+
+def switches(k):
+    """Source bits (sp0..sp3) and sink bits (sn0..sn3, snx) that are on at signed code k, as 0 or 1."""
+    b4, b3, b2, b1, b0 = code.bits(code.encode(k))
+    magnitude = np.array([b0, b1, b2, b3])
+    return magnitude * (1 - b4), np.append(magnitude * b4, b4)
+
+
+SOURCE_ON = np.array([switches(k)[0] for k in CODES])
+SINK_ON = np.array([switches(k)[1] for k in CODES])
+
+# log of the sink units on at each code over each on bit's own units
+SINK_SPREAD = SINK_ON * np.log(np.maximum(SINK_ON @ SINK_UNITS, 1)[:, np.newaxis] / SINK_UNITS)
+
+
+# KIT MISMATCH TERMS
+# as the kit's lv MOS mismatch library draws them: threshold and current factor scale with
+# 1/sqrt(m w l), while dW and dL are drawn once an instance and shared by its m copies
+
+@dataclass(frozen=True)
+class Mismatch:
+    threshold: float    # V um
+    factor: float       # um, relative
+    width: float        # m
+    length: float       # m
+
+    def sigmas(self, width, length, multiplier=1):
+        """Standard deviations of delvto (V), factuo, w (m) and l (m) for one instance."""
+        root = math.sqrt(multiplier * width * length * 1e12)
+        return np.array([self.threshold / root, self.factor / root, self.width, self.length])
+
+
+NMOS = Mismatch(threshold=3.9e-3, factor=0.005, width=4e-9, length=2e-9)
+PMOS = Mismatch(threshold=2.2e-3, factor=0.0033, width=4e-9, length=2e-9)
+
+
+def instance_sigma(sensitivity, sigmas):
+    """Relative current sigma of one instance from its four sensitivities (per V, per unit, per m, per m)."""
+    terms = np.asarray(sensitivity, dtype=float) * np.asarray(sigmas, dtype=float)
+    if terms.shape != (4,) or not np.all(np.isfinite(terms)):
+        raise ModelError(f"four finite mismatch terms are needed, got {terms}")
+    return float(np.sqrt(np.sum(terms ** 2)))
+
+
+def group_sigma(sensitivity, sigmas, count):
+    """Relative output sigma from count equal instances, from the response to all of them moved together.
+
+    Each instance carries a count-th of the group's response and draws its own values, so the
+    variances add count times over.
+    """
+    if count < 1:
+        raise ModelError("a group needs at least one instance")
+    return instance_sigma(np.asarray(sensitivity, dtype=float) / count, sigmas) * math.sqrt(count)
+
+
+# PARAMETERS
+
+@dataclass(frozen=True)
+class Parameters:
+    i0: float                   # A, Ibase at 27 C and 1.2 V, off-unit leakage excluded
+    a1: float                   # 1/K
+    a2: float                   # 1/K^2
+    s: float                    # 1/V
+    source: tuple               # bit weights in Ibase/64 at 27 C, bits 1, 2, 4, 8
+    sink: tuple                 # bits 1, 2, 4, 8 and the extra unit
+    source_tc: float            # 1/K
+    sink_tc: float              # 1/K
+    source_leak: float          # A per off unit at 27 C
+    source_leak_rate: float     # 1/K
+    sink_leak: float
+    sink_leak_rate: float
+    transfer: float = 1.0       # share of an array step that reaches the output past the cascode
+    sink_compression: float = 0.0   # sink unit loss per e-fold of the sink units on
+    sigma_core: float = 0.0     # relative, common to Ibase and every unit through vbp
+    sigma_mirror: float = 0.0   # relative, the output mirror's devices, Ibase alone
+    sigma_source_unit: float = 0.0
+    sigma_sink_unit: float = 0.0
+
+    def __post_init__(self):
+        for field in dataclasses.fields(self):
+            values = np.asarray(getattr(self, field.name), dtype=float)
+            if not np.all(np.isfinite(values)):
+                raise ModelError(f"parameter {field.name} is not finite")
+        if np.shape(self.source)[-1:] != (4,) or np.shape(self.sink)[-1:] != (5,):
+            raise ModelError("the model needs four source weights and five sink weights")
+
+    def to_dict(self):
+        return {field.name: np.asarray(getattr(self, field.name)).tolist() for field in dataclasses.fields(self)}
+
+    @classmethod
+    def from_dict(cls, values):
+        names = [field.name for field in dataclasses.fields(cls)]
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise ModelError(f"parameters missing: {', '.join(missing)}")
+        try:
+            fields = {name: np.asarray(values[name], dtype=float) for name in names}
+        except (TypeError, ValueError) as error:
+            raise ModelError(f"a parameter is not a number: {error}") from None
+        for name, value in fields.items():
+            fields[name] = tuple(value.tolist()) if value.ndim else float(value)
+        return cls(**fields)
+
+
+def save(parameters, path, **extra):
+    Path(path).write_text(json.dumps({"parameters": parameters.to_dict(), **extra}, indent=1) + "\n")
+
+
+def load(path):
+    """Parameters from a model.json written by the model bench."""
+    try:
+        text = json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path} is not JSON: {error}") from None
+    if "parameters" not in text:
+        raise ModelError(f"{path} holds no parameters")
+    return Parameters.from_dict(text["parameters"])
+
+
+# THE MODEL
+# Iout = Ibase(T, V) (1 + t (Sp wp - Sn wn)/64) + leakage of the off units
+# Ibase(T, V) = I0 (1 + a1 dT + a2 dT^2)(1 + s dV)
+# wp, wn = w27 (1 + tc dT), each sink bit's weight less c ln(Sn/n) for its n units
+
+def ibase(parameters, temperature=REFERENCE_TEMPERATURE, supply=REFERENCE_SUPPLY):
+    dt = temperature - REFERENCE_TEMPERATURE
+    dv = supply - REFERENCE_SUPPLY
+    return np.asarray(parameters.i0) * (1 + parameters.a1 * dt + parameters.a2 * dt ** 2) * (1 + parameters.s * dv)
+
+
+def weights(at_reference, tc, temperature):
+    return np.asarray(at_reference) * (1 + tc * (temperature - REFERENCE_TEMPERATURE))
+
+
+def leakage(at_reference, rate, temperature):
+    """Leakage of one off unit, exponential in temperature."""
+    return at_reference * math.exp(rate * (temperature - REFERENCE_TEMPERATURE))
+
+
+def currents(parameters, temperature=REFERENCE_TEMPERATURE, supply=REFERENCE_SUPPLY):
+    """Output current at all 32 codes in signed order, along the last axis."""
+    source = weights(parameters.source, parameters.source_tc, temperature) @ SOURCE_ON.T
+    sink = (weights(parameters.sink, parameters.sink_tc, temperature)
+            @ (SINK_ON * (1 - parameters.sink_compression * SINK_SPREAD)).T)
+    steps = parameters.transfer * (source - sink) / UNITS
+
+    off_source = SOURCE_TOTAL - SOURCE_ON @ SOURCE_UNITS
+    off_sink = SINK_TOTAL - SINK_ON @ SINK_UNITS
+    leaks = (off_source * leakage(parameters.source_leak, parameters.source_leak_rate, temperature)
+             - off_sink * leakage(parameters.sink_leak, parameters.sink_leak_rate, temperature))
+
+    return np.asarray(ibase(parameters, temperature, supply))[..., np.newaxis] * (1 + steps) + leaks
+
+
+def current(parameters, k, temperature=REFERENCE_TEMPERATURE, supply=REFERENCE_SUPPLY):
+    if not code.LOWEST <= k <= code.HIGHEST:
+        raise ValueError(f"signed code {k} is outside {code.LOWEST}..{code.HIGHEST}")
+    return currents(parameters, temperature, supply)[..., k - code.LOWEST]
+
+
+# FITS
+
+def fit_ibase(temperatures, at_temperature, supplies, at_supply):
+    """I0, a1, a2 from runs at 1.2 V over temperature, and s from runs at 27 C over supply."""
+    dt = np.asarray(temperatures, dtype=float) - REFERENCE_TEMPERATURE
+    value = np.asarray(at_temperature, dtype=float)
+    terms = np.column_stack([np.ones_like(dt), dt, dt ** 2])
+    if len(dt) != len(value) or np.linalg.matrix_rank(terms) < 3:
+        raise ModelError("Ibase over temperature needs three distinct temperatures")
+    c0, c1, c2 = np.linalg.lstsq(terms, value, rcond=None)[0]
+    if not c0 > 0:
+        raise ModelError(f"fitted I0 {c0} is not positive")
+
+    dv = np.asarray(supplies, dtype=float) - REFERENCE_SUPPLY
+    value = np.asarray(at_supply, dtype=float)
+    terms = np.column_stack([np.ones_like(dv), dv])
+    if len(dv) != len(value) or np.linalg.matrix_rank(terms) < 2:
+        raise ModelError("Ibase over supply needs two distinct supplies")
+    d0, d1 = np.linalg.lstsq(terms, value, rcond=None)[0]
+    fitted = (float(c0), float(c1 / c0), float(c2 / c0), float(d1 / d0))
+    if not all(math.isfinite(value) for value in fitted) or not d0 > 0:
+        raise ModelError(f"Ibase runs {at_temperature} and {at_supply} give no finite fit")
+    return fitted
+
+
+def unit_leakage(off, units):
+    """Leakage per off unit from a block's current with every bit off."""
+    return np.asarray(off, dtype=float) / units
+
+
+def bit_weights(on, off, main, units):
+    """Each bit's weight in units of main/64, its own units' off-leakage added back.
+
+    on[..., bit] is the block's current with that bit alone on, off the current with every bit
+    off, main the output mirror's current.
+    """
+    on = np.asarray(on, dtype=float)
+    off = np.asarray(off, dtype=float)[..., np.newaxis]
+    main = np.asarray(main, dtype=float)[..., np.newaxis]
+    if on.shape[-1:] != np.shape(units) or not all(np.all(np.isfinite(value)) for value in (on, off, main)):
+        raise ModelError(f"block currents {on.tolist()} do not fit {len(units)} bits, or are not finite")
+    if np.any(main <= 0):
+        raise ModelError("the main device's current is not positive")
+    leak = off / np.sum(units)
+    return (on - off + np.asarray(units) * leak) / (main / UNITS)
+
+
+def fit_weights(temperatures, bit_weight):
+    """Weights at 27 C and one relative temperature term shared by the side's bits."""
+    temperatures = np.asarray(temperatures, dtype=float)
+    bit_weight = np.asarray(bit_weight, dtype=float)
+    if not np.all(np.isfinite(bit_weight)):
+        raise ModelError(f"bit weights {bit_weight.tolist()} are not finite")
+    reference = np.flatnonzero(temperatures == REFERENCE_TEMPERATURE)
+    others = np.flatnonzero(temperatures != REFERENCE_TEMPERATURE)
+    if len(reference) != 1 or len(others) < 1 or bit_weight.shape[0] != len(temperatures):
+        raise ModelError("the weights need a run at 27 C and at least one at another temperature")
+    at_reference = bit_weight[reference[0]]
+
+    # least squares of w(T) - w27 = w27 tc dT over every bit, so a dead bit neither divides nor counts
+    dt = temperatures[others, np.newaxis] - REFERENCE_TEMPERATURE
+    slope = (dt * at_reference).ravel()
+    if not slope @ slope > 0:
+        raise ModelError("every bit weight at 27 C is zero, so the weights give no temperature term")
+    tc = float(slope @ (bit_weight[others] - at_reference).ravel() / (slope @ slope))
+    return tuple(float(value) for value in at_reference), tc
+
+
+def fit_compression(bit_weight, all_weight, units):
+    """Sink unit loss per e-fold of the units on, from each bit alone and from every bit on."""
+    bit_weight = np.asarray(bit_weight, dtype=float)
+    spread = np.log(np.sum(units) / np.asarray(units)) @ bit_weight
+    if bit_weight.shape != np.shape(units) or not spread > 0 or not math.isfinite(all_weight):
+        raise ModelError(f"sink weights {bit_weight} and {all_weight} do not determine the compression")
+    return float((bit_weight.sum() - all_weight) / spread)
+
+
+def fit_transfer(step, up, down):
+    """Share of a current step injected at x that reaches the output, from injections of +step and -step."""
+    transfer = (up - down) / (2 * step)
+    if not 0.5 < transfer < 1.5:
+        raise ModelError(f"cascode transfer {transfer} from {up} and {down} is not near 1")
+    return float(transfer)
+
+
+def fit_leakage(temperatures, per_unit):
+    """Leakage per off unit at 27 C and its rate, least squares in the current itself.
+
+    Least squares in the log would give the cold point, which lies near the simulator's own
+    resolution, as much weight as the hot one.
+    """
+    temperatures = np.asarray(temperatures, dtype=float)
+    per_unit = np.asarray(per_unit, dtype=float)
+    hottest = np.argmax(temperatures)
+    if (len(temperatures) < 3 or len(per_unit) != len(temperatures) or not np.all(np.isfinite(per_unit))
+            or not per_unit[hottest] > 0):
+        raise ModelError(f"leakage {per_unit} does not determine an exponential")
+    dt = temperatures - REFERENCE_TEMPERATURE
+
+    def residual(rate):
+        shape = np.exp(rate * dt)
+        scale = (shape @ per_unit) / (shape @ shape)
+        return np.sum((per_unit - scale * shape) ** 2), scale
+
+    # golden-section search over the rate, bounded by one decade per 230 K and one per 11.5 K
+    low, high = 0.01, 0.2
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        left = high - ratio * (high - low)
+        right = low + ratio * (high - low)
+        if residual(left)[0] < residual(right)[0]:
+            high = right
+        else:
+            low = left
+    rate = (low + high) / 2
+    if min(rate - 0.01, 0.2 - rate) < 1e-4:
+        raise ModelError(f"leakage {per_unit} gives a rate at the edge of the search, {rate:.4g} /K")
+    return float(residual(rate)[1]), float(rate)
+
+
+# SAMPLES
+
+@dataclass(frozen=True)
+class Draws:
+    core: np.ndarray            # (count,)
+    mirror: np.ndarray          # (count,)
+    source_units: np.ndarray    # (count, 15)
+    copy_units: np.ndarray      # (count, 4), the sink reference's PMOS copy
+    diode_units: np.ndarray     # (count, 4), the sink reference's NMOS diode
+    sink_units: np.ndarray      # (count, 16)
+
+
+def draw(parameters, count, seed):
+    """Relative current errors of the mismatch samples, standard normal draws scaled by the fitted sigmas."""
+    generator = np.random.default_rng(seed)
+    return Draws(
+        core=generator.standard_normal(count) * parameters.sigma_core,
+        mirror=generator.standard_normal(count) * parameters.sigma_mirror,
+        source_units=generator.standard_normal((count, SOURCE_TOTAL)) * parameters.sigma_source_unit,
+        copy_units=generator.standard_normal((count, 4)) * parameters.sigma_source_unit,
+        diode_units=generator.standard_normal((count, 4)) * parameters.sigma_sink_unit,
+        sink_units=generator.standard_normal((count, SINK_TOTAL)) * parameters.sigma_sink_unit,
+    )
+
+
+def bit_means(units, sizes):
+    """Mean of the units' errors over each bit, the units taken in bit order."""
+    edges = np.cumsum(np.concatenate([[0], sizes]))
+    return np.stack([units[..., start:end].mean(axis=-1) for start, end in zip(edges[:-1], edges[1:])], axis=-1)
+
+
+def sampled(parameters, draws):
+    """Parameters with one row of I0 and weights per sample.
+
+    The core moves vbp, which scales the main device and every unit alike. The mirror's own
+    devices move Ibase alone, so the weights, taken against Ibase/64, move the other way.
+    The sink units follow their reference, a four-unit PMOS copy into a four-unit diode.
+    """
+    mirror = 1 + draws.mirror[:, np.newaxis]
+    reference = 1 + draws.copy_units.mean(axis=-1) - draws.diode_units.mean(axis=-1)
+    source = np.asarray(parameters.source) * (1 + bit_means(draws.source_units, SOURCE_UNITS)) / mirror
+    sink = (np.asarray(parameters.sink) * (1 + bit_means(draws.sink_units, SINK_UNITS))
+            * reference[:, np.newaxis] / mirror)
+    return dataclasses.replace(parameters, i0=parameters.i0 * (1 + draws.core) * (1 + draws.mirror),
+                               source=source, sink=sink)
+
+
+# TRIM YIELD
+
+SAMPLES = 10_000
+RANGE_POINTS = tuple((temperature, supply) for temperature in TEMPERATURES for supply in SUPPLIES)
+SEEDS = {"typ": 1027, "slow": 2027, "fast": 3027}
+
+
+def seed(corner):
+    """Fixed seed of a corner's samples; a corner outside CI takes one from its name."""
+    return SEEDS.get(corner, zlib.crc32(corner.encode()))
+
+
+def trim(table):
+    """Closest code of each sample from its 32 currents at 27 C and 1.2 V, by the trim bench's search."""
+    codes = np.empty(len(table), dtype=int)
+    for sample, row in enumerate(table):
+        codes[sample] = closest_code(lambda k: row[k - code.LOWEST])[0]
+    return codes
+
+
+def error_pct(current):
+    return 100 * (np.asarray(current) - TARGET) / TARGET
+
+
+def trimmed_errors(samples, codes, points):
+    """Error in % of 10 uA of every sample at its code, at each (temperature, supply) point."""
+    index = codes - code.LOWEST
+    rows = np.arange(len(codes))
+    return np.stack([error_pct(currents(samples, temperature, supply)[rows, index])
+                     for temperature, supply in points], axis=-1)
+
+
+def worst_index(errors):
+    """Sample whose error lies farthest from zero, over all its points."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ModelError("no finite errors to pick the worst sample from")
+    farthest = np.abs(errors).reshape(len(errors), -1).max(axis=-1)
+    return int(np.argmax(farthest))
+
+
+def signed_worst(row):
+    row = np.asarray(row, dtype=float).ravel()
+    return float(row[np.argmax(np.abs(row))])
+
+
+@dataclass(frozen=True)
+class Yield:
+    i0: np.ndarray              # code 00000 current of each sample at 27 C and 1.2 V
+    codes: np.ndarray
+    error27: np.ndarray         # % of 10 uA
+    range_errors: np.ndarray    # % of 10 uA, one column a point
+
+    def share_within(self, errors, limit):
+        return 100 * float(np.mean(np.all(np.abs(errors.reshape(len(errors), -1)) <= limit, axis=-1)))
+
+    def yield27_pct(self, limit=2.0):
+        return self.share_within(self.error27, limit)
+
+    def yield_range_pct(self, limit=7.0):
+        return self.share_within(self.range_errors, limit)
+
+    def worst27(self):
+        sample = worst_index(self.error27)
+        return sample, float(self.error27[sample])
+
+    def worst_range(self):
+        sample = worst_index(self.range_errors)
+        return sample, signed_worst(self.range_errors[sample])
+
+
+def corner_samples(parameters, corner, count=SAMPLES):
+    """The corner's mismatch samples, each as parameters of its own, from the corner's fixed seed."""
+    return sampled(parameters, draw(parameters, count, seed(corner)))
+
+
+def trim_yield(samples, points=RANGE_POINTS):
+    """Trim each sample at 27 C and 1.2 V and hold the code over the points."""
+    table = currents(samples)
+    codes = trim(table)
+    rows = np.arange(len(codes))
+    return Yield(i0=table[:, -code.LOWEST], codes=codes,
+                 error27=error_pct(table[rows, codes - code.LOWEST]),
+                 range_errors=trimmed_errors(samples, codes, points))

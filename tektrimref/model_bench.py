@@ -1,0 +1,632 @@
+import csv
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import code, model
+from .figures import TARGET, agree_pct
+from .spice import Session, SpiceError
+from .trim import Bench, closest_code, setting
+
+FIT_TEMPERATURES = (-40, 27, 125)
+FIT_SUPPLIES = (1.08, 1.2, 1.32)
+RANGE_CORNERS = ((-40, 1.08), (-40, 1.32), (125, 1.08), (125, 1.32))
+SOURCE_PINS = ("sp0", "sp1", "sp2", "sp3")
+SINK_PINS = ("sn0", "sn1", "sn2", "sn3", "snx")
+
+# PERTURBATION STEPS
+# delvto in V and factuo as a fraction; w and l move by a fraction of their own value, downwards
+# so that a 10 um finger stays inside the models' size range
+STEPS = {"delvto": 1e-3, "factuo": 0.01, "w": -0.01, "l": -0.01}
+TERMS = ("delvto", "factuo", "w", "l")
+
+# current injected at x in the mirror block, about ten codes
+INJECTION = 1.5e-6
+
+NOISE_START = 0.1
+NOISE_STOP = 100e3
+NOISE_SPOT = 1e3
+RESISTOR_NOISE = ("thermal", "1/f")     # body sources of the kit's poly resistor model, by name
+
+# BLOCK DECKS
+# each block sees its neighbours' nodes held at the voltages of the block runs before it. Node sets
+# and probes stay off the drawn array's inner nets, which keep their names only while LVS matches.
+
+REFERENCE = """\
+vsup supply 0 {{vdd}}
+rsource supply vdd 1
+vlow low 0 0
+{drivers}
+xstartup vdd 0 vbp vcn tektrim_startup
+xcore vdd 0 vbp vbn vcn tektrim_core
+xarray vdd 0 vbp vbn iout sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 snx tektrim_array
+cline iout 0 1p
+vamm iout tree 0
+xload tree tektrimref_load
+.nodeset v(vbp)={{vdd-0.55}} v(vbn)=0.22 v(vcn)=0.5
+"""
+
+MIRROR = """\
+vsup supply 0 {{vdd}}
+rsource supply vdd 1
+vbp vbp 0 {{vdd-0.55}}
+vbn vbn 0 0.22
+iarrays 0 x dc 0
+xmirror vdd 0 vbp vbn x iout vcp tektrim_mirror
+cline iout 0 1p
+vamm iout tree 0
+xload tree tektrimref_load
+.nodeset v(x)={{vdd-0.3}}
+"""
+
+SOURCE = """\
+vsup supply 0 {{vdd}}
+rsource supply vdd 1
+vbp vbp 0 {{vdd-0.55}}
+vx x 0 {{vdd-0.3}}
+{drivers}
+xsource vdd 0 vbp x sp0 sp1 sp2 sp3 tektrim_source_array
+"""
+
+SINK = """\
+vsup supply 0 {{vdd}}
+rsource supply vdd 1
+vbp vbp 0 {{vdd-0.55}}
+vcp vcp 0 0.15
+vx x 0 {{vdd-0.3}}
+{drivers}
+xsink vdd 0 vbp vcp x sn0 sn1 sn2 sn3 snx tektrim_sink_array
+.nodeset v(xsink.vsn)=0.43
+"""
+
+# the whole circuit as the trim bench drives it, with its output current as a voltage for .noise
+WHOLE = """\
+.include {root}/ip/tektrimref.sp
+.nodeset v(xbench.xdut.vbp)={{vdd-0.55}} v(xbench.xdut.vbn)=0.22 v(xbench.xdut.vcn)=0.5
+
+xbench supply rst_in b4_in b3_in b2_in b1_in b0_in iout tektrimref_bench
+vamm iout tree 0
+xload tree tektrimref_load
+vsup supply 0 {{vdd}} ac 1
+vrst rst_in 0 {{vdd}}
+vb4 b4_in 0 0
+vb3 b3_in 0 0
+vb2 b2_in 0 0
+vb1 b1_in 0 0
+vb0 b0_in 0 0
+hnoise noise 0 vamm 1
+
+* KLU gives no .noise
+.option sparse
+"""
+
+
+def drivers(pins, common=None):
+    """Kit buffers on vdd for the pins, from one low source or from one source each."""
+    lines = [] if common else [f"v{pin} {pin}_in 0 0" for pin in pins]
+    lines += [f"xdrive_{pin} {pin} {common or pin + '_in'} vdd 0 sg13g2_buf_1" for pin in pins]
+    return "\n".join(lines)
+
+
+def deck_text(name, body, header, netlist, root):
+    return (f"tektrimref model {name}\n"
+            f".include {header.resolve()}\n"
+            f".include {netlist.resolve()}\n"
+            f".include {root}/tb/harness.sp\n"
+            + body + ".end\n")
+
+
+# NETLIST
+
+def subcircuit(text, cell):
+    """Instance lines of one subcircuit of a netlist, continuation lines joined."""
+    lines = []
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and inside:
+            break
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+        elif words[0].lower() == ".ends" and inside:
+            return lines
+        elif inside and words[0].startswith("+") and lines:
+            lines[-1] += " " + line.strip()[1:]
+        elif inside and not line.lstrip().startswith("*"):
+            lines.append(line.split(";")[0].strip())
+    raise model.ModelError(f"the netlist holds no complete subcircuit {cell}")
+
+
+def instances(text, cell, models):
+    """(name, nodes, model) of the instances of the given models in a subcircuit."""
+    found = []
+    for line in subcircuit(text, cell):
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 2 and words[-1] in models:
+            found.append((words[0], words[1:-1], words[-1]))
+    return found
+
+
+def mos_groups(text, cell):
+    """MOS instances of a cell grouped by their nodes and sizes, without MOS capacitors.
+
+    Devices of one group sit at one operating point, so one perturbation of the whole group
+    gives each one's share.
+    """
+    groups = {}
+    for line in subcircuit(text, cell):
+        words = line.split()
+        if len(words) < 6 or words[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            continue
+        drain, gate, source = words[1:4]
+        if drain == source:
+            continue
+        key = (drain, gate, source, words[5], " ".join(sorted(words[6:])))
+        groups.setdefault(key, []).append(words[0])
+    if not groups:
+        raise model.ModelError(f"{cell} holds no MOS device")
+    return list(groups.values()), [key[3] for key in groups]
+
+
+def device(path, kind):
+    return f"n.{path}.n{kind}"
+
+
+# SIMULATOR
+
+class Simulator:
+    """One ngspice session for every deck, since libngspice loads its start-up file only once."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.header = Path(setting("SIGNOFF_HEADER"))
+        self.netlist = Path(setting("SIGNOFF_NETLIST"))
+        self.init = Path(setting("SPICE_USERINIT_DIR"))
+        if not (self.init / ".spiceinit").is_file():
+            raise SpiceError(f"{self.init} holds no .spiceinit")
+        self.session = None
+        self.supply = 1.2
+
+    def load(self, name, body):
+        deck = self.folder / f"model_{name}.sp"
+        deck.write_text(deck_text(name, body, self.header, self.netlist, Path.cwd()))
+        if self.session is None:
+            self.session = Session(deck, self.folder / "model.log", self.init)
+        else:
+            self.session.command("remcirc")
+            self.session.command(f"source {deck.resolve()}")
+
+    def command(self, text):
+        return self.session.command(text)
+
+    def op(self, *vectors):
+        self.command("op")
+        values = [self.session.value(vector) for vector in vectors]
+        self.command("destroy all")
+        return values
+
+    def hold(self, source, value):
+        self.command(f"alter {source} dc={float(value)!r}")
+
+    def set_temperature(self, temperature):
+        self.command(f"option temp={temperature}")
+
+    def set_supply(self, supply):
+        self.supply = supply
+        self.hold("vsup", supply)
+
+    def set_pins(self, pins, on):
+        for pin in pins:
+            self.hold(f"v{pin}", self.supply if pin in on else 0)
+
+    def parameter(self, name, parameter):
+        self.command(f"let model_probe = @{name}[{parameter}]")
+        return self.session.value("model_probe")
+
+    def alter(self, name, parameter, value):
+        self.command(f"alter @{name}[{parameter}]={float(value)!r}")
+
+    def sensitivity(self, devices, measure):
+        """Relative change of measure() per unit of delvto (V), factuo, w (m) and l (m), all devices moved."""
+        base = measure()
+        result = []
+        for term in TERMS:
+            original = [self.parameter(name, term) for name in devices]
+            if max(original) - min(original) > 1e-9 * max(abs(value) for value in original):
+                raise model.ModelError(f"the devices of one group differ in {term}: {devices[:3]}")
+            step = STEPS[term] * (original[0] if term in ("w", "l") else 1)
+            for name, value in zip(devices, original):
+                self.alter(name, term, value + step)
+            try:
+                moved = measure()
+            finally:
+                for name, value in zip(devices, original):
+                    self.alter(name, term, value)
+            result.append((moved / base - 1) / step)
+        return np.array(result)
+
+    def size(self, name):
+        return self.parameter(name, "w"), self.parameter(name, "l"), self.parameter(name, "mult")
+
+    def vector(self, name):
+        info = self.session.library.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real or info.contents.length < 1:
+            raise SpiceError(f"vector {name} is missing")
+        values = np.array(info.contents.real[:info.contents.length])
+        if not np.all(np.isfinite(values)):
+            raise SpiceError(f"vector {name} is not finite")
+        return values
+
+    def close(self):
+        self.session.close()
+
+
+class Whole(Bench):
+    """The whole circuit with its decoder, harness and load, on the shared session."""
+
+    def __init__(self, simulator):
+        simulator.load("whole", WHOLE.format(root=Path.cwd()))
+        self.folder = simulator.folder
+        self.session = simulator.session
+        self.supply = simulator.supply
+        self.word = 0
+
+
+# BLOCK RUNS
+
+def reference_runs(simulator):
+    """Ibase and the core's bias voltages at each fit temperature, and Ibase over supply at 27 C."""
+    simulator.load("reference", REFERENCE.format(drivers=drivers(SOURCE_PINS + SINK_PINS, "low")))
+    nodes = {}
+    for temperature in FIT_TEMPERATURES:
+        simulator.set_temperature(temperature)
+        simulator.set_supply(1.2)
+        nodes[temperature] = dict(zip(("i", "vbp", "vbn"), simulator.op("vamm#branch", "vbp", "vbn")))
+    simulator.set_temperature(27)
+    over_supply = []
+    for supply in FIT_SUPPLIES:
+        simulator.set_supply(supply)
+        over_supply.append(simulator.op("vamm#branch")[0])
+    simulator.set_supply(1.2)
+    return nodes, over_supply
+
+
+def group_sigmas(simulator, text, cell, prefix, measure):
+    """Relative output sigma of every MOS group of a cell from its perturbation, and the group's count."""
+    groups, kinds = mos_groups(text, cell)
+    result = []
+    for names, kind in zip(groups, kinds):
+        devices = [device(f"{prefix}.{name}", kind) for name in names]
+        width, length, multiplier = simulator.size(devices[0])
+        rule = model.NMOS if kind.endswith("nmos") else model.PMOS
+        sensitivity = simulator.sensitivity(devices, measure)
+        result.append((names[0], len(names), model.group_sigma(sensitivity, rule.sigmas(width, length, multiplier),
+                                                               len(names))))
+    return result
+
+
+def mirror_runs(simulator, nodes):
+    """The main device's current, x and vcp at each fit temperature, and the share of a step at x that
+    reaches the output."""
+    simulator.load("mirror", MIRROR.format())
+    main = {}
+    for temperature in FIT_TEMPERATURES:
+        simulator.set_temperature(temperature)
+        simulator.hold("vbp", nodes[temperature]["vbp"])
+        simulator.hold("vbn", nodes[temperature]["vbn"])
+        main[temperature], nodes[temperature]["x"], nodes[temperature]["vcp"] = simulator.op(
+            "vamm#branch", "x", "vcp")
+
+    simulator.set_temperature(27)
+    simulator.hold("vbp", nodes[27]["vbp"])
+    simulator.hold("vbn", nodes[27]["vbn"])
+    injected = []
+    for step in (INJECTION, -INJECTION):
+        simulator.hold("iarrays", step)
+        injected.append(simulator.op("vamm#branch")[0])
+    simulator.hold("iarrays", 0)
+    return main, model.fit_transfer(INJECTION, *injected)
+
+
+def array_runs(simulator, name, body, pins, held, nodes, sign):
+    """Current into x with all bits off and each bit alone on, at each fit temperature."""
+    simulator.load(name, body.format(drivers=drivers(pins)))
+    off, on = [], []
+    for temperature in FIT_TEMPERATURES:
+        simulator.set_temperature(temperature)
+        for source, node in held:
+            simulator.hold(source, nodes[temperature][node])
+        simulator.set_pins(pins, ())
+        off.append(sign * simulator.op("vx#branch")[0])
+        row = []
+        for pin in pins:
+            simulator.set_pins(pins, (pin,))
+            row.append(sign * simulator.op("vx#branch")[0])
+        on.append(row)
+
+    # leave the block at 27 C for the runs that follow
+    simulator.set_temperature(27)
+    for source, node in held:
+        simulator.hold(source, nodes[27][node])
+    return np.array(on), np.array(off)
+
+
+def unit_sensitivity(simulator, text, cell, prefix, gate, pins, pin, sign, position):
+    """Per-unit sensitivities of the largest bit's units, by the position of each segment in its unit.
+
+    The bit's units move together, so the bit's relative change is each unit's own.
+    """
+    simulator.set_pins(pins, (pin,))
+    segments = {}
+    for name, nodes, kind in instances(text, cell, ("sg13_lv_nmos", "sg13_lv_pmos")):
+        if nodes[1] == gate:
+            segments.setdefault(position(nodes), []).append((name, kind))
+    if not segments:
+        raise model.ModelError(f"{cell} has no unit on gate {gate}")
+
+    def measure():
+        return sign * simulator.op("vx#branch")[0]
+
+    result = []
+    for place in sorted(segments):
+        devices = [device(f"{prefix}.{name}", kind) for name, kind in segments[place]]
+        width, length, multiplier = simulator.size(devices[0])
+        rule = model.NMOS if segments[place][0][1].endswith("nmos") else model.PMOS
+        result.append((place, simulator.sensitivity(devices, measure), rule.sigmas(width, length, multiplier)))
+    return result
+
+
+def sink_position(nodes):
+    drain, _, source, _ = nodes
+    if drain == "y":
+        return "a top"
+    if source == "vss":
+        return "c bottom"
+    return "b middle"
+
+
+# WHOLE CIRCUIT
+
+def whole_runs(whole):
+    whole.set_temperature(27)
+    whole.set_supply(1.2)
+    transistors = {k: whole.measure(k) for k in range(code.LOWEST, code.HIGHEST + 1)}
+    trimmed = closest_code(lambda k: transistors[k])[0]
+    at_range = {}
+    for temperature, supply in RANGE_CORNERS:
+        whole.set_temperature(temperature)
+        whole.set_supply(supply)
+        at_range[temperature, supply] = whole.measure(trimmed)
+    whole.set_temperature(27)
+    whole.set_supply(1.2)
+    whole.set_code(0)
+    return transistors, trimmed, at_range
+
+
+def noise_run(simulator, text):
+    """Output noise density at 1 kHz and integrated noise (A), and each core poly resistor's share."""
+    simulator.command(f"noise v(noise) vsup dec 10 {NOISE_START} {NOISE_STOP} 1")
+    total = simulator.session.value("onoise_total")
+    resistors = {}
+    for name, _, kind in instances(text, "tektrim_core", ("rsil", "rppd")):
+        parts = [simulator.session.value(f"onoise_total_n.xbench.xdut.xcore.{name}.nr1_body {part} noise")
+                 for part in RESISTOR_NOISE]
+        resistors[name] = (kind, *parts)
+    simulator.command("setplot noise1")
+    frequency = simulator.vector("frequency")
+    density = simulator.vector("onoise_spectrum")
+    simulator.command("destroy all")
+    return density_at(frequency, density, NOISE_SPOT), total, resistors
+
+
+def density_at(frequency, density, spot):
+    """Noise density at one frequency, interpolated on log scales between the points of the sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if len(frequency) < 2 or frequency.shape != density.shape or np.any(density <= 0):
+        raise model.ModelError("the noise sweep is empty, uneven or not positive")
+    if not frequency[0] <= spot <= frequency[-1]:
+        raise model.ModelError(f"{spot} Hz lies outside the noise sweep")
+    return float(np.exp(np.interp(np.log(spot), np.log(frequency), np.log(density))))
+
+
+def check_resistor_noise(resistors, total):
+    """Share of the output noise power from the core's poly resistors, failing where one adds no thermal noise."""
+    kinds = {kind for kind, *_ in resistors.values()}
+    if kinds != {"rsil", "rppd"}:
+        raise model.ModelError(f"the core's resistors in the noise run are {sorted(kinds)}, not rsil and rppd")
+    silent = [name for name, (_, thermal, _) in resistors.items() if not thermal > 0]
+    if silent:
+        raise model.ModelError(f"the core's poly resistors {', '.join(silent)} add no thermal noise in .noise")
+    if not total > 0:
+        raise model.ModelError(f"integrated output noise {total} is not positive")
+    return 100 * sum(thermal ** 2 + flicker ** 2 for _, thermal, flicker in resistors.values()) / total ** 2
+
+
+# FIT
+
+def fit(simulator, text):
+    """Every block run, and the model's parameters from them, with the sensitivities behind the sigmas."""
+    def output():
+        return simulator.op("vamm#branch")[0]
+
+    # REFERENCE BLOCK
+    nodes, over_supply = reference_runs(simulator)
+    core = group_sigmas(simulator, text, "tektrim_core", "xcore", output)
+
+    # MIRROR BLOCK
+    main_current, transfer = mirror_runs(simulator, nodes)
+    mirror = group_sigmas(simulator, text, "tektrim_mirror", "xmirror", output)
+
+    # ARRAY BLOCKS
+    source_on, source_off = array_runs(simulator, "source", SOURCE, SOURCE_PINS,
+                                       (("vbp", "vbp"), ("vx", "x")), nodes, 1)
+    source_units = unit_sensitivity(simulator, text, "tektrim_source_array", "xsource", "g3", SOURCE_PINS,
+                                    "sp3", 1, lambda nodes: "unit")
+    sink_on, sink_off = array_runs(simulator, "sink", SINK, SINK_PINS,
+                                   (("vbp", "vbp"), ("vcp", "vcp"), ("vx", "x")), nodes, -1)
+    simulator.set_pins(SINK_PINS, SINK_PINS)
+    sink_all = -simulator.op("vx#branch")[0]
+    sink_units = unit_sensitivity(simulator, text, "tektrim_sink_array", "xsink", "h3", SINK_PINS,
+                                  "sn3", -1, sink_position)
+
+    # WEIGHTS AND LEAKAGE
+    mains = np.array([main_current[temperature] for temperature in FIT_TEMPERATURES])
+    source_weights = model.bit_weights(source_on, source_off, mains, model.SOURCE_UNITS)
+    sink_weights = model.bit_weights(sink_on, sink_off, mains, model.SINK_UNITS)
+    source, source_tc = model.fit_weights(FIT_TEMPERATURES, source_weights)
+    sink, sink_tc = model.fit_weights(FIT_TEMPERATURES, sink_weights)
+    reference = FIT_TEMPERATURES.index(27)
+    all_on = model.bit_weights([[sink_all]], sink_off[reference], mains[reference], [model.SINK_TOTAL])[0, 0]
+    sink_compression = model.fit_compression(sink_weights[reference], all_on, model.SINK_UNITS)
+    source_leak, source_rate = model.fit_leakage(FIT_TEMPERATURES,
+                                                 model.unit_leakage(source_off, model.SOURCE_TOTAL))
+    sink_leak, sink_rate = model.fit_leakage(FIT_TEMPERATURES, model.unit_leakage(sink_off, model.SINK_TOTAL))
+
+    # IBASE
+    # the main device's share of the reference block's output, the off units' leakage taken out
+    def leak(temperature):
+        return (model.SOURCE_TOTAL * model.leakage(source_leak, source_rate, temperature)
+                - model.SINK_TOTAL * model.leakage(sink_leak, sink_rate, temperature))
+
+    i0, a1, a2, s = model.fit_ibase(FIT_TEMPERATURES, [nodes[t]["i"] - leak(t) for t in FIT_TEMPERATURES],
+                                    FIT_SUPPLIES, [current - leak(27) for current in over_supply])
+
+    # MISMATCH
+    def unit_sigma(segments):
+        return float(np.sqrt(sum(model.instance_sigma(sensitivity, sigmas) ** 2
+                                 for _, sensitivity, sigmas in segments)))
+
+    parameters = model.Parameters(
+        i0=i0, a1=a1, a2=a2, s=s, source=source, sink=sink, source_tc=source_tc, sink_tc=sink_tc,
+        source_leak=source_leak, source_leak_rate=source_rate, sink_leak=sink_leak, sink_leak_rate=sink_rate,
+        transfer=transfer, sink_compression=sink_compression,
+        sigma_core=float(np.sqrt(sum(sigma ** 2 for _, _, sigma in core))),
+        sigma_mirror=float(np.sqrt(sum(sigma ** 2 for _, _, sigma in mirror))),
+        sigma_source_unit=unit_sigma(source_units), sigma_sink_unit=unit_sigma(sink_units))
+    return parameters, {"groups": core + mirror, "source_units": source_units, "sink_units": sink_units}
+
+
+# REPORT
+
+def report_agreement(parameters, transistors, trimmed, at_range):
+    codes = range(code.LOWEST, code.HIGHEST + 1)
+    predicted = list(model.currents(parameters))
+    measured = [transistors[k] for k in codes]
+    print("model against transistors at 27 C and 1.2 V (whole circuit, tektrim_array extracted):")
+    for k, transistor, prediction in zip(codes, measured, predicted):
+        print(f"  code {k:+3d}: transistors {transistor * 1e6:.4f} uA, model {prediction * 1e6:.4f} uA, "
+              f"difference {100 * (prediction - transistor) / TARGET:+.4f} % of 10 uA")
+    print(f"agree_pct = {agree_pct(predicted, measured):.4f}")
+
+    print(f"model against transistors over the range at code {trimmed}, the code trimmed to at 27 C and 1.2 V:")
+    range_model = [model.current(parameters, trimmed, temperature, supply) for temperature, supply in at_range]
+    for (temperature, supply), prediction in zip(at_range, range_model):
+        print(f"  {temperature} C, {supply} V: transistors {at_range[temperature, supply] * 1e6:.4f} uA, "
+              f"model {prediction * 1e6:.4f} uA")
+    print(f"range_agree_pct = {agree_pct(range_model, list(at_range.values())):.4f}")
+
+
+def report_parameters(parameters, details):
+    p = parameters
+    print("fitted parameters, from block runs at -40, 27 and 125 C and at 1.08, 1.2 and 1.32 V at 27 C:")
+    print(f"i0_ua = {p.i0 * 1e6:.5f}")
+    print(f"a1_ppm = {p.a1 * 1e6:.3f}")
+    print(f"a2_ppm = {p.a2 * 1e6:.5f}")
+    print(f"s_pct_per_v = {p.s * 100:.4f}")
+    for bit, weight in enumerate(p.source):
+        print(f"source_w{bit} = {weight:.5f}")
+    for bit, weight in zip(("0", "1", "2", "3", "x"), p.sink):
+        print(f"sink_w{bit} = {weight:.5f}")
+    print(f"source_tc_ppm = {p.source_tc * 1e6:.3f}")
+    print(f"sink_tc_ppm = {p.sink_tc * 1e6:.3f}")
+    print(f"transfer = {p.transfer:.5f}")
+    print(f"sink_compression_pct = {100 * p.sink_compression:.4f}")
+    print(f"source_leak_125c_pa = {model.leakage(p.source_leak, p.source_leak_rate, 125) * 1e12:.4f}")
+    print(f"sink_leak_125c_pa = {model.leakage(p.sink_leak, p.sink_leak_rate, 125) * 1e12:.4f}")
+    print(f"source_leak_rate = {p.source_leak_rate:.5f}")
+    print(f"sink_leak_rate = {p.sink_leak_rate:.5f}")
+
+    print("mismatch from the kit's four terms, with each group's sensitivities from perturbation runs at 27 C:")
+    for place, sensitivity, _ in details["source_units"] + details["sink_units"]:
+        print(f"  unit segment {place}: {sensitivity[0]:+.3f} /V, {sensitivity[1]:+.4f} per factuo, "
+              f"{sensitivity[2] * 1e-6:+.4f} /um of w, {sensitivity[3] * 1e-6:+.5f} /um of l")
+    print(f"gmid_source_unit = {abs(details['source_units'][0][1][0]):.3f}")
+    print(f"gmid_sink_unit = {abs(sum(sensitivity[0] for _, sensitivity, _ in details['sink_units'])):.3f}")
+    for name, count, sigma in details["groups"]:
+        print(f"  group of {name} ({count} instances): {100 * sigma:.4f} % of Ibase")
+    print(f"sigma_core_pct = {100 * p.sigma_core:.4f}")
+    print(f"sigma_mirror_pct = {100 * p.sigma_mirror:.4f}")
+    print(f"sigma_ibase_pct = {100 * np.hypot(p.sigma_core, p.sigma_mirror):.4f}")
+    print(f"sigma_source_unit_pct = {100 * p.sigma_source_unit:.4f}")
+    print(f"sigma_sink_unit_pct = {100 * p.sigma_sink_unit:.4f}")
+
+
+def report_noise(spot, total, resistor_share):
+    print("output current noise at code 00000, 27 C and 1.2 V, estimates from .noise of the whole circuit:")
+    print(f"noise_1khz_pa_rthz = {spot * 1e12:.4f}")
+    print(f"noise_total_na = {total * 1e9:.4f}")
+    print(f"  integrated from {NOISE_START:g} Hz to {NOISE_STOP:g} Hz, of which the core's rsil and rppd "
+          f"give {resistor_share:.2f} % of the power")
+
+
+def report_yield(result, seed):
+    worst27, error27 = result.worst27()
+    worst_range, error_range = result.worst_range()
+    print(f"trim yield of the model, {len(result.codes)} samples, seed {seed}, trimmed at 27 C and 1.2 V:")
+    print(f"yield27_pct = {result.yield27_pct():.2f}")
+    print(f"yield_range_pct = {result.yield_range_pct():.2f}")
+    print(f"worst27_pct = {error27:.4f}")
+    print(f"  sample {worst27}: code {result.codes[worst27]}, code 00000 at {result.i0[worst27] * 1e6:.4f} uA")
+    print(f"worst_range_pct = {error_range:.4f}")
+    print(f"  sample {worst_range}: code {result.codes[worst_range]}, code 00000 at "
+          f"{result.i0[worst_range] * 1e6:.4f} uA, {result.error27[worst_range]:+.4f} % at 27 C and 1.2 V")
+
+
+def write_yield(result, path):
+    with open(path, "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["sample", "i0_ua", "code", "err27_pct", "range_pct"])
+        for sample in range(len(result.codes)):
+            writer.writerow([sample, f"{result.i0[sample] * 1e6:.5f}", result.codes[sample],
+                             f"{result.error27[sample]:.4f}", f"{model.signed_worst(result.range_errors[sample]):.4f}"])
+
+
+# MAIN
+
+def main():
+    started = time.monotonic()
+    folder = Path(setting("SIGNOFF_DIR"))
+    corner = setting("SIGNOFF_CORNER")
+    text = Path(setting("SIGNOFF_NETLIST")).read_text()
+
+    simulator = Simulator(folder)
+    parameters, details = fit(simulator, text)
+    transistors, trimmed, at_range = whole_runs(Whole(simulator))
+    spot, total, resistors = noise_run(simulator, text)
+    resistor_share = check_resistor_noise(resistors, total)
+    simulator.close()
+
+    seed = model.seed(corner)
+    result = model.trim_yield(model.corner_samples(parameters, corner))
+
+    report_agreement(parameters, transistors, trimmed, at_range)
+    report_parameters(parameters, details)
+    report_noise(spot, total, resistor_share)
+    report_yield(result, seed)
+
+    model.save(parameters, folder / "model.json", corner=corner, seed=seed, samples=model.SAMPLES,
+               noise_1khz=spot, noise_total=total)
+    write_yield(result, folder / "model_yield.csv")
+    print(f"model bench time: {time.monotonic() - started:.1f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SpiceError, ValueError, OSError) as error:
+        sys.exit(f"model: {error}")

@@ -1,0 +1,452 @@
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tektrimref import model
+from tektrimref.model import ModelError, Parameters
+from tektrimref.model_bench import check_resistor_noise, density_at, instances, mos_groups, sink_position
+
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+
+
+def normal_cdf(x):
+    return 0.5 * (1 + math.erf(x / math.sqrt(2)))
+
+IDEAL = Parameters(i0=10.4e-6, a1=0.0, a2=0.0, s=0.0, source=(1, 2, 4, 8), sink=(1, 2, 4, 8, 1),
+                   source_tc=0.0, sink_tc=0.0, source_leak=0.0, source_leak_rate=0.05,
+                   sink_leak=0.0, sink_leak_rate=0.05)
+
+
+def ideal(**changes):
+    return dataclasses.replace(IDEAL, **changes)
+
+
+# CODES
+
+@pytest.mark.parametrize("k, ratio", [(-16, 0.75), (15, 1.234375), (-1, 0.984375), (0, 1.0)])
+def test_ideal_weights_give_the_code_law(k, ratio):
+    assert model.current(IDEAL, k) == pytest.approx(10.4e-6 * ratio, rel=1e-12)
+
+
+def test_switches_follow_the_decoder():
+    assert [list(part) for part in model.switches(-1)] == [[0, 0, 0, 0], [0, 0, 0, 0, 1]]
+    assert [list(part) for part in model.switches(-16)] == [[0, 0, 0, 0], [1, 1, 1, 1, 1]]
+    assert [list(part) for part in model.switches(5)] == [[1, 0, 1, 0], [0, 0, 0, 0, 0]]
+
+
+def test_code_outside_the_range_fails():
+    with pytest.raises(ValueError):
+        model.current(IDEAL, 16)
+
+
+# IBASE TERMS
+
+def test_i0_is_the_code_zero_current():
+    assert model.current(ideal(i0=9.1e-6), 0) == pytest.approx(9.1e-6, rel=1e-12)
+
+
+def test_a1_is_linear_in_temperature():
+    parameters = ideal(a1=1e-3)
+    assert model.current(parameters, 0, 127) == pytest.approx(1.1 * 10.4e-6, rel=1e-12)
+    assert model.current(parameters, 0, -73) == pytest.approx(0.9 * 10.4e-6, rel=1e-12)
+
+
+def test_a2_is_even_in_temperature():
+    parameters = ideal(a2=1e-5)
+    assert model.current(parameters, 0, 127) == pytest.approx(1.1 * 10.4e-6, rel=1e-12)
+    assert model.current(parameters, 0, -73) == pytest.approx(1.1 * 10.4e-6, rel=1e-12)
+
+
+def test_s_is_linear_in_supply():
+    parameters = ideal(s=0.05)
+    assert model.current(parameters, 0, 27, 1.32) == pytest.approx(1.006 * 10.4e-6, rel=1e-12)
+    assert model.current(parameters, 0, 27, 1.08) == pytest.approx(0.994 * 10.4e-6, rel=1e-12)
+
+
+# WEIGHT TERMS
+
+def test_each_source_weight_moves_its_own_codes():
+    parameters = ideal(source=(1, 2, 4, 8.8))
+    assert model.current(parameters, 8) == pytest.approx(10.4e-6 * (1 + 8.8 / 64), rel=1e-12)
+    assert model.current(parameters, 7) == pytest.approx(10.4e-6 * (1 + 7 / 64), rel=1e-12)
+
+
+def test_extra_sink_unit_weight_is_in_every_negative_code():
+    parameters = ideal(sink=(1, 2, 4, 8, 1.5))
+    assert model.current(parameters, -1) == pytest.approx(10.4e-6 * (1 - 1.5 / 64), rel=1e-12)
+    assert model.current(parameters, -2) == pytest.approx(10.4e-6 * (1 - 2.5 / 64), rel=1e-12)
+    assert model.current(parameters, 1) == pytest.approx(10.4e-6 * (1 + 1 / 64), rel=1e-12)
+
+
+def test_source_temperature_term_scales_the_positive_steps():
+    parameters = ideal(source_tc=1e-3)
+    assert model.current(parameters, 8, 127) == pytest.approx(10.4e-6 * (1 + 8 * 1.1 / 64), rel=1e-12)
+    assert model.current(parameters, -8, 127) == pytest.approx(10.4e-6 * (1 - 8 / 64), rel=1e-12)
+
+
+def test_sink_temperature_term_scales_the_negative_steps():
+    parameters = ideal(sink_tc=-1e-3)
+    assert model.current(parameters, -16, 127) == pytest.approx(10.4e-6 * (1 - 16 * 0.9 / 64), rel=1e-12)
+    assert model.current(parameters, -16, -73) == pytest.approx(10.4e-6 * (1 - 16 * 1.1 / 64), rel=1e-12)
+
+
+def test_transfer_scales_every_step():
+    parameters = ideal(transfer=0.99)
+    assert model.current(parameters, 15) == pytest.approx(10.4e-6 * (1 + 0.99 * 15 / 64), rel=1e-12)
+    assert model.current(parameters, -16) == pytest.approx(10.4e-6 * (1 - 0.99 * 16 / 64), rel=1e-12)
+
+
+def test_sink_compression_grows_with_the_units_on():
+    parameters = ideal(sink_compression=0.01)
+    # at -16 the 16 units on compress bit 8 by ln 2, bit 4 by ln 4, bit 2 by ln 8, bit 1 and the extra unit by ln 16
+    loss = 0.01 * (8 * math.log(2) + 4 * math.log(4) + 2 * math.log(8) + 2 * math.log(16))
+    assert model.current(parameters, -16) == pytest.approx(10.4e-6 * (1 - (16 - loss) / 64), rel=1e-12)
+    assert model.current(parameters, -1) == pytest.approx(10.4e-6 * (1 - 1 / 64), rel=1e-12)
+    assert model.current(parameters, -2) == pytest.approx(10.4e-6 * (1 - (2 - 0.02 * math.log(2)) / 64),
+                                                         rel=1e-12)
+
+
+# LEAKAGE TERM
+
+def test_source_leakage_counts_the_off_source_units():
+    parameters = ideal(source_leak=1e-9)
+    assert model.current(parameters, 0) == pytest.approx(10.4e-6 + 15e-9, rel=1e-12)
+    assert model.current(parameters, 15) == pytest.approx(10.4e-6 * 1.234375, rel=1e-12)
+    assert model.current(parameters, 5) == pytest.approx(10.4e-6 * (1 + 5 / 64) + 10e-9, rel=1e-12)
+
+
+def test_sink_leakage_takes_current_away():
+    parameters = ideal(sink_leak=2e-9)
+    assert model.current(parameters, 0) == pytest.approx(10.4e-6 - 32e-9, rel=1e-12)
+    assert model.current(parameters, -16) == pytest.approx(10.4e-6 * 0.75, rel=1e-12)
+
+
+def test_leakage_rate_doubles_it_in_ln2_over_rate():
+    parameters = ideal(source_leak=1e-9, source_leak_rate=0.05)
+    hot = 27 + math.log(2) / 0.05
+    assert model.current(parameters, 0, hot) == pytest.approx(10.4e-6 + 30e-9, rel=1e-12)
+    assert model.current(parameters, 0, 27 - math.log(2) / 0.05) == pytest.approx(10.4e-6 + 7.5e-9, rel=1e-12)
+
+
+# FITS
+
+def test_ibase_fit_recovers_every_term():
+    truth = dict(i0=10.2e-6, a1=160e-6, a2=0.7e-6, s=0.031)
+    parameters = ideal(**truth)
+    temperatures, supplies = (-40, 27, 125), (1.08, 1.2, 1.32)
+    fitted = model.fit_ibase(temperatures, [model.ibase(parameters, t) for t in temperatures],
+                             supplies, [model.ibase(parameters, 27, v) for v in supplies])
+    assert fitted == pytest.approx(tuple(truth.values()), rel=1e-9)
+
+
+@pytest.mark.parametrize("temperatures", [(-40, 27), (27, 27, 125)])
+def test_ibase_fit_needs_three_distinct_temperatures(temperatures):
+    with pytest.raises(ModelError):
+        model.fit_ibase(temperatures, [1e-5] * len(temperatures), (1.08, 1.32), (1e-5, 1e-5))
+
+
+def test_ibase_fit_fails_on_a_missing_value():
+    with pytest.raises(ModelError):
+        model.fit_ibase((-40, 27, 125), [1e-5, math.nan, 1e-5], (1.08, 1.32), (1e-5, 1e-5))
+    with pytest.raises(ModelError):
+        model.fit_ibase((-40, 27, 125), [1e-5, 1e-5], (1.08, 1.32), (1e-5, 1e-5))
+
+
+def test_bit_weights_add_back_their_own_leakage():
+    units = model.SOURCE_UNITS
+    off = 15e-12
+    on = [1.01e-6 * n + (15 - n) * 1e-12 for n in units]
+    weights = model.bit_weights(on, off, 64e-6, units)
+    assert weights == pytest.approx([1.01 * n for n in units], rel=1e-9)
+
+
+def test_bit_weights_fail_on_a_garbled_block_run():
+    with pytest.raises(ModelError):
+        model.bit_weights([1e-6, 2e-6, math.nan, 8e-6], 0.0, 64e-6, model.SOURCE_UNITS)
+    with pytest.raises(ModelError):
+        model.bit_weights([1e-6, 2e-6, 4e-6], 0.0, 64e-6, model.SOURCE_UNITS)
+    with pytest.raises(ModelError):
+        model.bit_weights([1e-6, 2e-6, 4e-6, 8e-6], 0.0, -64e-6, model.SOURCE_UNITS)
+
+
+def test_weight_fit_recovers_the_temperature_term():
+    at_reference = np.array([1.01, 2.02, 4.03, 8.05, 1.01])
+    temperatures = (-40, 27, 125)
+    runs = [at_reference * (1 - 2e-5 * (t - 27)) for t in temperatures]
+    weights, tc = model.fit_weights(temperatures, runs)
+    assert weights == pytest.approx(tuple(at_reference), rel=1e-12)
+    assert tc == pytest.approx(-2e-5, rel=1e-9)
+
+
+def test_weight_fit_keeps_a_dead_bit():
+    at_reference = np.array([2.0, 2.0, 4.0, 8.0, 0.0])
+    runs = [at_reference * (1 + 1e-4 * (t - 27)) for t in (-40, 27, 125)]
+    weights, tc = model.fit_weights((-40, 27, 125), runs)
+    assert weights[-1] == 0 and tc == pytest.approx(1e-4, rel=1e-9)
+
+
+def test_weight_fit_needs_a_run_at_27_c():
+    with pytest.raises(ModelError):
+        model.fit_weights((-40, 125), [[1, 2, 4, 8], [1, 2, 4, 8]])
+
+
+def test_leakage_fit_recovers_an_exponential():
+    temperatures = np.array([-40, 27, 125])
+    leak, rate = model.fit_leakage(temperatures, 3e-12 * np.exp(0.06 * (temperatures - 27)))
+    assert leak == pytest.approx(3e-12, rel=1e-4)
+    assert rate == pytest.approx(0.06, rel=1e-4)
+
+
+def test_leakage_fit_is_held_by_the_hot_points_when_cold_is_below_resolution():
+    leak, rate = model.fit_leakage((-40, 27, 125), [-1e-15, 3e-12, 3e-12 * math.exp(0.06 * 98)])
+    assert leak == pytest.approx(3e-12, rel=0.01)
+    assert rate == pytest.approx(0.06, rel=0.01)
+
+
+@pytest.mark.parametrize("values", [[1e-15, 3e-12, 0.0], [1e-15, math.nan, 1e-9], [1e-15, 1e-9]])
+def test_leakage_fit_fails_when_undetermined(values):
+    with pytest.raises(ModelError):
+        model.fit_leakage((-40, 27, 125), values)
+
+
+def test_compression_fit_recovers_the_loss_per_e_fold():
+    alone = np.array([1.01, 2.02, 4.04, 8.08, 1.01])
+    all_on = float(np.sum(alone * (1 - 0.003 * np.log(16 / model.SINK_UNITS))))
+    assert model.fit_compression(alone, all_on, model.SINK_UNITS) == pytest.approx(0.003, rel=1e-9)
+    with pytest.raises(ModelError):
+        model.fit_compression(alone, math.nan, model.SINK_UNITS)
+
+
+def test_transfer_fit_from_two_injections():
+    assert model.fit_transfer(1.5e-6, 1.4976e-6, -1.4976e-6) == pytest.approx(0.9984, rel=1e-9)
+    with pytest.raises(ModelError):
+        model.fit_transfer(1.5e-6, 1.4976e-6, 1.4976e-6)
+
+
+# MISMATCH TERMS
+
+def test_kit_sigmas_of_a_pmos_unit():
+    sigmas = model.PMOS.sigmas(0.8e-6, 6e-6)
+    assert sigmas == pytest.approx([2.2e-3 / math.sqrt(4.8), 0.0033 / math.sqrt(4.8), 4e-9, 2e-9], rel=1e-12)
+
+
+def test_kit_sigmas_scale_with_m_except_dw_and_dl():
+    sigmas = model.NMOS.sigmas(16e-6, 2e-6, multiplier=8)
+    assert sigmas == pytest.approx([3.9e-3 / 16, 0.005 / 16, 4e-9, 2e-9], rel=1e-12)
+
+
+@pytest.mark.parametrize("sensitivity, sigmas, expected", [
+    ([-10.0, 0, 0, 0], [1e-3, 0, 0, 0], 0.01),              # threshold: gm/ID 10 against 1 mV
+    ([0, 1.0, 0, 0], [0, 0.005, 0, 0], 0.005),              # current factor
+    ([0, 0, 1.25e6, 0], [0, 0, 4e-9, 0], 0.005),            # dW on a 0.8 um device
+    ([0, 0, 0, -1 / 6e-6], [0, 0, 0, 2e-9], 2e-9 / 6e-6),   # dL on a 6 um device
+])
+def test_each_mismatch_term_alone(sensitivity, sigmas, expected):
+    assert model.instance_sigma(sensitivity, sigmas) == pytest.approx(expected, rel=1e-12)
+
+
+def test_mismatch_terms_add_in_quadrature():
+    sigma = model.instance_sigma([-10.0, 1.0, 1.25e6, -1 / 6e-6], [1e-3, 0.005, 4e-9, 2e-9])
+    assert sigma == pytest.approx(math.sqrt(0.01 ** 2 + 2 * 0.005 ** 2 + (2e-9 / 6e-6) ** 2), rel=1e-12)
+
+
+def test_a_group_of_four_averages_its_draws():
+    # the group moved together responds four times as much as one instance
+    one = model.instance_sigma([-2.5, 0, 0, 0], [1e-3, 0, 0, 0])
+    assert model.group_sigma([-10.0, 0, 0, 0], [1e-3, 0, 0, 0], 4) == pytest.approx(2 * one, rel=1e-12)
+
+
+def test_mismatch_needs_four_finite_terms():
+    with pytest.raises(ModelError):
+        model.instance_sigma([1.0, 2.0, 3.0], [1e-3, 1e-3, 1e-3])
+    with pytest.raises(ModelError):
+        model.instance_sigma([math.nan, 0, 0, 0], [1e-3, 0, 0, 0])
+
+
+# PARAMETER FILES
+
+def test_parameters_load_from_the_bench_file():
+    parameters = model.load(CASES / "model_good.json")
+    assert parameters.i0 == 1.0264e-05
+    assert parameters.sink == (1.0105, 2.0182, 4.0302, 8.046, 1.0105)
+    assert parameters.transfer == 0.9984
+
+
+def test_parameters_round_trip(tmp_path):
+    parameters = model.load(CASES / "model_good.json")
+    model.save(parameters, tmp_path / "model.json", corner="typ")
+    assert model.load(tmp_path / "model.json") == parameters
+
+
+@pytest.mark.parametrize("name", ["model_truncated.json", "model_missing.json", "model_garbled.json",
+                                  "model_short.json"])
+def test_a_broken_parameter_file_fails(name):
+    with pytest.raises(ModelError):
+        model.load(CASES / name)
+
+
+def test_a_parameter_that_is_not_finite_fails():
+    with pytest.raises(ModelError):
+        ideal(a1=math.inf)
+
+
+# SAMPLES AND YIELD
+
+def test_without_mismatch_every_sample_trims_to_the_same_code():
+    result = model.trim_yield(model.sampled(IDEAL, model.draw(IDEAL, 300, 5)))
+    # 10.4 uA: code -2 gives 10.075 uA (+0.75 %), code -3 gives 9.9125 uA (-0.875 %)
+    assert set(result.codes) == {-2}
+    assert result.error27 == pytest.approx(np.full(300, 0.75), abs=1e-9)
+    assert result.yield27_pct() == 100.0
+    assert result.yield_range_pct() == 100.0
+
+
+def test_range_yield_sees_the_hot_end():
+    parameters = ideal(a1=1e-3)
+    result = model.trim_yield(model.sampled(parameters, model.draw(parameters, 200, 5)))
+    # at 125 C the trimmed 10.075 uA becomes 10.075 x 1.098 = 11.062 uA
+    assert result.yield27_pct() == 100.0
+    assert result.yield_range_pct() == 0.0
+    assert result.worst_range()[1] == pytest.approx(100 * (10.075 * 1.098 - 10) / 10, rel=1e-9)
+
+
+def test_known_ibase_sigma_gives_the_trim_window_yield():
+    # a sample trims within 2 % only while 0.98 / 1.234375 - 1 <= error <= 1.02 / 0.75 - 1
+    parameters = ideal(i0=10e-6, sigma_core=0.2)
+    result = model.trim_yield(model.sampled(parameters, model.draw(parameters, 1000, 11)), points=((27, 1.2),))
+    expected = 100 * (normal_cdf(0.36 / 0.2) - normal_cdf((0.98 / 1.234375 - 1) / 0.2))
+    assert expected == pytest.approx(81.27, abs=0.05)
+    assert result.yield27_pct() == pytest.approx(expected, abs=4.0)
+    assert np.std(result.i0 / 10e-6 - 1) == pytest.approx(0.2, rel=0.08)
+
+
+def test_unit_sigma_averages_over_each_bit():
+    parameters = ideal(sigma_source_unit=0.02)
+    samples = model.sampled(parameters, model.draw(parameters, 4000, 3))
+    assert np.std(samples.source[:, 0]) == pytest.approx(0.02, rel=0.06)
+    assert np.std(samples.source[:, 3] / 8) == pytest.approx(0.02 / math.sqrt(8), rel=0.06)
+    assert np.std(samples.sink[:, 3] / 8) == pytest.approx(0.02 / 2, rel=0.06)   # the four-unit PMOS copy
+    assert np.all(samples.i0 == 10.4e-6)
+
+
+def test_sink_units_follow_their_diode():
+    parameters = ideal(sigma_sink_unit=0.02)
+    samples = model.sampled(parameters, model.draw(parameters, 4000, 3))
+    # each unit against the mean of the four-unit diode
+    assert np.std(samples.sink[:, 4]) == pytest.approx(math.hypot(0.02, 0.01), rel=0.06)
+    assert np.corrcoef(samples.sink[:, 0], samples.sink[:, 4])[0, 1] == pytest.approx(0.2, abs=0.06)
+
+
+def test_mirror_error_moves_ibase_against_the_weights():
+    parameters = ideal(sigma_mirror=0.01)
+    samples = model.sampled(parameters, model.draw(parameters, 2000, 3))
+    assert np.std(samples.i0 / 10.4e-6 - 1) == pytest.approx(0.01, rel=0.08)
+    assert np.corrcoef(samples.i0, samples.source[:, 3])[0, 1] < -0.99
+
+
+def test_seeds_are_fixed_per_corner():
+    assert [model.seed(corner) for corner in ("typ", "slow", "fast")] == [1027, 2027, 3027]
+    assert model.seed("nokit_corner") == model.seed("nokit_corner")
+    parameters = ideal(sigma_core=0.01, sigma_source_unit=0.01)
+    first = model.corner_samples(parameters, "typ", 50)
+    again = model.corner_samples(parameters, "typ", 50)
+    other = model.corner_samples(parameters, "slow", 50)
+    assert np.array_equal(first.source, again.source)
+    assert not np.array_equal(first.source, other.source)
+
+
+def test_short_steps_trim_past_the_prediction():
+    samples = model.sampled(ideal(source=(0.5, 1, 2, 4), sink=(0.5, 1, 2, 4, 0.5)),
+                            model.draw(IDEAL, 3, 1))
+    table = model.currents(samples)
+    expected = [int(np.argmin(np.abs(row - 10e-6))) + model.code.LOWEST for row in table]
+    assert list(model.trim(table)) == expected == [-5, -5, -5]
+
+
+# WORST SAMPLE
+
+@pytest.mark.parametrize("errors, sample, value", [
+    ([0.5, -1.2, 0.9], 1, -1.2),
+    ([0.9, -1.2, 0.5], 1, -1.2),
+    ([1.2, -0.5], 0, 1.2),
+    ([-0.5, 1.2], 1, 1.2),
+])
+def test_worst_27_c_sample_in_both_orders(errors, sample, value):
+    result = model.Yield(i0=np.zeros(len(errors)), codes=np.zeros(len(errors), dtype=int),
+                         error27=np.array(errors), range_errors=np.zeros((len(errors), 2)))
+    assert result.worst27() == (sample, value)
+
+
+@pytest.mark.parametrize("rows, sample, value", [
+    ([[0.1, -3.0], [2.0, 2.5]], 0, -3.0),
+    ([[2.0, 2.5], [0.1, -3.0]], 1, -3.0),
+    ([[0.1, 2.9], [-2.5, 0.0]], 0, 2.9),
+])
+def test_worst_range_sample_in_both_orders(rows, sample, value):
+    result = model.Yield(i0=np.zeros(2), codes=np.zeros(2, dtype=int), error27=np.zeros(2),
+                         range_errors=np.array(rows))
+    assert result.worst_range() == (sample, value)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ModelError):
+        model.worst_index(np.zeros((0, 3)))
+
+
+# BENCH HELPERS
+
+def test_netlist_groups_by_nodes_and_sizes():
+    text = (CASES / "cells.spice").read_text()
+    groups, kinds = mos_groups(text, "tektrim_core")
+    assert groups == [["xp1_00", "xp1_01"], ["xp2_00"], ["xm1"], ["xm2"]]
+    assert kinds == ["sg13_lv_pmos", "sg13_lv_pmos", "sg13_lv_nmos", "sg13_lv_nmos"]
+
+
+def test_netlist_lists_the_core_resistors():
+    text = (CASES / "cells.spice").read_text()
+    assert [(name, kind) for name, _, kind in instances(text, "tektrim_core", ("rsil", "rppd"))] == [
+        ("xr1", "rsil"), ("xr5", "rppd")]
+
+
+def test_sink_segments_by_position():
+    text = (CASES / "cells.spice").read_text()
+    places = [sink_position(nodes) for _, nodes, _ in instances(text, "tektrim_sink_array", ("sg13_lv_nmos",))]
+    assert places == ["a top", "b middle", "c bottom"]
+
+
+def test_a_missing_subcircuit_fails():
+    with pytest.raises(ModelError):
+        mos_groups((CASES / "cells.spice").read_text(), "tektrim_mirror")
+    with pytest.raises(ModelError):
+        mos_groups((CASES / "cells.spice").read_text().replace(".ends tektrim_core", ""), "tektrim_core")
+
+
+def test_noise_density_is_read_on_log_scales():
+    frequency = np.logspace(-1, 5, 61)
+    density = 2e-9 * (frequency / 0.1) ** -0.5
+    spot = density_at(frequency[::3], density[::3], 1e3)
+    assert spot == pytest.approx(2e-9 * 1e-2, rel=1e-9)
+
+
+def test_noise_density_outside_the_sweep_fails():
+    with pytest.raises(ModelError):
+        density_at([1.0, 10.0], [1e-12, 1e-12], 1e3)
+    with pytest.raises(ModelError):
+        density_at([1.0, 10.0], [1e-12, 0.0], 5.0)
+
+
+def test_resistor_noise_share():
+    resistors = {"xr1": ("rsil", 1e-10, 1e-11), "xr5": ("rppd", 2e-10, 0.0)}
+    assert check_resistor_noise(resistors, 1e-9) == pytest.approx(100 * (1e-20 + 1e-22 + 4e-20) / 1e-18)
+
+
+@pytest.mark.parametrize("resistors", [
+    {"xr1": ("rsil", 1e-10, 1e-11), "xr5": ("rppd", 0.0, 1e-11)},
+    {"xr1": ("rsil", 1e-10, 1e-11)},
+])
+def test_silent_or_missing_poly_resistor_fails(resistors):
+    with pytest.raises(ModelError):
+        check_resistor_noise(resistors, 1e-9)

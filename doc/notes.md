@@ -92,7 +92,8 @@ deck:
 
 Solver options were each timed with one `signoff sim` steps run at typical beside a loaded sign-off run (42 s with
 noopiter, which skips the first Newton attempt): KLU 99 s, source stepping in place of gmin stepping (gminsteps=0)
-69 s, gminfactor=100 47 s and rshunt=1e12 59 s. Each still needed a stepping fallback at all 32 points and gave the same
+69 s, gminfactor=100 47 s and rshunt=1e12 59 s.
+The older spice3 gmin stepping (gminsteps=3 and 10) failed at every point and fell through to source stepping, 92 s. Each still needed a stepping fallback at all 32 points and gave the same
 steps to within 0.001 %, so none was kept.
 
 The full set of about 1,300 node voltages from a previous run converges in 4 iterations, so the difficulty lies in
@@ -139,6 +140,123 @@ rules`). The clean drawing gives lu_b_um 16.76 and wide_space_errors 0. The plan
 tests/faults/wide_spine_spacing.patch draws the Metal3 spine at the narrow spacing throughout and gives
 wide_space_errors 4 with lu_b_um unchanged (layout/rules.py on the patched drawing).
 
+## Model
+
+tektrimref/model.py states the output as Ibase(T, V) (1 + t (Sp wp - Sn wn)/64) plus the leakage of the off units,
+with Ibase(T, V) = I0 (1 + a1 dT + a2 dT^2)(1 + s dV), a weight for each bit on each side, one temperature term for
+each side's weights, a leakage per off unit that is exponential in temperature, a transfer t of a step at x to the
+output, and a compression term for the sink bits (each loses c ln(N_on / n_bit) as more sink units switch on). The
+model bench (tektrimref/model_bench.py) fits them from its own block runs at the corner that it runs at:
+
+- the reference block (start-up, core and the drawn array with every array pin low through kit buffers) for Ibase
+  over -40, 27 and 125 C and 1.08 to 1.32 V, and vbp and vbn;
+- the mirror's schematic for x, vcp and the transfer t (1.5 uA injected at x each way);
+- the two arrays' schematics, with vbp, vcp and x held, one pin on at a time, all pins off, and all sink pins on;
+- perturbation runs of each MOS group of the core and mirror and of the bit-8 units, each term (delvto, factuo, w,
+  l) weighted by the kit's sigma for it, for the Ibase spread and the unit sigmas.
+
+It then simulates the whole circuit on all 32 codes and prints agree_pct. Figures of `signoff sim
+signoff/tektrimref.toml model --corner C` (the three corners side by side, 2.6 to 3.0 minutes each):
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| agree_pct, 32 codes at 27 C, 1.2 V | 0.0120 % | 0.0093 % | 0.0169 % |
+| range_agree_pct, trimmed code at the trim_range extremes | 0.107 % | 0.122 % | 0.118 % |
+| I0 | 10.265 uA | 8.801 uA | 12.217 uA |
+| a1, a2 | 162.2 ppm/K, 0.683 ppm/K^2 | 188.4, 0.472 | 145.2, 0.865 |
+| s | 3.10 %/V | 3.33 %/V | 2.95 %/V |
+| sink weights, bits 1, 2, 4, 8 | 1.0105, 2.0182, 4.0302, 8.0461 | 1.0125 to 8.0643 | 1.0074 to 8.0182 |
+| sink temperature term | -17.5 ppm/K | -6.1 ppm/K | -65.5 ppm/K |
+| off-leakage per unit at 125 C, source and sink | 85 and 477 pA | 54 and 151 pA | 185 and 1,416 pA |
+| sigma of Ibase, of a source unit, of a sink unit | 1.11, 1.21, 1.33 % | 1.13, 1.27, 1.41 % | 1.09, 1.14, 1.25 % |
+| output noise at 1 kHz (.noise estimate) | 20.2 pA/rtHz | 18.4 pA/rtHz | 22.7 pA/rtHz |
+| integrated noise, 0.1 Hz to 100 kHz (.noise estimate) | 2.85 nA rms | 2.60 nA rms | 3.16 nA rms |
+| share of noise power from rsil and rppd | 7.6 % | 7.8 % | 7.4 % |
+| share of 10,000 samples inside 2 % at 27 C, 1.2 V | 100 % | 100 % | 100 % |
+| share inside 7 % over the range | 100 % | 100 % | 100 % |
+| worst sample at 27 C, over the range | +0.87 %, +3.47 % | -0.77 %, +3.43 % | -1.01 %, +3.78 % |
+
+The model's Ibase sigma at typical (1.11 %) matches that of the 40 transistor samples of trim_27c (1.11 %). The
+yield seeds are 1027, 2027 and 3027. The planted fault tests/faults/sink_extra_unit_gate.patch takes the extra sink
+unit's gates from bit 0's gate net in the schematic, which the drawn array does not share. The block runs then fit
+no weight to snx and two units to sn0, and agree_pct becomes 1.62 % at typ and 1.92 % at fast, with its miss at code
+-1 (`signoff sim` from a patched copy).
+
+- **Sink weights taken one bit at a time.** As more sink units switch on, their common drain falls and each unit
+  weakens (1.0105 for one unit, 1.0058 a unit in bit 8 at typ), and x rises with the output, which takes about
+  0.16 % off every step. The first model missed by 0.142, 0.115 and 0.185 % at code -16. The transfer and sink
+  compression terms, each fitted from its own block run, bring the miss to 0.012, 0.009 and 0.017 %.
+- **Probes on the drawn array's inner nets.** Under a schematic slip LVS no longer matches and the extracted nets
+  lose their names (x became net_32_36_73_51), so a node set on xarray.x stops the deck. The model bench takes x and
+  vcp from the mirror's block run and sets nodes on top-level nets only. tb/nodeset.sp still names xarray.x, so
+  trim, trim_range and steps would stop under such a slip, which is a failed run, never a pass.
+- **.noise without an AC input.** ngspice stopped with too many iterations when the input source had no AC value.
+  vsup now carries `ac 1`, and the whole-circuit deck of the model saves every vector.
+- **libngspice started twice.** A second ngSpice_Init in one process lost the OSDI models, so every deck of the
+  model bench shares one session and is sourced after remcirc.
+- **Perturbations at the wrong temperature.** The first unit perturbations ran at the node voltages of 125 C and gave
+  a source unit gm/ID of 13.5 and unit sigmas of 1.43 and 1.56 %, against 11.2, 1.21 and 1.33 % at 27 C.
+- **A dead bit stopped the fit.** The weights' temperature term was divided by each weight, so the planted fault
+  ended in an error instead of a missed row. It is now one least-squares fit over all bits.
+
+## Production trim table
+
+`make trim-table` runs the model bench at typ, slow and fast (`signoff sim signoff/tektrimref.toml model --corner
+typ,slow,fast -j 3 --out build/trim_table`, 142 s) and writes tektrimref/trim_table.csv with tektrimref/trim_table.py.
+Each band of the code-00000 current at 27 C and 1.2 V gets the code whose output, by the model's weights averaged
+over the three corners, lies closest to 10 uA. Production measures code 00000, starts at the band's code and steps
+to the neighbour while the error falls. The script checks this procedure against the closest-code search over all
+32 codes for every one of the 10,000 samples that the model's yield draws at each corner (same seeds):
+
+| Corner | Same code as the closest-code search | Start already the closest code | Measurements a part, mean and most |
+|---|---|---|---|
+| typ | 100 % | 98.2 % | 2.84, 4 |
+| slow | 100 % | 97.0 % | 3.03, 4 |
+| fast | 100 % | 90.9 % | 3.09, 4 |
+
+The start from ideal unit weights, which the trim bench uses, also ends at the closest code for every sample. Its
+start is already the closest code for 97.9, 96.7 and 91.3 % of the samples, with the same mean and most
+measurements (a scratch run of the same samples through trim.closest_code with its default start). Since R-12 the
+sink units run within about 1 % of the source units, so the table gains little over the ideal start. It keeps the
+production procedure tied to the fitted weights should they move.
+
+## Decoder logic and flow
+
+The logic bench (`signoff sim signoff/tektrimref.toml logic`, 2 s) maps rtl/trim_decoder.sv afresh with Yosys in its
+run folder and runs tb/trim_decoder_tb.sv in Icarus on the RTL and on the mapped netlist with the kit's cell models.
+The testbench works out Sp, Sn and k from the trim equations for all 32 words with reset released and held, and
+holds reset low with the word all unknown and with each bit unknown alone (145 vectors in all). Both runs give 0
+failures and 0 unknown outputs. The planted fault tests/faults/decoder_sign_unmasked_source.patch drops the sign
+mask on the source side, so every negative code gives k = -1, and the bench counts 30 failures in each run.
+
+- **$isunknown in Icarus.** Icarus returns 1 from `$isunknown` for any argument other than a plain variable or bit
+  select, even with every bit known, so the first testbench failed all 64 words. The check now uses the reduction
+  XOR (`(^bits) === 1'bx`).
+- **Reset with an unknown word.** The mapped decoder is nine sg13g2_and2_1 and one sg13g2_nor2b_1, which gates the
+  source side with rst_n, so every output is a known 0 while reset is held.
+- iverilog warns that specify blocks with edge-sensitive paths are not supported in the kit's cell models. Specify
+  blocks are not simulated without -gspecify, so the warning does not bear on the result.
+
+The flow bench (`signoff sim signoff/tektrimref.toml flow`, 73 s with two cores) takes the decoder through the
+stock OpenROAD flow of the ihp-sg13g2 platform with flow/config.mk, then times the routed block with its extracted
+parasitics at the slow and fast Liberty corners with a 5 % derate (flow/timing.tcl). A virtual 50 MHz clock stands
+for the register that writes the trim word, with 30 % of the period at each end (flow/constraint.sdc). Setup slack
+is 6.425 ns (slow), hold slack 1.421 ns (fast), with 26 constrained paths at each corner and check, reaching all nine
+outputs, and no routing, antenna, slew, capacitance or fanout violation.
+
+- **Power grid stopped the floorplan (PDN-0185).** Each TopMetal1 and TopMetal2 strap pair of the stock grid needs
+  53.6 um of core, so 21.6 and 30.24 um cores stopped at the grid step. The core is now 54.24 by 56.7 um inside an
+  89.76 by 94.5 um die, which leaves room for the supply rings.
+- **OpenSTA crash.** `sta::max_fanout_violation_count` crashed when it ran before any check report, so
+  flow/timing.tcl reports the check types first.
+- **Density rules.** The flow's own KLayout deck gives 15 errors on the final GDS, every one a global or 800 um
+  window density rule that a 90 um block cannot meet alone. The kit's full deck gives 0 errors with antenna checks on
+  and density off (`run_drc.py --no_density --antenna`, run once outside the bench). Density is left to chip-level
+  fill and is not counted in flow.violations.
+- The kit's slow cell corner is 1.08 V at 125 C and its fast corner 1.32 V at -40 C, the opposite temperature pairing
+  to the analog corners. These are the only 1.08 and 1.32 V cell views in the kit. The flow extracts one RC corner
+  and both timing corners use it.
+
 ## Open points
 
 - The decoder leaks 1.1 nA at typical and 27 C, inside its 10 nA budget, but 160 to 270 nA at fast and 125 C
@@ -160,6 +278,9 @@ schematic column, four such commands at a time on 8 cores. The start-up bench ma
 | compliance | 3.2 s | 4.9 s | 3 |
 | startup, six runs | 419 s | 626 s | 14, and the planted start-up fault |
 | array (tektrim_array configuration) | | 39 s | 3 |
+| model | | 139 s | 3, and the planted model fault (3) |
+| logic | 2 s | | 1, and the planted logic fault |
+| flow | 73 s | | 1 |
 
 Within a start-up run the 10 us ramp at 125 C is the longest (175 s schematic, 277 s extracted), because the
 transient step is a thousandth of the ramp. The steps bench holds most of the sign-off's CPU time, because each of
@@ -181,5 +302,6 @@ The steps runs are bound by the gmin fallback of their 32 operating points (R-17
 by the transient step. One start-up run at typical, 125 C and a 10 us ramp took 310 s with the step held to a
 thousandth of the ramp and 92 s with a largest step of a hundredth of the ramp and 50 ns in the code-change runs, and
 gave the same figures to 0.006 us and 0.001 uA (settle_us 0.5024 and 0.5084 us, idd_max_ua 23.436 and 23.437 uA,
-code_settle_us 1.8893 and 1.8876 us; scratch `signoff sim` runs of the extracted deck).
+code_settle_us 1.8893 and 1.8876 us; scratch `signoff sim` runs of the extracted deck). The start-up deck now takes
+the larger step.
 
