@@ -32,7 +32,12 @@ vb0 b0_in 0 pwl(0 {bit(code_start,0)*vstart} {tramp} {bit(code_start,0)*vdd} {tc
 set wr_singlescale
 set wr_vecnames
 let step = ramp_seconds / 1000
+* the largest step is a hundredth of the ramp, but at most 1 us: the 1 ms ramp stopped with a
+* timestep too small at slow, -40 C on 10 us steps
 let longest = ramp_seconds / 100
+if longest > 1u
+  let longest = 1u
+end
 let stop = ramp_seconds + 60u
 
 * START-UP AT THE TWO ENDS OF THE CODE RANGE

@@ -35,12 +35,14 @@ All decoder outputs are low while rst_n is low, which leaves the untrimmed Ibase
 ## Results
 
 All figures below come from one `signoff run signoff/tektrimref.toml`, made by .ci/run on a clean clone of the
-commit that drew the core (wall time 2,993 s), at the corners typ (tt, 1.2 V, 27 C), slow (ss with wcs passives,
+commit that added the model, the logic bench and the flow (wall time WALLTIME), at the corners typ (tt, 1.2 V, 27 C), slow (ss with wcs passives,
 1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V, 125 C), with the conditions and mismatch samples that each row
 of the specification asks for. Every bench simulates tektrim_array extracted from its layout (capacitance only) and
 the start-up, core and decoder as schematics. The netlist column of spec/values.csv therefore says schematic for
 every transistor row, since signoff names a deck extracted only when all of its blocks are drawn, and the
-specification draws tektrim_array alone. The two rule rows are measured on the drawn GDS.
+specification draws tektrim_array alone. The model row compares the model bench's fit with the same transistors.
+The logic rows come from Icarus on the RTL and on the mapped decoder, the flow rows from the kit's OpenROAD flow, and
+the two rule rows from the drawn GDS.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
@@ -53,7 +55,12 @@ specification draws tektrim_array alone. The two rule rows are measured on the d
 | Settling after a 10 us supply ramp, -40 and 125 C | 20 us | 3.88 us (slow, 125 C) | met |
 | Settling after a 1 ms supply ramp, -40 and 125 C | 20 us | 0 us | met |
 | Supply current at typical, start-up included | 60 uA | 22.8 uA | met |
-| Model against transistors, 32 codes | 0.4 % | | model not built |
+| Model against transistors, 32 codes at 27 C, 1.2 V | 0.4 % | 0.017 % (fast) | met |
+| Decoder against the trim equations, RTL and mapped netlist | 0 failures | 0 | met |
+| Unknown decoder outputs under reset with an unknown word | 0 | 0 | met |
+| Decoder setup slack, slow and fast, 5 % derate | at least 0 ns | 6.425 ns (slow) | met |
+| Decoder hold slack, slow and fast, 5 % derate | at least 0 ns | 1.421 ns (fast) | met |
+| Decoder routing and rule violations | 0 | 0 | met |
 | Latch-up tie distance (LU.b), drawn core | 20 um | 16.76 um | met |
 | Spacings beside wide metal below the rule, drawn core | 0 | 0 | met |
 
@@ -63,8 +70,13 @@ The plot is drawn by `make plots` from the steps runs of the same sign-off run, 
 at 27 C and 1.2 V of 10.26 uA at typical, with a mismatch sigma of 1.11 % (40 samples, mean 10.27 uA), and 8.81 and
 12.23 uA mean at slow and fast. The mean sink-to-source unit ratio over the 40 samples is 1.0034, 1.0056 and 1.0006
 at typ, slow and fast. The start-up deck also times a code change across a major carry (00111 to 01000 and 10111 to
-11000), which settles to 1 % within 1.38 to 2.17 us at every corner and temperature end. That is the production test
+11000), which settles to 1 % within 1.37 to 2.16 us at every corner and temperature end. That is the production test
 time per code.
+
+The model bench of the same run fits the model at each corner from its own block runs and draws 10,000 samples with
+the kit's four mismatch terms. Every sample trims inside 2 % at 27 C and 1.2 V (worst -1.01 %, fast) and stays inside
+7 % over the range (worst +3.78 %, fast). Its .noise estimate of the output noise is 18 to 23 pA/rtHz at 1 kHz and
+2.6 to 3.2 nA rms from 0.1 Hz to 100 kHz. doc/datasheet.md gives the curves, pins and production trim.
 
 ## Blocks
 
@@ -110,19 +122,33 @@ make trim    # trims the reference at the typical corner and prints the code, Ib
 make test    # pytest, then signoff run on every configuration in signoff/, the open items and the wall time
 ```
 
-`make trim` prints `code` (the signed code k), `i0_ua` (Ibase, the code-00000 current) and `err27_pct`. `make gmid`
-writes the gm/ID tables of the devices used to build/gmid/ and doc/plots/gmid.png.
+`make trim` prints `code` (the signed code k), `i0_ua` (Ibase, the code-00000 current) and `err27_pct`. Other
+targets:
+
+| Target | Does |
+|---|---|
+| `make trim-table` | runs the model bench at typ, slow and fast and writes the production trim table tektrimref/trim_table.csv (generated, committed) with its check |
+| `make flow` | takes the decoder through the kit's stock OpenROAD flow and times it at slow and fast |
+| `make plots` | draws the datasheet's curves in doc/plots from the last `make test` |
+| `make layout-plot` | draws doc/plots/layout.png |
+| `make gmid` | writes the gm/ID tables of the devices used to build/gmid/ and doc/plots/gmid.png |
+
+The flow needs OpenROAD-flow-scripts under FLOW_HOME and the logic bench Icarus Verilog, both installed here. The
+datasheet is doc/datasheet.md.
 
 ## Sign-off
 
 The project needs the `signoff` command, installed on this machine, which judges every row of the specification.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in signoff/pending, which lists every figure not met and every part not built yet (the model, the logic bench
-and flow, the production trim table, and the planted faults still to come).
+stands in signoff/pending, which lists every figure not met and every part not built yet. One row stands there
+now. signoff holds array_steps in the tektrim_array configuration to every block of its deck being drawn, while the
+specification draws tektrim_array alone, so that row stays open with the reason starting 'tool:', and the schematic
+item array_steps/schematic, which simulates the drawn array, stands in for it.
 
 ## Files
 
-ip/ blocks, rtl/ decoder and its netlist generator, layout/ drawing and rule scripts, tb/ decks, the bench harness and
-the crossing corners, tektrimref/ measurement code,
-trim benches and gm/ID tables, signoff/ configuration, copied limits and open items, tests/ pytest cases, inputs
-and planted faults, doc/ design review, design notes and plots.
+ip/ blocks, rtl/ decoder and its netlist generator, layout/ drawing and rule scripts, flow/ the decoder's OpenROAD
+configuration and timing script, tb/ decks, the bench harness, the decoder's testbench and the crossing corners,
+tektrimref/ measurement code, trim benches, the model and its bench, the trim table and its generator, the logic and
+flow benches and the gm/ID tables, signoff/ configuration, copied limits and open items, tests/ pytest cases, inputs
+and planted faults, doc/ datasheet, design review, design notes and plots.

@@ -303,5 +303,7 @@ by the transient step. One start-up run at typical, 125 C and a 10 us ramp took 
 thousandth of the ramp and 92 s with a largest step of a hundredth of the ramp and 50 ns in the code-change runs, and
 gave the same figures to 0.006 us and 0.001 uA (settle_us 0.5024 and 0.5084 us, idd_max_ua 23.436 and 23.437 uA,
 code_settle_us 1.8893 and 1.8876 us; scratch `signoff sim` runs of the extracted deck). The start-up deck now takes
-the larger step.
+the larger step, but at most 1 us. With 10 us steps on the 1 ms ramp the slow run at -40 C stopped with a timestep
+too small at 329 us, on the supply node, in the first sign-off run after the change. With the 1 us cap the 1 ms runs
+take the same steps as before.
 
