@@ -35,7 +35,7 @@ All decoder outputs are low while rst_n is low, which leaves the untrimmed Ibase
 ## Results
 
 All figures below come from one `signoff run signoff/tektrimref.toml`, made by .ci/run on a clean clone of the
-commit that added the model, the logic bench and the flow (wall time WALLTIME), at the corners typ (tt, 1.2 V, 27 C), slow (ss with wcs passives,
+commit that added the model, the logic bench and the flow (wall time 2,078 s), at the corners typ (tt, 1.2 V, 27 C), slow (ss with wcs passives,
 1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V, 125 C), with the conditions and mismatch samples that each row
 of the specification asks for. Every bench simulates tektrim_array extracted from its layout (capacitance only) and
 the start-up, core and decoder as schematics. The netlist column of spec/values.csv therefore says schematic for
@@ -140,8 +140,9 @@ datasheet is doc/datasheet.md.
 
 The project needs the `signoff` command, installed on this machine, which judges every row of the specification.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in signoff/pending, which lists every figure not met and every part not built yet. One row stands there
-now. signoff holds array_steps in the tektrim_array configuration to every block of its deck being drawn, while the
+stands in signoff/pending, which lists every figure not met and every part not built yet. The last run ended
+SIGNOFF PASS for tektrimref, with all four planted faults caught, and SIGNOFF OPEN for tektrim_array. One row stands
+in signoff/pending now. signoff holds array_steps in the tektrim_array configuration to every block of its deck being drawn, while the
 specification draws tektrim_array alone, so that row stays open with the reason starting 'tool:', and the schematic
 item array_steps/schematic, which simulates the drawn array, stands in for it.
 

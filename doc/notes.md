@@ -307,3 +307,12 @@ the larger step, but at most 1 us. With 10 us steps on the 1 ms ramp the slow ru
 too small at 329 us, on the supply node, in the first sign-off run after the change. With the 1 us cap the 1 ms runs
 take the same steps as before.
 
+The first .ci/run after the model, logic and flow were added (clean clone, empty HOME) took 2,001 s and failed, because
+the 1 ms start-up run at slow and -40 C stopped with a timestep too small (see above). With the step capped at 1 us
+the next .ci/run on a clean clone was green in 2,078 s: SIGNOFF PASS for tektrimref with all 17 rows met and all four
+planted faults caught (startup_pulldown, wide_spine_spacing, decoder_sign_unmasked_source and sink_extra_unit_gate,
+290 s), and SIGNOFF OPEN for tektrim_array with only array_steps open (the 'tool:' row of signoff/pending). The
+rows of tektrimref took 1,696 s, most of it the 120 steps runs, whose operating points all take the gmin fallback
+(R-17 above). That is over the 30 minutes aimed at. None of the solver options tried above shortens the steps runs,
+and the specification fixes their number, so the wall time stands as measured.
+
