@@ -1,8 +1,21 @@
 import math
+import os
 
 import numpy
 
 TARGET = 10e-6
+
+
+class BenchError(ValueError):
+    """A bench that cannot run: a missing setting, tool, file or result."""
+
+
+def setting(name):
+    """An environment variable that a bench needs; unset or empty is an error."""
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
 
 
 class NotSettled(ValueError):

@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .figures import finite
+from .figures import BenchError, finite, setting
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
@@ -25,15 +25,8 @@ ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ANTENNA_COUNT = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 
 
-class FlowError(Exception):
+class FlowError(BenchError):
     pass
-
-
-def setting(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise FlowError(f"{name} is not set")
-    return value
 
 
 def read(path):

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .figures import BenchError, setting
+
 ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "tb" / "trim_decoder_tb.sv"
 TOP = "trim_decoder_tb"
@@ -19,17 +21,6 @@ END = "end of trim_decoder_tb"
 
 # 32 words with reset released, 32 with reset held, the all-unknown word, 16 words for each unknown bit
 VECTORS = 32 + 32 + 1 + 5 * 16
-
-
-class BenchError(Exception):
-    pass
-
-
-def setting(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def tool(name):

@@ -1,23 +1,11 @@
-import os
 import subprocess
 import sys
 from pathlib import Path
 
-from .figures import finite
+from .figures import BenchError, finite, setting
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURES = ("lu_b_um", "wide_space_errors")
-
-
-class BenchError(Exception):
-    pass
-
-
-def setting(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def run(command, name):

@@ -1,9 +1,8 @@
-import os
 import sys
 from pathlib import Path
 
 from . import code
-from .figures import TARGET, finite
+from .figures import TARGET, finite, setting
 from .spice import Session, SpiceError
 
 PINS = ("vb4", "vb3", "vb2", "vb1", "vb0")
@@ -28,13 +27,6 @@ vb0 b0_in 0 0
 .save vamm#branch vsup#branch
 .end
 """
-
-
-def setting(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise SpiceError(f"{name} is not set")
-    return value
 
 
 def ideal_start(first, target=TARGET):
