@@ -253,10 +253,7 @@ class Simulator:
         return self.parameter(name, "w"), self.parameter(name, "l"), self.parameter(name, "mult")
 
     def vector(self, name):
-        info = self.session.library.ngGet_Vec_Info(name.encode())
-        if not info or not info.contents.real or info.contents.length < 1:
-            raise SpiceError(f"vector {name} is missing")
-        values = np.array(info.contents.real[:info.contents.length])
+        values = np.array(self.session.points(name))
         if not np.all(np.isfinite(values)):
             raise SpiceError(f"vector {name} is not finite")
         return values

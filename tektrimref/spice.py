@@ -126,12 +126,16 @@ class Session:
             raise SpiceError(f"{text}: {summary(found)}")
         return lines
 
-    def value(self, name):
-        """Last point of a real vector of the current plot."""
+    def points(self, name):
+        """Every point of a real vector of the current plot."""
         info = self.library.ngGet_Vec_Info(name.encode())
         if not info or not info.contents.real or info.contents.length < 1:
             raise SpiceError(f"vector {name} is missing")
-        number = info.contents.real[info.contents.length - 1]
+        return info.contents.real[:info.contents.length]
+
+    def value(self, name):
+        """Last point of a real vector of the current plot."""
+        number = self.points(name)[-1]
         if not math.isfinite(number):
             raise SpiceError(f"vector {name} is {number}")
         return number
