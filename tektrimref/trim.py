@@ -34,14 +34,15 @@ def ideal_start(first, target=TARGET):
     return round(64 * (target / first - 1))
 
 
-def closest_code(measure, target=TARGET, start=ideal_start):
+def closest_code(measure, target=TARGET, start=None):
     """Production trim: predict from code 0, then walk while the error falls.
 
-    measure(k) returns the output current at signed code k, and start(current at code 0) the first code tried.
-    Returns (k, current at k, current at code 0).
+    measure(k) returns the output current at signed code k, and start(current at code 0), where given, the first
+    code tried in place of the ideal-weight prediction. Returns (k, current at k, current at code 0).
     """
     measured = {0: measure(0)}
-    best = min(max(start(measured[0]), code.LOWEST), code.HIGHEST)
+    first = ideal_start(measured[0], target) if start is None else start(measured[0])
+    best = min(max(first, code.LOWEST), code.HIGHEST)
     if best not in measured:
         measured[best] = measure(best)
 

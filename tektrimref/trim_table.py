@@ -5,7 +5,7 @@ import numpy as np
 
 from . import code, model
 from .figures import TARGET
-from .trim import closest_code, ideal_start
+from .trim import closest_code
 
 CORNERS = ("typ", "slow", "fast")
 HEADER = """\
@@ -74,7 +74,7 @@ def check(table, samples):
         best = exhaustive(row)
         same += k == best
         first_hit += start(first) == best
-        ideal_same += closest_code(lambda j, row=row: row[j - code.LOWEST], start=ideal_start)[0] == best
+        ideal_same += closest_code(lambda j, row=row: row[j - code.LOWEST])[0] == best
         worst_gap = max(worst_gap, 100 * (abs(current - TARGET) - abs(row[best - code.LOWEST] - TARGET)) / TARGET)
         measurements.append(len(calls))
     count = len(samples)
