@@ -56,7 +56,7 @@ review of the first circuit added R-12 to R-19.
      - Summed off-leakage budget of 1 % of Ibase at fast and 125 C. The 0.6/14 unit leaks 3.8 nA (2 % of a unit, scratch device run at fast and 125 C, schematic),
        so 16 off units take about 0.5 % of Ibase and the stack of shorter segments was not needed.
      - trim_range at 125 C and steps at the fast corner. The model bench fits an off-leakage term per unit that is
-       exponential in temperature, 1.42 nA per off sink unit at fast and 125 C, so 16 off units take 0.19 % of Ibase.
+       exponential in temperature, 1.42 nA per off sink unit at fast and 125 C (model bench of the sign-off run), so 16 off units take 0.19 % of Ibase.
      - yes
    * - DR-7
      - medium
@@ -102,13 +102,15 @@ review of the first circuit added R-12 to R-19.
        Ibase and the ratio's drift tilted the strongly negative codes over temperature.
      - Cascodes on the sink reference copy (xprc) and between x and the unit drains (xcs), so the diode and the units
        see matching drain voltages. Attempts and figures are in the design notes.
-     - steps bench prints unit_ratio at each corner (1.0012 to 1.0066 with the array extracted), trim_range
+     - steps bench prints unit_ratio at each corner (1.0012 to 1.0066 with the array extracted, from `signoff run
+       signoff/tektrim_array.toml` in the design notes), trim_range
      - yes
    * - R-13
      - medium
      - With ss transistors and bcs passives Ibase reached 12.65 uA, within 1.2 % of the 13.33 uA that code 11111
        brings to 10 uA with exact sink units.
-     - rsil segments at 260 um, typical Ibase 10.26 uA, about 3.9 and 4.2 % margins at 3 sigma.
+     - rsil segments at 260 um, typical Ibase 10.26 uA (trim bench of the sign-off run, extracted array), about 3.9
+       and 4.2 % margins at 3 sigma (design notes).
      - trim_27c prints i0_ua at 40 samples at every corner, crossing runs of ss with bcs and ff with wcs (design notes)
      - yes (crossings run once, outside CI)
    * - R-14
