@@ -56,7 +56,8 @@ review of the first circuit added R-12 to R-19.
      - Summed off-leakage budget of 1 % of Ibase at fast and 125 C. The 0.6/14 unit leaks 3.8 nA (2 % of a unit, scratch device run at fast and 125 C, schematic),
        so 16 off units take about 0.5 % of Ibase and the stack of shorter segments was not needed.
      - trim_range at 125 C and steps at the fast corner. The model bench fits an off-leakage term per unit that is
-       exponential in temperature, 1.42 nA per off sink unit at fast and 125 C (model bench of the sign-off run), so 16 off units take 0.19 % of Ibase.
+       exponential in temperature, 1.42 nA per off sink unit at fast and 125 C (model bench of the sign-off run),
+       so 16 off units take 0.19 % of Ibase.
      - yes
    * - DR-7
      - medium
