@@ -316,3 +316,8 @@ rows of tektrimref took 1,696 s, most of it the 120 steps runs, whose operating 
 (R-17 above). That is over the 30 minutes aimed at. None of the solver options tried above shortens the steps runs,
 and the specification fixes their number, so the wall time stands as measured.
 
+
+After small code clean-ups (one shared setting helper, vector reads in the session, the start prediction of
+closest_code), .ci/run on a clean clone with an empty HOME was green again in 2,312 s, with every figure of the
+README table unchanged to the printed digit and all four planted faults caught. The rows took 1,908 s this time
+against 1,696 s, for the same runs.
