@@ -46,10 +46,12 @@ test: setup decoder layout
 layout:
 	mkdir -p build/layout
 	$(PYTHON) layout/tektrim_array.py build/layout/tektrim_array.gds
+	$(PYTHON) layout/tektrim_bias.py build/layout/tektrim_bias.gds
 
 layout-plot:
 	mkdir -p build/layout doc/plots
 	$(PYTHON) layout/tektrim_array.py build/layout/tektrim_array.gds --png doc/plots/layout.png
+	$(PYTHON) layout/tektrim_bias.py build/layout/tektrim_bias.gds --png doc/plots/bias_layout.png
 
 # DECODER FLOW
 # the decoder through the kit's stock OpenROAD flow, timed at slow and fast

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each
 finding below came with a failing case worked by hand. A second reading of the plan added R-10 and R-11, and the
-review of the first circuit added R-12 to R-19.
+review of the first circuit added R-12 to R-19, and the review of the drawn core, the model and the plan beyond the
+specification added R-20 to R-25.
 "Runs yet" says whether the covering test or run is part of CI today.
 
 .. list-table::
@@ -48,8 +49,9 @@ review of the first circuit added R-12 to R-19.
      - medium
      - A bench on the drawn core alone must drive vbp and vbn from ideal sources and drops the core's mismatch.
      - The array bench is the whole circuit with only tektrim_array drawn and extracted.
-     - array_steps row of the tektrim_array configuration (tb/array.sp)
-     - yes (the row stands in signoff/pending, because signoff also wants the start-up, core and decoder drawn)
+     - array_steps row of the tektrim_array configuration (tb/array.sp), which lists only the drawn leaves and their
+       children and includes the decoder's schematic (R-20)
+     - yes
    * - DR-6
      - medium
      - Long NMOS sink units leak 1.4 to 4.8 % of a unit each when off at fast and 125 C.
@@ -155,4 +157,53 @@ review of the first circuit added R-12 to R-19.
      - The combinational decoder has no constrained path without a virtual clock, so the flow's slacks pass vacuously.
      - A virtual clock with input and output delays, and a flow bench that fails when no path is constrained.
      - flow bench, which prints constrained_paths (26 at each corner and check) and fails at zero
+     - yes
+   * - R-20
+     - high
+     - The 'tool:' row of signoff/pending was not a fault of signoff. The tektrim_array configuration listed the
+       start-up, core and decoder, which had no layout, so signoff held array_steps on the schematic.
+     - Each analog configuration lists only the drawn leaves with their layouts and their children. The decks include
+       the decoder's schematic themselves. The pending row is gone.
+     - `signoff run signoff/tektrim_array.toml` ends SIGNOFF PASS in .ci/run
+     - yes
+   * - R-21
+     - high
+     - A TC trim made before the magnitude trim and aimed at the 27 C reading leaves the magnitude code's units tilting
+       the output, about +1.3 % at -40 C at fast against a 0.75 % drift target.
+     - Magnitude first, then the TC code with that code applied and aimed at the minimax slope, then the magnitude
+       corrected by the level change per unit of c. Drift target +/-1.2 % (stretch 0.75 %), total +/-2.5 %.
+     - the trim bench of the second output, which belongs to later work
+     - no
+   * - R-22
+     - high
+     - A gate-switched enable on the bias tree moves the shared gate line by about 17 mV and the other outputs by 20 to
+       30 % for microseconds, and an off sink of matching size leaks about 0.2 uA at fast and 125 C.
+     - Sink devices stay on the line. A disabled output's current is steered into vdd through a second cascode while
+       its output cascode's gate goes to vss.
+     - the tree's enable bench, which belongs to later work
+     - no
+   * - R-23
+     - medium
+     - Every operating point started with itl1 plain Newton iterations before the gmin fallback, which left no CI time
+       for the second output and the tree.
+     - noopiter skips the plain attempt and gminfactor=3 takes smaller gmin steps, which cut one steps run by about
+       three times with the currents unchanged to 1.3e-6 (design notes). Newton from node sets or from the
+       neighbouring code still fails, so the fallback stays.
+     - doc/notes.md records each bench's one-run time before and after, .ci/run prints its wall time
+     - yes
+   * - R-24
+     - medium
+     - The tree's copy row holds 1,440 copies. With 0.4 % sigma and 0.3 % systematic error the 1.5 % limit lies 3
+       sigma out, so the row would pass in only a few percent of draws.
+     - Copy sigma at most 0.30 % and systematic error at most 0.2 %, about 7,400 um2 of sink gate.
+     - the tree's copy row with 40 samples at every corner, which belongs to later work
+     - no
+   * - R-25
+     - medium
+     - The deck test read the cells of the reference's configuration for every deck, so an analog deck that includes
+       the decoder's schematic would fail it, and each analog configuration that listed only its own leaf would
+       simulate the other drawn leaf as a schematic.
+     - The deck test reads the configuration that runs each deck, with every file that the deck includes. Every
+       configuration lists both drawn leaves with their layouts. tektrim_bias.limits.toml is locked beside the others.
+     - tests/test_decks.py, with its planted cases, and `signoff lock`
      - yes

@@ -73,9 +73,18 @@ xpc_0 vcn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
 xpc_1 vcn vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
 
 * NMOS PAIR
-* weak inversion (gm/ID 20 to 27), so dVgs = n Vt ln 8 and Ibase follows 1/R
-xm1 vbn vbn vss vss sg13_lv_nmos w=16u l=2u ng=2     ; 32 um2 for the 1.5 % sigma budget
-xm2 d2 vbn s2 vss sg13_lv_nmos w=16u l=2u ng=2 m=8   ; K = 8, 256 um2
+* weak inversion (gm/ID 20 to 27), so dVgs = n Vt ln 8 and Ibase follows 1/R. Nine equal
+* devices of 32 um2 each, m1 and the eight of m2, for the 1.5 % sigma budget and the
+* 3 x 3 common centroid of the layout
+xm1 vbn vbn vss vss sg13_lv_nmos w=16u l=2u ng=2
+xm2_0 d2 vbn s2 vss sg13_lv_nmos w=16u l=2u ng=2
+xm2_1 d2 vbn s2 vss sg13_lv_nmos w=16u l=2u ng=2
+xm2_2 d2 vbn s2 vss sg13_lv_nmos w=16u l=2u ng=2
+xm2_3 d2 vbn s2 vss sg13_lv_nmos w=16u l=2u ng=2
+xm2_4 d2 vbn s2 vss sg13_lv_nmos w=16u l=2u ng=2
+xm2_5 d2 vbn s2 vss sg13_lv_nmos w=16u l=2u ng=2
+xm2_6 d2 vbn s2 vss sg13_lv_nmos w=16u l=2u ng=2
+xm2_7 d2 vbn s2 vss sg13_lv_nmos w=16u l=2u ng=2
 
 * CASCODE
 * mda stacks on the diode m1 at a lower current density than mc2, so d2 sits 60 to
@@ -83,18 +92,36 @@ xm2 d2 vbn s2 vss sg13_lv_nmos w=16u l=2u ng=2 m=8   ; K = 8, 256 um2
 * into vcn, and that current reaches vbn through mda, which starts both the cascode
 * gate and the pair.
 xmda vcn vcn vbn vss sg13_lv_nmos w=1u l=1u
-xmc2 vbp vcn d2 vss sg13_lv_nmos w=4u l=1u m=16
+xmc2 vbp vcn d2 vss sg13_lv_nmos w=64u l=1u ng=16
 
 * RESISTOR
 * rsil at 3100 ppm/K against the pair's PTAT dVgs; the rppd share tilts the drift
-* upward at 125 C, and the flattest drift came at this smallest share
-xr1 s2 r1 vss rsil w=0.5u l=260u
-xr2 r1 r2 vss rsil w=0.5u l=260u
-xr3 r2 r3 vss rsil w=0.5u l=260u
-xr4 r3 r4 vss rsil w=0.5u l=260u
-xr5 r4 vss vss rppd w=0.5u l=1u
-
-* WIRE LOADS
-cw_vbn vbn vss 20f
-cw_vcn vcn vss 10f
+* upward at 125 C, and the flattest drift came at this smallest share.
+* The rsil string is 24 straight segments as drawn, each with its own heads (18 Ohm)
+* and its own draw; 42.22 um keeps the 14.07 kOhm of the four 260 um segments before.
+xr01 s2 r1 vss rsil w=0.5u l=42.22u
+xr02 r1 r2 vss rsil w=0.5u l=42.22u
+xr03 r2 r3 vss rsil w=0.5u l=42.22u
+xr04 r3 r4 vss rsil w=0.5u l=42.22u
+xr05 r4 r5 vss rsil w=0.5u l=42.22u
+xr06 r5 r6 vss rsil w=0.5u l=42.22u
+xr07 r6 r7 vss rsil w=0.5u l=42.22u
+xr08 r7 r8 vss rsil w=0.5u l=42.22u
+xr09 r8 r9 vss rsil w=0.5u l=42.22u
+xr10 r9 r10 vss rsil w=0.5u l=42.22u
+xr11 r10 r11 vss rsil w=0.5u l=42.22u
+xr12 r11 r12 vss rsil w=0.5u l=42.22u
+xr13 r12 r13 vss rsil w=0.5u l=42.22u
+xr14 r13 r14 vss rsil w=0.5u l=42.22u
+xr15 r14 r15 vss rsil w=0.5u l=42.22u
+xr16 r15 r16 vss rsil w=0.5u l=42.22u
+xr17 r16 r17 vss rsil w=0.5u l=42.22u
+xr18 r17 r18 vss rsil w=0.5u l=42.22u
+xr19 r18 r19 vss rsil w=0.5u l=42.22u
+xr20 r19 r20 vss rsil w=0.5u l=42.22u
+xr21 r20 r21 vss rsil w=0.5u l=42.22u
+xr22 r21 r22 vss rsil w=0.5u l=42.22u
+xr23 r22 r23 vss rsil w=0.5u l=42.22u
+xr24 r23 rp vss rsil w=0.5u l=42.22u
+xrp rp vss vss rppd w=0.5u l=1u
 .ends tektrim_core

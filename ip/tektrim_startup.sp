@@ -1,12 +1,15 @@
 .subckt tektrim_startup vdd vss vbp vcn
 
 * SENSE
-* a four-unit copy of the core current against a weak pull-down; once the core
+* a four-unit copy of the core current (0.65 uA) against a weak pull-down; once the core
 * conducts, sense rises to vdd and the pull-down alone sets the idle draw.
 * A single 0.15/40 device still carries 0.6 uA because the long-channel threshold
 * is low, so the pull-down is a stack of sixteen 0.15/10 segments (0.15/160 in all,
 * each inside the model range).
-xms1 sense vbp vdd vdd sg13_lv_pmos w=0.8u l=6u m=4    ; 0.65 uA
+xms1_0 sense vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xms1_1 sense vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xms1_2 sense vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xms1_3 sense vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
 xms2_00 sense vdd pd1 vss sg13_lv_nmos w=0.15u l=10u
 xms2_01 pd1 vdd pd2 vss sg13_lv_nmos w=0.15u l=10u
 xms2_02 pd2 vdd pd3 vss sg13_lv_nmos w=0.15u l=10u

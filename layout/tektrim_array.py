@@ -100,9 +100,9 @@ def check_centroid(rows, name, singles):
 
 
 class Drawing:
-    def __init__(self):
+    def __init__(self, name="tektrim_array"):
         self.library = gdstk.Library(unit=1e-6, precision=1e-9)
-        self.cell = self.library.new_cell("tektrim_array")
+        self.cell = self.library.new_cell(name)
         self.nplus = []   # N+ Activ outside NWell
         self.ptaps = []
         self.tracks = {}  # net -> list of (y, x0, x1, width)
@@ -264,7 +264,8 @@ class Drawing:
         return x0 + width / 2
 
     def grid(self, x, y, rows, cells, unit, pmos, dummy_net):
-        """Unit grid with a dummy ring, every row followed by its own channel."""
+        """Unit grid with a dummy ring, every row followed by its own channel.
+        A cell gives (drain, gate) or (drain, gate, source); unit["pattern"] spells its diffusions in d and s."""
         framed = ["D" * (len(rows[0]) + 2)] + ["D" + row + "D" for row in rows] + ["D" * (len(rows[0]) + 2)]
         ring_x, ring_y = x, y
         x += TIE + 1.0
@@ -278,14 +279,17 @@ class Drawing:
 
         # one ntap bar across the middle, since the ring alone is over 20 um from the centre rows (LU.a)
         middle = len(framed) // 2 if pmos else None
-        placed_all, levels, bar = [], [], None
+        placed_all, levels, bar, row_ys = [], [], None, []
         for index, row in enumerate(framed):
             row_y = y + index * pitch + (2 * 0.75 + TIE if bar is not None else 0)
+            row_ys.append(row_y)
             items = []
             for char in row:
-                drain, gate = cells[char]
-                source = dummy_net
-                if pmos:
+                drain, gate, *source = cells[char]
+                source = source[0] if source else dummy_net
+                if "pattern" in unit:
+                    sd = [drain if letter == "d" else source for letter in unit["pattern"]]
+                elif pmos:
                     sd = [source, drain]
                 elif char == "D":
                     sd = [drain, source, source, source]
@@ -308,7 +312,7 @@ class Drawing:
             self.tie_bar(ring_x, bar, right, bar + TIE, False)
         for level in levels:
             self.square(VIA1, ring_centre, level[dummy_net], VIA)
-        return dict(left=ring_x, right=right, low=ring_y, top=top_edge)
+        return dict(left=ring_x, right=right, low=ring_y, top=top_edge, rows=row_ys)
 
     def periphery_row(self, x, y, items):
         placed = self.row(x, y, items)
@@ -317,10 +321,10 @@ class Drawing:
         return placed, top
 
     # GLOBAL WIRING
-    def spine(self, x0):
+    def spine(self, x0, ports=PORTS):
         rows_of = {net: len(tracks) for net, tracks in self.tracks.items()}
-        nets = [net for net in PORTS if net in self.tracks]
-        missing = [net for net in PORTS if net not in self.tracks]
+        nets = [net for net in ports if net in self.tracks]
+        missing = [net for net in ports if net not in self.tracks]
         if missing:
             sys.exit(f"ports with no wire: {missing}")
         nets += sorted(net for net, count in rows_of.items() if count > 1 and net not in nets)
@@ -338,7 +342,7 @@ class Drawing:
             for track in self.tracks[net]:
                 track[1] = centre
                 self.square(VIA2, centre, track[0], VIA)
-            if net in PORTS:
+            if net in ports:
                 self.rect(METAL3_PIN, centre - width / 2, low, centre + width / 2, low + 1.0)
                 self.cell.add(gdstk.Label(net, (snap(centre), snap(low + 0.5)), layer=METAL3_PIN[0],
                                           texttype=METAL3_PIN[1]))
@@ -450,14 +454,15 @@ def draw():
     return drawing
 
 
-def plot(cell, path):
+def plot(cell, path, more=None):
+    """more adds layers, drawn between GatPoly and Metal1."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
 
     colours = {"NWell": (NWELL, "#c8c8c8", 0.5), "pSD": (PSD, "#f0d080", 0.3), "Activ": (ACTIV, "#30a030", 0.8),
-               "GatPoly": (GATPOLY, "#d03030", 0.8), "Metal1": (METAL1, "#3050d0", 0.35),
+               "GatPoly": (GATPOLY, "#d03030", 0.8), **(more or {}), "Metal1": (METAL1, "#3050d0", 0.35),
                "Metal2": (METAL2, "#a040c0", 0.35), "Metal3": (METAL3, "#20a0a0", 0.5)}
     figure, axes = plt.subplots(figsize=(7, 6), dpi=110)
     for name, (layer, colour, alpha) in colours.items():
@@ -471,7 +476,7 @@ def plot(cell, path):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title(f"tektrim_array, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    axes.set_title(f"{cell.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

@@ -1,5 +1,6 @@
-* tektrimref trim steps with the drawn array extracted, all 32 codes in signed order
+* tektrimref trim steps with both drawn blocks extracted, all 32 codes in signed order
 .include ../ip/tektrimref.sp
+.include ../ip/tektrim_decoder.sp
 .include harness.sp
 
 xbench supply rst_in b4_in b3_in b2_in b1_in b0_in iout tektrimref_bench

@@ -39,6 +39,20 @@ vsup supply 0 {{vdd}}
 rsource supply vdd 1
 vlow low 0 0
 {drivers}
+xbias vdd 0 vbp vbn tektrim_bias
+xarray vdd 0 vbp vbn iout sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 snx tektrim_array
+cline iout 0 1p
+vamm iout tree 0
+xload tree tektrimref_load
+.nodeset v(vbp)={{vdd-0.55}} v(vbn)=0.22
+"""
+
+# the drawn bias block's own schematic, for perturbations of its devices by name
+CORE = """\
+vsup supply 0 {{vdd}}
+rsource supply vdd 1
+vlow low 0 0
+{drivers}
 xstartup vdd 0 vbp vcn tektrim_startup
 xcore vdd 0 vbp vbn vcn tektrim_core
 xarray vdd 0 vbp vbn iout sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 snx tektrim_array
@@ -84,7 +98,7 @@ xsink vdd 0 vbp vcp x sn0 sn1 sn2 sn3 snx tektrim_sink_array
 # the whole circuit as the trim bench drives it, with its output current as a voltage for .noise
 WHOLE = """\
 .include {root}/ip/tektrimref.sp
-.nodeset v(xbench.xdut.vbp)={{vdd-0.55}} v(xbench.xdut.vbn)=0.22 v(xbench.xdut.vcn)=0.5
+.nodeset v(xbench.xdut.vbp)={{vdd-0.55}} v(xbench.xdut.vbn)=0.22
 
 xbench supply rst_in b4_in b3_in b2_in b1_in b0_in iout tektrimref_bench
 vamm iout tree 0
@@ -405,12 +419,16 @@ def whole_runs(whole):
 
 
 def noise_run(simulator, text):
-    """Output noise density at 1 kHz and integrated noise (A), and each core poly resistor's share."""
+    """Output noise density at 1 kHz and integrated noise (A), and each poly resistor's share, from the drawn
+    bias block's extracted resistors."""
     simulator.command(f"noise v(noise) vsup dec 10 {NOISE_START} {NOISE_STOP} 1")
     total = simulator.session.value("onoise_total")
     resistors = {}
-    for name, _, kind in instances(text, "tektrim_core", ("rsil", "rppd")):
-        parts = [simulator.session.value(f"onoise_total_n.xbench.xdut.xcore.{name}.nr1_body {part} noise")
+    # the layout's shorted dummy segments carry no signal
+    for name, nodes, kind in instances(text, "tektrim_bias", ("rsil", "rppd")):
+        if nodes[0] == nodes[1]:
+            continue
+        parts = [simulator.session.value(f"onoise_total_n.xbench.xdut.xbias.{name.lower()}.nr1_body {part} noise")
                  for part in RESISTOR_NOISE]
         resistors[name] = (kind, *parts)
     simulator.command("setplot noise1")
@@ -453,6 +471,9 @@ def fit(simulator, text):
 
     # REFERENCE BLOCK
     nodes, over_supply = reference_runs(simulator)
+    simulator.load("core", CORE.format(drivers=drivers(SOURCE_PINS + SINK_PINS, "low")))
+    simulator.set_temperature(27)
+    simulator.set_supply(1.2)
     core = group_sigmas(simulator, text, "tektrim_core", "xcore", output)
 
     # MIRROR BLOCK
@@ -514,7 +535,7 @@ def report_agreement(parameters, transistors, trimmed, at_range):
     codes = range(code.LOWEST, code.HIGHEST + 1)
     predicted = list(model.currents(parameters))
     measured = [transistors[k] for k in codes]
-    print("model against transistors at 27 C and 1.2 V (whole circuit, tektrim_array extracted):")
+    print("model against transistors at 27 C and 1.2 V (whole circuit, tektrim_array and tektrim_bias extracted):")
     for k, transistor, prediction in zip(codes, measured, predicted):
         print(f"  code {k:+3d}: transistors {transistor * 1e6:.4f} uA, model {prediction * 1e6:.4f} uA, "
               f"difference {100 * (prediction - transistor) / TARGET:+.4f} % of 10 uA")

@@ -49,7 +49,7 @@ def folders(bench, runs):
 # OUTPUT AGAINST CODE
 
 def steps_plot(runs, output):
-    figure, (axes,) = new_figure("Output against code at 1.08 V, -40 C\ntektrim_array extracted, sign-off run")
+    figure, (axes,) = new_figure("Output against code at 1.08 V, -40 C\nboth drawn blocks extracted, sign-off run")
     counts = {}
     for folder in folders("steps", runs):
         corner = corner_of(folder)
@@ -82,7 +82,7 @@ def range_points(folder):
 
 def trim_range_plot(runs, output):
     figure, (axes,) = new_figure("Trimmed error over temperature, trimmed at 27 C and 1.2 V\n"
-                                 "tektrim_array extracted, sign-off run")
+                                 "both drawn blocks extracted, sign-off run")
     for folder in folders("trim_range", runs):
         corner = corner_of(folder)
         for supply, points in sorted(range_points(folder).items()):
@@ -101,7 +101,7 @@ def trim_range_plot(runs, output):
 
 def startup_plot(runs, output):
     figure, (ramp, change) = new_figure("Start-up after a 10 us ramp and a code change 00111 to 01000\n"
-                                        "tektrim_array extracted, sign-off run", rows=2)
+                                        "both drawn blocks extracted, sign-off run", rows=2)
     for folder in folders("startup", runs):
         if "ramp_us_10_" not in folder.name + "_":
             continue
@@ -127,7 +127,7 @@ def startup_plot(runs, output):
 
 def compliance_plot(runs, output):
     figure, (axes,) = new_figure("Output against output voltage at 1.08 V, code 00000\n"
-                                 "tektrim_array extracted, sign-off run")
+                                 "both drawn blocks extracted, sign-off run")
     for folder in folders("compliance", runs):
         corner = corner_of(folder)
         table = read_table(folder / "compliance.dat", 2)

@@ -91,11 +91,15 @@ def compliance(folder):
 
 # START-UP AND CODE CHANGE
 
-def startup(folder):
+def startup(folder, code_changes=True):
+    """Settling and peak supply current of every start-up case, and settling after every code change.
+
+    The bias deck runs start-up cases alone, and must then hold no code case.
+    """
     text = read_log(folder)
     starts = records(text, "startup_case", 4)
     changes = records(text, "code_case", 3)
-    if not starts or not changes:
+    if not starts or bool(changes) != code_changes:
         raise ValueError(f"run.log holds {len(starts)} startup and {len(changes)} code cases")
     tags = [case[0] for case in starts + changes]
     for tag in tags:
@@ -119,8 +123,14 @@ def startup(folder):
         final = abs(finite(final, f"final current of {tag}"))
         code_settle.append(unsettled(tag, time, change, code_settle_us, time, current, change, final))
 
-    return [("settle_us", worst(settle)), ("idd_max_ua", max(supply)),
-            ("code_settle_us", worst(code_settle))]
+    figures = [("settle_us", worst(settle)), ("idd_max_ua", max(supply))]
+    if code_changes:
+        figures.append(("code_settle_us", worst(code_settle)))
+    return figures
+
+
+def bias(folder):
+    return startup(folder, code_changes=False)
 
 
 def unsettled(tag, time, start, measure, *arguments):
@@ -146,7 +156,7 @@ def trace(path, start, columns):
     return (time,) + tuple(numpy.abs(table[:, column]) for column in range(1, columns))
 
 
-POSTS = {"steps": steps, "compliance": compliance, "startup": startup}
+POSTS = {"steps": steps, "compliance": compliance, "startup": startup, "bias": bias}
 
 
 def main(arguments):

@@ -6,6 +6,7 @@ from .figures import BenchError, finite, setting
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURES = ("lu_b_um", "wide_space_errors")
+BLOCKS = ("tektrim_array", "tektrim_bias")
 
 
 def run(command, name):
@@ -33,20 +34,36 @@ def parse(text):
     return values
 
 
+def worse(measured):
+    """The larger of each figure over the blocks' measurements."""
+    measured = list(measured)
+    if not measured:
+        raise BenchError("no block was measured")
+    return {name: max(values[name] for values in measured) for name in FIGURES}
+
+
+def measure(folder, python, block):
+    """Draw one block afresh into the run folder and measure its GDS."""
+    # drawn here on every run, so a stale GDS cannot stand in for the script's own output
+    gds = folder.resolve() / f"{block}.gds"
+    gds.unlink(missing_ok=True)
+    script = f"layout/{block}.py"
+    run([sys.executable, script, str(gds)], script)
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise BenchError(f"{script} left no GDS at {gds}")
+    return parse(run([python, "layout/rules.py", str(gds)], f"layout/rules.py on {block}"))
+
+
 def main():
     folder = Path(setting("SIGNOFF_DIR"))
     python = setting("PYTHON_EXE")
     if not folder.is_dir():
         raise BenchError(f"{folder} is not a folder")
 
-    # drawn here on every run, so a stale GDS cannot stand in for the script's own output
-    gds = folder.resolve() / "tektrim_array.gds"
-    gds.unlink(missing_ok=True)
-    run([sys.executable, "layout/tektrim_array.py", str(gds)], "layout/tektrim_array.py")
-    if not gds.is_file() or gds.stat().st_size == 0:
-        raise BenchError(f"layout/tektrim_array.py left no GDS at {gds}")
-
-    values = parse(run([python, "layout/rules.py", str(gds)], "layout/rules.py"))
+    measured = {block: measure(folder, python, block) for block in BLOCKS}
+    for block, values in measured.items():
+        print(f"{block}: LU.b {values['lu_b_um']:.3f} um, {int(values['wide_space_errors'])} wide-metal errors")
+    values = worse(measured.values())
     print(f"lu_b_um = {values['lu_b_um']:.3f}")
     print(f"wide_space_errors = {int(values['wide_space_errors'])}")
 

@@ -164,6 +164,29 @@ def test_trace_that_stops_before_the_ramp_ends_fails(tmp_path):
         post.startup(folder)
 
 
+def without_code_cases(folder):
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace("code_case up 5e-6 1.015625e-05\n", ""))
+    (folder / "code_up.dat").unlink()
+    return folder
+
+
+def test_bias_cases_give_no_code_settling(tmp_path):
+    figures = post.bias(without_code_cases(copy_case(tmp_path, "startup")))
+    assert [name for name, _ in figures] == ["settle_us", "idd_max_ua"]
+    assert dict(figures)["settle_us"] == pytest.approx(3.7778, abs=1e-4)
+
+
+def test_bias_log_with_a_code_case_fails(tmp_path):
+    with pytest.raises(ValueError, match="code cases"):
+        post.bias(copy_case(tmp_path, "startup"))
+
+
+def test_startup_log_without_a_code_case_fails(tmp_path):
+    with pytest.raises(ValueError, match="code cases"):
+        post.startup(without_code_cases(copy_case(tmp_path, "startup")))
+
+
 # COMMAND LINE
 
 def run_post(name, folder):

@@ -6,6 +6,9 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from tektrimref.figures import BenchError
+from tektrimref.rules import worse
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "rules.py"
 
@@ -135,3 +138,17 @@ def test_bench_without_run_folder_fails():
                             capture_output=True, text=True, timeout=60)
     assert_fails(result)
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# WORSE OF THE TWO BLOCKS
+@pytest.mark.parametrize("first, second", [
+    ({"lu_b_um": 16.8, "wide_space_errors": 0.0}, {"lu_b_um": 14.7, "wide_space_errors": 4.0}),
+    ({"lu_b_um": 14.7, "wide_space_errors": 4.0}, {"lu_b_um": 16.8, "wide_space_errors": 0.0}),
+])
+def test_bench_takes_the_worse_block_for_each_figure(first, second):
+    assert worse([first, second]) == {"lu_b_um": 16.8, "wide_space_errors": 4.0}
+
+
+def test_bench_with_no_block_fails():
+    with pytest.raises(BenchError):
+        worse([])
