@@ -112,8 +112,9 @@ specification added R-20 to R-25.
      - medium
      - With ss transistors and bcs passives Ibase reached 12.65 uA, within 1.2 % of the 13.33 uA that code 11111
        brings to 10 uA with exact sink units.
-     - rsil segments at 260 um, typical Ibase 10.26 uA (trim bench of the sign-off run, extracted array), about 3.9
-       and 4.2 % margins at 3 sigma (design notes).
+     - rsil of 14.07 kOhm (four 260 um segments, drawn now as 24 segments of 42.22 um), typical Ibase 10.26 uA (trim
+       bench of the sign-off run, both blocks extracted). The 3-sigma margins of the crossing runs are in the design
+       notes.
      - trim_27c prints i0_ua at 40 samples at every corner, crossing runs of ss with bcs and ff with wcs (design notes)
      - yes (crossings run once, outside CI)
    * - R-14

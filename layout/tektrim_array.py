@@ -482,23 +482,29 @@ def plot(cell, path, more=None):
     plt.close(figure)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw tektrim_array into a GDS file.")
+def run(draw, size, more=None):
+    """Draw a block, check its LU.b and size, and write its GDS and, when asked, its plot."""
+    drawing = draw()
+    name = drawing.cell.name
+    parser = argparse.ArgumentParser(description=f"Draw {name} into a GDS file.")
     parser.add_argument("gds")
     parser.add_argument("--png")
     args = parser.parse_args()
 
-    drawing = draw()
     worst = drawing.lu_b()
     if worst > LU_B:
         sys.exit(f"LU.b: N+ Activ lies {worst:.2f} um from the nearest ptap, over {LU_B} um")
     (x0, y0), (x1, y1) = drawing.cell.bounding_box()
     print(f"size {x1 - x0:.2f} x {y1 - y0:.2f} um, LU.b {worst:.2f} um")
-    if x1 - x0 > 150 or y1 - y0 > 150:
-        sys.exit("the block exceeds 150 x 150 um")
+    if x1 - x0 > size or y1 - y0 > size:
+        sys.exit(f"the block exceeds {size:g} x {size:g} um")
     drawing.library.write_gds(args.gds)
     if args.png:
-        plot(drawing.cell, args.png)
+        plot(drawing.cell, args.png, more)
+
+
+def main():
+    run(draw, 150.0)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tektrim_array import (CNT, CNT_ENC, CONT, GATPOLY, LU_B, M1_STUB, METAL1, NWELL, NWELL_ENC, PSD, SPACE, TIE, TRACK,
-                           VIA, VIA_END, WIDE_SPACE, Drawing, check_centroid, plot)
+from tektrim_array import (CNT, CNT_ENC, CONT, GATPOLY, M1_STUB, METAL1, NWELL, NWELL_ENC, PSD, SPACE, TIE, TRACK, VIA,
+                           VIA_END, WIDE_SPACE, Drawing, check_centroid, run)
 
 # GDS LAYERS (layers_def.drc)
 RES = (24, 0)
@@ -233,22 +232,7 @@ def draw():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw tektrim_bias into a GDS file.")
-    parser.add_argument("gds")
-    parser.add_argument("--png")
-    args = parser.parse_args()
-
-    drawing = draw()
-    worst = drawing.lu_b()
-    if worst > LU_B:
-        sys.exit(f"LU.b: N+ Activ lies {worst:.2f} um from the nearest ptap, over {LU_B} um")
-    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
-    print(f"size {x1 - x0:.2f} x {y1 - y0:.2f} um, LU.b {worst:.2f} um")
-    if x1 - x0 > SIZE or y1 - y0 > SIZE:
-        sys.exit(f"the block exceeds {SIZE:g} x {SIZE:g} um")
-    drawing.library.write_gds(args.gds)
-    if args.png:
-        plot(drawing.cell, args.png, {"PolyRes": (POLYRES, "#e08030", 0.8)})
+    run(draw, SIZE, {"PolyRes": (POLYRES, "#e08030", 0.8)})
 
 
 if __name__ == "__main__":

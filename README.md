@@ -7,15 +7,14 @@ single output cascode. Every trim unit is switched at its gate, so no switch sit
 their size at low supply, slow and cold.
 
 ```
- vdd ──┬────────────┬───────────────────────────────────────────────┐
-       │            │                   tektrim_array               │
- ┌─────┴─────┐ ┌────┴──────┐  vbp  ┌───────────────────────────────┐│
- │ startup   │ │ core      ├──────►│ main PMOS, 64 units ───┐       ││
- │ injector  ├►│ beta mult.│       │ source array 1,2,4,8 ──┼─► x ──┤ cascode ──► iout
- │           │◄┤ rsil+rppd │  vbn  │ sink array 1,2,4,8,+1 ◄┘       │   (0 to 0.5 V load)
- └───────────┘ └───────────┘       └──────▲──────────────▲─────────┘
-   vcn    vbp                              │              │
-  b4..b0, rst_n ──► decoder (kit cells) ──┴ sp3..sp0      └ sn3..sn0, snx
+ vdd ──┬───────────────────────────┬─────────────────────────────────────┐
+       │ tektrim_bias              │ tektrim_array                       │
+ ┌─────┴──────────────────────┐vbp ┌─────────────────────────────────┐   │
+ │ startup  ──vcn──► core     ├───►│ main PMOS, 64 units ───┐        │   │
+ │ injector ◄──vbp── beta     │vbn │ source array 1,2,4,8 ──┼─► x ── cascode ──► iout
+ │                   rsil+rppd├───►│ sink array 1,2,4,8,+1 ◄┘        │  (0 to 0.5 V load)
+ └────────────────────────────┘    └──────▲──────────────▲───────────┘
+  b4..b0, rst_n ──► decoder (kit cells) ──┴ sp3..sp0     └ sn3..sn0, snx
 ```
 
 ## Trim code
@@ -34,25 +33,25 @@ All decoder outputs are low while rst_n is low, which leaves the untrimmed Ibase
 
 ## Results
 
-All figures below come from one `signoff run signoff/tektrimref.toml`, made by .ci/run on a clean clone of the
-commit that added the model, the logic bench and the flow (wall time 2,078 s), at the corners typ (tt, 1.2 V, 27 C), slow (ss with wcs passives,
+All figures below come from one .ci/run on a clean clone of the commit that drew the bias block (wall time 806 s),
+whose `signoff run` covered the three configurations at the corners typ (tt, 1.2 V, 27 C), slow (ss with wcs passives,
 1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V, 125 C), with the conditions and mismatch samples that each row
-of the specification asks for. Every bench simulates tektrim_array extracted from its layout (capacitance only) and
-the start-up, core and decoder as schematics. The netlist column of spec/values.csv therefore says schematic for
-every transistor row, since signoff names a deck extracted only when all of its blocks are drawn, and the
-specification draws tektrim_array alone. The model row compares the model bench's fit with the same transistors.
-The logic rows come from Icarus on the RTL and on the mapped decoder, the flow rows from the kit's OpenROAD flow, and
-the two rule rows from the drawn GDS.
+of the specification asks for. Every transistor bench simulates both drawn blocks, tektrim_bias (start-up and core)
+and tektrim_array (mirror and both arrays), extracted from their layouts (capacitance only), and only the decoder's
+kit cells and the pin buffers as schematics. The netlist column of spec/values.csv says schematic for those rows
+because signoff names a deck extracted only when every block in it is drawn, and the decoder is not. The model row
+compares the model bench's fit with the same transistors. The logic rows come from Icarus on the RTL and on the mapped
+decoder, the flow rows from the kit's OpenROAD flow, and the two rule rows from both drawn GDS.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| Trimmed output at 27 C, 1.2 V, typical | +/-2 % | -0.588 % | met |
-| Trimmed output at 27 C, 1.2 V, every corner | +/-2 % | -0.716 % (fast) | met |
-| Trimmed output at 27 C, 1.2 V, 40 mismatch samples at each corner | +/-2 % | -0.937 % (fast) | met |
-| Trimmed output over supply and temperature | +/-7 % (stretch +/-5 %) | +3.03 % (slow) | met |
-| Adjacent step at 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.341 to 1.785 % | met |
+| Trimmed output at 27 C, 1.2 V, typical | +/-2 % | -0.590 % | met |
+| Trimmed output at 27 C, 1.2 V, every corner | +/-2 % | +0.693 % (fast) | met |
+| Trimmed output at 27 C, 1.2 V, 40 mismatch samples at each corner | +/-2 % | -0.941 % (fast) | met |
+| Trimmed output over supply and temperature | +/-7 % (stretch +/-5 %) | +3.53 % (fast) | met |
+| Adjacent step at 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.266 to 1.792 % | met |
 | Output change over 0 to 0.5 V at 1.08 V | 2 % | 0.119 % (fast) | met |
-| Settling after a 10 us supply ramp, -40 and 125 C | 20 us | 3.88 us (slow, 125 C) | met |
+| Settling after a 10 us supply ramp, -40 and 125 C | 20 us | 3.35 us (slow, 125 C) | met |
 | Settling after a 1 ms supply ramp, -40 and 125 C | 20 us | 0 us | met |
 | Supply current at typical, start-up included | 60 uA | 22.8 uA | met |
 | Model against transistors, 32 codes at 27 C, 1.2 V | 0.4 % | 0.017 % (fast) | met |
@@ -61,21 +60,30 @@ the two rule rows from the drawn GDS.
 | Decoder setup slack, slow and fast, 5 % derate | at least 0 ns | 6.425 ns (slow) | met |
 | Decoder hold slack, slow and fast, 5 % derate | at least 0 ns | 1.421 ns (fast) | met |
 | Decoder routing and rule violations | 0 | 0 | met |
-| Latch-up tie distance (LU.b), drawn core | 20 um | 16.76 um | met |
-| Spacings beside wide metal below the rule, drawn core | 0 | 0 | met |
+| Latch-up tie distance (LU.b), both drawn blocks | 20 um | 16.76 um (tektrim_array) | met |
+| Spacings beside wide metal below the rule, both drawn blocks | 0 | 0 | met |
+
+The two analog configurations check DRC, LVS and extraction of both drawn blocks, and each holds one row on them:
+
+| Configuration | Row | Limit | Worst | Status |
+|---|---|---|---|---|
+| tektrim_array | Adjacent step at 1.08 V, -40 C, both drawn blocks extracted | 0.8 to 2.4 % | 1.5548 to 1.5773 % | met |
+| tektrim_bias | Start-up after a 10 us ramp at code 00000, -40 and 125 C | 20 us | 2.00 us (slow, 125 C) | met |
 
 ![Output against code at 1.08 V and -40 C, 40 mismatch samples at each corner](doc/plots/steps.png)
 
-The plot is drawn by `make plots` from the steps runs of the same sign-off run, which also gives an untrimmed Ibase
-at 27 C and 1.2 V of 10.26 uA at typical, with a mismatch sigma of 1.11 % (40 samples, mean 10.27 uA), and 8.81 and
-12.23 uA mean at slow and fast. The mean sink-to-source unit ratio over the 40 samples is 1.0034, 1.0056 and 1.0006
-at typ, slow and fast. The start-up deck also times a code change across a major carry (00111 to 01000 and 10111 to
-11000), which settles to 1 % within 1.37 to 2.16 us at every corner and temperature end. That is the production test
-time per code.
+The plot is drawn by `make plots` from the steps runs of the same sign-off run. The trim runs of that run give an
+untrimmed Ibase at 27 C and 1.2 V of 10.26 uA for the nominal part at typical, and over 40 samples a mean of 10.25,
+8.82 and 12.14 uA with a mismatch sigma of 1.07, 1.09 and 1.06 % at typ, slow and fast. The mean sink-to-source unit
+ratio over the 40 samples of the steps runs is 1.0052, 1.0075 and 1.0022. The supply current peaks at 22.8 uA at
+typical during start-up. After a 10 us ramp the output settles within 0.80 us at typical (-40 C), 3.35 us at slow
+(125 C) and 0.26 us at fast (125 C), and after a 1 ms ramp it has settled before the ramp ends. The start-up deck
+also times a code change across a major carry (00111 to 01000 and 10111 to 11000), which settles to 1 % within 1.39
+to 2.16 us at every corner and temperature end. That is the production test time per code.
 
 The model bench of the same run fits the model at each corner from its own block runs and draws 10,000 samples with
 the kit's four mismatch terms. Every sample trims inside 2 % at 27 C and 1.2 V (worst -1.01 %, fast) and stays inside
-7 % over the range (worst +3.78 %, fast). Its .noise estimate of the output noise is 18 to 23 pA/rtHz at 1 kHz and
+7 % over the range (worst +3.75 %, fast). Its .noise estimate of the output noise is 18 to 23 pA/rtHz at 1 kHz and
 2.6 to 3.2 nA rms from 0.1 Hz to 100 kHz. doc/datasheet.md gives the curves, pins and production trim.
 
 ## Blocks
@@ -84,6 +92,7 @@ the kit's four mismatch terms. Every sample trims inside 2 % at 27 C and 1.2 V (
 |---|---|---|
 | tektrim_startup | vdd vss vbp vcn | ip/tektrim_startup.sp |
 | tektrim_core | vdd vss vbp vbn vcn | ip/tektrim_core.sp |
+| tektrim_bias | vdd vss vbp vbn | ip/tektrim_bias.sp |
 | tektrim_mirror | vdd vss vbp vbn x iout vcp | ip/tektrim_mirror.sp |
 | tektrim_source_array | vdd vss vbp x sp0..sp3 | ip/tektrim_source_array.sp |
 | tektrim_sink_array | vdd vss vbp vcp x sn0..sn3 snx | ip/tektrim_sink_array.sp |
@@ -91,8 +100,9 @@ the kit's four mismatch terms. Every sample trims inside 2 % at 27 C and 1.2 V (
 | tektrim_decoder | vdd vss rst_n b0..b4 sp0..sp3 sn0..sn3 snx | ip/tektrim_decoder.sp (generated from rtl/trim_decoder.sv) |
 | tektrimref | vdd vss iout rst_n b4 b3 b2 b1 b0 | ip/tektrimref.sp |
 
-The start-up injector feeds vcn, the cascode bias node of the core, whose diode stacks on the pair's diode. Its
-current therefore reaches vbn too, which starts the cascode and the pair together.
+tektrim_bias holds the start-up and the core, with vcn inside. The start-up injector feeds vcn, the cascode bias node
+of the core, whose diode stacks on the pair's diode. Its current therefore reaches vbn too, which starts the cascode
+and the pair together. The core's resistor is 24 rsil segments of 42.22 um and one rppd segment, as drawn.
 
 The mirror hands its cascode gate (vcp) to the sink array, whose reference copy is cascoded from it, and the sink
 units hang below their own NMOS cascode. Both halves of the sink mirror then see matching drain voltages, and a sink
@@ -103,14 +113,21 @@ unit is three 0.4/7 segments in series, so that every device stays inside the mo
 
 ## Layout
 
-tektrim_array, the output mirror with both arrays, is drawn by layout/tektrim_array.py (gdstk, run by `make layout`,
-which writes build/layout/tektrim_array.gds) in 134.2 by 142.6 um. The PMOS units sit in one common-centroid grid and
-the NMOS units in another, each inside a ring of dummies, with the cascodes, bias devices and switches in a periphery
-row and the nets on a Metal3 spine. `signoff run signoff/tektrim_array.toml` checks it against the kit's DRC deck and
-the schematic, extracts it, and reruns the steps deck with the array extracted and the other blocks as schematics.
-layout/rules.py measures the latch-up tie distance and the wide-metal spacing on the GDS.
+Two blocks are drawn by gdstk scripts (run by `make layout`, which writes both GDS to build/layout):
+
+| Block | Script | Size | Contents |
+|---|---|---|---|
+| tektrim_array | layout/tektrim_array.py | 134.2 x 142.6 um | the output mirror with both arrays: the PMOS units in one common-centroid grid and the NMOS units in another, each inside a ring of dummies, the cascodes, bias devices and switches in a periphery row |
+| tektrim_bias | layout/tektrim_bias.py | 111.9 x 99.5 um | the start-up and the core: the NMOS pair as a 3 x 3 common-centroid grid (m1 in the centre), the 66 PMOS units in one grid with a common centroid for the 1x branch, the diode and the cascode feed, the rsil string with a dummy segment at each end, the cascodes and start-up devices beside them |
+
+Each block carries its nets on a Metal3 spine with every port labelled on it. `signoff run` on
+signoff/tektrim_array.toml and signoff/tektrim_bias.toml checks both blocks against the kit's DRC deck and their
+schematics, extracts them, and runs each configuration's row with both blocks extracted. layout/rules.py measures the
+latch-up tie distance and the wide-metal spacing on both GDS.
 
 ![tektrim_array as drawn by layout/tektrim_array.py](doc/plots/layout.png)
+
+![tektrim_bias as drawn by layout/tektrim_bias.py](doc/plots/bias_layout.png)
 
 ## Use
 
@@ -130,7 +147,7 @@ targets:
 | `make trim-table` | runs the model bench at typ, slow and fast and writes the production trim table tektrimref/trim_table.csv (generated, committed) with its check |
 | `make flow` | takes the decoder through the kit's stock OpenROAD flow and times it at slow and fast |
 | `make plots` | draws the datasheet's curves in doc/plots from the last `make test` |
-| `make layout-plot` | draws doc/plots/layout.png |
+| `make layout-plot` | draws doc/plots/layout.png and doc/plots/bias_layout.png |
 | `make gmid` | writes the gm/ID tables of the devices used to build/gmid/ and doc/plots/gmid.png |
 
 The flow needs OpenROAD-flow-scripts under FLOW_HOME and the logic bench Icarus Verilog, both installed here. The
@@ -140,11 +157,9 @@ datasheet is doc/datasheet.md.
 
 The project needs the `signoff` command, installed on this machine, which judges every row of the specification.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in signoff/pending, which lists every figure not met and every part not built yet. The last run ended
-SIGNOFF PASS for tektrimref, with all four planted faults caught, and SIGNOFF OPEN for tektrim_array. One row stands
-in signoff/pending now. signoff holds array_steps in the tektrim_array configuration to every block of its deck being drawn, while the
-specification draws tektrim_array alone, so that row stays open with the reason starting 'tool:', and the schematic
-item array_steps/schematic, which simulates the drawn array, stands in for it.
+stands in signoff/pending, which lists every figure not met and every part not built yet. The last run ended SIGNOFF
+PASS for tektrimref, with all four planted faults caught, and for tektrim_array and tektrim_bias. signoff/pending
+holds no row.
 
 ## Files
 

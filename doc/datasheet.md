@@ -9,11 +9,12 @@ supply, slow and cold.
 ## Figures and their sources
 
 Every figure below names the run that made it and says whether it comes from the model, the schematic or the
-extracted layout. Transistor figures come from the sign-off run `signoff run signoff/tektrimref.toml` of .ci/run on a
-clean clone of the commit that added the model, the logic bench and the flow, with tektrim_array (the output mirror
-and both arrays) extracted from its drawn layout, capacitance only, and the start-up, core and decoder as schematics.
-Model figures come from the model bench of the same run. The corners are typ (tt, 1.2 V, 27 C), slow (ss with wcs
-passives, 1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V, 125 C).
+extracted layout. Transistor figures come from the sign-off run of .ci/run on a clean clone of the commit that drew
+the bias block (`signoff run` on signoff/tektrimref.toml, and on signoff/tektrim_array.toml and
+signoff/tektrim_bias.toml for their rows). Both drawn blocks are extracted from their layouts, capacitance only:
+tektrim_bias (start-up and core) and tektrim_array (output mirror and both arrays). Only the decoder's kit cells and
+the pin buffers are schematics. Model figures come from the model bench of the same run. The corners are typ (tt,
+1.2 V, 27 C), slow (ss with wcs passives, 1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V, 125 C).
 
 ## Function
 
@@ -70,19 +71,19 @@ kit standard cell.
 
 ## Performance
 
-Limits are the specification's. Transistor rows hold the extracted array with the other blocks as schematics, at
-every corner, with the conditions and fixed-seed mismatch samples of each row.
+Limits are the specification's. Transistor rows hold both drawn blocks extracted, at every corner, with the
+conditions and fixed-seed mismatch samples of each row.
 
 | Parameter | Conditions | Limit | Worst | Margin | Source |
 |---|---|---|---|---|---|
-| Trimmed output error | 27 C, 1.2 V, 40 samples at each corner | +/-2 % | -0.937 % (fast) | 1.06 % | extracted array |
-| Trimmed output error | 1.08 to 1.32 V, -40 to 125 C, trimmed at 27 C, 1.2 V | +/-7 % (stretch +/-5 %) | +3.03 % (slow) | 3.97 % (stretch 1.97 %) | extracted array |
-| Adjacent step | 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.341 to 1.785 % | 0.54 % | extracted array |
-| Output change, 0 to 0.5 V output | 1.08 V, code 00000 | 2 % | 0.119 % (fast) | 1.88 % | extracted array |
-| Settling to 1 % after a 10 us supply ramp | -40 and 125 C | 20 us | 3.88 us (slow, 125 C) | 16.1 us | extracted array |
-| Settling to 1 % after a 1 ms supply ramp | -40 and 125 C | 20 us | 0 us | 20 us | extracted array |
-| Supply current, start-up included | typical | 60 uA | 22.8 uA | 37.2 uA | extracted array |
-| Model against transistors, 32 codes | 27 C, 1.2 V | 0.4 % of 10 uA | 0.017 % (fast) | 0.383 % | model and extracted array |
+| Trimmed output error | 27 C, 1.2 V, 40 samples at each corner | +/-2 % | -0.941 % (fast) | 1.06 % | extracted blocks |
+| Trimmed output error | 1.08 to 1.32 V, -40 to 125 C, trimmed at 27 C, 1.2 V | +/-7 % (stretch +/-5 %) | +3.53 % (fast) | 3.47 % (stretch 1.47 %) | extracted blocks |
+| Adjacent step | 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.266 to 1.792 % | 0.47 % | extracted blocks |
+| Output change, 0 to 0.5 V output | 1.08 V, code 00000 | 2 % | 0.119 % (fast) | 1.88 % | extracted blocks |
+| Settling to 1 % after a 10 us supply ramp | -40 and 125 C | 20 us | 3.35 us (slow, 125 C) | 16.6 us | extracted blocks |
+| Settling to 1 % after a 1 ms supply ramp | -40 and 125 C | 20 us | 0 us | 20 us | extracted blocks |
+| Supply current, start-up included | typical | 60 uA | 22.8 uA | 37.2 uA | extracted blocks |
+| Model against transistors, 32 codes | 27 C, 1.2 V | 0.4 % of 10 uA | 0.017 % (fast) | 0.383 % | model and extracted blocks |
 | Decoder outputs against the trim equations | RTL and mapped netlist | 0 failures | 0 | | Icarus |
 | Unknown decoder outputs with reset held | trim word unknown | 0 | 0 | | Icarus |
 | Decoder setup and hold slack | slow and fast cells, 5 % derate | at least 0 ns | 6.425 and 1.421 ns | | OpenROAD flow |
@@ -92,32 +93,32 @@ Typical figures of the same run:
 
 | Parameter | typ | slow | fast | Source |
 |---|---|---|---|---|
-| Untrimmed Ibase at 27 C, 1.2 V, mean of 40 samples | 10.27 uA | 8.81 uA | 12.23 uA | extracted array |
-| Mismatch sigma of Ibase, 40 samples | 1.11 % | 1.13 % | 1.09 % | extracted array |
-| Sink-to-source unit ratio, mean of 40 samples | 1.0034 | 1.0056 | 1.0006 | extracted array |
-| Trimmed code of the nominal part | -2 | +9 | -12 | extracted array |
-| Supply coefficient of Ibase, s | 3.10 %/V | 3.33 %/V | 2.95 %/V | model |
+| Untrimmed Ibase at 27 C, 1.2 V, mean of 40 samples | 10.25 uA | 8.82 uA | 12.14 uA | extracted blocks |
+| Mismatch sigma of Ibase, 40 samples | 1.07 % | 1.09 % | 1.06 % | extracted blocks |
+| Sink-to-source unit ratio, mean of 40 samples | 1.0052 | 1.0075 | 1.0022 | extracted blocks |
+| Trimmed code of the nominal part | -2 | +8 | -11 | extracted blocks |
+| Supply coefficient of Ibase, s | 3.10 %/V | 3.33 %/V | 2.94 %/V | model |
 | Temperature coefficient of Ibase, a1 | 162 ppm/K | 188 ppm/K | 145 ppm/K | model |
 | Off-leakage of one sink unit at 125 C | 0.48 nA | 0.15 nA | 1.42 nA | model |
 | Share of 10,000 samples inside 2 % at 27 C and inside 7 % over the range | 100 %, 100 % | 100 %, 100 % | 100 %, 100 % | model |
 
 ## Curves
 
-Output against code at 1.08 V and -40 C, 40 mismatch samples at each corner (extracted array, sign-off run):
+Output against code at 1.08 V and -40 C, 40 mismatch samples at each corner (both blocks extracted, sign-off run):
 
 ![Output against code](plots/steps.png)
 
-Trimmed error over temperature at 1.08, 1.2 and 1.32 V, each corner trimmed at 27 C and 1.2 V (extracted array,
+Trimmed error over temperature at 1.08, 1.2 and 1.32 V, each corner trimmed at 27 C and 1.2 V (both blocks extracted,
 sign-off run):
 
 ![Trimmed error over temperature](plots/trim_range.png)
 
 Start-up from zero after a 10 us supply ramp, and the output after a code change from 00111 to 01000, which moves
-every source unit (extracted array, sign-off run):
+every source unit (both blocks extracted, sign-off run):
 
 ![Start-up and code change](plots/startup.png)
 
-Output change over the output voltage at 1.08 V, code 00000 (extracted array, sign-off run):
+Output change over the output voltage at 1.08 V, code 00000 (both blocks extracted, sign-off run):
 
 ![Output compliance](plots/compliance.png)
 
@@ -134,20 +135,25 @@ sink units, so the walk is needed. Over the 10,000 samples of the model at each 
 at the same code as a search over all 32 codes for every sample, after 2.8 to 3.1 measurements a part on average and
 4 at most (`make trim-table`, model).
 
-A code change settles to 1 % within 1.37 to 2.16 us at every corner and both temperature ends, which sets the test
-time per code (startup bench, extracted array, sign-off run).
+A code change settles to 1 % within 1.39 to 2.16 us at every corner and both temperature ends, which sets the test
+time per code (startup bench, both blocks extracted, sign-off run).
 
 ## Noise
 
-The output noise current at code 00000 is an estimate from .noise of the whole circuit with the extracted array
-(model bench of the sign-off run): 20.2 pA/rtHz at 1 kHz at typical (18.4 at slow, 22.7 at fast), and 2.85 nA rms
-from 0.1 Hz to 100 kHz at typical (2.60 and 3.16 nA). The poly resistors of the core give about 7.5 % of the noise
-power, and the rest from the other devices.
+The output noise current at code 00000 is an estimate from .noise of the whole circuit with both blocks extracted
+(model bench of the sign-off run): 20.2 pA/rtHz at 1 kHz at typical (18.4 at slow, 22.6 at fast), and 2.85 nA rms
+from 0.1 Hz to 100 kHz at typical (2.61 and 3.15 nA). The poly resistors of the core give about 7.4 % of the noise
+power, and the rest comes from the other devices.
 
 ## Layout
 
-tektrim_array, the output mirror with both arrays, is drawn in 134.2 by 142.6 um by layout/tektrim_array.py. The PMOS
-and NMOS units sit in two common-centroid grids inside rings of dummies, with every bit centred on its grid. The
-start-up, core and decoder are not drawn.
+Two blocks are drawn. tektrim_array, the output mirror with both arrays, measures 134.2 by 142.6 um (layout/tektrim_array.py).
+Its PMOS and NMOS units sit in two common-centroid grids inside rings of dummies, with every bit centred on its grid.
+tektrim_bias, the start-up and the core, measures 111.9 by 99.5 um (layout/tektrim_bias.py). Its NMOS pair is a
+3 x 3 common-centroid grid with m1 in the centre, its 66 PMOS units share one centroid for the 1x branch, the diode
+and the cascode feed, and its rsil string is 24 equal segments between two dummy segments. The decoder is kit cells
+and is not drawn here.
 
 ![tektrim_array](plots/layout.png)
+
+![tektrim_bias](plots/bias_layout.png)

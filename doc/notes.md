@@ -103,27 +103,69 @@ same to the printed digit and one steps run at typical, -40 C and 1.08 V went fr
 extracted deck on a loaded machine). The 40-sample runs of CI check that no operating point falls through to the
 transient op.
 
+### Operating points (R-23)
+
+noopiter skips the plain Newton attempt, which never converges here, and goes straight to dynamic gmin stepping.
+gminfactor=3 takes smaller gmin steps, which fail less often and back off less. On one extracted steps deck at
+typical, 1.2 V and 27 C (scratch ngspice runs of the same deck, 8 cores otherwise idle):
+
+| Options beside reltol=1e-4, gear and itl1=250 | Time |
+|---|---|
+| none (before) | 30.8 s |
+| noopiter | 15.3 s |
+| noopiter, gminfactor=3 (kept) | 10.5 s |
+| noopiter, gminfactor=1.5, 2, 30 or 100 | 17.3, 12.3, 19.5 and 21.1 s |
+| noopiter, gminfactor=3, gmin=1e-11 | 9.5 s |
+
+Every code's current stayed within one unit of the sixth printed digit of the run before (8.4e-6 relative at most,
+9.9e-6 with gminfactor=100). The runs with a gminfactor ran four at a time, which slows a run by about a tenth
+(eight such runs at a time took 33 s each against 29 s alone).
+
+The gmin option moves the devices' own minimum conductance, so it was not taken. At 1.08 V and -40 C, where the
+steps row runs, the same deck with both drawn blocks extracted took 54.8 s before, 31.5 s with noopiter and 29.1 s
+with gminfactor=3 as well, and gminfactor from 2 to 7 gave 28 to 32 s. The three corners at 1.08 V and -40 C gave the
+same steps to the printed digit with and without the options (`signoff sim` of the steps bench, schematic). A single
+operating point there takes about 330 Newton iterations of 2.9 ms, nearly all of it device evaluation.
+
+We tried again to converge without the fallback:
+
+1. The core alone (start-up and core) converges with plain Newton once the start-up's sense node has a node set near
+   vdd. Without it, the pull-down stack and the injector send Newton off.
+2. The whole reference at code 00000 then also needs the buffered pins (b4 to b0 and rst_n) set to their logic
+   levels. With those six node sets it converges in about 40 ms.
+3. For the other codes the pin node sets must follow the code, which needs alterparam and reset. A reset takes
+   0.86 s, as long as the gmin stepping it would save, and 31 of 32 codes still fell back (scratch run, schematic).
+4. A DC sweep of the code, with the pins driven through the kit buffers from behavioural sources, starts each point
+   from its neighbour: 24 of 32 points still fell back, with itl2 of 50 and of 400 alike. Turning a sink unit on from
+   the neighbouring solution fails every time, and some source units too, since the kit's PSP model brings no
+   limiting of Newton's steps.
+
+So every operating point still ends in gmin stepping, now a third of the time per point.
+
 ## Crossings
 
 Each block's shortest bench ran once at the crossings of the specification's ranges, outside CI, with
-`signoff sim tb/crossings.toml BENCH --corner NAME --samples 0` (tektrim_array extracted, other blocks as
-schematics). The slow corner of CI is already slow and cold. Rows with their own conditions keep them at each
-crossing: Ibase and the trimmed error at 27 C and 1.2 V, compliance at 1.08 V, and start-up settling as the worse of
--40 and 125 C after a 10 us ramp. Steps run at the crossing's own supply and temperature, and the supply column is the
-peak supply current during start-up there. The start-up runs were made with `--corner` listing all six crossings and
-`--out build/crossings/startup`.
+`signoff sim tb/crossings.toml BENCH --corner NAME --samples 0`, last with both drawn blocks extracted (the table
+below, rerun after the bias block was drawn). The slow corner of CI is already slow and cold. Rows with their own
+conditions keep them at each crossing: Ibase and the trimmed error at 27 C and 1.2 V, compliance at 1.08 V, and
+start-up settling as the worse of -40 and 125 C after a 10 us ramp. Steps run at the crossing's own supply and
+temperature, and the supply column is the peak supply current during start-up there. The runs were made with
+`--corner` listing all six crossings, `--out build/crossings/dc` for trim, steps and compliance, and `--at ramp_us=10
+--out build/crossings/startup` for the start-up.
 
 | Crossing | Ibase at 27 C, 1.2 V | Trimmed error (code) | Steps | unit_ratio | Compliance | Start-up 10 us | Supply |
 |---|---|---|---|---|---|---|---|
-| fast_hot_low (ff, bcs, 1.08 V, 125 C) | 12.216 uA | -0.72 % (-12) | 1.5247 to 1.558 % | 0.9852 | 0.1192 % | 0.00 us | 27.9 uA |
-| slow_hot_low (ss, wcs, 1.08 V, 125 C) | 8.8011 uA | +0.36 % (9) | 1.5541 to 1.5716 % | 1.0048 | 0.052 % | 3.88 us | 19.6 uA |
-| ss_bcs (ss, bcs, 1.2 V, 27 C) | 12.29 uA | -0.23 % (-12) | 1.5581 to 1.576 % | 1.0055 | 0.021 % | 2.48 us | 27.1 uA |
-| ff_wcs (ff, wcs, 1.2 V, 27 C) | 8.7774 uA | +0.10 % (9) | 1.5523 to 1.5724 % | 0.9998 | 0.021 % | 0.00 us | 19.7 uA |
-| rppd_high_rsil_low (tt, rppd 286 and rsil 6.02 ohm/sq) | 12.155 uA | +0.61 % (-11) | 1.5582 to 1.5746 % | 1.0034 | 0.0309 % | 0.16 us | 26.9 uA |
-| rppd_low_rsil_high (tt, rppd 234 and rsil 7.98 ohm/sq) | 8.869 uA | -0.24 % (8) | 1.5589 to 1.5768 % | 1.0038 | 0.0184 % | 0.84 us | 19.8 uA |
+| fast_hot_low (ff, bcs, 1.08 V, 125 C) | 12.157 uA | +0.69 % (-11) | 1.5246 to 1.5583 % | 0.9852 | 0.1191 % | 0.35 us | 27.9 uA |
+| slow_hot_low (ss, wcs, 1.08 V, 125 C) | 8.8326 uA | -0.65 % (8) | 1.5541 to 1.5715 % | 1.0047 | 0.0521 % | 3.35 us | 19.7 uA |
+| ss_bcs (ss, bcs, 1.2 V, 27 C) | 12.23 uA | -0.72 % (-12) | 1.5576 to 1.5756 % | 1.0055 | 0.021 % | 1.99 us | 26.9 uA |
+| ff_wcs (ff, wcs, 1.2 V, 27 C) | 8.8086 uA | +0.45 % (9) | 1.5522 to 1.5724 % | 0.9998 | 0.0212 % | 0.40 us | 19.9 uA |
+| rppd_high_rsil_low (tt, rppd 286 and rsil 6.02 ohm/sq) | 12.097 uA | +0.12 % (-11) | 1.5583 to 1.5748 % | 1.0034 | 0.0306 % | 0.56 us | 26.8 uA |
+| rppd_low_rsil_high (tt, rppd 234 and rsil 7.98 ohm/sq) | 8.9009 uA | +0.11 % (8) | 1.5583 to 1.5767 % | 1.0038 | 0.0186 % | 1.04 us | 19.8 uA |
 
 Every row of the specification that these benches judge is met at every crossing, so no row or pending item was
-added.
+added. The highest and lowest crossings, 12.23 uA (ss_bcs) and 8.81 uA (ff_wcs), moved by 3 sigma of the 1.07 %
+Ibase sigma of trim_27c at typical, keep 5.3 % from 13.33 uA and 5.3 % from 8.10 uA, the currents that codes -16
+and +15 bring to 10 uA with exact units. Before the bias block was drawn the same runs gave 12.29 and 8.777 uA.
 
 ## Drawn core
 
@@ -131,14 +173,58 @@ layout/tektrim_array.py draws tektrim_array in 134.2 by 142.6 um: the 64 main, 1
 PMOS units in one common-centroid grid, the 16 sink NMOS units, their four-unit diode and the bias unit in another,
 dummies around both, and the cascodes, bias devices and switches in a periphery row. `signoff run
 signoff/tektrim_array.toml` gives zero DRC errors and an LVS match (137 devices, 81 nets), and array_steps lies
-between 1.5548 and 1.5774 % at 1.08 V and -40 C at every corner with the array extracted. signoff does not yet sign
-the row off because the start-up, core and decoder have no layout, which the specification does not ask for
-(signoff/pending).
+between 1.5548 and 1.5774 % at 1.08 V and -40 C at every corner with the array extracted. That configuration first
+listed the start-up, core and decoder as well, which had no layout, and signoff held the row on the schematic for it.
+We had taken that for a limit of signoff and kept a 'tool:' row in signoff/pending, but it was our configuration
+(R-20). Each analog configuration now lists only the drawn leaves with their layouts and their children, and tb/array.sp
+and tb/bias.sp include the decoder's schematic themselves.
 
 The rules bench draws the GDS afresh and measures it with layout/rules.py (`signoff sim signoff/tektrimref.toml
 rules`). The clean drawing gives lu_b_um 16.76 and wide_space_errors 0. The planted fault
 tests/faults/wide_spine_spacing.patch draws the Metal3 spine at the narrow spacing throughout and gives
 wide_space_errors 4 with lu_b_um unchanged (layout/rules.py on the patched drawing).
+
+## Drawn bias block
+
+tektrim_bias is the level above the start-up and the core (ip/tektrim_bias.sp, ports vdd, vss, vbp and vbn, with vcn
+inside). layout/tektrim_bias.py draws it in 111.9 by 99.5 um with the drawing helpers of the array script:
+
+- the NMOS pair as a 3 x 3 grid of nine equal 16/2 devices of two fingers, m1 in the centre and the eight devices of
+  m2 around it, inside a dummy ring and a ptap ring;
+- the 66 PMOS units (32 of the 1x branch, 32 of the diode, 2 of the cascode feed) in a 6 x 11 grid mirrored through
+  its centre, so the three groups share one centroid, with a dummy ring, an ntap ring and an ntap bar across the
+  middle;
+- the rsil string as 24 straight 0.5 by 42.22 um segments at a 0.8 um pitch, joined on Metal1 at alternating ends,
+  a shorted dummy segment at each end and the rppd segment, all in a ptap ring;
+- the cascodes xmda and xmc2 and the sixteen pull-down segments in rows beside the pair, and the four sense units
+  and the injector in a row above the PMOS grid, inside its NWell;
+- the four ports labelled on a Metal3 spine.
+
+The block has no bypass capacitor of its own. The vbp bypass sits in the mirror of tektrim_array, beside the source
+units whose gate charge it absorbs.
+
+The schematic takes the layout's segmentation. Each rsil head adds about 18 Ohm, so the 24 segments are 42.22 um long
+to keep the 14.07 kOhm of the four 260 um segments before, and typical Ibase moved from 10.2642 to 10.2639 uA (trim
+bench at typ with the core as a schematic, before and after). The heads do not follow the body's sheet resistance
+across the resistor corners, so Ibase moved from 8.801 to 8.833 uA at slow and from 12.217 to 12.158 uA at fast, by
++0.4 and -0.5 % (I0 of the model bench in the sign-off runs before and after). m2 is eight instances and the sense copy four, so
+every device of the drawing draws its own mismatch, and the estimated wire loads have left the core.
+
+`signoff run signoff/tektrim_bias.toml` finds no DRC error, matches LVS (123 devices, 4 ports) and extracts 1,105 fF
+of wiring. The rules bench measures LU.b at 14.65 um and no wide-metal error on the drawn block.
+
+- **Stacked rows over 120 um.** With the cascode and pull-down rows below the pair and the PMOS grid on top, the block
+  came to about 124 um high. Those rows now sit beside the pair, each at the foot of a pair row, so that their Metal2
+  crosses the pair between its own channels. The script checks every pair of Metal2 tracks for spacing.
+- **Long pull-down strips and LU.b.** A strip of four 0.15/10 segments put its middle 21.4 um from the nearest ptap.
+  The stack is drawn as eight strips of two segments with a ptap between them.
+- **Resistor pitch.** Neighbouring EXTBlock shapes must merge or keep 0.31 um apart, and the rppd's pSD must keep
+  0.31 um from the rsil EXTBlock, so the rsil segments sit at 0.8 um (merged) and the rppd at 1.3 um.
+- **Dummy segments in the noise run.** The model bench took every extracted resistor of the bias block into its noise
+  shares and stopped on the two shorted dummies, which add no noise. It now skips a resistor whose ends are one net.
+- **Start-up fault on a drawn block.** The planted fault startup_pulldown first patched only the schematic, which no
+  bench simulates once the block is drawn. It now patches the schematic and the drawing alike, and its build redraws
+  the GDS.
 
 ## Model
 
@@ -262,31 +348,34 @@ outputs, and no routing, antenna, slew, capacitance or fanout violation.
 - The decoder leaks 1.1 nA at typical and 27 C, inside its 10 nA budget, but 160 to 270 nA at fast and 125 C
   (scratch ngspice run of the mapped netlist). One kit inverter alone leaks 5 to 15 nA there, so no mapping meets
   10 nA hot. The supply limit of the specification is set at typical only.
-- DC operating points still take the gmin fallback (R-17 above).
+- DC operating points still take the gmin fallback (R-17 and R-23 above).
 
 ## Bench run times
 
-Wall time of one `signoff sim CONFIG BENCH --corner typ --samples 0` of each bench, with `--schematic` for the
-schematic column, four such commands at a time on 8 cores. The start-up bench makes six runs at typical (10 us and
-1 ms ramps at 27, -40 and 125 C), and its figure is for all six.
+Wall time of one `signoff sim CONFIG BENCH --corner typ --samples 0 -j 1` of each bench, two such commands at a time
+on 8 cores. Before is the landed design with tektrim_array extracted and the start-up and core as schematics, with
+the options reltol=1e-4, gear and itl1=250. After is this design, with both drawn blocks extracted and noopiter and
+gminfactor=3 added. The start-up bench makes six runs at typical (10 us and 1 ms ramps at 27, -40 and 125 C), and its
+figure is for all six. The array and bias benches run at their rows' conditions (1.08 V and -40 C, and -40 and
+125 C).
 
-| Bench | Schematic | tektrim_array extracted | Runs in the sign-off |
+| Bench | Before | After | Runs in the sign-off |
 |---|---|---|---|
-| trim | 4.1 s | 6.5 s | 123 (function rows and trim_27c) |
-| trim_range | 37 s | 45 s | 3 |
-| steps | 31 s | 45 s | 120 |
-| compliance | 3.2 s | 4.9 s | 3 |
-| startup, six runs | 419 s | 626 s | 14, and the planted start-up fault |
-| array (tektrim_array configuration) | | 39 s | 3 |
-| model | | 139 s | 3, and the planted model fault (3) |
-| logic | 2 s | | 1, and the planted logic fault |
-| flow | 73 s | | 1 |
+| trim | 5.3 s | 4.1 s | 123 (function rows and trim_27c) |
+| trim_range | 36 s | 25 s | 3 |
+| steps | 34 s | 17 s | 120, at 1.08 V and -40 C (29 s a run) |
+| compliance | 5.5 s | 4.3 s | 3 |
+| startup, six runs | 183 s | 220 s | 14, and the planted start-up fault (6) |
+| array (tektrim_array configuration) | 32 s | 31 s | 3 |
+| bias (tektrim_bias configuration), two runs | | 22 s | 6 |
+| model | 67 s | 34 s | 3, and the planted model fault (3) |
+| rules | 4.6 s | 11 s | 1, and the planted layout fault |
+| logic | 1.1 s | 1.0 s | 1, and the planted logic fault |
+| flow | 38 s | 39 s | 1 |
 
-Within a start-up run the 10 us ramp at 125 C is the longest (175 s schematic, 277 s extracted), because the
-transient step is a thousandth of the ramp. The steps bench holds most of the sign-off's CPU time, because each of
-its 32 operating points takes the gmin fallback (R-17). itl1 was raised from the default 100 to 1000 after one
-mismatch sample of the first circuit failed its operating point at code -8 (typical, 1.08 V, -40 C), and it is 250
-now.
+The extracted bias block adds 219 devices, 72 of them shorted dummies, and 486 wiring capacitors to every deck, so
+the decks that the options barely speed up (the transients of the start-up bench, and the steps decks at -40 C) are
+no faster or slower than before. The rules bench now draws both blocks.
 
 ## Sign-off run on a clean clone
 
@@ -316,8 +405,26 @@ rows of tektrimref took 1,696 s, most of it the 120 steps runs, whose operating 
 (R-17 above). That is over the 30 minutes aimed at. None of the solver options tried above shortens the steps runs,
 and the specification fixes their number, so the wall time stands as measured.
 
-
 After small code clean-ups (one shared setting helper, vector reads in the session, the start prediction of
 closest_code), .ci/run on a clean clone with an empty HOME was green again in 2,312 s, with every figure of the
 README table unchanged to the printed digit and all four planted faults caught. The rows took 1,908 s this time
 against 1,696 s, for the same runs.
+
+With the bias block drawn, the analog configurations corrected (R-20) and noopiter with gminfactor=3 (R-23), .ci/run
+on a clean clone of the commit that drew the bias block, with an empty HOME and nothing else running, was green in
+806 s (804 s printed). All three configurations ended SIGNOFF PASS: tektrim_array (DRC, LVS, extraction and
+array_steps, 1.5548 to 1.5773 %), tektrim_bias (the same checks and bias_startup, 2.00 us at slow and 125 C) and
+tektrimref (17 rows in 640 s, four planted faults caught in 102 s). signoff/pending holds no row.
+
+Against the run before, these figures moved by more than their printed scatter:
+
+- The worst trim_range error went from +3.03 % (slow) to +3.53 % (fast). The nominal fast part now trims to code -11
+  in place of -12, because its Ibase fell by 0.5 % with the resistor heads, so it sits +0.69 % above 10 uA at 27 C
+  in place of -0.72 %, and the rise to 125 C adds to that residual.
+- The smallest step over the 40 samples went from 1.341 to 1.266 %, and the mean sink-to-source unit ratio from
+  1.0034, 1.0056 and 1.0006 to 1.0052, 1.0075 and 1.0022. The pair's eight m2 instances, the four sense instances and
+  the 24 resistor segments each draw their own mismatch now, so every sample of the fixed seeds falls differently.
+- The slowest start-up after a 10 us ramp went from 3.88 to 3.35 us (slow, 125 C). The core's estimated wire loads
+  gave way to its extracted wiring, and its pair and resistor are split as drawn. We did not run the two changes
+  apart.
+
