@@ -72,3 +72,17 @@ trim-table: setup decoder layout
 .PHONY: plots
 plots:
 	$(PYTHON) -m tektrimref.plots
+
+# SECOND OUTPUT
+# the second output's production trim at 40 mismatch samples of each corner, with its summary
+.PHONY: tc-yield tc-plots
+tc-yield: setup decoder layout
+	rm -rf build/tc_yield
+	signoff sim signoff/tektrimref.toml tc_trim --corner typ,slow,fast --samples 40 --out build/tc_yield || true
+	$(PYTHON) -m tektrimref.tc_yield build/tc_yield
+
+# the second output over temperature at TC codes 0, 4, 8, 12 and 15 at typical, then the datasheet's plots
+tc-plots: setup decoder layout
+	rm -rf build/tc_sweep
+	signoff sim signoff/tektrimref.toml tc_sweep --corner typ --out build/tc_sweep
+	$(PYTHON) -m tektrimref.plots

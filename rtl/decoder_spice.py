@@ -5,8 +5,9 @@ import sys
 from pathlib import Path
 
 SUBCKT = "tektrim_decoder"
-PORTS = ["vdd", "vss", "rst_n", "b0", "b1", "b2", "b3", "b4",
-         "sp0", "sp1", "sp2", "sp3", "sn0", "sn1", "sn2", "sn3", "snx"]
+PORTS = ["vdd", "vss", "rst_n", "b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "t3", "t4", "c0", "c1", "c2", "c3",
+         "sp0", "sp1", "sp2", "sp3", "sn0", "sn1", "sn2", "sn3", "snx",
+         "tp0", "tp1", "tp2", "tp3", "tn0", "tn1", "tn2", "tn3", "tnx", "tc0", "tc1", "tc2", "tc3"]
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 IDENT = r"[A-Za-z_][A-Za-z0-9_$]*"

@@ -1,11 +1,14 @@
 * tektrimref start-up from zero after a 10 us supply ramp, code 00000, drawn bias block
 .include ../ip/tektrimref.sp
 .include ../ip/tektrim_decoder.sp
+.include ../ip/tektrim_ctat.sp
+.include ../ip/tektrim_tc.sp
 .include harness.sp
 
 .param tramp=10u
 
-xbench supply rst_in b4_in b3_in b2_in b1_in b0_in iout tektrimref_bench
+xbench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in c3_in c2_in c1_in c0_in iout iout_tc
++ tektrimref_bench
 vamm iout tree 0
 xload tree tektrimref_load
 
@@ -18,6 +21,7 @@ vb1 b1_in 0 0
 vb0 b0_in 0 0
 .param vstart=0
 
+.include output2.sp
 .include nodeset.sp
 .csparam ramp_seconds={tramp}
 .csparam vhigh={vdd}

@@ -8,13 +8,19 @@
 .param tchange=1
 .param code_start=0
 .param code_end=0
+.param word2=0
+.param tc_start=0
+.param tc_end=0
 
 * pin word levels; a bit is high when its place in the code is set
 .func bit(code, place) {floor(code / pow(2, place)) - 2 * floor(code / pow(2, place + 1))}
 
-xbench supply rst_in b4_in b3_in b2_in b1_in b0_in iout tektrimref_bench
+xbench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in c3_in c2_in c1_in c0_in iout iout_tc
++ tektrimref_bench
 vamm iout tree 0
 xload tree tektrimref_load
+vamm_tc iout_tc tree_tc 0
+xload_tc tree_tc tektrimref_load
 
 vsup supply 0 pwl(0 {vstart} {tramp} {vdd})
 vrst rst_in 0 pwl(0 {vstart} {tramp} {vdd})
@@ -23,6 +29,15 @@ vb3 b3_in 0 pwl(0 {bit(code_start,3)*vstart} {tramp} {bit(code_start,3)*vdd} {tc
 vb2 b2_in 0 pwl(0 {bit(code_start,2)*vstart} {tramp} {bit(code_start,2)*vdd} {tchange} {bit(code_start,2)*vdd} {tchange+1n} {bit(code_end,2)*vdd})
 vb1 b1_in 0 pwl(0 {bit(code_start,1)*vstart} {tramp} {bit(code_start,1)*vdd} {tchange} {bit(code_start,1)*vdd} {tchange+1n} {bit(code_end,1)*vdd})
 vb0 b0_in 0 pwl(0 {bit(code_start,0)*vstart} {tramp} {bit(code_start,0)*vdd} {tchange} {bit(code_start,0)*vdd} {tchange+1n} {bit(code_end,0)*vdd})
+vt4 t4_in 0 pwl(0 {bit(word2,4)*vstart} {tramp} {bit(word2,4)*vdd})
+vt3 t3_in 0 pwl(0 {bit(word2,3)*vstart} {tramp} {bit(word2,3)*vdd})
+vt2 t2_in 0 pwl(0 {bit(word2,2)*vstart} {tramp} {bit(word2,2)*vdd})
+vt1 t1_in 0 pwl(0 {bit(word2,1)*vstart} {tramp} {bit(word2,1)*vdd})
+vt0 t0_in 0 pwl(0 {bit(word2,0)*vstart} {tramp} {bit(word2,0)*vdd})
+vc3 c3_in 0 pwl(0 {bit(tc_start,3)*vstart} {tramp} {bit(tc_start,3)*vdd} {tchange} {bit(tc_start,3)*vdd} {tchange+1n} {bit(tc_end,3)*vdd})
+vc2 c2_in 0 pwl(0 {bit(tc_start,2)*vstart} {tramp} {bit(tc_start,2)*vdd} {tchange} {bit(tc_start,2)*vdd} {tchange+1n} {bit(tc_end,2)*vdd})
+vc1 c1_in 0 pwl(0 {bit(tc_start,1)*vstart} {tramp} {bit(tc_start,1)*vdd} {tchange} {bit(tc_start,1)*vdd} {tchange+1n} {bit(tc_end,1)*vdd})
+vc0 c0_in 0 pwl(0 {bit(tc_start,0)*vstart} {tramp} {bit(tc_start,0)*vdd} {tchange} {bit(tc_start,0)*vdd} {tchange+1n} {bit(tc_end,0)*vdd})
 
 .include nodeset.sp
 .csparam ramp_seconds={tramp}
@@ -38,36 +53,51 @@ let longest = ramp_seconds / 100
 if longest > 1u
   let longest = 1u
 end
-let stop = ramp_seconds + 60u
+* 30 us after the ramp covers the 20 us limit and shows the settled current
+let stop = ramp_seconds + 30u
 
 * START-UP AT THE TWO ENDS OF THE CODE RANGE
 * the operating point at zero supply is the zero initial state; uic would start
 * from charges that do not match it and show a false supply spike
-* 11111 removes a quarter of the output, so its window is scaled by 0.75
+* 11111 removes a quarter of each output, so its window is scaled by 0.75
 foreach code 0 31
   alterparam code_start = $code
   alterparam code_end = $code
+  alterparam word2 = $code
+  alterparam tc_start = 0
+  alterparam tc_end = 0
   alterparam tchange = 1
   alterparam vstart = $&vhigh
   reset
   op
   let idc = i(vamm)
+  let idc_tc = i(vamm_tc)
   if $code = 0
     echo "startup_case $code $&ramp_seconds $&idc 1"
+    echo "tc_startup_case $code $&ramp_seconds $&idc_tc 1"
   else
     echo "startup_case $code $&ramp_seconds $&idc 0.75"
+    echo "tc_startup_case $code $&ramp_seconds $&idc_tc 0.75"
   end
   alterparam vstart = 0
   reset
   tran $&step $&stop 0 $&longest
   let idd = i(vsup)
   wrdata startup_{$code}.dat i(vamm) idd
+  wrdata startup_tc_{$code}.dat i(vamm_tc) idd
 end
+
+* CODE CHANGES
+* run after the short ramp only, since a code change starts from the supply already up and does not
+* depend on the ramp
+if ramp_seconds < 1e-4
 
 * CODE CHANGE ACROSS A MAJOR CARRY
 * 00111 to 01000 moves every source unit, 10111 to 11000 every sink unit. The supply is
-* already up, and the ramp point is moved ahead of the change to keep the PWL times in order.
+* already up, and the ramp point is moved ahead of the change to keep the PWL times in order. A change
+* settles within about 2 us, so 10 us after it show the settled current.
 alterparam tramp = 0.5u
+alterparam word2 = 0
 foreach change 7 23
   let newcode = $change + 1
   alterparam code_start = $&newcode
@@ -81,9 +111,29 @@ foreach change 7 23
   alterparam code_start = $change
   alterparam tchange = 1u
   reset
-  tran 10n 31u 0 50n
+  tran 10n 11u 0 50n
   let idd = i(vsup)
   wrdata code_{$change}.dat i(vamm) idd
+end
+
+* TC CODE CHANGE
+* 0000 to 1111 moves fifteen gates of the second output from vbp to vbc, a kick to both
+* self-biased loops, with both words at 00000
+alterparam code_start = 0
+alterparam code_end = 0
+alterparam tc_start = 15
+alterparam tc_end = 15
+alterparam tchange = 1
+reset
+op
+let ifinal = i(vamm_tc)
+echo "tc_code_case 15 1e-6 $&ifinal"
+alterparam tc_start = 0
+alterparam tchange = 1u
+reset
+tran 10n 11u 0 50n
+let idd = i(vsup)
+wrdata code_tc_15.dat i(vamm_tc) idd
 end
 echo "tektrim_end"
 .endc

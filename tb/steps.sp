@@ -2,7 +2,8 @@
 .include ../ip/tektrimref.sp
 .include harness.sp
 
-xbench supply rst_in b4_in b3_in b2_in b1_in b0_in iout tektrimref_bench
+xbench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in c3_in c2_in c1_in c0_in iout iout_tc
++ tektrimref_bench
 vamm iout tree 0
 xload tree tektrimref_load
 
@@ -14,6 +15,7 @@ vb2 b2_in 0 0
 vb1 b1_in 0 0
 vb0 b0_in 0 0
 
+.include output2.sp
 .include nodeset.sp
 .csparam vhigh={vdd}
 

@@ -19,8 +19,9 @@ FIGURES = ("failures", "reset_unknowns")
 MESSAGES = ("mismatch: ", "reset not zero: ")
 END = "end of trim_decoder_tb"
 
-# 32 words with reset released, 32 with reset held, the all-unknown word, 16 words for each unknown bit
-VECTORS = 32 + 32 + 1 + 5 * 16
+# Every b, t and c with reset released and held, all inputs unknown, and each of the 14 bits unknown
+# alone with every value of the other 13
+VECTORS = 2 * 2 ** 14 + 1 + 14 * 2 ** 13
 
 
 def tool(name):

@@ -9,7 +9,8 @@ import numpy as np
 
 from . import code
 from .figures import TARGET
-from .trim import closest_code
+from .tc_trim import COLD, HOT, chord, corrected_code, drift_pct, tc_code
+from .trim import TC_HIGHEST, closest_code
 from .trim_range import SUPPLIES, TEMPERATURES
 
 REFERENCE_TEMPERATURE = 27.0
@@ -22,6 +23,10 @@ SOURCE_TOTAL = int(SOURCE_UNITS.sum())
 SINK_TOTAL = int(SINK_UNITS.sum())
 
 CODES = np.arange(code.LOWEST, code.HIGHEST + 1)
+
+# second output: 49 main units stay on vbp, the TC groups of bits 0 to 3 take vbp or vbc
+TC_UNITS = np.array([1, 2, 4, 8])
+VBP_UNITS = UNITS - int(TC_UNITS.sum())
 
 
 class ModelError(ValueError):
@@ -116,36 +121,85 @@ class Parameters:
             raise ModelError("the model needs four source weights and five sink weights")
 
     def to_dict(self):
-        return {field.name: np.asarray(getattr(self, field.name)).tolist() for field in dataclasses.fields(self)}
+        return to_dict(self)
 
     @classmethod
     def from_dict(cls, values):
-        names = [field.name for field in dataclasses.fields(cls)]
-        missing = [name for name in names if name not in values]
-        if missing:
-            raise ModelError(f"parameters missing: {', '.join(missing)}")
-        try:
-            fields = {name: np.asarray(values[name], dtype=float) for name in names}
-        except (TypeError, ValueError) as error:
-            raise ModelError(f"a parameter is not a number: {error}") from None
-        for name, value in fields.items():
-            fields[name] = tuple(value.tolist()) if value.ndim else float(value)
-        return cls(**fields)
+        return from_dict(cls, values)
 
 
-def save(parameters, path, **extra):
-    Path(path).write_text(json.dumps({"parameters": parameters.to_dict(), **extra}, indent=1) + "\n")
+@dataclass(frozen=True)
+class SecondOutput:
+    """The second output's own terms. Its arrays are output 1's blocks on the same vbp, vcp and x, so their
+    weights, transfer, compression and leakage are taken from output 1's fit, not fitted again."""
+    ratio: float                # a unit on vbc over a unit on vbp at 27 C and 1.2 V, same drain voltage
+    b1: float                   # 1/K
+    b2: float                   # 1/K^2
+    s: float                    # 1/V
+    tc: tuple                   # TC groups of bits 0 to 3 in units, moved from vbp to vbc
+    sigma_loop: float = 0.0     # relative, the CTAT loop's devices, every unit on vbc alike
+
+    def __post_init__(self):
+        for field in dataclasses.fields(self):
+            if not np.all(np.isfinite(np.asarray(getattr(self, field.name), dtype=float))):
+                raise ModelError(f"second output parameter {field.name} is not finite")
+        if np.shape(self.tc)[-1:] != (4,):
+            raise ModelError("the second output needs four TC group weights")
+        if not np.all(np.asarray(self.ratio) > 0):
+            raise ModelError(f"unit ratio {self.ratio} is not positive")
+
+    def to_dict(self):
+        return to_dict(self)
+
+    @classmethod
+    def from_dict(cls, values):
+        return from_dict(cls, values)
 
 
-def load(path):
-    """Parameters from a model.json written by the model bench."""
+def to_dict(parameters):
+    return {field.name: np.asarray(getattr(parameters, field.name)).tolist()
+            for field in dataclasses.fields(parameters)}
+
+
+def from_dict(kind, values):
+    names = [field.name for field in dataclasses.fields(kind)]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError(f"parameters missing: {', '.join(missing)}")
+    try:
+        fields = {name: np.asarray(values[name], dtype=float) for name in names}
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"a parameter is not a number: {error}") from None
+    for name, value in fields.items():
+        fields[name] = tuple(value.tolist()) if value.ndim else float(value)
+    return kind(**fields)
+
+
+def save(parameters, path, second=None, **extra):
+    contents = {"parameters": parameters.to_dict(), **extra}
+    if second is not None:
+        contents["second"] = second.to_dict()
+    Path(path).write_text(json.dumps(contents, indent=1) + "\n")
+
+
+def read_json(path, key):
     try:
         text = json.loads(Path(path).read_text())
     except json.JSONDecodeError as error:
         raise ModelError(f"{path} is not JSON: {error}") from None
-    if "parameters" not in text:
-        raise ModelError(f"{path} holds no parameters")
-    return Parameters.from_dict(text["parameters"])
+    if not isinstance(text, dict) or key not in text:
+        raise ModelError(f"{path} holds no {key}")
+    return text[key]
+
+
+def load(path):
+    """Parameters from a model.json written by the model bench."""
+    return Parameters.from_dict(read_json(path, "parameters"))
+
+
+def load_second(path):
+    """The second output's terms from a model.json written by the model bench."""
+    return SecondOutput.from_dict(read_json(path, "second"))
 
 
 # THE MODEL
@@ -189,29 +243,94 @@ def current(parameters, k, temperature=REFERENCE_TEMPERATURE, supply=REFERENCE_S
     return currents(parameters, temperature, supply)[..., k - code.LOWEST]
 
 
+# THE SECOND OUTPUT
+# Iout2 = Ibase(T, V) (1 + t (Sp wp - Sn wn)/64 + (r(T, V) - 1) sum c_i w_i / 64) + leakage of the off units
+# r(T, V) = r0 (1 + b1 dT + b2 dT^2)(1 + s_c dV), a unit on vbc over a unit on vbp
+# w_i the units of TC group i, ideally 1, 2, 4 and 8, c_i the TC code's bits
+
+def unit_ratio(second, temperature=REFERENCE_TEMPERATURE, supply=REFERENCE_SUPPLY):
+    dt = temperature - REFERENCE_TEMPERATURE
+    dv = supply - REFERENCE_SUPPLY
+    return np.asarray(second.ratio) * (1 + second.b1 * dt + second.b2 * dt ** 2) * (1 + second.s * dv)
+
+
+def tc_bits(value):
+    """Bits c0..c3 of a TC code, or of one TC code a sample, along the last axis."""
+    value = np.asarray(value)
+    if np.any(value < 0) or np.any(value > TC_HIGHEST) or np.any(value != np.round(value)):
+        raise ValueError(f"TC code {value} is outside 0..{TC_HIGHEST}")
+    return (value.astype(int)[..., np.newaxis] >> np.arange(4)) & 1
+
+
+def second_currents(parameters, second, tc, temperature=REFERENCE_TEMPERATURE, supply=REFERENCE_SUPPLY):
+    """Second output at all 32 codes of its word in signed order, along the last axis, at TC code tc."""
+    moved = np.sum(tc_bits(tc) * np.asarray(second.tc), axis=-1)
+    tc_step = (unit_ratio(second, temperature, supply) - 1) * moved / UNITS
+    return (currents(parameters, temperature, supply)
+            + np.asarray(ibase(parameters, temperature, supply) * tc_step)[..., np.newaxis])
+
+
 # FITS
 
-def fit_ibase(temperatures, at_temperature, supplies, at_supply):
-    """I0, a1, a2 from runs at 1.2 V over temperature, and s from runs at 27 C over supply."""
+def fit_drift(temperatures, at_temperature, supplies, at_supply, name="Ibase"):
+    """Value at 27 C and 1.2 V, its linear and square terms from runs at 1.2 V over temperature, and its
+    supply term from runs at 27 C over supply, each term relative."""
     dt = np.asarray(temperatures, dtype=float) - REFERENCE_TEMPERATURE
     value = np.asarray(at_temperature, dtype=float)
     terms = np.column_stack([np.ones_like(dt), dt, dt ** 2])
     if len(dt) != len(value) or np.linalg.matrix_rank(terms) < 3:
-        raise ModelError("Ibase over temperature needs three distinct temperatures")
+        raise ModelError(f"{name} over temperature needs three distinct temperatures")
     c0, c1, c2 = np.linalg.lstsq(terms, value, rcond=None)[0]
     if not c0 > 0:
-        raise ModelError(f"fitted I0 {c0} is not positive")
+        raise ModelError(f"fitted {name} at 27 C, {c0}, is not positive")
 
     dv = np.asarray(supplies, dtype=float) - REFERENCE_SUPPLY
     value = np.asarray(at_supply, dtype=float)
     terms = np.column_stack([np.ones_like(dv), dv])
     if len(dv) != len(value) or np.linalg.matrix_rank(terms) < 2:
-        raise ModelError("Ibase over supply needs two distinct supplies")
+        raise ModelError(f"{name} over supply needs two distinct supplies")
     d0, d1 = np.linalg.lstsq(terms, value, rcond=None)[0]
     fitted = (float(c0), float(c1 / c0), float(c2 / c0), float(d1 / d0))
     if not all(math.isfinite(value) for value in fitted) or not d0 > 0:
-        raise ModelError(f"Ibase runs {at_temperature} and {at_supply} give no finite fit")
+        raise ModelError(f"{name} runs {at_temperature} and {at_supply} give no finite fit")
     return fitted
+
+
+def fit_ibase(temperatures, at_temperature, supplies, at_supply):
+    """I0, a1, a2 from runs at 1.2 V over temperature, and s from runs at 27 C over supply."""
+    return fit_drift(temperatures, at_temperature, supplies, at_supply)
+
+
+def fit_unit_ratio(temperatures, at_temperature, supplies, at_supply):
+    """r0, b1, b2 and s_c of a unit on vbc over a unit on vbp."""
+    return fit_drift(temperatures, at_temperature, supplies, at_supply, "the vbc unit ratio")
+
+
+def tc_steps(off, on, main):
+    """Each TC group's step in units of main/64, from the block with TC code 0 (off) and each bit alone (on),
+    at each fit temperature (rows)."""
+    on = np.asarray(on, dtype=float)
+    off = np.asarray(off, dtype=float)[..., np.newaxis]
+    main = np.asarray(main, dtype=float)[..., np.newaxis]
+    if on.shape[-1:] != (4,) or not all(np.all(np.isfinite(value)) for value in (on, off, main)):
+        raise ModelError(f"TC block currents {on.tolist()} do not fit four groups, or are not finite")
+    if np.any(main <= 0):
+        raise ModelError("the main device's current is not positive")
+    return (on - off) / (main / UNITS)
+
+
+def fit_tc_weights(ratios, steps):
+    """Units of each TC group, least squares of step = w (r - 1) over the fit temperatures.
+
+    Near 27 C the unit ratio lies close to 1, so the cold and hot runs carry the fit.
+    """
+    excess = np.asarray(ratios, dtype=float) - 1
+    steps = np.asarray(steps, dtype=float)
+    if steps.shape != (len(excess), 4) or not np.all(np.isfinite(steps)) or not np.all(np.isfinite(excess)):
+        raise ModelError(f"TC steps {steps.tolist()} do not fit four groups at {len(excess)} temperatures")
+    if not excess @ excess > 1e-6:
+        raise ModelError(f"unit ratios {np.asarray(ratios).tolist()} stay at 1, so no TC group moves")
+    return tuple(float(value) for value in excess @ steps / (excess @ excess))
 
 
 def unit_leakage(off, units):
@@ -323,7 +442,10 @@ class Draws:
 
 def draw(parameters, count, seed):
     """Relative current errors of the mismatch samples, standard normal draws scaled by the fitted sigmas."""
-    generator = np.random.default_rng(seed)
+    return draw_from(parameters, count, np.random.default_rng(seed))
+
+
+def draw_from(parameters, count, generator):
     return Draws(
         core=generator.standard_normal(count) * parameters.sigma_core,
         mirror=generator.standard_normal(count) * parameters.sigma_mirror,
@@ -354,6 +476,43 @@ def sampled(parameters, draws):
             * reference[:, np.newaxis] / mirror)
     return dataclasses.replace(parameters, i0=parameters.i0 * (1 + draws.core) * (1 + draws.mirror),
                                source=source, sink=sink)
+
+
+@dataclass(frozen=True)
+class SecondDraws:
+    arrays: Draws               # the second output's mirror and arrays, the core shared with output 1
+    main_units: np.ndarray      # (count, 64), the 49 units on vbp, then the TC groups in bit order
+    loop: np.ndarray            # (count,), the CTAT loop
+
+
+def draw_both(parameters, second, count, seed):
+    """Draws of both outputs from one seed, output 1's first, so that they stay those of draw().
+
+    The second output's main units are the source array's 0.8/6 unit at the same vbp and x, so they take its
+    sigma. What is left of the mirror's sigma, the cascode and its bias, is drawn as one term.
+    """
+    generator = np.random.default_rng(seed)
+    first = draw_from(parameters, count, generator)
+    rest = math.sqrt(max(parameters.sigma_mirror ** 2 - parameters.sigma_source_unit ** 2 / UNITS, 0.0))
+    own = draw_from(dataclasses.replace(parameters, sigma_mirror=rest), count, generator)
+    main_units = generator.standard_normal((count, UNITS)) * parameters.sigma_source_unit
+    mirror = (1 + own.mirror) * (1 + main_units.mean(axis=-1)) - 1
+    arrays = dataclasses.replace(own, core=first.core, mirror=mirror)
+    loop = generator.standard_normal(count) * second.sigma_loop
+    return first, SecondDraws(arrays=arrays, main_units=main_units, loop=loop)
+
+
+def sampled_second(parameters, second, draws):
+    """The second output's parameters and terms with one row per sample.
+
+    The core moves every unit on vbp but none on vbc, and the loop every unit on vbc, so the unit ratio
+    follows the loop over the core. Each TC group carries its own units' errors against the main device's.
+    """
+    own = sampled(parameters, draws.arrays)
+    main = 1 + draws.main_units.mean(axis=-1)
+    groups = 1 + bit_means(draws.main_units[:, VBP_UNITS:], TC_UNITS)
+    ratio = second.ratio * (1 + draws.loop) / (1 + draws.arrays.core)
+    return own, dataclasses.replace(second, ratio=ratio, tc=np.asarray(second.tc) * groups / main[:, np.newaxis])
 
 
 # TRIM YIELD
@@ -402,6 +561,14 @@ def signed_worst(row):
     return float(row[np.argmax(np.abs(row))])
 
 
+def share_within(errors, limit):
+    """Share in % of the samples whose every error lies within the limit."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ModelError("no finite errors to take a share of")
+    return 100 * float(np.mean(np.all(np.abs(errors.reshape(len(errors), -1)) <= limit, axis=-1)))
+
+
 @dataclass(frozen=True)
 class Yield:
     i0: np.ndarray              # code 00000 current of each sample at 27 C and 1.2 V
@@ -410,13 +577,13 @@ class Yield:
     range_errors: np.ndarray    # % of 10 uA, one column a point
 
     def share_within(self, errors, limit):
-        return 100 * float(np.mean(np.all(np.abs(errors.reshape(len(errors), -1)) <= limit, axis=-1)))
+        return share_within(errors, limit)
 
     def yield27_pct(self, limit=2.0):
-        return self.share_within(self.error27, limit)
+        return share_within(self.error27, limit)
 
     def yield_range_pct(self, limit=7.0):
-        return self.share_within(self.range_errors, limit)
+        return share_within(self.range_errors, limit)
 
     def worst27(self):
         sample = worst_index(self.error27)
@@ -440,3 +607,91 @@ def trim_yield(samples, points=RANGE_POINTS):
     return Yield(i0=table[:, -code.LOWEST], codes=codes,
                  error27=error_pct(table[rows, codes - code.LOWEST]),
                  range_errors=trimmed_errors(samples, codes, points))
+
+
+# SECOND OUTPUT YIELD
+
+def corner_samples_both(parameters, second, corner, count=SAMPLES):
+    """Both outputs' samples from the corner's fixed seed: output 1's parameters, then output 2's
+    parameters and terms."""
+    first, own = draw_both(parameters, second, count, seed(corner))
+    return (sampled(parameters, first), *sampled_second(parameters, second, own))
+
+
+@dataclass(frozen=True)
+class TcTrim:
+    i0: np.ndarray              # code 00000 current at TC code 0, 27 C and 1.2 V
+    magnitude: np.ndarray       # code of the closest-code walk at TC code 0
+    readings: dict              # (temperature, TC code): current at the magnitude code
+    tc_codes: np.ndarray
+    codes: np.ndarray           # the magnitude code after the correction
+
+
+def tc_trim_samples(parameters, second, start=None):
+    """The production trim of the second output on every sample, by tc_trim's procedure.
+
+    (1) magnitude at 27 C and 1.2 V with TC code 0, (2) readings at TC codes 0 and 15 at both insertions and
+    the TC code of the chord closest to the target, (3) the magnitude corrected for the TC code's level.
+    """
+    table = second_currents(parameters, second, 0)
+    if table.ndim != 2 or len(table) == 0:
+        raise ModelError("the second output's trim needs parameters with one row a sample")
+    magnitude = np.array([closest_code(lambda k, row=row: row[k - code.LOWEST], start=start)[0] for row in table])
+    rows = np.arange(len(table))
+    readings = {}
+    for temperature in (COLD, HOT):
+        for value in (0, TC_HIGHEST):
+            at_tc = second_currents(parameters, second, value, temperature)
+            readings[temperature, value] = at_tc[rows, magnitude - code.LOWEST]
+
+    low = chord(readings[COLD, 0], readings[HOT, 0])
+    high = chord(readings[COLD, TC_HIGHEST], readings[HOT, TC_HIGHEST])
+    chosen = np.array([tc_code(*pair) for pair in zip(low, high)], dtype=int)
+
+    per_tc = (readings[COLD, TC_HIGHEST] - readings[COLD, 0]) / TC_HIGHEST
+    first = table[:, -code.LOWEST]
+    codes = np.array([corrected_code(*values) for values in zip(magnitude, readings[COLD, 0], per_tc, chosen,
+                                                                 first)], dtype=int)
+    return TcTrim(i0=first, magnitude=magnitude, readings=readings, tc_codes=chosen, codes=codes)
+
+
+@dataclass(frozen=True)
+class TcYield:
+    trim: TcTrim
+    level: np.ndarray           # % change at 27 C and 1.2 V from TC code 0 to 15, at the magnitude code
+    drift: np.ndarray           # % of the sample's own trimmed value at 27 C and 1.2 V, one column a point
+    total: np.ndarray           # % of 10 uA, one column a point
+
+    def drift_yield_pct(self, limit=1.2):
+        return share_within(self.drift, limit)
+
+    def total_yield_pct(self, limit=2.5):
+        return share_within(self.total, limit)
+
+    def worst_drift(self):
+        sample = worst_index(self.drift)
+        return sample, signed_worst(self.drift[sample])
+
+    def worst_total(self):
+        sample = worst_index(self.total)
+        return sample, signed_worst(self.total[sample])
+
+    def worst_level(self):
+        sample = worst_index(self.level)
+        return sample, float(self.level[sample])
+
+
+def tc_yield(parameters, second, points=RANGE_POINTS):
+    """Trim the second output of each sample and hold both its codes over the points."""
+    trimmed = tc_trim_samples(parameters, second)
+    rows = np.arange(len(trimmed.codes))
+    index = trimmed.codes - code.LOWEST
+
+    def at(temperature, supply):
+        return second_currents(parameters, second, trimmed.tc_codes, temperature, supply)[rows, index]
+
+    reference = at(REFERENCE_TEMPERATURE, REFERENCE_SUPPLY)
+    over = np.stack([at(temperature, supply) for temperature, supply in points], axis=-1)
+    cold = trimmed.readings[COLD, 0]
+    return TcYield(trim=trimmed, level=100 * (trimmed.readings[COLD, TC_HIGHEST] - cold) / cold,
+                   drift=drift_pct(over, reference[:, np.newaxis]), total=error_pct(over))

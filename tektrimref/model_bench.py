@@ -8,13 +8,16 @@ import numpy as np
 from . import code, model
 from .figures import TARGET, agree_pct
 from .spice import Session, SpiceError
-from .trim import Bench, closest_code, setting
+from .tc_trim import COLD, HOT
+from .trim import TC_HIGHEST, Bench, closest_code, setting
 
 FIT_TEMPERATURES = (-40, 27, 125)
 FIT_SUPPLIES = (1.08, 1.2, 1.32)
 RANGE_CORNERS = ((-40, 1.08), (-40, 1.32), (125, 1.08), (125, 1.32))
 SOURCE_PINS = ("sp0", "sp1", "sp2", "sp3")
 SINK_PINS = ("sn0", "sn1", "sn2", "sn3", "snx")
+SECOND_PINS = ("tp0", "tp1", "tp2", "tp3", "tn0", "tn1", "tn2", "tn3", "tnx")
+TC_PINS = ("tc0", "tc1", "tc2", "tc3")
 
 # PERTURBATION STEPS
 # delvto in V and factuo as a fraction; w and l move by a fraction of their own value, downwards
@@ -34,6 +37,8 @@ RESISTOR_NOISE = ("thermal", "1/f")     # body sources of the kit's poly resisto
 # each block sees its neighbours' nodes held at the voltages of the block runs before it. Node sets
 # and probes stay off the drawn array's inner nets, which keep their names only while LVS matches.
 
+# The second output and its CTAT loop stay in, pins low. At 125 C the second output's block lifts vbp by
+# 0.4 mV at fast, whatever its word, and takes 0.36 % off Ibase.
 REFERENCE = """\
 vsup supply 0 {{vdd}}
 rsource supply vdd 1
@@ -41,10 +46,15 @@ vlow low 0 0
 {drivers}
 xbias vdd 0 vbp vbn tektrim_bias
 xarray vdd 0 vbp vbn iout sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 snx tektrim_array
+xctat vdd 0 vbc tektrim_ctat
+xtc vdd 0 vbp vbn vbc iout_tc tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 tnx tc0 tc1 tc2 tc3 tektrim_tc
 cline iout 0 1p
 vamm iout tree 0
 xload tree tektrimref_load
-.nodeset v(vbp)={{vdd-0.55}} v(vbn)=0.22
+cline_tc iout_tc 0 1p
+vamm_tc iout_tc tree_tc 0
+xload_tc tree_tc tektrimref_load
+.nodeset v(vbp)={{vdd-0.55}} v(vbn)=0.22 v(vbc)={{vdd-0.5}}
 """
 
 # the drawn bias block's own schematic, for perturbations of its devices by name
@@ -95,12 +105,42 @@ xsink vdd 0 vbp vcp x sn0 sn1 sn2 sn3 snx tektrim_sink_array
 .nodeset v(xsink.vsn)=0.43
 """
 
+# a probe unit on vbc and one on vbp, both drains held where the main device's drain sits
+CTAT = """\
+vsup supply 0 {{vdd}}
+rsource supply vdd 1
+vbp vbp 0 {{vdd-0.55}}
+xctat vdd 0 vbc tektrim_ctat
+vdrain_p drain_p 0 {{vdd-0.3}}
+vdrain_c drain_c 0 {{vdd-0.3}}
+xunit_p drain_p vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
+xunit_c drain_c vbc vdd vdd sg13_lv_pmos w=0.8u l=6u
+.nodeset v(vbc)={{vdd-0.5}}
+"""
+
+TC = """\
+vsup supply 0 {{vdd}}
+rsource supply vdd 1
+vbp vbp 0 {{vdd-0.55}}
+vbn vbn 0 0.22
+vbc vbc 0 {{vdd-0.5}}
+vlow low 0 0
+{drivers}
+xtc vdd 0 vbp vbn vbc iout_tc tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 tnx tc0 tc1 tc2 tc3 tektrim_tc
+cline iout_tc 0 1p
+vamm iout_tc tree 0
+xload tree tektrimref_load
+.nodeset v(xtc.x)={{vdd-0.3}}
+"""
+
 # the whole circuit as the trim bench drives it, with its output current as a voltage for .noise
 WHOLE = """\
 .include {root}/ip/tektrimref.sp
-.nodeset v(xbench.xdut.vbp)={{vdd-0.55}} v(xbench.xdut.vbn)=0.22
+.include {root}/tb/output2.sp
+.nodeset v(xbench.xdut.vbp)={{vdd-0.55}} v(xbench.xdut.vbn)=0.22 v(xbench.xdut.vbc)={{vdd-0.5}}
 
-xbench supply rst_in b4_in b3_in b2_in b1_in b0_in iout tektrimref_bench
+xbench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in c3_in c2_in c1_in c0_in iout iout_tc
++ tektrimref_bench
 vamm iout tree 0
 xload tree tektrimref_load
 vsup supply 0 {{vdd}} ac 1
@@ -285,25 +325,29 @@ class Whole(Bench):
         self.session = simulator.session
         self.supply = simulator.supply
         self.word = 0
+        self.second_word = 0
+        self.tc_code = 0
 
 
 # BLOCK RUNS
 
 def reference_runs(simulator):
-    """Ibase and the core's bias voltages at each fit temperature, and Ibase over supply at 27 C."""
-    simulator.load("reference", REFERENCE.format(drivers=drivers(SOURCE_PINS + SINK_PINS, "low")))
+    """Ibase and the core's bias voltages at each fit temperature, and Ibase and vbp over supply at 27 C."""
+    simulator.load("reference", REFERENCE.format(drivers=drivers(SOURCE_PINS + SINK_PINS + SECOND_PINS + TC_PINS,
+                                                                 "low")))
     nodes = {}
     for temperature in FIT_TEMPERATURES:
         simulator.set_temperature(temperature)
         simulator.set_supply(1.2)
         nodes[temperature] = dict(zip(("i", "vbp", "vbn"), simulator.op("vamm#branch", "vbp", "vbn")))
     simulator.set_temperature(27)
-    over_supply = []
+    over_supply, vbp = [], {}
     for supply in FIT_SUPPLIES:
         simulator.set_supply(supply)
-        over_supply.append(simulator.op("vamm#branch")[0])
+        current, vbp[supply] = simulator.op("vamm#branch", "vbp")
+        over_supply.append(current)
     simulator.set_supply(1.2)
-    return nodes, over_supply
+    return nodes, over_supply, vbp
 
 
 def group_sigmas(simulator, text, cell, prefix, measure):
@@ -343,20 +387,20 @@ def mirror_runs(simulator, nodes):
     return main, model.fit_transfer(INJECTION, *injected)
 
 
-def array_runs(simulator, name, body, pins, held, nodes, sign):
-    """Current into x with all bits off and each bit alone on, at each fit temperature."""
-    simulator.load(name, body.format(drivers=drivers(pins)))
+def array_runs(simulator, name, deck, pins, held, nodes, sign, vector="vx#branch"):
+    """Current into x, or the vector given, with all bits off and each bit alone on, at each fit temperature."""
+    simulator.load(name, deck)
     off, on = [], []
     for temperature in FIT_TEMPERATURES:
         simulator.set_temperature(temperature)
         for source, node in held:
             simulator.hold(source, nodes[temperature][node])
         simulator.set_pins(pins, ())
-        off.append(sign * simulator.op("vx#branch")[0])
+        off.append(sign * simulator.op(vector)[0])
         row = []
         for pin in pins:
             simulator.set_pins(pins, (pin,))
-            row.append(sign * simulator.op("vx#branch")[0])
+            row.append(sign * simulator.op(vector)[0])
         on.append(row)
 
     # leave the block at 27 C for the runs that follow
@@ -391,6 +435,39 @@ def unit_sensitivity(simulator, text, cell, prefix, gate, pins, pin, sign, posit
     return result
 
 
+def ctat_runs(simulator, nodes, vbp_over_supply):
+    """A unit on vbc over a unit on vbp at each fit temperature and over supply at 27 C, with vbc added to the
+    nodes.
+
+    vbp is held as the reference block gave it. Both probe drains sit where the main device's drain sits in the
+    mirror's block run, and over supply they keep its source-drain voltage, since x follows vdd through the
+    cascode and its bias.
+    """
+    simulator.load("ctat", CTAT.format())
+
+    def ratio(drain, vbp):
+        simulator.hold("vbp", vbp)
+        simulator.hold("vdrain_p", drain)
+        simulator.hold("vdrain_c", drain)
+        vbp_unit, vbc_unit, vbc = simulator.op("vdrain_p#branch", "vdrain_c#branch", "vbc")
+        return vbc_unit / vbp_unit, vbc
+
+    at_temperature = []
+    for temperature in FIT_TEMPERATURES:
+        simulator.set_temperature(temperature)
+        value, nodes[temperature]["vbc"] = ratio(nodes[temperature]["x"], nodes[temperature]["vbp"])
+        at_temperature.append(value)
+
+    simulator.set_temperature(27)
+    over_supply = []
+    for supply in FIT_SUPPLIES:
+        simulator.set_supply(supply)
+        over_supply.append(ratio(nodes[27]["x"] + supply - 1.2, vbp_over_supply[supply])[0])
+    simulator.set_supply(1.2)
+    ratio(nodes[27]["x"], nodes[27]["vbp"])
+    return at_temperature, over_supply
+
+
 def sink_position(nodes):
     drain, _, source, _ = nodes
     if drain == "y":
@@ -403,9 +480,47 @@ def sink_position(nodes):
 # WHOLE CIRCUIT
 
 def whole_runs(whole):
-    whole.set_temperature(27)
+    """Output 1 at all 32 codes at 27 C and 1.2 V and at its trimmed code at the range corners, and the second
+    output at every TC code at both insertions, at the magnitude code of the closest-code walk at 27 C, 1.2 V
+    and TC code 0.
+
+    Each operating point at 27 C reads both, output 1 at its next code and the second output at the next step
+    of its own trim, which saves 20 operating points. The outputs share only vbp, vbn and the supply, and the
+    other output's codes move an output by 3e-5 at most, inside the solver's reltol of 1e-4.
+    """
+    whole.set_temperature(COLD)
     whole.set_supply(1.2)
-    transistors = {k: whole.measure(k) for k in range(code.LOWEST, code.HIGHEST + 1)}
+    whole.set_tc_code(0)
+    pending = list(range(code.LOWEST, code.HIGHEST + 1))
+    transistors = {}
+
+    def both(second_code=None, tc=None):
+        k = pending.pop(0) if pending else None
+        if k is not None:
+            whole.set_code(k)
+        if second_code is not None:
+            whole.set_second_code(second_code)
+        if tc is not None:
+            whole.set_tc_code(tc)
+        first, second = whole.currents()
+        if k is not None:
+            transistors[k] = first
+        return second
+
+    magnitude = closest_code(lambda k: both(second_code=k))[0]
+    whole.set_second_code(magnitude)
+    readings = {(COLD, value): both(tc=value) for value in range(TC_HIGHEST + 1)}
+    while pending:
+        both()
+
+    whole.set_code(0)
+    whole.set_temperature(HOT)
+    for value in range(TC_HIGHEST + 1):
+        whole.set_tc_code(value)
+        readings[HOT, value] = whole.currents()[1]
+    whole.set_tc_code(0)
+    whole.set_second_code(0)
+
     trimmed = closest_code(lambda k: transistors[k])[0]
     at_range = {}
     for temperature, supply in RANGE_CORNERS:
@@ -415,7 +530,7 @@ def whole_runs(whole):
     whole.set_temperature(27)
     whole.set_supply(1.2)
     whole.set_code(0)
-    return transistors, trimmed, at_range
+    return transistors, trimmed, at_range, magnitude, readings
 
 
 def noise_run(simulator, text):
@@ -470,7 +585,7 @@ def fit(simulator, text):
         return simulator.op("vamm#branch")[0]
 
     # REFERENCE BLOCK
-    nodes, over_supply = reference_runs(simulator)
+    nodes, over_supply, vbp_over_supply = reference_runs(simulator)
     simulator.load("core", CORE.format(drivers=drivers(SOURCE_PINS + SINK_PINS, "low")))
     simulator.set_temperature(27)
     simulator.set_supply(1.2)
@@ -481,16 +596,23 @@ def fit(simulator, text):
     mirror = group_sigmas(simulator, text, "tektrim_mirror", "xmirror", output)
 
     # ARRAY BLOCKS
-    source_on, source_off = array_runs(simulator, "source", SOURCE, SOURCE_PINS,
-                                       (("vbp", "vbp"), ("vx", "x")), nodes, 1)
+    source_on, source_off = array_runs(simulator, "source", SOURCE.format(drivers=drivers(SOURCE_PINS)),
+                                       SOURCE_PINS, (("vbp", "vbp"), ("vx", "x")), nodes, 1)
     source_units = unit_sensitivity(simulator, text, "tektrim_source_array", "xsource", "g3", SOURCE_PINS,
                                     "sp3", 1, lambda nodes: "unit")
-    sink_on, sink_off = array_runs(simulator, "sink", SINK, SINK_PINS,
+    sink_on, sink_off = array_runs(simulator, "sink", SINK.format(drivers=drivers(SINK_PINS)), SINK_PINS,
                                    (("vbp", "vbp"), ("vcp", "vcp"), ("vx", "x")), nodes, -1)
     simulator.set_pins(SINK_PINS, SINK_PINS)
     sink_all = -simulator.op("vx#branch")[0]
     sink_units = unit_sensitivity(simulator, text, "tektrim_sink_array", "xsink", "h3", SINK_PINS,
                                   "sn3", -1, sink_position)
+
+    # CTAT LOOP AND TC GROUPS
+    ratios, ratio_over_supply = ctat_runs(simulator, nodes, vbp_over_supply)
+    loop = group_sigmas(simulator, text, "tektrim_ctat", "xctat", lambda: simulator.op("vdrain_c#branch")[0])
+    tc_deck = TC.format(drivers=drivers(TC_PINS) + "\n" + drivers(SECOND_PINS, "low"))
+    tc_on, tc_off = array_runs(simulator, "tc", tc_deck, TC_PINS, (("vbp", "vbp"), ("vbn", "vbn"), ("vbc", "vbc")),
+                               nodes, 1, "vamm#branch")
 
     # WEIGHTS AND LEAKAGE
     mains = np.array([main_current[temperature] for temperature in FIT_TEMPERATURES])
@@ -514,6 +636,13 @@ def fit(simulator, text):
     i0, a1, a2, s = model.fit_ibase(FIT_TEMPERATURES, [nodes[t]["i"] - leak(t) for t in FIT_TEMPERATURES],
                                     FIT_SUPPLIES, [current - leak(27) for current in over_supply])
 
+    # SECOND OUTPUT
+    # its arrays are output 1's blocks on the same vbp, vcp and x, so they keep output 1's fit
+    ratio, b1, b2, s_c = model.fit_unit_ratio(FIT_TEMPERATURES, ratios, FIT_SUPPLIES, ratio_over_supply)
+    tc_steps = model.tc_steps(tc_off, tc_on, mains)
+    second = model.SecondOutput(ratio=ratio, b1=b1, b2=b2, s=s_c, tc=model.fit_tc_weights(ratios, tc_steps),
+                                sigma_loop=float(np.sqrt(sum(sigma ** 2 for _, _, sigma in loop))))
+
     # MISMATCH
     def unit_sigma(segments):
         return float(np.sqrt(sum(model.instance_sigma(sensitivity, sigmas) ** 2
@@ -526,7 +655,8 @@ def fit(simulator, text):
         sigma_core=float(np.sqrt(sum(sigma ** 2 for _, _, sigma in core))),
         sigma_mirror=float(np.sqrt(sum(sigma ** 2 for _, _, sigma in mirror))),
         sigma_source_unit=unit_sigma(source_units), sigma_sink_unit=unit_sigma(sink_units))
-    return parameters, {"groups": core + mirror, "source_units": source_units, "sink_units": sink_units}
+    return parameters, second, {"groups": core + mirror, "loop": loop, "source_units": source_units,
+                                "sink_units": sink_units, "ratios": ratios, "tc_steps": tc_steps}
 
 
 # REPORT
@@ -547,6 +677,26 @@ def report_agreement(parameters, transistors, trimmed, at_range):
         print(f"  {temperature} C, {supply} V: transistors {at_range[temperature, supply] * 1e6:.4f} uA, "
               f"model {prediction * 1e6:.4f} uA")
     print(f"range_agree_pct = {agree_pct(range_model, list(at_range.values())):.4f}")
+
+
+def report_second_agreement(parameters, second, magnitude, readings):
+    print(f"second output against transistors at code {magnitude}, the code walked to at 27 C, 1.2 V and TC code "
+          f"0 (whole circuit):")
+    predicted = {(temperature, value): model.second_currents(parameters, second, value, temperature)[
+        magnitude - code.LOWEST] for temperature, value in readings}
+    for point, transistor in readings.items():
+        print(f"  {point[0]} C, TC code {point[1]:2d}: transistors {transistor * 1e6:.4f} uA, model "
+              f"{predicted[point] * 1e6:.4f} uA, difference {100 * (predicted[point] - transistor) / TARGET:+.4f} % "
+              f"of 10 uA")
+    for value in (0, TC_HIGHEST):
+        print(f"  chord from 27 to 125 C at TC code {value}: transistors "
+              f"{chord_ppm(readings[COLD, value], readings[HOT, value]):+.1f} ppm/K, model "
+              f"{chord_ppm(predicted[COLD, value], predicted[HOT, value]):+.1f} ppm/K")
+    print(f"tc_agree_pct = {agree_pct(list(predicted.values()), list(readings.values())):.4f}")
+
+
+def chord_ppm(cold, hot):
+    return 1e6 * (hot / cold - 1) / (HOT - COLD)
 
 
 def report_parameters(parameters, details):
@@ -584,6 +734,24 @@ def report_parameters(parameters, details):
     print(f"sigma_sink_unit_pct = {100 * p.sigma_sink_unit:.4f}")
 
 
+def report_second(parameters, second, details):
+    print("second output, from probe units on vbc and vbp beside tektrim_ctat and from tektrim_tc with each TC "
+          "bit alone, at -40, 27 and 125 C and at 1.08, 1.2 and 1.32 V at 27 C:")
+    for temperature, ratio, steps in zip(FIT_TEMPERATURES, details["ratios"], details["tc_steps"]):
+        print(f"  {temperature} C: vbc unit over vbp unit {ratio:.5f}, TC group steps "
+              + ", ".join(f"{step:+.4f}" for step in steps) + " units of Ibase/64")
+    print(f"ctat_ratio = {second.ratio:.5f}")
+    print(f"ctat_b1_ppm = {second.b1 * 1e6:.2f}")
+    print(f"ctat_b2_ppm = {second.b2 * 1e6:.5f}")
+    print(f"ctat_s_pct_per_v = {second.s * 100:.4f}")
+    print(f"  a unit on vbc drifts {(second.b1 + parameters.a1) * 1e6:+.0f} ppm/K at 27 C")
+    for bit, weight in enumerate(second.tc):
+        print(f"tc_w{bit} = {weight:.5f}")
+    for name, count, sigma in details["loop"]:
+        print(f"  group of {name} ({count} instances): {100 * sigma:.4f} % of a unit on vbc")
+    print(f"sigma_loop_pct = {100 * second.sigma_loop:.4f}")
+
+
 def report_noise(spot, total, resistor_share):
     print("output current noise at code 00000, 27 C and 1.2 V, estimates from .noise of the whole circuit:")
     print(f"noise_1khz_pa_rthz = {spot * 1e12:.4f}")
@@ -605,6 +773,23 @@ def report_yield(result, seed):
           f"{result.i0[worst_range] * 1e6:.4f} uA, {result.error27[worst_range]:+.4f} % at 27 C and 1.2 V")
 
 
+def report_tc_yield(result, seed):
+    trimmed = result.trim
+    print(f"trim yield of the second output, {len(trimmed.codes)} samples, seed {seed}, by the production "
+          f"procedure of tc_trim:")
+    print(f"tc_yield_drift_pct = {result.drift_yield_pct():.2f}")
+    print(f"tc_yield_total_pct = {result.total_yield_pct():.2f}")
+    for name, (sample, value) in (("tc_worst_drift_pct", result.worst_drift()),
+                                  ("tc_worst_total_pct", result.worst_total()),
+                                  ("tc_worst_level_pct", result.worst_level())):
+        print(f"{name} = {value:.4f}")
+        print(f"  sample {sample}: code {trimmed.magnitude[sample]} at TC code 0, TC code {trimmed.tc_codes[sample]}, "
+              f"code {trimmed.codes[sample]} after the correction, code 00000 at {trimmed.i0[sample] * 1e6:.4f} uA")
+    counts = np.bincount(trimmed.tc_codes, minlength=TC_HIGHEST + 1)
+    print("  TC codes chosen: " + ", ".join(f"{value} ({100 * count / len(trimmed.codes):.1f} %)"
+                                           for value, count in enumerate(counts) if count))
+
+
 def write_yield(result, path):
     with open(path, "w", newline="") as table:
         writer = csv.writer(table)
@@ -612,6 +797,18 @@ def write_yield(result, path):
         for sample in range(len(result.codes)):
             writer.writerow([sample, f"{result.i0[sample] * 1e6:.5f}", result.codes[sample],
                              f"{result.error27[sample]:.4f}", f"{model.signed_worst(result.range_errors[sample]):.4f}"])
+
+
+def write_tc_yield(result, path):
+    trimmed = result.trim
+    with open(path, "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["sample", "i0_ua", "magnitude", "tc_code", "code", "level_pct", "drift_pct", "total_pct"])
+        for sample in range(len(trimmed.codes)):
+            writer.writerow([sample, f"{trimmed.i0[sample] * 1e6:.5f}", trimmed.magnitude[sample],
+                             trimmed.tc_codes[sample], trimmed.codes[sample], f"{result.level[sample]:.4f}",
+                             f"{model.signed_worst(result.drift[sample]):.4f}",
+                             f"{model.signed_worst(result.total[sample]):.4f}"])
 
 
 # MAIN
@@ -623,23 +820,29 @@ def main():
     text = Path(setting("SIGNOFF_NETLIST")).read_text()
 
     simulator = Simulator(folder)
-    parameters, details = fit(simulator, text)
-    transistors, trimmed, at_range = whole_runs(Whole(simulator))
+    parameters, second, details = fit(simulator, text)
+    transistors, trimmed, at_range, magnitude, readings = whole_runs(Whole(simulator))
     spot, total, resistors = noise_run(simulator, text)
     resistor_share = check_resistor_noise(resistors, total)
     simulator.close()
 
     seed = model.seed(corner)
-    result = model.trim_yield(model.corner_samples(parameters, corner))
+    first, own, own_second = model.corner_samples_both(parameters, second, corner)
+    result = model.trim_yield(first)
+    tc_result = model.tc_yield(own, own_second)
 
     report_agreement(parameters, transistors, trimmed, at_range)
+    report_second_agreement(parameters, second, magnitude, readings)
     report_parameters(parameters, details)
+    report_second(parameters, second, details)
     report_noise(spot, total, resistor_share)
     report_yield(result, seed)
+    report_tc_yield(tc_result, seed)
 
-    model.save(parameters, folder / "model.json", corner=corner, seed=seed, samples=model.SAMPLES,
+    model.save(parameters, folder / "model.json", second=second, corner=corner, seed=seed, samples=model.SAMPLES,
                noise_1khz=spot, noise_total=total)
     write_yield(result, folder / "model_yield.csv")
+    write_tc_yield(tc_result, folder / "model_tc_yield.csv")
     print(f"model bench time: {time.monotonic() - started:.1f} s")
 
 

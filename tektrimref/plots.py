@@ -16,6 +16,8 @@ PLOTS = Path("doc/plots")
 COLOURS = {"typ": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
 SUPPLY_STYLES = {1.08: ":", 1.2: "-", 1.32: "--"}
 RANGE_POINT = re.compile(r"^at ([\d.]+) V and (-?[\d.]+) C: (-?[\d.]+) uA$")
+TC_RANGE_POINT = re.compile(r"^at ([\d.]+) V and (-?[\d.]+) C: (-?[\d.]+) uA, drift ([-+][\d.]+) %$")
+SWEEP = Path("build/tc_sweep/spec")
 
 
 def corner_of(folder):
@@ -80,21 +82,26 @@ def range_points(folder):
     return points
 
 
-def trim_range_plot(runs, output):
-    figure, (axes,) = new_figure("Trimmed error over temperature, trimmed at 27 C and 1.2 V\n"
-                                 "both drawn blocks extracted, sign-off run")
-    for folder in folders("trim_range", runs):
+def range_plot(runs, output, bench, points_of, title, limit, label):
+    """Error against 10 uA over temperature, a line for each corner and supply."""
+    figure, (axes,) = new_figure(title)
+    for folder in folders(bench, runs):
         corner = corner_of(folder)
-        for supply, points in sorted(range_points(folder).items()):
+        for supply, points in sorted(points_of(folder).items()):
             points.sort()
             axes.plot([point[0] for point in points], [point[1] for point in points],
                       color=COLOURS.get(corner, "grey"), linestyle=SUPPLY_STYLES.get(supply, "-"),
                       label=f"{corner}, {supply} V")
-    for limit in (-7, 7):
-        axes.axhline(limit, color="black", linewidth=0.8, linestyle="--")
+    for edge in (-limit, limit):
+        axes.axhline(edge, color="black", linewidth=0.8, linestyle="--")
     axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("error against 10 uA (%)")
+    axes.set_ylabel(label)
     finish(figure, [axes], output)
+
+
+def trim_range_plot(runs, output):
+    range_plot(runs, output, "trim_range", range_points, "Trimmed error over temperature, trimmed at 27 C and 1.2 V\n"
+               "both drawn blocks extracted, sign-off run", 7, "error against 10 uA (%)")
 
 
 # START-UP AND CODE CHANGE
@@ -170,8 +177,58 @@ def yield_plot(runs, output):
     finish(figure, [at27, over_range], output)
 
 
+# SECOND OUTPUT
+
+def tc_sweep_points(folder):
+    """{TC code: [(temperature, current uA)]} from the run log of a tc_sweep run."""
+    points = {}
+    for words in (line.split() for line in (folder / "run.log").read_text(errors="replace").splitlines()):
+        if words and words[0] == "tc_sweep_point":
+            if len(words) != 4:
+                raise ValueError(f"garbled tc_sweep line: {' '.join(words)}")
+            points.setdefault(int(words[1]), []).append((float(words[2]), 1e6 * abs(float(words[3]))))
+    if not points:
+        raise ValueError(f"{folder / 'run.log'} holds no tc_sweep points")
+    return points
+
+
+def tc_codes_plot(runs, output, sweep=SWEEP):
+    if not (sweep / "tc_sweep").is_dir():
+        raise FileNotFoundError(f"no tc_sweep run under {sweep}; run make tc-plots")
+    figure, (axes,) = new_figure("Second output over temperature at TC codes, both words 00000, typ, 1.2 V\n"
+                                 "both drawn blocks extracted, second output and CTAT loop schematic")
+    for folder in folders("tc_sweep", sweep):
+        for value, points in sorted(tc_sweep_points(folder).items()):
+            points.sort()
+            axes.plot([point[0] for point in points], [point[1] for point in points], marker=".", linewidth=0.8,
+                      label=f"TC code {value}")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("iout_tc (uA)")
+    finish(figure, [axes], output)
+
+
+def tc_range_points(folder):
+    """{supply: [(temperature, error % against 10 uA)]} from the command log of a tc_trim run."""
+    points = {}
+    for line in (folder / "command.log").read_text(errors="replace").splitlines():
+        match = TC_RANGE_POINT.match(line.strip())
+        if match:
+            supply, temperature, current = (float(group) for group in match.groups()[:3])
+            points.setdefault(supply, []).append((temperature, 100 * (current - 10) / 10))
+    if not points:
+        raise ValueError(f"{folder / 'command.log'} holds no tc_trim points")
+    return points
+
+
+def tc_range_plot(runs, output):
+    range_plot(runs, output, "tc_trim", tc_range_points, "Second output after both trims over supply and "
+               "temperature\ndrawn blocks extracted, second output and CTAT loop schematic, sign-off run", 2.5,
+               "iout_tc against 10 uA (%)")
+
+
 PLOTS_MADE = {"steps.png": steps_plot, "trim_range.png": trim_range_plot, "startup.png": startup_plot,
-              "compliance.png": compliance_plot, "yield.png": yield_plot}
+              "compliance.png": compliance_plot, "yield.png": yield_plot, "tc_codes.png": tc_codes_plot,
+              "tc_range.png": tc_range_plot}
 
 
 def main(runs=RUNS, plots=PLOTS):

@@ -11,6 +11,7 @@ from .figures import (NotSettled, change_pct, code_settle_us, finite, settle_us,
 from .spice import SpiceError, check_log
 
 WINDOW = (7.9e-6, 13.6e-6)
+CODE_CHANGE_RAMP = 1e-4   # s
 TAG = re.compile(r"^\w+$")
 
 
@@ -53,10 +54,10 @@ def read_table(path, columns):
 
 # STEPS
 
-def step_currents(folder):
+def step_currents(folder, keyword="steps_point"):
     """The 32 output currents of a steps run in signed order, from its checked run.log."""
     points = {}
-    for k, current in records(read_log(folder), "steps_point", 2):
+    for k, current in records(read_log(folder), keyword, 2):
         value = finite(k, "code")
         if value != int(value):
             raise ValueError(f"code {k} is not an integer")
@@ -77,6 +78,12 @@ def steps(folder):
     return [("step_pct", step) for step in step_pct(currents)] + [("unit_ratio", unit_ratio(currents))]
 
 
+def tc_steps(folder):
+    """The same figures for the second output's word."""
+    currents = step_currents(folder, "tc_steps_point")
+    return [("tc_step_pct", step) for step in step_pct(currents)] + [("tc_unit_ratio", unit_ratio(currents))]
+
+
 # COMPLIANCE
 
 def compliance(folder):
@@ -91,46 +98,66 @@ def compliance(folder):
 
 # START-UP AND CODE CHANGE
 
-def startup(folder, code_changes=True):
-    """Settling and peak supply current of every start-up case, and settling after every code change.
+def startup(folder, code_changes=True, second_output=True):
+    """Settling and peak supply current of every start-up case, and settling after every code change, for the
+    reference output and, where the deck drives it, the second output.
 
-    The bias deck runs start-up cases alone, and must then hold no code case.
+    The start-up deck times code changes after ramps shorter than CODE_CHANGE_RAMP only. The bias deck runs
+    start-up cases of the reference output alone, and must then hold no other case.
     """
     text = read_log(folder)
-    starts = records(text, "startup_case", 4)
-    changes = records(text, "code_case", 3)
-    if not starts or bool(changes) != code_changes:
-        raise ValueError(f"run.log holds {len(starts)} startup and {len(changes)} code cases")
-    tags = [case[0] for case in starts + changes]
-    for tag in tags:
-        if not TAG.match(tag) or tags.count(tag) > 1:
-            raise ValueError(f"case tag {tag} is repeated or not a plain word")
+    cases = {keyword: records(text, keyword, fields) for keyword, fields in
+             (("startup_case", 4), ("code_case", 3), ("tc_startup_case", 4), ("tc_code_case", 3))}
+    ramps = {finite(case[1], f"ramp end of {case[0]}") for case in cases["startup_case"]}
+    if code_changes and ramps and min(ramps) >= CODE_CHANGE_RAMP:
+        code_changes = False
+    expected = {"startup_case": True, "code_case": code_changes, "tc_startup_case": second_output,
+                "tc_code_case": second_output and code_changes}
+    for keyword, wanted in expected.items():
+        if bool(cases[keyword]) != wanted:
+            counts = ", ".join(f"{len(found)} {name}" for name, found in cases.items())
+            raise ValueError(f"run.log holds {counts} records")
+        tags = [case[0] for case in cases[keyword]]
+        for tag in tags:
+            if not TAG.match(tag) or tags.count(tag) > 1:
+                raise ValueError(f"case tag {tag} is repeated or not a plain word")
 
-    settle, supply = [], []
-    for tag, ramp_end, dc_value, scale in starts:
-        ramp_end = finite(ramp_end, f"ramp end of {tag}")
-        dc_value = abs(finite(dc_value, f"DC current of {tag}"))
-        scale = finite(scale, f"scale of {tag}")
-        time, current, idd = trace(Path(folder) / f"startup_{tag}.dat", ramp_end, 3)
-        low, high = WINDOW[0] * scale, WINDOW[1] * scale
-        settle.append(unsettled(tag, time, ramp_end, settle_us, time, current, ramp_end, dc_value, low, high))
-        supply.append(1e6 * idd.max())
+    supply = []
 
-    code_settle = []
-    for tag, change, final in changes:
-        change = finite(change, f"change time of {tag}")
-        time, current = trace(Path(folder) / f"code_{tag}.dat", change, 2)[:2]
-        final = abs(finite(final, f"final current of {tag}"))
-        code_settle.append(unsettled(tag, time, change, code_settle_us, time, current, change, final))
+    def settling(keyword, prefix):
+        settle = []
+        for tag, ramp_end, dc_value, scale in cases[keyword]:
+            ramp_end = finite(ramp_end, f"ramp end of {tag}")
+            dc_value = abs(finite(dc_value, f"DC current of {tag}"))
+            scale = finite(scale, f"scale of {tag}")
+            time, current, idd = trace(Path(folder) / f"{prefix}_{tag}.dat", ramp_end, 3)
+            low, high = WINDOW[0] * scale, WINDOW[1] * scale
+            settle.append(unsettled(tag, time, ramp_end, settle_us, time, current, ramp_end, dc_value, low, high))
+            supply.append(1e6 * idd.max())
+        return worst(settle)
 
-    figures = [("settle_us", worst(settle)), ("idd_max_ua", max(supply))]
+    def changing(keyword, prefix):
+        settle = []
+        for tag, change, final in cases[keyword]:
+            change = finite(change, f"change time of {tag}")
+            time, current = trace(Path(folder) / f"{prefix}_{tag}.dat", change, 2)[:2]
+            final = abs(finite(final, f"final current of {tag}"))
+            settle.append(unsettled(tag, time, change, code_settle_us, time, current, change, final))
+        return worst(settle)
+
+    figures = [("settle_us", settling("startup_case", "startup"))]
+    if second_output:
+        figures.append(("tc_settle_us", settling("tc_startup_case", "startup_tc")))
+    figures.append(("idd_max_ua", max(supply)))
     if code_changes:
-        figures.append(("code_settle_us", worst(code_settle)))
+        figures.append(("code_settle_us", changing("code_case", "code")))
+    if second_output and code_changes:
+        figures.append(("tc_code_settle_us", changing("tc_code_case", "code_tc")))
     return figures
 
 
 def bias(folder):
-    return startup(folder, code_changes=False)
+    return startup(folder, code_changes=False, second_output=False)
 
 
 def unsettled(tag, time, start, measure, *arguments):
@@ -156,7 +183,7 @@ def trace(path, start, columns):
     return (time,) + tuple(numpy.abs(table[:, column]) for column in range(1, columns))
 
 
-POSTS = {"steps": steps, "compliance": compliance, "startup": startup, "bias": bias}
+POSTS = {"steps": steps, "tc_steps": tc_steps, "compliance": compliance, "startup": startup, "bias": bias}
 
 
 def main(arguments):

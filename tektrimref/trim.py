@@ -6,14 +6,19 @@ from .figures import TARGET, finite, setting
 from .spice import Session, SpiceError
 
 PINS = ("vb4", "vb3", "vb2", "vb1", "vb0")
+SECOND_PINS = ("vt4", "vt3", "vt2", "vt1", "vt0")
+TC_PINS = ("vc3", "vc2", "vc1", "vc0")
+TC_HIGHEST = 15
 
 # the listed cells, the drawn array among them, come from $SIGNOFF_NETLIST; only the top level is read here
 BENCH = """\
 .include {root}/ip/tektrimref.sp
 .include {root}/tb/harness.sp
+.include {root}/tb/output2.sp
 .include {root}/tb/nodeset.sp
 
-xbench supply rst_in b4_in b3_in b2_in b1_in b0_in iout tektrimref_bench
+xbench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in c3_in c2_in c1_in c0_in iout iout_tc
++ tektrimref_bench
 vamm iout tree 0
 xload tree tektrimref_load
 vsup supply 0 {{vdd}}
@@ -24,7 +29,7 @@ vb2 b2_in 0 0
 vb1 b1_in 0 0
 vb0 b0_in 0 0
 
-.save vamm#branch vsup#branch
+.save vamm#branch vamm_tc#branch vsup#branch
 .end
 """
 
@@ -72,6 +77,8 @@ class Bench:
         self.folder = Path(setting("SIGNOFF_DIR"))
         self.supply = finite(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
         self.word = 0
+        self.second_word = 0
+        self.tc_code = 0
         deck = self.folder / f"{name}.sp"
         deck.write_text(deck_text(name, Path(setting("SIGNOFF_HEADER")), Path(setting("SIGNOFF_NETLIST")),
                                   Path.cwd()))
@@ -85,11 +92,27 @@ class Bench:
         for pin, level in zip(PINS, code.bits(self.word)):
             self.session.command(f"alter {pin} dc={level * self.supply}")
 
+    def set_second_code(self, k):
+        """Signed code of the second output's word t4..t0."""
+        self.second_word = code.encode(k)
+        for pin, level in zip(SECOND_PINS, code.bits(self.second_word)):
+            self.session.command(f"alter {pin} dc={level * self.supply}")
+
+    def set_tc_code(self, value):
+        """TC code c3..c0 of the second output."""
+        if not 0 <= value <= TC_HIGHEST:
+            raise ValueError(f"TC code {value} is outside 0..{TC_HIGHEST}")
+        self.tc_code = value
+        for pin, place in zip(TC_PINS, (3, 2, 1, 0)):
+            self.session.command(f"alter {pin} dc={((value >> place) & 1) * self.supply}")
+
     def set_supply(self, supply):
         self.supply = supply
         self.session.command(f"alter vsup dc={supply}")
         self.session.command(f"alter vrst dc={supply}")
         self.set_code(code.decode(self.word)[2])
+        self.set_second_code(code.decode(self.second_word)[2])
+        self.set_tc_code(self.tc_code)
 
     def set_temperature(self, temperature):
         self.session.command(f"option temp={temperature}")
@@ -100,6 +123,13 @@ class Bench:
         current = self.session.value("vamm#branch")
         self.session.command("destroy all")
         return current
+
+    def currents(self):
+        """Both output currents, the reference's and the second output's, from one operating point."""
+        self.session.command("op")
+        currents = self.session.value("vamm#branch"), self.session.value("vamm_tc#branch")
+        self.session.command("destroy all")
+        return currents
 
     def measure(self, k):
         self.set_code(k)

@@ -20,14 +20,14 @@ def edited(name, old, new):
 # TIMING REPORT
 def test_slacks_of_a_routed_decoder():
     timing = flow.parse_timing(case("timing_good.rpt"))
-    assert flow.worst_slack(timing, "setup") == (pytest.approx(6.424984, abs=1e-6), "slow")
-    assert flow.worst_slack(timing, "hold") == (pytest.approx(1.420703, abs=1e-6), "fast")
-    assert flow.constrained_paths(timing) == 26
+    assert flow.worst_slack(timing, "setup") == (pytest.approx(6.305091, abs=1e-6), "slow")
+    assert flow.worst_slack(timing, "hold") == (pytest.approx(1.418028, abs=1e-6), "fast")
+    assert flow.constrained_paths(timing) == 60
     assert sum(timing["electrical"].values()) == 0
 
 
 def test_negative_slack_keeps_its_sign():
-    timing = flow.parse_timing(edited("timing_good.rpt", "slack 6.424984", "slack -0.250000"))
+    timing = flow.parse_timing(edited("timing_good.rpt", "slack 6.305091", "slack -0.250000"))
     assert flow.worst_slack(timing, "setup") == (pytest.approx(-0.25, abs=1e-9), "slow")
 
 
@@ -36,16 +36,17 @@ def test_negative_slack_keeps_its_sign():
     ("1.5", "2.0", 1.5, "slow"),
 ])
 def test_worse_corner_in_both_orders(slow, fast, worse, corner):
-    text = edited("timing_good.rpt", "slow hold paths 26 endpoints 9 slack 2.024821",
-                  f"slow hold paths 26 endpoints 9 slack {slow}")
-    text = text.replace("fast hold paths 26 endpoints 9 slack 1.420703", f"fast hold paths 26 endpoints 9 slack {fast}")
+    text = edited("timing_good.rpt", "slow hold paths 60 endpoints 22 slack 2.019462",
+                  f"slow hold paths 60 endpoints 22 slack {slow}")
+    text = text.replace("fast hold paths 60 endpoints 22 slack 1.418028",
+                        f"fast hold paths 60 endpoints 22 slack {fast}")
     timing = flow.parse_timing(text)
     assert flow.worst_slack(timing, "hold") == (worse, corner)
 
 
 def test_fewest_paths_over_the_checks():
-    text = edited("timing_good.rpt", "fast setup paths 26", "fast setup paths 24")
-    assert flow.constrained_paths(flow.parse_timing(text)) == 24
+    text = edited("timing_good.rpt", "fast setup paths 60", "fast setup paths 58")
+    assert flow.constrained_paths(flow.parse_timing(text)) == 58
 
 
 def test_electrical_violations_are_counted():
@@ -58,18 +59,21 @@ def test_unclocked_decoder_fails():
         flow.parse_timing(case("timing_no_clock.rpt"))
 
 
-def test_untimed_output_fails():
-    text = edited("timing_good.rpt", "slow setup paths 26 endpoints 9", "slow setup paths 24 endpoints 8")
-    with pytest.raises(flow.FlowError, match="8 of 9 outputs"):
+# The second case is the grown decoder with only the first output's nine pins reached.
+@pytest.mark.parametrize("paths, endpoints", [(58, 21), (26, 9)])
+def test_untimed_output_fails(paths, endpoints):
+    text = edited("timing_good.rpt", "slow setup paths 60 endpoints 22",
+                  f"slow setup paths {paths} endpoints {endpoints}")
+    with pytest.raises(flow.FlowError, match=f"{endpoints} of 22 outputs"):
         flow.parse_timing(text)
 
 
 @pytest.mark.parametrize("text", [
     case("timing_truncated.rpt"),
     "",
-    edited("timing_good.rpt", "slack 1.420703", "slack nan"),
-    edited("timing_good.rpt", "slack 1.420703", "slack inf"),
-    edited("timing_good.rpt", "slack 1.420703", "slack 1.42O703"),
+    edited("timing_good.rpt", "slack 1.418028", "slack nan"),
+    edited("timing_good.rpt", "slack 1.418028", "slack inf"),
+    edited("timing_good.rpt", "slack 1.418028", "slack 1.418O28"),
     edited("timing_good.rpt", "max_fanout violations 0\n", ""),
     edited("timing_good.rpt", "fast hold", "fast setup"),
     case("timing_good.rpt") + "Error: report_checks failed\n",

@@ -24,14 +24,15 @@ def edited(old, new):
 
 # SUMMARY LINES
 def test_clean_log():
-    assert logic.parse(read("good.log")) == {"vectors": 145, "failures": 0, "reset_unknowns": 0}
+    assert logic.parse(read("good.log")) == {"vectors": 147457, "failures": 0, "reset_unknowns": 0}
 
 
 def test_log_with_failures():
-    # snx without its reset gate: with reset held, 16 words with b4 high give snx 1 and a wrong code,
-    # 32 reset-test words with b4 high give snx 1, and 17 with b4 unknown leave snx unknown
+    # snx without its reset gate: with reset held, the 8192 vectors with b4 high give snx 1 and a wrong
+    # code (two failures each), the 53,248 reset-test vectors with b4 high give snx 1, and the 8193 with
+    # b4 unknown leave snx unknown
     counts = logic.parse(read("failures.log"))
-    assert counts == {"vectors": 145, "failures": 64, "reset_unknowns": 17}
+    assert counts == {"vectors": 147457, "failures": 69632, "reset_unknowns": 8193}
 
 
 @pytest.mark.parametrize("log", ["truncated.log", "garbled.log"])
@@ -46,10 +47,11 @@ def test_bad_logs_fail(log):
     ("failures = 0", "failures ="),
     ("failures = 0\n", "failures = 0\nfailures = 0\n"),
     ("reset_unknowns = 0\n", ""),
-    ("vectors = 145", "vectors = 81"),
-    ("vectors = 145", "vectors = 0"),
-    ("vectors = 145\n", "vectors = 145\nerror: out of memory\n"),
-    ("vectors = 145", "end of trim_decoder_tb\nvectors = 145"),
+    ("vectors = 147457", "vectors = 145"),
+    ("vectors = 147457", "vectors = 32769"),
+    ("vectors = 147457", "vectors = 0"),
+    ("vectors = 147457\n", "vectors = 147457\nerror: out of memory\n"),
+    ("vectors = 147457", "end of trim_decoder_tb\nvectors = 147457"),
     ("end of trim_decoder_tb", "end of trim_decode"),
 ])
 def test_edited_logs_fail(old, new):
@@ -65,8 +67,8 @@ def test_empty_log_fails():
 # SUMS OVER THE RUNS
 @pytest.mark.parametrize("order", [("rtl", "netlist"), ("netlist", "rtl")])
 def test_figures_sum_both_runs(order):
-    counts = [{"vectors": 145, "failures": 3, "reset_unknowns": 1},
-              {"vectors": 145, "failures": 5, "reset_unknowns": 2}]
+    counts = [{"vectors": 147457, "failures": 3, "reset_unknowns": 1},
+              {"vectors": 147457, "failures": 5, "reset_unknowns": 2}]
     runs = dict(zip(order, counts))
     assert logic.combine(runs) == {"failures": 8, "reset_unknowns": 3}
 
@@ -88,4 +90,22 @@ def test_bench_without_its_folder_fails():
 
 def test_testbench_on_the_rtl(tmp_path):
     counts = logic.simulate("rtl", [ROOT / "rtl" / "trim_decoder.sv"], tmp_path)
-    assert counts == {"vectors": 145, "failures": 0, "reset_unknowns": 0}
+    assert counts == {"vectors": 147457, "failures": 0, "reset_unknowns": 0}
+
+
+# The planted fault breaks the first output only, so these cover the second output and the TC code.
+@pytest.mark.parametrize("old, new", [
+    ("assign tp  = t_magnitude & {4{~t_sign}};", "assign tp  = t_magnitude;"),
+    ("assign tn  = t_magnitude & {4{t_sign}};", "assign tn  = t_magnitude & {4{~t_sign}};"),
+    ("assign tnx = t_sign & rst_n;", "assign tnx = t_sign;"),
+    ("assign tc = c & {4{rst_n}};", "assign tc = c;"),
+    ("assign tc = c & {4{rst_n}};", "assign tc = {c[2:0], c[3]} & {4{rst_n}};"),
+])
+def test_testbench_catches_broken_rtl(tmp_path, old, new):
+    text = (ROOT / "rtl" / "trim_decoder.sv").read_text()
+    assert old in text
+    broken = tmp_path / "trim_decoder.sv"
+    broken.write_text(text.replace(old, new))
+    counts = logic.simulate("broken", [broken], tmp_path)
+    assert counts["vectors"] == 147457
+    assert counts["failures"] > 0

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from tektrimref import model
-from tektrimref.model import ModelError, Parameters
+from tektrimref.model import ModelError, Parameters, SecondOutput
 from tektrimref.model_bench import check_resistor_noise, density_at, instances, mos_groups, sink_position
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
@@ -22,6 +22,24 @@ IDEAL = Parameters(i0=10.4e-6, a1=0.0, a2=0.0, s=0.0, source=(1, 2, 4, 8), sink=
 
 def ideal(**changes):
     return dataclasses.replace(IDEAL, **changes)
+
+
+# a unit on vbc equal to one on vbp at 27 C, falling 2,500 ppm/K against it
+CTAT = SecondOutput(ratio=1.0, b1=-2.5e-3, b2=0.0, s=0.0, tc=(1, 2, 4, 8))
+
+
+def ctat(**changes):
+    return dataclasses.replace(CTAT, **changes)
+
+
+def at_code_0(table):
+    return table[..., -model.code.LOWEST]
+
+
+def both_samples(parameters, second, count=4, seed=5):
+    """Output 2's sampled parameters and terms, every sigma zero unless set."""
+    first, own = model.draw_both(parameters, second, count, seed)
+    return model.sampled_second(parameters, second, own)
 
 
 # CODES
@@ -131,6 +149,66 @@ def test_leakage_rate_doubles_it_in_ln2_over_rate():
     assert model.current(parameters, 0, 27 - math.log(2) / 0.05) == pytest.approx(10.4e-6 + 7.5e-9, rel=1e-12)
 
 
+# SECOND OUTPUT TERMS
+
+@pytest.mark.parametrize("temperature, supply", [(27, 1.2), (-40, 1.08), (125, 1.32)])
+def test_second_output_at_tc_code_0_is_output_1(temperature, supply):
+    parameters = ideal(a1=160e-6, s=0.03, sink=(1.01, 2.02, 4.03, 8.05, 1.01))
+    assert model.second_currents(parameters, ctat(ratio=1.3), 0, temperature, supply) == pytest.approx(
+        model.currents(parameters, temperature, supply), rel=1e-12)
+
+
+def test_tc_bits_in_bit_order():
+    assert model.tc_bits(1).tolist() == [1, 0, 0, 0]
+    assert model.tc_bits(8).tolist() == [0, 0, 0, 1]
+    assert model.tc_bits(np.array([5, 10])).tolist() == [[1, 0, 1, 0], [0, 1, 0, 1]]
+
+
+@pytest.mark.parametrize("value", [16, -1, 2.5])
+def test_tc_code_outside_its_range_fails(value):
+    with pytest.raises(ValueError):
+        model.second_currents(IDEAL, CTAT, value)
+
+
+def test_tc_groups_move_their_units_to_vbc():
+    # a unit on vbc at three quarters of one on vbp: TC code 5 (groups 1 and 4) loses 5/4 units
+    second = ctat(ratio=0.75)
+    assert at_code_0(model.second_currents(IDEAL, second, 5)) == pytest.approx(
+        10.4e-6 * (1 - 1.25 / 64), rel=1e-12)
+    assert at_code_0(model.second_currents(IDEAL, second, 8)) == pytest.approx(10.4e-6 * (1 - 2 / 64), rel=1e-12)
+    assert at_code_0(model.second_currents(IDEAL, ctat(ratio=1.25), 8)) == pytest.approx(
+        10.4e-6 * (1 + 2 / 64), rel=1e-12)
+
+
+def test_each_tc_weight_moves_its_own_codes():
+    second = ctat(ratio=0.75, tc=(1, 2, 4, 8.8))
+    assert at_code_0(model.second_currents(IDEAL, second, 8)) == pytest.approx(
+        10.4e-6 * (1 - 2.2 / 64), rel=1e-12)
+    assert at_code_0(model.second_currents(IDEAL, second, 7)) == pytest.approx(
+        10.4e-6 * (1 - 1.75 / 64), rel=1e-12)
+
+
+def test_tc_step_adds_to_the_array_step():
+    # code +8 and TC code 15 at 125 C, where a unit on vbc carries 1 - 0.245 of one on vbp
+    current = model.second_currents(IDEAL, CTAT, 15, 125)[8 - model.code.LOWEST]
+    assert current == pytest.approx(10.4e-6 * (1 + 8 / 64 - 15 * 0.245 / 64), rel=1e-12)
+
+
+def test_unit_ratio_terms():
+    assert model.unit_ratio(ctat(ratio=1.02), 127) == pytest.approx(1.02 * 0.75, rel=1e-12)
+    assert model.unit_ratio(ctat(b1=0.0, b2=1e-5), -73) == pytest.approx(1.1, rel=1e-12)
+    assert model.unit_ratio(ctat(b1=0.0, b2=1e-5), 127) == pytest.approx(1.1, rel=1e-12)
+    assert model.unit_ratio(ctat(b1=0.0, s=-0.05), 27, 1.32) == pytest.approx(0.994, rel=1e-12)
+    assert model.unit_ratio(ctat(b1=0.0, s=-0.05), 27, 1.08) == pytest.approx(1.006, rel=1e-12)
+
+
+@pytest.mark.parametrize("changes", [dict(ratio=math.nan), dict(tc=(1, 2, 4)), dict(ratio=-1.0),
+                                     dict(b1=math.inf)])
+def test_broken_second_output_terms_fail(changes):
+    with pytest.raises(ModelError):
+        ctat(**changes)
+
+
 # FITS
 
 def test_ibase_fit_recovers_every_term():
@@ -220,6 +298,62 @@ def test_compression_fit_recovers_the_loss_per_e_fold():
         model.fit_compression(alone, math.nan, model.SINK_UNITS)
 
 
+def test_unit_ratio_fit_recovers_every_term():
+    truth = dict(ratio=1.012, b1=-2.3e-3, b2=-3.5e-6, s=-0.015)
+    second = ctat(**truth)
+    temperatures, supplies = (-40, 27, 125), (1.08, 1.2, 1.32)
+    fitted = model.fit_unit_ratio(temperatures, [model.unit_ratio(second, t) for t in temperatures],
+                                  supplies, [model.unit_ratio(second, 27, v) for v in supplies])
+    assert fitted == pytest.approx(tuple(truth.values()), rel=1e-9)
+
+
+def test_unit_ratio_fit_fails_on_a_missing_value():
+    with pytest.raises(ModelError):
+        model.fit_unit_ratio((-40, 27, 125), [1.15, math.nan, 0.75], (1.08, 1.32), (1.0, 1.0))
+    with pytest.raises(ModelError):
+        model.fit_unit_ratio((-40, 125), [1.15, 0.75], (1.08, 1.32), (1.0, 1.0))
+
+
+def test_tc_steps_in_units_of_the_main_device():
+    # the main device at 64 uA, so a unit is 1 uA; group 8 on vbc at 0.75 takes 2 uA off
+    steps = model.tc_steps(64e-6, [64e-6 - 0.25e-6, 64e-6 - 0.5e-6, 64e-6 - 1e-6, 64e-6 - 2e-6], 64e-6)
+    assert steps == pytest.approx([-0.25, -0.5, -1.0, -2.0], rel=1e-9)
+
+
+def test_tc_steps_fail_on_a_garbled_block_run():
+    with pytest.raises(ModelError):
+        model.tc_steps(64e-6, [64e-6, 64e-6, math.nan, 64e-6], 64e-6)
+    with pytest.raises(ModelError):
+        model.tc_steps(64e-6, [64e-6, 64e-6, 64e-6], 64e-6)
+    with pytest.raises(ModelError):
+        model.tc_steps(64e-6, [64e-6] * 4, 0.0)
+
+
+def test_tc_weight_fit_recovers_the_groups():
+    ratios = np.array([1.15, 1.01, 0.75])
+    weights = np.array([0.998, 1.996, 3.99, 8.4])
+    assert model.fit_tc_weights(ratios, np.outer(ratios - 1, weights)) == pytest.approx(tuple(weights), rel=1e-12)
+
+
+def test_tc_weight_fit_is_held_by_the_ends_of_the_range():
+    # a step of 0.002 units left over at 27 C, where the ratio is 1, does not move the weights
+    ratios = np.array([1.15, 1.0, 0.75])
+    steps = np.outer(ratios - 1, [1, 2, 4, 8])
+    steps[1] += 0.002
+    assert model.fit_tc_weights(ratios, steps) == pytest.approx((1, 2, 4, 8), rel=1e-12)
+
+
+@pytest.mark.parametrize("ratios, steps", [
+    ([1.0, 1.0, 1.0], np.zeros((3, 4))),
+    ([1.15, 1.01, 0.75], np.zeros((3, 3))),
+    ([1.15, math.nan, 0.75], np.zeros((3, 4))),
+    ([1.15, 1.01], np.zeros((3, 4))),
+])
+def test_tc_weight_fit_fails_when_undetermined(ratios, steps):
+    with pytest.raises(ModelError):
+        model.fit_tc_weights(ratios, steps)
+
+
 def test_transfer_fit_from_two_injections():
     assert model.fit_transfer(1.5e-6, 1.4976e-6, -1.4976e-6) == pytest.approx(0.9984, rel=1e-9)
     with pytest.raises(ModelError):
@@ -286,6 +420,28 @@ def test_parameters_round_trip(tmp_path):
 def test_a_broken_parameter_file_fails(name):
     with pytest.raises(ModelError):
         model.load(CASES / name)
+
+
+def test_second_output_loads_from_the_bench_file():
+    second = model.load_second(CASES / "model_two_outputs.json")
+    assert second.ratio == 1.0125 and second.b1 == -0.002314
+    assert second.tc == (0.9978, 1.9957, 3.9914, 7.9828)
+    assert model.load(CASES / "model_two_outputs.json") == model.load(CASES / "model_good.json")
+
+
+def test_second_output_round_trip(tmp_path):
+    parameters = model.load(CASES / "model_two_outputs.json")
+    second = model.load_second(CASES / "model_two_outputs.json")
+    model.save(parameters, tmp_path / "model.json", second=second, corner="typ")
+    assert model.load_second(tmp_path / "model.json") == second
+    assert model.load(tmp_path / "model.json") == parameters
+
+
+@pytest.mark.parametrize("name", ["model_good.json", "model_second_missing.json", "model_second_garbled.json",
+                                  "model_second_short.json", "model_truncated.json"])
+def test_a_file_without_whole_second_output_terms_fails(name):
+    with pytest.raises(ModelError):
+        model.load_second(CASES / name)
 
 
 def test_a_parameter_that_is_not_finite_fails():
@@ -366,6 +522,127 @@ def test_short_steps_trim_past_the_prediction():
     assert list(model.trim(table)) == expected == [-5, -5, -5]
 
 
+# SECOND OUTPUT SAMPLES
+
+def test_both_outputs_keep_output_1_draws():
+    parameters = ideal(sigma_core=0.01, sigma_mirror=0.002, sigma_source_unit=0.012, sigma_sink_unit=0.013)
+    alone = model.draw(parameters, 50, 1027)
+    first, _ = model.draw_both(parameters, CTAT, 50, 1027)
+    for field in dataclasses.fields(alone):
+        assert np.array_equal(getattr(alone, field.name), getattr(first, field.name))
+
+
+def test_both_outputs_share_the_core_alone():
+    parameters = ideal(sigma_core=0.01, sigma_mirror=0.01)
+    first, own = model.draw_both(parameters, CTAT, 4000, 3)
+    assert np.array_equal(first.core, own.arrays.core)
+    assert np.std(own.arrays.mirror) == pytest.approx(0.01, rel=0.06)
+    assert abs(np.corrcoef(first.mirror, own.arrays.mirror)[0, 1]) < 0.05
+
+
+def test_main_units_make_up_the_second_mirror():
+    # the mirror's sigma is its 64 units' alone, so the second output's mirror is their mean
+    parameters = ideal(sigma_mirror=0.02 / 8, sigma_source_unit=0.02)
+    _, own = model.draw_both(parameters, CTAT, 4000, 3)
+    assert own.arrays.mirror == pytest.approx(own.main_units.mean(axis=-1), rel=1e-9)
+    assert np.std(own.arrays.mirror) == pytest.approx(0.02 / 8, rel=0.06)
+
+
+def test_tc_group_errors_against_the_main_device():
+    # a group of 8 against the mean of the 64 units it belongs to: sigma sqrt(1/8 - 1/64)
+    parameters = ideal(sigma_source_unit=0.02)
+    _, second = both_samples(parameters, CTAT, 4000, 3)
+    assert np.std(second.tc[:, 3] / 8 - 1) == pytest.approx(0.02 * math.sqrt(7 / 64), rel=0.06)
+    assert np.std(second.tc[:, 0] - 1) == pytest.approx(0.02 * math.sqrt(1 - 1 / 64), rel=0.06)
+    assert np.all(second.ratio == 1.0)
+
+
+def test_loop_moves_the_ratio_and_the_core_moves_it_back():
+    _, loop = both_samples(ideal(), ctat(ratio=1.01, sigma_loop=0.02), 4000, 3)
+    assert np.std(loop.ratio / 1.01 - 1) == pytest.approx(0.02, rel=0.06)
+    own, core = both_samples(ideal(sigma_core=0.01), ctat(ratio=1.01), 4000, 3)
+    assert np.corrcoef(own.i0, core.ratio)[0, 1] < -0.99
+    assert np.std(core.ratio / 1.01 - 1) == pytest.approx(0.01, rel=0.06)
+
+
+# SECOND OUTPUT TRIM AND YIELD
+# Ibase rising 200 ppm/K: the chord is +200 ppm/K at TC code 0 and
+# (1.0196 (1 - 15 x 0.245/64) - 1)/98 = -397.5 ppm/K at 15, so TC code round(15 x 154.1/597.5) = 4
+
+def test_second_output_trim_by_hand():
+    own, second = both_samples(ideal(i0=10e-6, a1=200e-6), CTAT)
+    result = model.tc_yield(own, second)
+    assert list(result.trim.magnitude) == [0] * 4
+    assert list(result.trim.tc_codes) == [4] * 4
+    assert list(result.trim.codes) == [0] * 4
+    assert result.level == pytest.approx(np.zeros(4), abs=1e-12)
+    hot = 100 * (1.0196 * (1 - 4 * 0.245 / 64) - 1)
+    cold = 100 * ((1 - 0.0134) * (1 + 4 * 0.1675 / 64) - 1)
+    assert hot == pytest.approx(0.3987, abs=1e-4)
+    assert result.worst_drift()[1] == pytest.approx(hot, rel=1e-9)
+    assert result.worst_total()[1] == pytest.approx(hot, rel=1e-9)
+    assert result.drift[0].min() == pytest.approx(cold, rel=1e-9)
+    assert result.drift_yield_pct() == result.total_yield_pct() == 100.0
+    assert result.drift_yield_pct(limit=0.39) == 0.0
+
+
+def test_second_output_trim_corrects_the_level_of_its_tc_code():
+    # a unit on vbc 20 % strong at 27 C: TC code 3 adds 0.6 units, so the code moves from 0 to -1
+    own, second = both_samples(ideal(i0=10e-6, a1=200e-6), ctat(ratio=1.2))
+    result = model.tc_yield(own, second)
+    assert list(result.trim.tc_codes) == [3] * 4
+    assert list(result.trim.codes) == [-1] * 4
+    assert result.level == pytest.approx(np.full(4, 100 * 15 * 0.2 / 64), rel=1e-9)
+
+
+def test_second_output_trim_refuses_a_rising_chord():
+    own, second = both_samples(ideal(i0=10e-6, a1=200e-6), ctat(b1=2.5e-3))
+    with pytest.raises(ValueError):
+        model.tc_yield(own, second)
+
+
+def test_second_output_trim_needs_samples():
+    with pytest.raises(ModelError):
+        model.tc_trim_samples(ideal(), CTAT)
+
+
+def tc_result(drift, total=None, level=None):
+    count = len(drift)
+    empty = np.zeros(count, dtype=int)
+    trimmed = model.TcTrim(i0=np.zeros(count), magnitude=empty, readings={}, tc_codes=empty, codes=empty)
+    drift = np.array(drift, dtype=float)
+    return model.TcYield(trim=trimmed, level=np.zeros(count) if level is None else np.array(level, dtype=float),
+                         drift=drift, total=drift if total is None else np.array(total, dtype=float))
+
+
+@pytest.mark.parametrize("rows, sample, value", [
+    ([[0.1, -1.3], [1.0, 0.2]], 0, -1.3),
+    ([[1.0, 0.2], [0.1, -1.3]], 1, -1.3),
+    ([[0.1, 1.3], [-1.0, 0.2]], 0, 1.3),
+])
+def test_worst_drift_and_total_in_both_orders(rows, sample, value):
+    result = tc_result(rows, total=np.array(rows) * 2)
+    assert result.worst_drift() == (sample, value)
+    assert result.worst_total() == (sample, 2 * value)
+
+
+@pytest.mark.parametrize("level, sample, value", [([0.3, -1.9, 1.2], 1, -1.9), ([-1.9, 0.3, 1.2], 0, -1.9),
+                                                  ([1.2, 0.3, 1.9], 2, 1.9)])
+def test_worst_level_in_both_orders(level, sample, value):
+    assert tc_result([[0.0]] * 3, level=level).worst_level() == (sample, value)
+
+
+def test_drift_and_total_shares_at_their_limits():
+    result = tc_result([[1.19, 0.0], [0.0, -1.21]], total=[[2.49, 0.0], [2.51, 0.0]])
+    assert result.drift_yield_pct() == 50.0
+    assert result.total_yield_pct() == 50.0
+
+
+def test_share_of_garbled_errors_fails():
+    with pytest.raises(ModelError):
+        tc_result([[0.1, math.nan]]).drift_yield_pct()
+
+
 # WORST SAMPLE
 
 @pytest.mark.parametrize("errors, sample, value", [
@@ -409,6 +686,13 @@ def test_netlist_lists_the_core_resistors():
     text = (CASES / "cells.spice").read_text()
     assert [(name, kind) for name, _, kind in instances(text, "tektrim_core", ("rsil", "rppd"))] == [
         ("xr1", "rsil"), ("xr5", "rppd")]
+
+
+def test_ctat_groups_leave_out_the_bypass_and_the_start_up():
+    text = (CASES / "ctat.spice").read_text()
+    groups, kinds = mos_groups(text, "tektrim_ctat")
+    assert groups == [["xpa_0", "xpa_1"], ["xpb_0", "xpb_1"], ["xm1"], ["xm2"]]
+    assert kinds == ["sg13_lv_pmos", "sg13_lv_pmos", "sg13_lv_nmos", "sg13_lv_nmos"]
 
 
 def test_sink_segments_by_position():

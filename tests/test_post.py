@@ -45,6 +45,19 @@ def edited_log(tmp_path, old, new):
     return tmp_path
 
 
+def test_second_output_steps_read_their_own_records(tmp_path):
+    log = (CASES / "steps_good.log").read_text().replace("steps_point", "tc_steps_point")
+    (tmp_path / "run.log").write_text(log)
+    figures = post.tc_steps(tmp_path)
+    assert [name for name, value in figures] == ["tc_step_pct"] * 31 + ["tc_unit_ratio"]
+    assert [value for _, value in figures] == [value for _, value in post.steps(folder_with(tmp_path, "steps_good.log"))]
+
+
+def test_second_output_steps_ignore_the_reference_records(tmp_path):
+    with pytest.raises(ValueError, match="codes missing"):
+        post.tc_steps(folder_with(tmp_path, "steps_good.log"))
+
+
 def test_repeated_code_fails(tmp_path):
     with pytest.raises(ValueError, match="repeated"):
         post.steps(edited_log(tmp_path, "steps_point 1 ", "steps_point 0 "))
@@ -120,8 +133,19 @@ def test_missing_sweep_fails(tmp_path):
 def test_startup_cases(tmp_path):
     figures = dict(post.startup(copy_case(tmp_path, "startup")))
     assert figures["settle_us"] == pytest.approx(3.7778, abs=1e-4)
-    assert figures["idd_max_ua"] == pytest.approx(41.0)
+    assert figures["tc_settle_us"] == pytest.approx(7.5, abs=1e-4)
+    assert figures["idd_max_ua"] == pytest.approx(43.0)
     assert figures["code_settle_us"] == pytest.approx(1.0670, abs=1e-4)
+    assert figures["tc_code_settle_us"] == pytest.approx(3.5, abs=1e-4)
+
+
+def test_startup_without_its_second_output_fails(tmp_path):
+    folder = copy_case(tmp_path, "startup")
+    log = folder / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True)
+                           if not line.startswith("tc_")))
+    with pytest.raises(ValueError, match="records"):
+        post.startup(folder)
 
 
 def test_startup_without_its_trace_fails(tmp_path):
@@ -164,27 +188,51 @@ def test_trace_that_stops_before_the_ramp_ends_fails(tmp_path):
         post.startup(folder)
 
 
-def without_code_cases(folder):
+def reference_starts_only(folder):
     log = folder / "run.log"
-    log.write_text(log.read_text().replace("code_case up 5e-6 1.015625e-05\n", ""))
-    (folder / "code_up.dat").unlink()
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True)
+                           if not line.startswith(("code_case", "tc_"))))
+    for name in ("code_up.dat", "code_tc_up.dat", "startup_tc_slow.dat", "startup_tc_fast.dat"):
+        (folder / name).unlink()
     return folder
 
 
-def test_bias_cases_give_no_code_settling(tmp_path):
-    figures = post.bias(without_code_cases(copy_case(tmp_path, "startup")))
+def test_bias_cases_give_the_reference_output_alone(tmp_path):
+    figures = post.bias(reference_starts_only(copy_case(tmp_path, "startup")))
     assert [name for name, _ in figures] == ["settle_us", "idd_max_ua"]
     assert dict(figures)["settle_us"] == pytest.approx(3.7778, abs=1e-4)
+    assert dict(figures)["idd_max_ua"] == pytest.approx(41.0)
 
 
 def test_bias_log_with_a_code_case_fails(tmp_path):
-    with pytest.raises(ValueError, match="code cases"):
+    with pytest.raises(ValueError, match="records"):
         post.bias(copy_case(tmp_path, "startup"))
 
 
+def test_long_ramp_holds_no_code_case(tmp_path):
+    folder = reference_starts_only(copy_case(tmp_path, "startup"))
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace(" 10e-6 ", " 1e-3 "))
+    for name in ("startup_slow.dat", "startup_fast.dat"):
+        data = folder / name
+        lines = data.read_text().splitlines()
+        data.write_text("\n".join(lines[:1] + [" ".join([f"{float(line.split()[0]) * 100:.8e}"] + line.split()[1:])
+                                                for line in lines[1:]]) + "\n")
+    figures = post.startup(folder, second_output=False)
+    assert [name for name, _ in figures] == ["settle_us", "idd_max_ua"]
+
+
+def test_long_ramp_with_a_code_case_fails(tmp_path):
+    folder = copy_case(tmp_path, "startup")
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace(" 10e-6 ", " 1e-3 "))
+    with pytest.raises(ValueError, match="records"):
+        post.startup(folder)
+
+
 def test_startup_log_without_a_code_case_fails(tmp_path):
-    with pytest.raises(ValueError, match="code cases"):
-        post.startup(without_code_cases(copy_case(tmp_path, "startup")))
+    with pytest.raises(ValueError, match="records"):
+        post.startup(reference_starts_only(copy_case(tmp_path, "startup")))
 
 
 # COMMAND LINE
@@ -199,7 +247,8 @@ def test_command_prints_figures(tmp_path):
     result = run_post("startup", copy_case(tmp_path, "startup"))
     assert result.returncode == 0
     assert result.stdout.splitlines() == [
-        "settle_us = 3.7778", "idd_max_ua = 41.0000", "code_settle_us = 1.0670"]
+        "settle_us = 3.7778", "tc_settle_us = 7.5000", "idd_max_ua = 43.0000", "code_settle_us = 1.0670",
+        "tc_code_settle_us = 3.5000"]
 
 
 def test_command_fails_on_a_fallback_log(tmp_path):

@@ -1,0 +1,61 @@
+.subckt tektrim_ctat vdd vss vbc
+
+* PMOS MIRROR
+* the array's 0.8/6 unit, eight a side at about Ibase/64 each (1.3 uA a branch at 27 C),
+* so a unit on vbc carries close to a unit on vbp at 27 C
+xpa_0 vbc vbc vdd vdd sg13_lv_pmos w=0.8u l=6u
+xpa_1 vbc vbc vdd vdd sg13_lv_pmos w=0.8u l=6u
+xpa_2 vbc vbc vdd vdd sg13_lv_pmos w=0.8u l=6u
+xpa_3 vbc vbc vdd vdd sg13_lv_pmos w=0.8u l=6u
+xpa_4 vbc vbc vdd vdd sg13_lv_pmos w=0.8u l=6u
+xpa_5 vbc vbc vdd vdd sg13_lv_pmos w=0.8u l=6u
+xpa_6 vbc vbc vdd vdd sg13_lv_pmos w=0.8u l=6u
+xpa_7 vbc vbc vdd vdd sg13_lv_pmos w=0.8u l=6u
+xpb_0 b vbc vdd vdd sg13_lv_pmos w=0.8u l=6u
+xpb_1 b vbc vdd vdd sg13_lv_pmos w=0.8u l=6u
+xpb_2 b vbc vdd vdd sg13_lv_pmos w=0.8u l=6u
+xpb_3 b vbc vdd vdd sg13_lv_pmos w=0.8u l=6u
+xpb_4 b vbc vdd vdd sg13_lv_pmos w=0.8u l=6u
+xpb_5 b vbc vdd vdd sg13_lv_pmos w=0.8u l=6u
+xpb_6 b vbc vdd vdd sg13_lv_pmos w=0.8u l=6u
+xpb_7 b vbc vdd vdd sg13_lv_pmos w=0.8u l=6u
+
+* LOOP
+* m1 holds its own Vgs across the resistor, so I = Vgs1/R falls with temperature. m1 sits
+* in moderate inversion at 1/1, where its Vgs (0.32 V) falls about 0.75 mV/K; m2 follows
+* in weak inversion so that b stays low enough for pb at 1.08 V, slow and cold
+xm1 b a vss vss sg13_lv_nmos w=1u l=1u
+xm2 vbc b a vss sg13_lv_nmos w=8u l=1u
+
+* RESISTOR
+* 243 kOhm of rppd as twelve equal segments, each with its own heads (140 Ohm)
+xr01 a r1 vss rppd w=0.5u l=39.58u
+xr02 r1 r2 vss rppd w=0.5u l=39.58u
+xr03 r2 r3 vss rppd w=0.5u l=39.58u
+xr04 r3 r4 vss rppd w=0.5u l=39.58u
+xr05 r4 r5 vss rppd w=0.5u l=39.58u
+xr06 r5 r6 vss rppd w=0.5u l=39.58u
+xr07 r6 r7 vss rppd w=0.5u l=39.58u
+xr08 r7 r8 vss rppd w=0.5u l=39.58u
+xr09 r8 r9 vss rppd w=0.5u l=39.58u
+xr10 r9 r10 vss rppd w=0.5u l=39.58u
+xr11 r10 r11 vss rppd w=0.5u l=39.58u
+xr12 r11 vss vss rppd w=0.5u l=39.58u
+
+* START-UP
+* the reference's own injector, sensing vbc and feeding m2's gate, so the loop leaves
+* its zero-current state from either temperature end
+xstartup vdd vss vbc b tektrim_startup
+
+* BYPASS
+* about 3 pF on vbc holds the kick when a TC group's gates move between vbp and vbc
+xbyp_0 vdd vbc vdd vdd sg13_lv_pmos w=10u l=10u
+xbyp_1 vdd vbc vdd vdd sg13_lv_pmos w=10u l=10u
+xbyp_2 vdd vbc vdd vdd sg13_lv_pmos w=10u l=10u
+xbyp_3 vdd vbc vdd vdd sg13_lv_pmos w=10u l=10u
+
+* WIRE LOADS
+cw_vbc vbc vss 30f
+cw_b b vss 10f
+cw_a a vss 10f
+.ends tektrim_ctat

@@ -97,8 +97,10 @@ the kit's four mismatch terms. Every sample trims inside 2 % at 27 C and 1.2 V (
 | tektrim_source_array | vdd vss vbp x sp0..sp3 | ip/tektrim_source_array.sp |
 | tektrim_sink_array | vdd vss vbp vcp x sn0..sn3 snx | ip/tektrim_sink_array.sp |
 | tektrim_array | vdd vss vbp vbn iout sp0..sp3 sn0..sn3 snx | ip/tektrim_array.sp |
-| tektrim_decoder | vdd vss rst_n b0..b4 sp0..sp3 sn0..sn3 snx | ip/tektrim_decoder.sp (generated from rtl/trim_decoder.sv) |
-| tektrimref | vdd vss iout rst_n b4 b3 b2 b1 b0 | ip/tektrimref.sp |
+| tektrim_ctat | vdd vss vbc | ip/tektrim_ctat.sp |
+| tektrim_tc | vdd vss vbp vbn vbc iout_tc tp0..tp3 tn0..tn3 tnx tc0..tc3 | ip/tektrim_tc.sp |
+| tektrim_decoder | vdd vss rst_n b0..b4 t0..t4 c0..c3 sp0..sp3 sn0..sn3 snx tp0..tp3 tn0..tn3 tnx tc0..tc3 | ip/tektrim_decoder.sp (generated from rtl/trim_decoder.sv) |
+| tektrimref | vdd vss iout iout_tc rst_n b4..b0 t4..t0 c3..c0 | ip/tektrimref.sp |
 
 tektrim_bias holds the start-up and the core, with vcn inside. The start-up injector feeds vcn, the cascode bias node
 of the core, whose diode stacks on the pair's diode. Its current therefore reaches vbn too, which starts the cascode

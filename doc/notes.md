@@ -226,6 +226,54 @@ of wiring. The rules bench measures LU.b at 14.65 um and no wide-metal error on 
   bench simulates once the block is drawn. It now patches the schematic and the drawing alike, and its build redraws
   the GDS.
 
+## Second output
+
+The second output, iout_tc, is built like output 1 (ip/tektrim_tc.sp): 64 main units, one output cascode with its
+bias, and its own instances of the source and sink arrays on the word t4..t0. Of its 64 main units, 49 stay on vbp
+and four TC groups of 1, 2, 4 and 8 units take vbp or vbc on their gates through transmission gates (TC code
+c3..c0), so every unit stays in the current path. vbc comes from tektrim_ctat (ip/tektrim_ctat.sp), a self-biased
+loop in which m1 (NMOS 1/1) holds its Vgs across 243 kOhm of rppd (twelve 39.58 um segments) and m2 (8/1, weak
+inversion) follows, with an eight-unit PMOS mirror of the array's 0.8/6 unit on each side and the reference's own
+start-up injector feeding m2's gate. A unit on vbc carries 1.01 times a unit on vbp at typical and 27 C, and its
+current falls at about -2,000 ppm/K from -40 to 27 C and -2,500 ppm/K from 27 to 125 C (scratch block runs at
+typical, schematic). So each unit of TC code turns the second output's slope by about -45 ppm/K, and the CTAT's
+curvature, of the opposite sign to Ibase's, flattens the output at the codes in use.
+
+We sized the loop for 1.08 V at slow and cold, where m2 keeps 108 mV of drain (vbc 0.51 V against a at 0.40 V) and
+pb keeps 0.32 V. A wider m1 in weak inversion has a lower Vgs, whose temperature coefficient runs away at 125 C (the
+current of a 10/1 device fell by 80 % from 27 to 125 C), and a 0.3/2 device in stronger inversion has too weak a
+coefficient (about -1,000 ppm/K). A bypass of four 10/10 PMOS units (about 3 pF) holds vbc when a TC group's gates
+move between vbp and vbc.
+
+tektrimref/tc_trim.py trims each part the way production would, with readings at 27 C and 125 C only: the magnitude
+at 27 C and 1.2 V by output 1's closest-code walk with TC code 0, then readings at TC codes 0 and 15 at both
+temperatures with that code applied, then the TC code whose 27 to 125 C chord lies closest to 0.45 % / 98 K (linear in
+the code between the two readings), then the magnitude corrected by the level change per unit of TC code measured at
+27 C. The 0.45 % is the rise from 27 to 125 C that leaves the smallest largest drift over -40 to 125 C with the curvature
+of Ibase at typical (a2 = 0.68 ppm/K^2), fixed at design time. The trimmed part is then measured over 1.08, 1.2 and
+1.32 V at twelve temperatures.
+
+### Level change at 27 C (tc_level)
+
+The level at 27 C moves by 15/(64 + k) (r - 1) from TC code 0 to 15, where r is the ratio of a vbc unit's current to a
+vbp unit's and k the magnitude code. r follows Vgs/R_rppd against the core's PTAT voltage over R_rsil, and the process
+corners move an NMOS Vgs by about 60 mV of 0.32 V while rppd and rsil move by about 10 and 14 %, so r lies about 22 %
+above its typical value at slow and 21 % below at fast. The row misses at both, and stands in signoff/pending with the
+best figure, that of the design kept. The attempts:
+
+1. NMOS 1/1 across 243 kOhm of rppd (kept): +0.31 % at typ, +5.05 % at slow and -5.59 % at fast (tc_trim bench at each
+   corner, schematic second output).
+2. m1 as 0.3/2 nearer strong inversion (Vgs 0.42 V): r at slow and fast is 1.226 and 0.789 times its typical value
+   (scratch block runs at 27 C), no better, with a coefficient of only about -1,000 ppm/K.
+3. rsil in place of rppd, so that the loop's resistor follows the core's: r moves by +16.6 and -15.3 % (scratch block
+   runs), which leaves about +3.5 and -4.3 % of level change, and the 243 kOhm would take about 17 mm of rsil. A PMOS
+   Vsg in place of the NMOS Vgs moves about 11 % over the corners (scratch device runs), which still leaves about +3.6
+   and -4.8 % and a coefficient of about -1,500 ppm/K.
+
+A Vgs/R current cannot follow Ibase over the process corners closer than the Vgs's own spread. The magnitude
+correction of the trim takes the level change up, so the drift and total error of the trimmed part are met at every
+corner.
+
 ## Model
 
 tektrimref/model.py states the output as Ibase(T, V) (1 + t (Sp wp - Sn wn)/64) plus the leakage of the off units,
@@ -308,18 +356,28 @@ production procedure tied to the fitted weights should they move.
 
 ## Decoder logic and flow
 
-The logic bench (`signoff sim signoff/tektrimref.toml logic`, 2 s) maps rtl/trim_decoder.sv afresh with Yosys in its
-run folder and runs tb/trim_decoder_tb.sv in Icarus on the RTL and on the mapped netlist with the kit's cell models.
-The testbench works out Sp, Sn and k from the trim equations for all 32 words with reset released and held, and
-holds reset low with the word all unknown and with each bit unknown alone (145 vectors in all). Both runs give 0
-failures and 0 unknown outputs. The planted fault tests/faults/decoder_sign_unmasked_source.patch drops the sign
-mask on the source side, so every negative code gives k = -1, and the bench counts 30 failures in each run.
+The logic bench (`signoff sim signoff/tektrimref.toml logic`, 4.5 s) maps rtl/trim_decoder.sv afresh with Yosys in
+its run folder and runs tb/trim_decoder_tb.sv in Icarus on the RTL and on the mapped netlist with the kit's cell
+models. The decoder serves both outputs: the word b4..b0 for output 1, the word t4..t0 with the same equations for the
+second output, and the TC code c3..c0, passed on as tc3..tc0 and held at 0 with reset. The testbench works out Sp,
+Sn and k of both words from the trim equations for every b, t and c with reset released and held, and holds reset
+low with all 14 inputs unknown and with each bit unknown alone for every value of the other 13 (147,457 vectors in
+each run). Both runs give 0 failures and 0 unknown outputs. The planted fault
+tests/faults/decoder_sign_unmasked_source.patch drops the sign mask on output 1's source side, so every negative b
+code gives k = -1 there, and the bench counts 15,360 failures in each run. Five more broken variants of the second
+word and the TC code are caught by tests/test_logic.py.
 
 - **$isunknown in Icarus.** Icarus returns 1 from `$isunknown` for any argument other than a plain variable or bit
   select, even with every bit known, so the first testbench failed all 64 words. The check now uses the reduction
   XOR (`(^bits) === 1'bx`).
-- **Reset with an unknown word.** The mapped decoder is nine sg13g2_and2_1 and one sg13g2_nor2b_1, which gates the
+- **Reset with an unknown word.** The mapped decoder is 22 sg13g2_and2_1 and two sg13g2_nor2b_1, which gate each
   source side with rst_n, so every output is a known 0 while reset is held.
+- **Counting functions in Icarus.** `$countones` and `$countbits` miscount on a concatenation (two ones counted as
+  three), the same kind of fault as `$isunknown`, so the testbench keeps the reduction XOR.
+- **Bench run time and message flood.** The first exhaustive testbench checked every output bit on all 114,688 reset
+  vectors and took 6.4 s a run. The bit-by-bit check now runs only where the outputs are not all 0 (1.8 s). A broken
+  decoder fails thousands of vectors, so each kind of message is capped at 32 lines, each kind on its own, since one
+  shared cap left the log of a reset fault with no reset line.
 - iverilog warns that specify blocks with edge-sensitive paths are not supported in the kit's cell models. Specify
   blocks are not simulated without -gspecify, so the warning does not bear on the result.
 
@@ -327,8 +385,10 @@ The flow bench (`signoff sim signoff/tektrimref.toml flow`, 73 s with two cores)
 stock OpenROAD flow of the ihp-sg13g2 platform with flow/config.mk, then times the routed block with its extracted
 parasitics at the slow and fast Liberty corners with a 5 % derate (flow/timing.tcl). A virtual 50 MHz clock stands
 for the register that writes the trim word, with 30 % of the period at each end (flow/constraint.sdc). Setup slack
-is 6.425 ns (slow), hold slack 1.421 ns (fast), with 26 constrained paths at each corner and check, reaching all nine
-outputs, and no routing, antenna, slew, capacitance or fanout violation.
+is 6.305 ns (slow), hold slack 1.418 ns (fast), with 60 constrained paths at each corner and check, reaching all 22
+outputs, and no routing, antenna, slew, capacitance or fanout violation. The grown decoder holds 24 logic cells and
+fits the same floorplan with its 37 pins. The constraints give every output about 3 fF of switch gates and 0.2 pF of
+line, which covers the TC code's four switch inverters.
 
 - **Power grid stopped the floorplan (PDN-0185).** Each TopMetal1 and TopMetal2 strap pair of the stock grid needs
   53.6 um of core, so 21.6 and 30.24 um cores stopped at the grid step. The core is now 54.24 by 56.7 um inside an
