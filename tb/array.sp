@@ -3,6 +3,9 @@
 .include ../ip/tektrim_decoder.sp
 .include ../ip/tektrim_ctat.sp
 .include ../ip/tektrim_tc.sp
+.include ../ip/tektrim_startup.sp
+.include ../ip/tektrim_source_array.sp
+.include ../ip/tektrim_sink_array.sp
 .include harness.sp
 
 xbench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in c3_in c2_in c1_in c0_in iout iout_tc

@@ -3,6 +3,9 @@
 .include ../ip/tektrim_decoder.sp
 .include ../ip/tektrim_ctat.sp
 .include ../ip/tektrim_tc.sp
+.include ../ip/tektrim_startup.sp
+.include ../ip/tektrim_source_array.sp
+.include ../ip/tektrim_sink_array.sp
 .include harness.sp
 
 .param tramp=10u

@@ -138,6 +138,7 @@ WHOLE = """\
 .include {root}/ip/tektrimref.sp
 .include {root}/tb/output2.sp
 .nodeset v(xbench.xdut.vbp)={{vdd-0.55}} v(xbench.xdut.vbn)=0.22 v(xbench.xdut.vbc)={{vdd-0.5}}
+.nodeset v(xbench.xdut.xctat.xstartup.sense)={{vdd-0.02}}
 
 xbench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in c3_in c2_in c1_in c0_in iout iout_tc
 + tektrimref_bench

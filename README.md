@@ -31,6 +31,24 @@ The range is -25 % to +23.4 % in steps of 1.5625 %.
 
 All decoder outputs are low while rst_n is low, which leaves the untrimmed Ibase at the output.
 
+## Second output
+
+iout_tc is a second trimmed 10 uA output whose temperature coefficient is trimmed as well. It is built like iout, with
+its own 64 main units, cascode and arrays on the word t4..t0, which follows the same sign-magnitude equations. A TC code
+c3..c0 moves c of its 64 main units (groups of 1, 2, 4 and 8) from vbp to vbc, the gate voltage of tektrim_ctat, a
+self-biased loop whose NMOS holds its Vgs across rppd, so that a unit on vbc carries close to a unit on vbp at 27 C
+but falls at about -2,300 ppm/K. Each unit of TC code turns the output's slope by about -45 ppm/K about a point near
+27 C. Reset leaves c = 0 and k = 0 on both outputs.
+
+The part is trimmed the way production would, with readings at 27 C and 125 C only (tektrimref/tc_trim.py):
+
+1. the magnitude at 27 C and 1.2 V with c = 0, by output 1's closest-code walk;
+2. with that code, readings at c = 0 and c = 15 at 27 C and at 125 C, and the c whose 27 to 125 C chord lies closest to
+   a rise of 0.45 % over the 98 K, the chord that leaves the smallest largest drift with the curvature of Ibase;
+3. the magnitude code corrected by the level change per unit of c measured at 27 C.
+
+![The second output over temperature at TC codes 0 to 15, typical](doc/plots/tc_codes.png)
+
 ## Results
 
 All figures below come from one .ci/run on a clean clone of the commit that drew the bias block (wall time 806 s),
