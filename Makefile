@@ -16,6 +16,12 @@ build/decoder/trim_decoder_mapped.v: rtl/trim_decoder.sv rtl/trim_decoder.tcl
 ip/tektrim_decoder.sp: build/decoder/trim_decoder_mapped.v rtl/decoder_spice.py
 	$(PYTHON) rtl/decoder_spice.py $< $@
 
+# STEPS DECKS
+# tb/steps.sp, tb/array.sp and tb/tc_steps.sp are typed out by their generator and committed
+.PHONY: steps-decks
+steps-decks:
+	$(PYTHON) tb/steps_gen.py
+
 # GM/ID TABLES
 gmid:
 	$(PYTHON) -m tektrimref.gmid

@@ -173,8 +173,9 @@ specification added R-20 to R-25.
        the output, about +1.3 % at -40 C at fast against a 0.75 % drift target.
      - Magnitude first, then the TC code with that code applied and aimed at the minimax slope, then the magnitude
        corrected by the level change per unit of c. Drift target +/-1.2 % (stretch 0.75 %), total +/-2.5 %.
-     - the trim bench of the second output, which belongs to later work
-     - no
+     - tc_trim bench (tektrimref/tc_trim.py) with the rows tc_drift and tc_total at every corner, `make tc-yield` with
+       40 samples a corner, and the model's yield, which runs the same procedure (design notes)
+     - yes
    * - R-22
      - high
      - A gate-switched enable on the bias tree moves the shared gate line by about 17 mV and the other outputs by 20 to

@@ -259,7 +259,7 @@ class Simulator:
         return self.session.command(text)
 
     def op(self, *vectors):
-        self.command("op")
+        self.session.op()
         values = [self.session.value(vector) for vector in vectors]
         self.command("destroy all")
         return values

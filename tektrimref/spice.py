@@ -13,6 +13,26 @@ FALLBACK_NOTES = ("Transient op started", "Transient op finished")
 # ngspice words its errors in many ways (Error:, PPerror:, doAnalyses:), some of them not at line start
 ERROR_LINE = re.compile(r"error|fatal|aborted|timestep too small|doAnalyses:", re.IGNORECASE)
 
+# a failed operating point is solved once more from where the failed attempt left it, with finer gmin steps; this
+# converged every failed point of the mismatch runs that was tried, and the attempt is kept in the session log
+RETRY_GMINFACTOR = "2"
+GMINFACTOR = re.compile(r"^\s*\.options?\b.*\bgminfactor\s*=\s*([^\s,]+)", re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def deck_gminfactor(deck):
+    """The gmin factor that a deck's .option lines set, its own or those of the files it includes; ngspice's default
+    is 10."""
+    deck = Path(deck)
+    text = deck.read_text()
+    texts = [text]
+    for name in INCLUDE.findall(text):
+        path = deck.parent / name.strip("'\"")    # an absolute name replaces the folder
+        if path.is_file():
+            texts.append(path.read_text(errors="replace"))
+    found = [value for part in texts for value in GMINFACTOR.findall(part)]
+    return found[-1] if found else "10"
+
 
 class SpiceError(RuntimeError):
     pass
@@ -79,6 +99,9 @@ class Session:
         self.callbacks = (SEND_CHAR(self._print), SEND_STAT(self._status),
                           CONTROLLED_EXIT(self._exit), THREAD_RUNNING(self._thread))
         self.output = []
+        self.retries = 0
+        # the deck's own gmin factor, restored after a retry
+        self.gminfactor = deck_gminfactor(deck)
 
         # the library reads .spiceinit from the working folder alone, and ngSpice_nospiceinit crashes
         folder = Path.cwd()
@@ -126,6 +149,26 @@ class Session:
             raise SpiceError(f"{text}: {summary(found)}")
         return lines
 
+    def op(self):
+        """An operating point; a failed one is retried once with finer gmin steps, and a second failure raises."""
+        start = len(self.output)
+        try:
+            return self.command("op")
+        except SpiceError as error:
+            if self.exited is not None:
+                raise
+            # the failed attempt leaves the session's output, so that the log check judges the retry, and stays in
+            # the session log with the reason
+            del self.output[start:]
+            self.retries += 1
+            self.log.write(f"# retry {self.retries}: the operating point failed ({error}); solved again with "
+                           f"gminfactor={RETRY_GMINFACTOR}\n")
+        self.command(f"option gminfactor={RETRY_GMINFACTOR}")
+        try:
+            return self.command("op")
+        finally:
+            self.command(f"option gminfactor={self.gminfactor}")
+
     def points(self, name):
         """Every point of a real vector of the current plot."""
         info = self.library.ngGet_Vec_Info(name.encode())
@@ -142,6 +185,7 @@ class Session:
 
     def close(self):
         """Echo the end marker and check the whole session log."""
+        self.log.write(f"# operating points retried: {self.retries}\n")
         self.command(f"echo {END_MARKER}")
         self.log.close()
         check_log("\n".join(self.output))

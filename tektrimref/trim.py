@@ -119,14 +119,14 @@ class Bench:
 
     def current(self):
         """Output current into the load at the present code, supply and temperature."""
-        self.session.command("op")
+        self.session.op()
         current = self.session.value("vamm#branch")
         self.session.command("destroy all")
         return current
 
     def currents(self):
         """Both output currents, the reference's and the second output's, from one operating point."""
-        self.session.command("op")
+        self.session.op()
         currents = self.session.value("vamm#branch"), self.session.value("vamm_tc#branch")
         self.session.command("destroy all")
         return currents

@@ -1,4 +1,7 @@
 import re
+import shutil
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -96,3 +99,23 @@ def test_a_deck_that_includes_a_cell_of_its_own_configuration_is_caught(tmp_path
     models = listed_cells(ROOT / "signoff" / "tektrimref.toml")
     assert [copy for path in included(deck) for copy in own_copies(path.read_text(), models)] == [
         "../ip/tektrim_decoder.sp", "../ip/tektrim_bias.sp"]
+
+
+def run_generator(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "tb" / "steps_gen.py"), *arguments], capture_output=True,
+                          text=True)
+
+
+def test_steps_decks_are_the_generator_output():
+    result = run_generator("--check")
+    assert result.returncode == 0, result.stderr
+
+
+def test_a_stale_steps_deck_is_caught(tmp_path):
+    copy = tmp_path / "tb"
+    shutil.copytree(ROOT / "tb", copy)
+    deck = copy / "steps.sp"
+    deck.write_text(deck.read_text().replace("option reltol=1e-5", "option reltol=1e-4"))
+    result = subprocess.run([sys.executable, str(copy / "steps_gen.py"), "--check"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "steps.sp" in result.stderr

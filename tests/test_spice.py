@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from tektrimref.spice import SpiceError, check_log
+from tektrimref.spice import SpiceError, check_log, deck_gminfactor
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,13 +35,22 @@ def test_marker_must_stand_alone():
         check_log("echo tektrim_end\n")
 
 
+def test_gmin_factor_is_read_from_an_included_header(tmp_path):
+    (tmp_path / "header.spice").write_text(".option seed=1 reltol=1e-4 noopiter gminfactor=3\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"title\n.include {tmp_path / 'header.spice'}\n.end\n")
+    assert deck_gminfactor(deck) == "3"
+    deck.write_text("title\n* gminfactor=5 in a comment\n.end\n")
+    assert deck_gminfactor(deck) == "10"
+
+
 # LIBNGSPICE SESSION
 
 SESSION = """
 import sys
 from tektrimref.spice import Session
 session = Session(sys.argv[1], sys.argv[2], sys.argv[3])
-session.command("op")
+session.op()
 print(session.value("vamm#branch"))
 session.close()
 """
@@ -66,6 +75,45 @@ def test_session_fails_on_the_transient_fallback(tmp_path):
     assert result.returncode != 0
     assert "transient fallback" in result.stderr
     assert result.stdout == ""
+
+
+# the first operating point fails through an injected error line, as a failed gmin and source stepping does
+FLAKY = """
+import sys
+from tektrimref.spice import Session, SpiceError
+
+
+class Flaky(Session):
+    failed = False
+
+    def command(self, text):
+        if text == "op" and not self.failed:
+            self.failed = True
+            self.output.append("Error: injected failure of the first operating point")
+            raise SpiceError("op: injected")
+        return super().command(text)
+
+
+session = Flaky(sys.argv[1], sys.argv[2], sys.argv[3])
+session.op()
+print(session.value("vamm#branch"), session.retries)
+session.close()
+"""
+
+
+def test_a_failed_operating_point_is_retried_once_and_logged(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(
+        [sys.executable, "-c", FLAKY, str(CASES / "session_good.sp"), str(tmp_path / "session.log"), str(tmp_path)],
+        cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    current, retries = result.stdout.split()
+    assert float(current) == pytest.approx(10.4e-6, rel=1e-9)
+    assert retries == "1"
+    log = (tmp_path / "session.log").read_text()
+    assert "retry 1: the operating point failed" in log
+    assert "option gminfactor=2" in log and "option gminfactor=10" in log
+    assert "operating points retried: 1" in log
 
 
 def test_bench_without_its_environment_fails(tmp_path):

@@ -166,9 +166,12 @@ targets:
 |---|---|
 | `make trim-table` | runs the model bench at typ, slow and fast and writes the production trim table tektrimref/trim_table.csv (generated, committed) with its check |
 | `make flow` | takes the decoder through the kit's stock OpenROAD flow and times it at slow and fast |
-| `make plots` | draws the datasheet's curves in doc/plots from the last `make test` |
+| `make plots` | draws the datasheet's curves in doc/plots from the last `make test` and the last `make tc-plots` sweep |
 | `make layout-plot` | draws doc/plots/layout.png and doc/plots/bias_layout.png |
+| `make steps-decks` | types out the steps decks tb/steps.sp, tb/array.sp and tb/tc_steps.sp (generated, committed) from tb/steps_gen.py; a test fails if a committed deck differs |
 | `make gmid` | writes the gm/ID tables of the devices used to build/gmid/ and doc/plots/gmid.png |
+| `make tc-yield` | runs the second output's trim bench with 40 mismatch samples at each corner and summarises it (about 25 minutes on 8 cores) |
+| `make tc-plots` | sweeps the second output over temperature at five TC codes at typical and draws every datasheet plot |
 
 The flow needs OpenROAD-flow-scripts under FLOW_HOME and the logic bench Icarus Verilog, both installed here. The
 datasheet is doc/datasheet.md.

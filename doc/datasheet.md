@@ -52,12 +52,32 @@ Ibase/64 (1.5625 %). While rst_n is low every array switch is off and the output
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
 | iout | output | reference current, sourced into a load between 0 and 0.5 V |
-| rst_n | input | low holds every trim switch off |
-| b4 | input | sign of the trim word |
-| b3 to b0 | input | magnitude of the trim word |
+| iout_tc | output | second reference current with a trimmed temperature coefficient, into a load between 0 and 0.5 V |
+| rst_n | input | low holds every trim switch off and the TC code at 0 |
+| b4 | input | sign of the trim word of iout |
+| b3 to b0 | input | magnitude of the trim word of iout |
+| t4 | input | sign of the trim word of iout_tc |
+| t3 to t0 | input | magnitude of the trim word of iout_tc |
+| c3 to c0 | input | TC code of iout_tc |
 
 The trim pins are static CMOS inputs on vdd, written once at production test. Each output switch of the decoder is a
 kit standard cell.
+
+## Second output
+
+iout_tc follows the same trim equation on its own word t4..t0. Its TC code c = 8 c3 + 4 c2 + 2 c1 + c0 moves c of the
+output's 64 main units from the core's gate voltage vbp to vbc, the gate voltage of a self-biased loop whose current
+falls with temperature. A unit on vbc carries close to a unit on vbp at 27 C, so the code turns the output's slope
+about a point near 27 C by about -45 ppm/K a step.
+
+Production trims iout_tc with readings at 27 C and 125 C:
+
+1. At 27 C and 1.2 V with c = 0, measure code 00000 and walk from the predicted code to the closest one, as for iout.
+2. With that code, measure c = 0 and c = 15 at 27 C and at 125 C. Take the c whose chord from 27 to 125 C, linear in c
+   between the two readings, lies closest to a rise of 0.45 % over the 98 K.
+3. Correct the magnitude code by the level change per unit of c measured at 27 C.
+
+![iout_tc over temperature at TC codes 0 to 15](plots/tc_codes.png)
 
 ## Operating conditions
 

@@ -140,7 +140,26 @@ We tried again to converge without the fallback:
    the neighbouring solution fails every time, and some source units too, since the kit's PSP model brings no
    limiting of Newton's steps.
 
-So every operating point still ends in gmin stepping, now a third of the time per point.
+So every operating point still ended in gmin stepping, a third of the time per point.
+
+5. The DC sweep with forcing, kept for the steps decks. tb/steps_gen.py types out tb/steps.sp, tb/array.sp and
+   tb/tc_steps.sp as one DC sweep of a control voltage u over the 32 codes, four units of u a code in steps of
+   0.125. Within a code's span, behavioural current sources pull the buffered pins, the decoder outputs, the array's
+   inverter outputs (spb, snb) and every unit's gate toward the new code's levels through 10 mS: gates that turn on
+   move first, the pins and logic next, gates that turn off last. The forcing then fades to exactly zero at
+   u = 4n + 3, where the code is read, so every printed point is an operating point of the circuit with no forcing at
+   all, reached from its neighbour with reltol=1e-5. Only the first point takes gmin stepping (2 notes in the log
+   against 64). The decoder is combinational, so the forcing cannot leave it in a state that its inputs would not
+   give. At typical, 1.08 V and -40 C the 32 currents of each deck matched the deck of one `op` a code within
+   9.6e-6 relative (the two `signoff sim ... --samples 0` runs of the table below).
+
+The trim, model and second-output benches in Python still take one `op` a point. In two sign-off runs with the
+second output, 3 and then 2 of the 3,840 operating points of the 120 steps runs (then one `op` a code) failed every
+fallback (dynamic and true gmin stepping, source stepping and the transient op), and each voided its run. Each of the
+five converged when solved again from where the failed attempt left it, with gminfactor=2 (scratch ngspice runs of
+their decks). The session (tektrimref/spice.py) now does that once: the failed attempt goes to the session log
+with its reason, the gmin factor of the deck is restored, and a second failure voids the run as before. The log
+ends with the count of retried points.
 
 ## Crossings
 
@@ -273,6 +292,55 @@ best figure, that of the design kept. The attempts:
 A Vgs/R current cannot follow Ibase over the process corners closer than the Vgs's own spread. The magnitude
 correction of the trim takes the level change up, so the drift and total error of the trimmed part are met at every
 corner.
+
+Design failures met on the way:
+
+- **Reused blocks in the analog configurations.** The second output instantiates the array's own source and sink
+  blocks and the start-up block, which the analog configurations listed as children of the drawn leaves. signoff
+  then found them in the decks outside their drawn parents and held array_steps and bias_startup on the schematic.
+  The analog configurations now list only the two drawn leaves and give each its schematics as a file list for LVS,
+  and the decks include the schematics of the undrawn blocks themselves.
+- **Operating points that failed.** In the first sign-off run with the second output, 3 of the 120 steps runs
+  stopped at one code each (1, 12 and -7, two at slow and one at typical), where dynamic gmin stepping, true gmin
+  stepping, source stepping and the transient op all failed. Other gminfactor values converged there, and so did
+  gminfactor=3 once the CTAT loop's start-up sense node had a node set near vdd, as the core's did in plain Newton
+  runs. The three runs then completed (scratch runs of their decks), but the next sign-off run on a clean clone lost
+  2 of the 120 steps runs in the same way. The steps decks are now one DC sweep from code to code, and the
+  Python benches solve a failed point once more (Operating points, R-23).
+- **Start-up bench time.** The grown circuit made a start-up run about 110 s. The code changes now run after the
+  10 us ramp only, since they start with the supply up, each code-change transient stops 10 us after the change, and
+  the start-up transients 30 us after the ramp, which covers the 20 us limit. A run at typical and -40 C went from
+  107 to 81 s with the same figures (`signoff sim` of the start-up bench).
+
+### Production spread of the second output (make tc-yield)
+
+`make tc-yield` runs tc_trim with 40 mismatch samples at each corner (`signoff sim signoff/tektrimref.toml tc_trim
+--corner typ,slow,fast --samples 40`, second output and CTAT loop as schematics, both drawn blocks extracted) and
+summarises the samples with tektrimref/tc_yield.py. The run at the commit that added the second output gave:
+
+| Figure | Target | typ | slow | fast |
+|---|---|---|---|---|
+| tc_slope_c0_ppm, least | at least +100 | 148.2 | 161.9 | 139.1 |
+| tc_slope_c15_ppm, greatest | at most -300 | -372.2 | -256.8 (5 of 40 miss) | -517.6 |
+| tc_level_pct, farthest | within +/-3 | +1.39 | +5.96 (40 of 40 miss) | -6.79 (40 of 40 miss) |
+| tc_drift_pct, farthest | within +/-1.2 | 1.030 | 0.957 | 1.200 (1 of 40 misses) |
+| tc_total_pct, farthest | within +/-2.5 | 1.664 | 1.325 | 2.010 |
+| Samples that meet every target | | 40 of 40 | 0 of 40 | 0 of 40 |
+
+- **Level change.** Every sample at slow and fast misses, as the nominal part does (see above).
+- **Bracket at TC code 15, slow.** The CTAT loop's coefficient is weakest at slow (about -1,975 ppm/K against
+  -2,800 at fast, model bench), so the chord at code 15 of the nominal part is only -332 ppm/K, and mismatch pushes 5
+  of 40 samples above -300. A steeper loop current or two units for each step of the TC code would widen the bracket,
+  at the price of a coarser step.
+- **Drift at fast.** One sample reaches 1.2001 %, just over the target, and the next 1.123 %. The supply term of about 0.4 % and the
+  half-step of the TC code make up most of it.
+
+The model's 10,000-sample yield runs the same procedure but applies each sample's mismatch as one scale taken at
+27 C, so a sample's drift does not change with temperature in it. It therefore finds every sample inside 1.2 % of
+drift (worst 0.88, 0.85 and 1.01 %), where the transistor samples spread further. Perturbation runs at 27 and 125 C
+showed the core's mismatch spreading the 27 to 125 C chord at TC code 0 by 28.7 ppm/K (35 ppm/K over the 40
+transistor samples) and the CTAT loop's spreading a vbc unit's chord by 69 ppm/K, mostly through m1. Drawing each
+sample's error at each fit temperature would close the gap, and is not done yet.
 
 ## Model
 
@@ -408,7 +476,8 @@ line, which covers the TC code's four switch inverters.
 - The decoder leaks 1.1 nA at typical and 27 C, inside its 10 nA budget, but 160 to 270 nA at fast and 125 C
   (scratch ngspice run of the mapped netlist). One kit inverter alone leaks 5 to 15 nA there, so no mapping meets
   10 nA hot. The supply limit of the specification is set at typical only.
-- DC operating points still take the gmin fallback (R-17 and R-23 above).
+- The operating points of the Python benches still take the gmin fallback; those of the steps decks take it at the
+  first code only (R-17 and R-23 above).
 
 ## Bench run times
 
@@ -432,6 +501,15 @@ figure is for all six. The array and bias benches run at their rows' conditions 
 | rules | 4.6 s | 11 s | 1, and the planted layout fault |
 | logic | 1.1 s | 1.0 s | 1, and the planted logic fault |
 | flow | 38 s | 39 s | 1 |
+
+With the second output, the steps decks became one DC sweep each (R-23, attempt 5). One run of each, with the same
+command and two at a time, old deck (one `op` a code) and new deck side by side:
+
+| Bench | One `op` a code | One DC sweep | Runs in the sign-off |
+|---|---|---|---|
+| steps | 51.3 s | 27.0 s | 120, at 1.08 V and -40 C |
+| tc_steps | 62.6 s | 31.2 s | 3 |
+| array (tektrim_array configuration) | 53.4 s | 28.7 s | 3 |
 
 The extracted bias block adds 219 devices, 72 of them shorted dummies, and 486 wiring capacitors to every deck, so
 the decks that the options barely speed up (the transients of the start-up bench, and the steps decks at -40 C) are
