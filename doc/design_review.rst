@@ -189,9 +189,12 @@ specification added R-20 to R-25.
      - Every operating point started with itl1 plain Newton iterations before the gmin fallback, which left no CI time
        for the second output and the tree.
      - noopiter skips the plain attempt and gminfactor=3 takes smaller gmin steps, which cut one steps run by about
-       three times with the currents unchanged to 1.3e-6 (design notes). Newton from node sets or from the
-       neighbouring code still fails, so the fallback stays.
-     - doc/notes.md records each bench's one-run time before and after, .ci/run prints its wall time
+       three times with the currents unchanged to 1.3e-6 (design notes). The steps decks are then one DC sweep over
+       the 32 codes, in which forcing sources walk the logic and the unit gates from code to code and fade to zero
+       at every read point, so only the first point takes gmin stepping. That halves each steps run again, with the
+       currents within 1e-5 of the deck of one op a code. A failed operating point of the Python benches is solved
+       once more with gminfactor=2.
+     - doc/notes.md records each bench's one-run time before and after, .ci/run prints its wall time (1,118 s)
      - yes
    * - R-24
      - medium

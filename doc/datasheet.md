@@ -9,11 +9,11 @@ supply, slow and cold.
 ## Figures and their sources
 
 Every figure below names the run that made it and says whether it comes from the model, the schematic or the
-extracted layout. Transistor figures come from the sign-off run of .ci/run on a clean clone of the commit that drew
-the bias block (`signoff run` on signoff/tektrimref.toml, and on signoff/tektrim_array.toml and
+extracted layout. Transistor figures come from the sign-off run of .ci/run on a clean clone of the commit that made
+the steps decks one DC sweep (`signoff run` on signoff/tektrimref.toml, and on signoff/tektrim_array.toml and
 signoff/tektrim_bias.toml for their rows). Both drawn blocks are extracted from their layouts, capacitance only:
-tektrim_bias (start-up and core) and tektrim_array (output mirror and both arrays). Only the decoder's kit cells and
-the pin buffers are schematics. Model figures come from the model bench of the same run. The corners are typ (tt,
+tektrim_bias (start-up and core) and tektrim_array (output mirror and both arrays). The decoder's kit cells, the CTAT
+loop, the second output and the pin buffers are schematics. Model figures come from the model bench of the same run. The corners are typ (tt,
 1.2 V, 27 C), slow (ss with wcs passives, 1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V, 125 C).
 
 ## Function
@@ -79,6 +79,34 @@ Production trims iout_tc with readings at 27 C and 125 C:
 
 ![iout_tc over temperature at TC codes 0 to 15](plots/tc_codes.png)
 
+The curves come from the tc_sweep bench at typical (`make tc-plots`, both drawn blocks extracted, second output and
+CTAT loop schematic). The second output's targets are the project's own, held at every corner of the sign-off run
+without mismatch samples (tc_trim, tc_steps and startup benches, both drawn blocks extracted, second output and CTAT
+loop schematic):
+
+| Parameter | Conditions | Target | Worst | Status |
+|---|---|---|---|---|
+| Chord from 27 to 125 C at TC code 0 | magnitude code of the part | at least +100 ppm/K | +211.5 ppm/K (fast) | met |
+| Chord from 27 to 125 C at TC code 15 | magnitude code of the part | at most -300 ppm/K | -331.7 ppm/K (slow) | met |
+| Level change from TC code 0 to 15 | 27 C, 1.2 V | +/-3 % | -5.59 % (fast), +5.05 % (slow) | missed |
+| Drift after both trims | 1.08 to 1.32 V, -40 to 125 C | +/-1.2 % (stretch +/-0.75 %) | 0.981 % (fast) | met |
+| Total error after both trims | 1.08 to 1.32 V, -40 to 125 C | +/-2.5 % (stretch +/-2 %) | -0.958 % (typ) | met |
+| Adjacent step of t4..t0 | 1.08 V, -40 C | 0.8 to 2.4 % | 1.555 to 1.577 % | met |
+| Settling to 1 % after a 10 us ramp | -40 and 125 C | 20 us | 2.93 us (slow, 125 C) | met |
+| Settling to 1 % after a 1 ms ramp | -40 and 125 C | 20 us | 0 us | met |
+| Supply current of both outputs | typical, start-up included | 50 uA | 37.6 uA | met |
+
+The trimmed parts take TC codes 4, 5 and 3 and magnitude codes -2, 7 and -11 at typ, slow and fast. The level change
+is open. A Vgs/R current moves about 22 % against Ibase over the process corners, and the magnitude correction of the
+trim absorbs the change, so the trimmed figures are met. The model's 10,000 samples a corner, trimmed by the same
+procedure, all stay inside 1.2 % of drift and 2.5 % of total error (worst 1.00 % and 1.92 %, fast, model bench of
+the sign-off run).
+
+Second output after both trims over temperature at 1.08, 1.2 and 1.32 V (both drawn blocks extracted, second output
+and CTAT loop schematic, sign-off run):
+
+![Second output over the range](plots/tc_range.png)
+
 ## Operating conditions
 
 | Parameter | Range |
@@ -96,29 +124,30 @@ conditions and fixed-seed mismatch samples of each row.
 
 | Parameter | Conditions | Limit | Worst | Margin | Source |
 |---|---|---|---|---|---|
-| Trimmed output error | 27 C, 1.2 V, 40 samples at each corner | +/-2 % | -0.941 % (fast) | 1.06 % | extracted blocks |
-| Trimmed output error | 1.08 to 1.32 V, -40 to 125 C, trimmed at 27 C, 1.2 V | +/-7 % (stretch +/-5 %) | +3.53 % (fast) | 3.47 % (stretch 1.47 %) | extracted blocks |
-| Adjacent step | 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.266 to 1.792 % | 0.47 % | extracted blocks |
+| Trimmed output error | 27 C, 1.2 V, 40 samples at each corner | +/-2 % | -0.947 % (fast) | 1.05 % | extracted blocks |
+| Trimmed output error | 1.08 to 1.32 V, -40 to 125 C, trimmed at 27 C, 1.2 V | +/-7 % (stretch +/-5 %) | +3.16 % (fast) | 3.84 % (stretch 1.84 %) | extracted blocks |
+| Adjacent step | 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.317 to 1.746 % | 0.52 % | extracted blocks |
 | Output change, 0 to 0.5 V output | 1.08 V, code 00000 | 2 % | 0.119 % (fast) | 1.88 % | extracted blocks |
-| Settling to 1 % after a 10 us supply ramp | -40 and 125 C | 20 us | 3.35 us (slow, 125 C) | 16.6 us | extracted blocks |
+| Settling to 1 % after a 10 us supply ramp | -40 and 125 C | 20 us | 3.75 us (slow, 125 C) | 16.2 us | extracted blocks |
 | Settling to 1 % after a 1 ms supply ramp | -40 and 125 C | 20 us | 0 us | 20 us | extracted blocks |
-| Supply current, start-up included | typical | 60 uA | 22.8 uA | 37.2 uA | extracted blocks |
-| Model against transistors, 32 codes | 27 C, 1.2 V | 0.4 % of 10 uA | 0.017 % (fast) | 0.383 % | model and extracted blocks |
+| Supply current with both outputs, start-up included | typical | 60 uA | 37.6 uA | 22.4 uA | extracted blocks |
+| Model against transistors, 32 codes | 27 C, 1.2 V | 0.4 % of 10 uA | 0.012 % (fast) | 0.388 % | model and extracted blocks |
 | Decoder outputs against the trim equations | RTL and mapped netlist | 0 failures | 0 | | Icarus |
 | Unknown decoder outputs with reset held | trim word unknown | 0 | 0 | | Icarus |
-| Decoder setup and hold slack | slow and fast cells, 5 % derate | at least 0 ns | 6.425 and 1.421 ns | | OpenROAD flow |
+| Decoder setup and hold slack | slow and fast cells, 5 % derate | at least 0 ns | 6.305 and 1.418 ns | | OpenROAD flow |
 | Decoder routing, antenna and electrical violations | routed block | 0 | 0 | | OpenROAD flow |
 
 Typical figures of the same run:
 
 | Parameter | typ | slow | fast | Source |
 |---|---|---|---|---|
-| Untrimmed Ibase at 27 C, 1.2 V, mean of 40 samples | 10.25 uA | 8.82 uA | 12.14 uA | extracted blocks |
-| Mismatch sigma of Ibase, 40 samples | 1.07 % | 1.09 % | 1.06 % | extracted blocks |
-| Sink-to-source unit ratio, mean of 40 samples | 1.0052 | 1.0075 | 1.0022 | extracted blocks |
+| Untrimmed Ibase at 27 C, 1.2 V, mean of 40 samples | 10.27 uA | 8.84 uA | 12.16 uA | extracted blocks |
+| Mismatch sigma of Ibase, 40 samples | 1.36 % | 1.38 % | 1.34 % | extracted blocks |
+| Mismatch sigma of Ibase from the kit's four terms | 1.11 % | 1.13 % | 1.09 % | model |
+| Sink-to-source unit ratio, mean of 40 samples | 1.0066 | 1.0091 | 1.0034 | extracted blocks |
 | Trimmed code of the nominal part | -2 | +8 | -11 | extracted blocks |
 | Supply coefficient of Ibase, s | 3.10 %/V | 3.33 %/V | 2.94 %/V | model |
-| Temperature coefficient of Ibase, a1 | 162 ppm/K | 188 ppm/K | 145 ppm/K | model |
+| Temperature coefficient of Ibase, a1 | 160 ppm/K | 188 ppm/K | 130 ppm/K | model |
 | Off-leakage of one sink unit at 125 C | 0.48 nA | 0.15 nA | 1.42 nA | model |
 | Share of 10,000 samples inside 2 % at 27 C and inside 7 % over the range | 100 %, 100 % | 100 %, 100 % | 100 %, 100 % | model |
 
@@ -155,14 +184,14 @@ sink units, so the walk is needed. Over the 10,000 samples of the model at each 
 at the same code as a search over all 32 codes for every sample, after 2.8 to 3.1 measurements a part on average and
 4 at most (`make trim-table`, model).
 
-A code change settles to 1 % within 1.39 to 2.16 us at every corner and both temperature ends, which sets the test
+A code change settles to 1 % within 1.47 to 2.17 us at every corner and both temperature ends, which sets the test
 time per code (startup bench, both blocks extracted, sign-off run).
 
 ## Noise
 
 The output noise current at code 00000 is an estimate from .noise of the whole circuit with both blocks extracted
-(model bench of the sign-off run): 20.2 pA/rtHz at 1 kHz at typical (18.4 at slow, 22.6 at fast), and 2.85 nA rms
-from 0.1 Hz to 100 kHz at typical (2.61 and 3.15 nA). The poly resistors of the core give about 7.4 % of the noise
+(model bench of the sign-off run): 20.2 pA/rtHz at 1 kHz at typical (18.4 at slow, 22.6 at fast), and 2.84 nA rms
+from 0.1 Hz to 100 kHz at typical (2.60 and 3.14 nA). The poly resistors of the core give 7.1 to 7.5 % of the noise
 power, and the rest comes from the other devices.
 
 ## Layout

@@ -566,3 +566,22 @@ Against the run before, these figures moved by more than their printed scatter:
   gave way to its extracted wiring, and its pair and resistor are split as drawn. We did not run the two changes
   apart.
 
+
+With the second output, the steps decks as one DC sweep and the retry of a failed operating point (R-23), .ci/run on
+a clean clone of that commit, with an empty HOME, was green in 1,118 s. tektrim_array and tektrim_bias ended SIGNOFF
+PASS (array_steps 1.5547 to 1.5774 %, bias_startup 2.93 us at slow and 125 C, the start-up fault caught in 29 s).
+tektrimref ended SIGNOFF OPEN with only tc_level open, the one row of signoff/pending: its 27 rows took 787 s and its
+four planted faults 216 s. A helper's block-level simulations of the bias tree ran beside it, at most three
+single-thread ngspice runs at a time.
+
+Against the run before, the second output moved these figures:
+
+- The supply current at typical rose from 22.8 to 37.6 uA, since the CTAT loop, its injector and the second output
+  draw their own currents.
+- The trim runs give a sigma of Ibase over the 40 samples of 1.36, 1.38 and 1.34 % at typ, slow and fast, against
+  1.07, 1.09 and 1.06 % before and 1.11 % from the model's kit terms. The deck holds about 1.8 times the devices
+  now, so the fixed seeds' draws fall differently, and 40 samples give a sigma only to about 11 % of its value. We
+  did not establish the cause, and no larger sample count was run.
+- The worst trim_range error went from +3.53 to +3.16 % (fast), the smallest step over the 40 samples from 1.266 to
+  1.317 %, and the slowest start-up after a 10 us ramp from 3.35 to 3.75 us (slow, 125 C), where the CTAT loop's
+  start-up now shares the supply ramp.
