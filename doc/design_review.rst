@@ -181,9 +181,11 @@ specification added R-20 to R-25.
      - A gate-switched enable on the bias tree moves the shared gate line by about 17 mV and the other outputs by 20 to
        30 % for microseconds, and an off sink of matching size leaks about 0.2 uA at fast and 125 C.
      - Sink devices stay on the line. A disabled output's current is steered into vdd through a second cascode while
-       its output cascode's gate goes to vss.
-     - the tree's enable bench, which belongs to later work
-     - no
+       its output cascode's gate goes to vss. Each unit's regulating amplifier passes between the two cascode gates,
+       which are the same device, so the sink's drain does not move either.
+     - tree_enable bench with the rows tree_enable_peak, tree_enable_settle and tree_off at every corner, and the
+       planted fault tree_enable_gate_switch, a gate-switched unit that tree_enable_peak catches
+     - yes
    * - R-23
      - medium
      - Every operating point started with itl1 plain Newton iterations before the gmin fallback, which left no CI time
@@ -200,9 +202,11 @@ specification added R-20 to R-25.
      - medium
      - The tree's copy row holds 1,440 copies. With 0.4 % sigma and 0.3 % systematic error the 1.5 % limit lies 3
        sigma out, so the row would pass in only a few percent of draws.
-     - Copy sigma at most 0.30 % and systematic error at most 0.2 %, about 7,400 um2 of sink gate.
-     - the tree's copy row with 40 samples at every corner, which belongs to later work
-     - no
+     - Copy sigma at most 0.30 % and systematic error at most 0.2 %, about 7,400 um2 of sink gate. The twelve
+       sinks hold 7,776 um2, and their drains are held at the diode's by a regulating amplifier in each unit.
+     - tree_copy row with 40 samples at typ, slow and fast, and the model's copy sigma from the kit's four terms at
+       the tree units' operating points
+     - yes
    * - R-25
      - medium
      - The deck test read the cells of the reference's configuration for every deck, so an analog deck that includes

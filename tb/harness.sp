@@ -29,6 +29,27 @@ cline_tc iout_tc 0 1p
 .ends tektrimref_bench
 
 .subckt tektrimref_load tree
-* next stage of the bias tree, a diode sized like the tree's own NMOS unit pair
-xtree tree tree 0 0 sg13_lv_nmos w=2u l=2u
+* Equivalent of the bias tree's input (ip/tektrim_tree.sp): its diode, here with the drain on the gate, and the
+* gate charge of its twelve sinks and bias copy as fourteen 40/10 NMOS capacitors. Against the whole tree fed
+* with 10 uA this gives 59.9, 59.3 and 61.2 pF for 59.1, 58.5 and 58.7 pF at typ, slow and fast, and an input
+* 1.9 and 1.3 mV lower at typ and slow. At fast and 125 C it sits 28 mV lower, as the tree's regulated diode
+* drain is at about 0.14 V there (scratch ngspice runs, schematic).
+* gmin stepping from zero failed at code 31 at typ and 27 C without a node set on the input
+.nodeset v(tree)=0.33
+xdiode_a tree tree mid 0 sg13_lv_nmos w=36u ng=4 l=9u
+xdiode_b mid tree 0 0 sg13_lv_nmos w=36u ng=4 l=9u
+xgate0 0 tree 0 0 sg13_lv_nmos w=40u ng=4 l=10u
+xgate1 0 tree 0 0 sg13_lv_nmos w=40u ng=4 l=10u
+xgate2 0 tree 0 0 sg13_lv_nmos w=40u ng=4 l=10u
+xgate3 0 tree 0 0 sg13_lv_nmos w=40u ng=4 l=10u
+xgate4 0 tree 0 0 sg13_lv_nmos w=40u ng=4 l=10u
+xgate5 0 tree 0 0 sg13_lv_nmos w=40u ng=4 l=10u
+xgate6 0 tree 0 0 sg13_lv_nmos w=40u ng=4 l=10u
+xgate7 0 tree 0 0 sg13_lv_nmos w=40u ng=4 l=10u
+xgate8 0 tree 0 0 sg13_lv_nmos w=40u ng=4 l=10u
+xgate9 0 tree 0 0 sg13_lv_nmos w=40u ng=4 l=10u
+xgate10 0 tree 0 0 sg13_lv_nmos w=40u ng=4 l=10u
+xgate11 0 tree 0 0 sg13_lv_nmos w=40u ng=4 l=10u
+xgate12 0 tree 0 0 sg13_lv_nmos w=40u ng=4 l=10u
+xgate13 0 tree 0 0 sg13_lv_nmos w=40u ng=4 l=10u
 .ends tektrimref_load

@@ -55,6 +55,14 @@ def change_pct(currents):
     return 100 * (max(currents) - min(currents)) / abs(currents[0])
 
 
+def sweep_change_pct(currents):
+    """Spread of the currents over a sweep, in % of its first or its middle point, whichever gives more."""
+    if len(currents) < 2:
+        raise ValueError("sweep_change_pct needs at least two points")
+    middle = list(currents)[len(currents) // 2]
+    return max(change_pct(currents), change_pct([middle] + list(currents)))
+
+
 def agree_pct(model, transistors):
     """Largest model error over the codes, in % of 10 uA."""
     if len(model) != len(transistors) or not model:
@@ -93,6 +101,39 @@ def settle_us(time, current, ramp_end, dc_value, low, high, tolerance=0.01):
 def code_settle_us(time, current, change, final, tolerance=0.01):
     """Settling after a code change, in us from the change, against the new DC value."""
     return 1e6 * settle_time(time, current, change, final, tolerance)
+
+
+def edge_figures(time, currents, switched, edges, tolerance=0.001):
+    """Peak move in % and settling in us of the outputs other than switched after each edge, each against its
+    value just before that edge, and the switched output's current just before the second edge.
+
+    currents holds one column an output. Each edge is watched until the next one or the end of the trace.
+    """
+    time = numpy.asarray(time, dtype=float)
+    currents = numpy.abs(numpy.asarray(currents, dtype=float))
+    if currents.ndim != 2 or currents.shape[0] != len(time):
+        raise ValueError("currents need one row a time point")
+    if not 0 <= switched < currents.shape[1]:
+        raise ValueError(f"switched output {switched} is not among {currents.shape[1]} outputs")
+    edges = sorted(edges)
+    if len(edges) != 2 or edges[0] <= time[0] or edges[-1] >= time[-1]:
+        raise ValueError(f"edges {edges} must be two times inside the trace")
+
+    others = [column for column in range(currents.shape[1]) if column != switched]
+    peaks, settles = [], []
+    for number, edge in enumerate(edges):
+        end = edges[number + 1] if number + 1 < len(edges) else time[-1]
+        before = numpy.nonzero(time < edge)[0][-1]
+        window = numpy.nonzero((time >= edge) & (time <= end))[0]
+        for column in others:
+            start = currents[before, column]
+            if start <= 0:
+                raise ValueError(f"output {column} carries no current before the edge at {edge:.4g} s")
+            trace = currents[window, column]
+            peaks.append(100 * numpy.max(numpy.abs(trace - start)) / start)
+            settles.append(1e6 * settle_time(time[window], trace, edge, start, tolerance))
+    off = currents[numpy.nonzero(time < edges[1])[0][-1], switched]
+    return max(peaks), max(settles), off
 
 
 def finite(value, name="value"):

@@ -695,3 +695,67 @@ def tc_yield(parameters, second, points=RANGE_POINTS):
     cold = trimmed.readings[COLD, 0]
     return TcYield(trim=trimmed, level=100 * (trimmed.readings[COLD, TC_HIGHEST] - cold) / cold,
                    drift=drift_pct(over, reference[:, np.newaxis]), total=error_pct(over))
+
+
+# BIAS TREE
+# out_i = Iout (1 + c_i + e_common + e_i): c_i is each output's systematic copy error against the tree's input,
+# e_common the input side's draw, which moves every output alike, and e_i each output's own devices
+
+TREE_OUTPUTS = 12
+
+
+@dataclass(frozen=True)
+class Tree:
+    copy: tuple                 # relative, each output against the input at 27 C and 1.2 V
+    sigma_common: float = 0.0   # relative, input diode, input cascode and the cascode bias
+    sigma_own: float = 0.0      # relative, one output's sink devices and cascodes
+
+    def __post_init__(self):
+        for field in dataclasses.fields(self):
+            if not np.all(np.isfinite(np.asarray(getattr(self, field.name), dtype=float))):
+                raise ModelError(f"tree parameter {field.name} is not finite")
+        if np.shape(self.copy) != (TREE_OUTPUTS,):
+            raise ModelError(f"the tree needs {TREE_OUTPUTS} copy errors")
+
+    def to_dict(self):
+        return to_dict(self)
+
+    @classmethod
+    def from_dict(cls, values):
+        return from_dict(cls, values)
+
+
+def load_tree(path):
+    return Tree.from_dict(read_json(path, "tree"))
+
+
+def tree_seed(corner):
+    """The tree's draws take a generator of their own, so that the reference's draws stay those of draw()."""
+    return [seed(corner), TREE_OUTPUTS]
+
+
+def draw_tree(tree, count, generator):
+    """Relative copy errors of every output of each sample, shape (count, 12)."""
+    common = generator.standard_normal((count, 1)) * tree.sigma_common
+    own = generator.standard_normal((count, TREE_OUTPUTS)) * tree.sigma_own
+    return np.asarray(tree.copy)[np.newaxis, :] + common + own
+
+
+@dataclass(frozen=True)
+class TreeYield:
+    errors: np.ndarray          # % of 10 uA of every output of each sample after the reference's trim
+
+    def yield_pct(self, limit=2.5):
+        return share_within(self.errors, limit)
+
+    def worst(self):
+        sample = worst_index(self.errors)
+        return sample, signed_worst(self.errors[sample])
+
+
+def tree_yield(result, tree, corner):
+    """Every tree output of each trimmed sample at 27 C and 1.2 V, against 10 uA."""
+    generator = np.random.default_rng(tree_seed(corner))
+    copies = draw_tree(tree, len(result.codes), generator)
+    trimmed = TARGET * (1 + np.asarray(result.error27)[:, np.newaxis] / 100)
+    return TreeYield(errors=error_pct(trimmed * (1 + copies)))

@@ -1,4 +1,5 @@
 import csv
+import math
 import sys
 import time
 from pathlib import Path
@@ -7,7 +8,7 @@ import numpy as np
 
 from . import code, model
 from .figures import TARGET, agree_pct
-from .spice import Session, SpiceError
+from .spice import Session, SpiceError, deck_option
 from .tc_trim import COLD, HOT
 from .trim import TC_HIGHEST, Bench, closest_code, setting
 
@@ -55,6 +56,19 @@ cline_tc iout_tc 0 1p
 vamm_tc iout_tc tree_tc 0
 xload_tc tree_tc tektrimref_load
 .nodeset v(vbp)={{vdd-0.55}} v(vbn)=0.22 v(vbc)={{vdd-0.5}}
+"""
+
+# the bias tree alone, fed with 10 uA, every output enabled and loaded by its line and mirror diode
+TREE_INPUT = 10e-6
+TREE_RELTOL = "1e-6"
+TREE = """\
+.include {root}/tb/tree_load.sp
+vsup vdd 0 1.2
+iin 0 iin {current!r}
+xtree vdd 0 iin {enables}
++ {outputs} tektrim_tree
+{loads}
+.save {saved}
 """
 
 # the drawn bias block's own schematic, for perturbations of its devices by name
@@ -436,6 +450,69 @@ def unit_sensitivity(simulator, text, cell, prefix, gate, pins, pin, sign, posit
     return result
 
 
+def tree_deck():
+    outputs = range(model.TREE_OUTPUTS)
+    return TREE.format(root=Path.cwd(), current=TREE_INPUT, enables=" ".join(["vdd"] * model.TREE_OUTPUTS),
+                       outputs=" ".join(f"out{k}" for k in outputs),
+                       loads="".join(f"vload{k} vdd load{k} 0\nxload{k} out{k} load{k} tektrim_tree_load\n"
+                                     for k in outputs),
+                       saved=" ".join(f"vload{k}#branch" for k in outputs))
+
+
+def tree_runs(simulator, text):
+    """Each output's copy of the input at 27 C and 1.2 V, and the copy sigmas from the kit's four terms.
+
+    A group of the tree's devices belongs to one output when a threshold step moves that output at least ten times
+    more than any other, and is common when it moves every output alike. Output 0's own groups stand for every
+    output's. Groups that move no output by 1e-4 per mV (the enable logic, the pass gates) are left out.
+    """
+    simulator.load("tree", tree_deck())
+    simulator.set_temperature(27)
+    simulator.set_supply(1.2)
+    # the copies differ by parts in 1e4 between groups, so the tree alone is solved more finely
+    configured = deck_option(simulator.header, "reltol", "1e-3")
+    simulator.command(f"option reltol={TREE_RELTOL}")
+
+    def copies():
+        return np.array(simulator.op(*[f"vload{k}#branch" for k in range(model.TREE_OUTPUTS)])) / TREE_INPUT
+
+    base = copies()
+    groups, kinds = mos_groups(text, "tektrim_tree")
+    own, common = [], []
+    for names, kind in zip(groups, kinds):
+        devices = [device(f"xtree.{name}", kind) for name in names]
+        original = [simulator.parameter(name, "delvto") for name in devices]
+        for name, value in zip(devices, original):
+            simulator.alter(name, "delvto", value + STEPS["delvto"])
+        try:
+            response = np.abs(copies() / base - 1)
+        finally:
+            for name, value in zip(devices, original):
+                simulator.alter(name, "delvto", value)
+        largest = response.max()
+        if largest < 1e-4:
+            continue
+        others = np.sort(response)[-2]
+        if response.min() > 0.5 * largest:
+            place, measure = common, lambda: copies().mean()
+        elif response.argmax() == 0 and others < 0.1 * largest:
+            place, measure = own, lambda: copies()[0]
+        elif others < 0.1 * largest:
+            continue
+        else:
+            raise model.ModelError(f"tree group {names[0]} moves some outputs and not others")
+        width, length, multiplier = simulator.size(devices[0])
+        rule = model.NMOS if kind.endswith("nmos") else model.PMOS
+        sensitivity = simulator.sensitivity(devices, measure)
+        place.append((names[0], len(names), model.group_sigma(sensitivity, rule.sigmas(width, length, multiplier),
+                                                              len(names))))
+
+    simulator.command(f"option reltol={configured}")
+    tree = model.Tree(copy=tuple(base - 1), sigma_common=float(np.sqrt(sum(sigma ** 2 for _, _, sigma in common))),
+                      sigma_own=float(np.sqrt(sum(sigma ** 2 for _, _, sigma in own))))
+    return tree, own, common
+
+
 def ctat_runs(simulator, nodes, vbp_over_supply):
     """A unit on vbc over a unit on vbp at each fit temperature and over supply at 27 C, with vbc added to the
     nodes.
@@ -761,6 +838,27 @@ def report_noise(spot, total, resistor_share):
           f"give {resistor_share:.2f} % of the power")
 
 
+def report_tree(tree, own, common):
+    print(f"bias tree, from a block run of tektrim_tree fed with {TREE_INPUT * 1e6:g} uA at 27 C and 1.2 V:")
+    copies = 100 * np.asarray(tree.copy)
+    print(f"  systematic copy {copies.min():+.4f} to {copies.max():+.4f} % over the {len(copies)} outputs")
+    for label, groups in (("own", own), ("common", common)):
+        for name, count, sigma in sorted(groups, key=lambda group: -group[2])[:4]:
+            print(f"  {label} group of {name} ({count} instances): {100 * sigma:.4f} %")
+    print(f"sigma_tree_own_pct = {100 * tree.sigma_own:.4f}")
+    print(f"sigma_tree_common_pct = {100 * tree.sigma_common:.4f}")
+    print(f"sigma_tree_copy_pct = {100 * math.hypot(tree.sigma_own, tree.sigma_common):.4f}")
+
+
+def report_tree_yield(result, corner):
+    sample, worst = result.worst()
+    print(f"trim yield at the tree's outputs, {len(result.errors)} samples, seed {model.tree_seed(corner)} for the "
+          f"tree's draws, every output against 10 uA after the reference's trim at 27 C and 1.2 V:")
+    print(f"tree_yield_pct = {result.yield_pct():.2f}")
+    print(f"tree_worst_pct = {worst:.4f}")
+    print(f"  sample {sample}, output {int(np.argmax(np.abs(result.errors[sample])))}")
+
+
 def report_yield(result, seed):
     worst27, error27 = result.worst27()
     worst_range, error_range = result.worst_range()
@@ -822,6 +920,7 @@ def main():
 
     simulator = Simulator(folder)
     parameters, second, details = fit(simulator, text)
+    tree, tree_own, tree_common = tree_runs(simulator, text)
     transistors, trimmed, at_range, magnitude, readings = whole_runs(Whole(simulator))
     spot, total, resistors = noise_run(simulator, text)
     resistor_share = check_resistor_noise(resistors, total)
@@ -831,6 +930,7 @@ def main():
     first, own, own_second = model.corner_samples_both(parameters, second, corner)
     result = model.trim_yield(first)
     tc_result = model.tc_yield(own, own_second)
+    tree_result = model.tree_yield(result, tree, corner)
 
     report_agreement(parameters, transistors, trimmed, at_range)
     report_second_agreement(parameters, second, magnitude, readings)
@@ -839,9 +939,11 @@ def main():
     report_noise(spot, total, resistor_share)
     report_yield(result, seed)
     report_tc_yield(tc_result, seed)
+    report_tree(tree, tree_own, tree_common)
+    report_tree_yield(tree_result, corner)
 
-    model.save(parameters, folder / "model.json", second=second, corner=corner, seed=seed, samples=model.SAMPLES,
-               noise_1khz=spot, noise_total=total)
+    model.save(parameters, folder / "model.json", second=second, tree=tree.to_dict(), corner=corner, seed=seed,
+               samples=model.SAMPLES, noise_1khz=spot, noise_total=total)
     write_yield(result, folder / "model_yield.csv")
     write_tc_yield(tc_result, folder / "model_tc_yield.csv")
     print(f"model bench time: {time.monotonic() - started:.1f} s")

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -226,9 +227,67 @@ def tc_range_plot(runs, output):
                "iout_tc against 10 uA (%)")
 
 
+# BIAS TREE
+
+def tree_copies(folder):
+    """The twelve copy errors of one tree run, in %."""
+    values = [float(line.split("=")[1]) for line in (folder / "command.log").read_text(errors="replace").splitlines()
+              if line.startswith("copy_pct = ")]
+    if len(values) != 12:
+        raise ValueError(f"{folder / 'command.log'} holds {len(values)} copies, not 12")
+    return values
+
+
+def tree_plot(runs, output):
+    """Every output's copy error over the 40 samples of each corner, a column of points for each output."""
+    figure, (axes,) = new_figure("Copy error of the twelve tree outputs, 27 C, 1.2 V, 40 mismatch samples a corner\n"
+                                 "reference with both drawn blocks extracted, tree schematic, sign-off run")
+    offsets = {"typ": -0.25, "slow": 0.0, "fast": 0.25}
+    counts = {}
+    for folder in folders("tree", runs):
+        if "_sample_" not in folder.name:
+            continue
+        corner = corner_of(folder)
+        copies = tree_copies(folder)
+        axes.plot([place + offsets.get(corner, 0) for place in range(len(copies))], copies, linestyle="none",
+                  marker=".", markersize=2, color=COLOURS.get(corner, "grey"), alpha=0.6,
+                  label=None if corner in counts else corner)
+        counts[corner] = counts.get(corner, 0) + 1
+    for edge in (-1.5, 1.5):
+        axes.axhline(edge, color="black", linewidth=0.8, linestyle="--")
+    axes.set_xticks(range(12))
+    axes.set_xlabel("tree output")
+    axes.set_ylabel("output against input (%)")
+    axes.text(0.01, 0.1, ", ".join(f"{corner} {count} samples" for corner, count in counts.items()),
+              transform=axes.transAxes, ha="left", fontsize=7)
+    finish(figure, [axes], output)
+
+
+def tree_enable_plot(runs, output):
+    """The other outputs' largest move and the switched output's current while out11 is disabled and enabled."""
+    figure, (others, switched) = new_figure("Tree output 11 disabled at 1 us and enabled at 8 us\n"
+                                            "reference with both drawn blocks extracted, tree schematic, sign-off run",
+                                            rows=2)
+    for folder in folders("tree_enable", runs):
+        corner = corner_of(folder)
+        table = read_table(folder / "tree_enable.dat", 13)
+        time, currents = 1e6 * table[:, 0], numpy.abs(table[:, 1:])
+        before = currents[time < 0.9][-1]
+        moves = 100 * (currents[:, :11] / before[:11] - 1)
+        largest = moves[numpy.arange(len(moves)), numpy.argmax(numpy.abs(moves), axis=1)]
+        others.plot(time, largest, color=COLOURS.get(corner, "grey"), linewidth=0.8, label=corner)
+        switched.plot(time, 1e6 * currents[:, 11], color=COLOURS.get(corner, "grey"), linewidth=0.8)
+    for edge in (-1, 1):
+        others.axhline(edge, color="black", linewidth=0.8, linestyle="--")
+    others.set_ylabel("largest move of\nthe other outputs (%)")
+    switched.set_xlabel("time (us)")
+    switched.set_ylabel("output 11 (uA)")
+    finish(figure, [others, switched], output)
+
+
 PLOTS_MADE = {"steps.png": steps_plot, "trim_range.png": trim_range_plot, "startup.png": startup_plot,
               "compliance.png": compliance_plot, "yield.png": yield_plot, "tc_codes.png": tc_codes_plot,
-              "tc_range.png": tc_range_plot}
+              "tc_range.png": tc_range_plot, "tree.png": tree_plot, "tree_enable.png": tree_enable_plot}
 
 
 def main(runs=RUNS, plots=PLOTS):

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy
 
 from . import code
-from .figures import (NotSettled, change_pct, code_settle_us, finite, settle_us, step_pct, unit_ratio,
-                      worst)
+from .figures import (NotSettled, change_pct, code_settle_us, edge_figures, finite, settle_us, step_pct,
+                      sweep_change_pct, unit_ratio, worst)
 from .spice import SpiceError, check_log
 
 WINDOW = (7.9e-6, 13.6e-6)
@@ -94,6 +94,49 @@ def compliance(folder):
     if abs(voltage[0]) > 1e-3 or voltage[-1] < 0.5 - 1e-3:
         raise ValueError(f"sweep covers {voltage[0]:.4g} to {voltage[-1]:.4g} V, not 0 to 0.5 V")
     return [("change_pct", change_pct(list(current)))]
+
+
+# BIAS TREE
+
+TREE_SWEEP = (0.3, 1.07)   # V, the lowest supply less a step
+TREE_OUTPUTS = 12
+
+
+def tree_compliance(folder):
+    """Change of one tree output over its pin swept from 0.3 V to the supply."""
+    read_log(folder)
+    table = read_table(Path(folder) / "tree_compliance.dat", 2)
+    table = table[numpy.argsort(table[:, 0], kind="stable")]
+    voltage, current = table[:, 0], numpy.abs(table[:, 1])
+    if abs(voltage[0] - TREE_SWEEP[0]) > 1e-3 or voltage[-1] < TREE_SWEEP[1]:
+        raise ValueError(f"sweep covers {voltage[0]:.4g} to {voltage[-1]:.4g} V, "
+                         f"not {TREE_SWEEP[0]} V to the supply")
+    return [("tree_change_pct", sweep_change_pct(list(current)))]
+
+
+def tree_enable(folder):
+    """Peak move and settling of the other tree outputs when one is disabled and enabled again, and the disabled
+    output's current."""
+    cases = records(read_log(folder), "tree_enable_case", 3)
+    if len(cases) != 1:
+        raise ValueError(f"run.log holds {len(cases)} tree_enable_case records, not one")
+    switched, disable, enable = cases[0]
+    switched = finite(switched, "switched output")
+    if switched != int(switched):
+        raise ValueError(f"switched output {switched} is not an integer")
+    edges = [finite(disable, "disable time"), finite(enable, "enable time")]
+
+    table = read_table(Path(folder) / "tree_enable.dat", TREE_OUTPUTS + 1)
+    time = table[:, 0]
+    if numpy.any(numpy.diff(time) < 0):
+        raise ValueError("tree_enable.dat has time running backwards")
+    try:
+        peak, settle, off = edge_figures(time, table[:, 1:], int(switched), edges)
+    except NotSettled as reason:
+        print(f"an output never settled, reported as the observed span: {reason}")
+        peak, _, off = edge_figures(time, table[:, 1:], int(switched), edges, tolerance=numpy.inf)
+        settle = 1e6 * (time[-1] - edges[0])
+    return [("enable_peak_pct", peak), ("enable_settle_us", settle), ("off_na", 1e9 * off)]
 
 
 # START-UP AND CODE CHANGE
@@ -183,7 +226,8 @@ def trace(path, start, columns):
     return (time,) + tuple(numpy.abs(table[:, column]) for column in range(1, columns))
 
 
-POSTS = {"steps": steps, "tc_steps": tc_steps, "compliance": compliance, "startup": startup, "bias": bias}
+POSTS = {"steps": steps, "tc_steps": tc_steps, "compliance": compliance, "startup": startup, "bias": bias,
+         "tree_compliance": tree_compliance, "tree_enable": tree_enable}
 
 
 def main(arguments):

@@ -16,22 +16,26 @@ ERROR_LINE = re.compile(r"error|fatal|aborted|timestep too small|doAnalyses:", r
 # a failed operating point is solved once more from where the failed attempt left it, with finer gmin steps; this
 # converged every failed point of the mismatch runs that was tried, and the attempt is kept in the session log
 RETRY_GMINFACTOR = "2"
-GMINFACTOR = re.compile(r"^\s*\.options?\b.*\bgminfactor\s*=\s*([^\s,]+)", re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
-def deck_gminfactor(deck):
-    """The gmin factor that a deck's .option lines set, its own or those of the files it includes; ngspice's default
-    is 10."""
+def deck_option(deck, name, default):
+    """The value that a deck's .option lines give an option, its own or those of the files it includes."""
     deck = Path(deck)
     text = deck.read_text()
     texts = [text]
-    for name in INCLUDE.findall(text):
-        path = deck.parent / name.strip("'\"")    # an absolute name replaces the folder
+    for include in INCLUDE.findall(text):
+        path = deck.parent / include.strip("'\"")    # an absolute name replaces the folder
         if path.is_file():
             texts.append(path.read_text(errors="replace"))
-    found = [value for part in texts for value in GMINFACTOR.findall(part)]
-    return found[-1] if found else "10"
+    pattern = re.compile(rf"^\s*\.options?\b.*\b{name}\s*=\s*([^\s,]+)", re.IGNORECASE | re.MULTILINE)
+    found = [value for part in texts for value in pattern.findall(part)]
+    return found[-1] if found else default
+
+
+def deck_gminfactor(deck):
+    """The deck's gmin factor; ngspice's default is 10."""
+    return deck_option(deck, "gminfactor", "10")
 
 
 class SpiceError(RuntimeError):

@@ -62,18 +62,18 @@ def closest_code(measure, target=TARGET, start=None):
     return best, measured[best], measured[0]
 
 
-def deck_text(name, header, netlist, root):
+def deck_text(name, header, netlist, root, bench=BENCH):
     """The bench deck: the corner's header, the cells' netlist, then the top level, harness and load."""
     return (f"tektrimref {name} bench\n"
             f".include {header.resolve()}\n"
             f".include {netlist.resolve()}\n"
-            + BENCH.format(root=root))
+            + bench.format(root=root))
 
 
 class Bench:
     """The reference with its harness and load in one ngspice session."""
 
-    def __init__(self, name):
+    def __init__(self, name, bench=BENCH):
         self.folder = Path(setting("SIGNOFF_DIR"))
         self.supply = finite(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
         self.word = 0
@@ -81,7 +81,7 @@ class Bench:
         self.tc_code = 0
         deck = self.folder / f"{name}.sp"
         deck.write_text(deck_text(name, Path(setting("SIGNOFF_HEADER")), Path(setting("SIGNOFF_NETLIST")),
-                                  Path.cwd()))
+                                  Path.cwd(), bench))
         init = Path(setting("SPICE_USERINIT_DIR"))
         if not (init / ".spiceinit").is_file():
             raise SpiceError(f"{init} holds no .spiceinit")

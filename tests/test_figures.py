@@ -3,8 +3,8 @@ import math
 import numpy
 import pytest
 
-from tektrimref.figures import (agree_pct, change_pct, code_settle_us, finite, settle_us,
-                                step_pct, worst)
+from tektrimref.figures import (agree_pct, change_pct, code_settle_us, edge_figures, finite, settle_us,
+                                step_pct, sweep_change_pct, worst)
 
 LOW, HIGH = 7.9e-6, 13.6e-6
 
@@ -124,3 +124,47 @@ def test_garbled_numbers_fail():
     for text in ("1.04E-0S", "nan", "inf", "", None):
         with pytest.raises(ValueError):
             finite(text)
+
+
+# BIAS TREE
+
+def test_sweep_change_takes_the_smaller_of_first_and_middle():
+    assert sweep_change_pct([10.0, 9.0, 9.5]) == pytest.approx(100 / 9.0)
+    assert sweep_change_pct([9.0, 10.0, 9.5]) == pytest.approx(100 / 9.0)
+
+
+def test_sweep_change_needs_two_points():
+    with pytest.raises(ValueError):
+        sweep_change_pct([1.0])
+
+
+def edge_case():
+    time = numpy.array([0, 1, 2, 3, 4, 5, 6, 7, 8]) * 1e-6
+    currents = numpy.full((len(time), 3), 10e-6)
+    currents[2:5, 2] = 1e-9
+    currents[2, 0] = 10.2e-6
+    currents[5, 1] = 9.9e-6
+    return time, currents
+
+
+def test_edge_figures_of_a_clean_trace():
+    time, currents = edge_case()
+    peak, settle, off = edge_figures(time, currents, 2, [1.5e-6, 4.5e-6])
+    assert peak == pytest.approx(2.0)
+    assert settle == pytest.approx(0.5 + 0.95)
+    assert off == pytest.approx(1e-9)
+
+
+def test_edge_figures_ignore_the_switched_output():
+    time, currents = edge_case()
+    currents[:, 0] = 10e-6
+    currents[5, 1] = 10e-6
+    assert edge_figures(time, currents, 2, [1.5e-6, 4.5e-6])[:2] == (0, 0)
+
+
+def test_edge_figures_need_edges_inside_the_trace():
+    time, currents = edge_case()
+    with pytest.raises(ValueError):
+        edge_figures(time, currents, 2, [1.5e-6, 9e-6])
+    with pytest.raises(ValueError):
+        edge_figures(time, currents, 3, [1.5e-6, 4.5e-6])

@@ -734,3 +734,46 @@ def test_resistor_noise_share():
 def test_silent_or_missing_poly_resistor_fails(resistors):
     with pytest.raises(ModelError):
         check_resistor_noise(resistors, 1e-9)
+
+
+# BIAS TREE
+
+def tree_result(errors):
+    return model.Yield(i0=np.full(len(errors), 10e-6), codes=np.zeros(len(errors), dtype=int),
+                       error27=np.asarray(errors, dtype=float), range_errors=np.zeros((len(errors), 1)))
+
+
+def test_tree_without_mismatch_carries_the_trimmed_error_and_its_copy():
+    tree = model.Tree(copy=tuple([0.001] * 11 + [-0.002]))
+    result = model.tree_yield(tree_result([0.5, -1.0]), tree, "typ")
+    assert result.errors.shape == (2, 12)
+    assert result.errors[0, 0] == pytest.approx(100 * (1.005 * 1.001 - 1))
+    assert result.errors[1, 11] == pytest.approx(100 * (0.99 * 0.998 - 1))
+
+
+def test_tree_common_draw_moves_every_output_alike():
+    tree = model.Tree(copy=tuple([0.0] * 12), sigma_common=0.01)
+    errors = model.tree_yield(tree_result([0.0] * 500), tree, "typ").errors
+    assert np.allclose(errors, errors[:, :1])
+    assert np.std(errors[:, 0]) == pytest.approx(1.0, rel=0.15)
+
+
+def test_tree_own_draws_are_independent_and_seeded():
+    tree = model.Tree(copy=tuple([0.0] * 12), sigma_own=0.003)
+    first = model.tree_yield(tree_result([0.0] * 2000), tree, "slow").errors
+    again = model.tree_yield(tree_result([0.0] * 2000), tree, "slow").errors
+    assert np.array_equal(first, again)
+    assert abs(np.corrcoef(first[:, 0], first[:, 1])[0, 1]) < 0.1
+    assert np.std(first) == pytest.approx(0.3, rel=0.1)
+
+
+def test_tree_yield_counts_a_sample_only_when_every_output_is_inside():
+    tree = model.Tree(copy=tuple([0.0] * 11 + [0.03]))
+    result = model.tree_yield(tree_result([0.0, -1.0]), tree, "typ")
+    assert result.yield_pct() == 50.0
+    assert result.worst() == (0, pytest.approx(3.0))
+
+
+def test_tree_needs_twelve_copies():
+    with pytest.raises(ModelError):
+        model.Tree(copy=(0.0,) * 11)

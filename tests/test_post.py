@@ -256,3 +256,69 @@ def test_command_fails_on_a_fallback_log(tmp_path):
     assert result.returncode != 0
     assert "transient fallback" in result.stderr
     assert result.stdout == ""
+
+
+# BIAS TREE
+
+def test_tree_compliance_from_a_sweep(tmp_path):
+    figures = post.tree_compliance(copy_case(tmp_path, "tree_compliance"))
+    assert figures == [("tree_change_pct", pytest.approx(100 * 7e-8 / 9.98e-6))]
+
+
+def test_tree_compliance_sweep_must_start_at_0_3_volts(tmp_path):
+    folder = copy_case(tmp_path, "tree_compliance")
+    data = folder / "tree_compliance.dat"
+    lines = data.read_text().splitlines()
+    data.write_text("\n".join(lines[:1] + lines[2:]) + "\n")
+    with pytest.raises(ValueError, match="sweep covers"):
+        post.tree_compliance(folder)
+
+
+def test_tree_compliance_sweep_must_reach_the_supply(tmp_path):
+    folder = copy_case(tmp_path, "tree_compliance")
+    data = folder / "tree_compliance.dat"
+    data.write_text("\n".join(data.read_text().splitlines()[:-2]) + "\n")
+    with pytest.raises(ValueError, match="sweep covers"):
+        post.tree_compliance(folder)
+
+
+def test_tree_enable_figures(tmp_path):
+    figures = dict(post.tree_enable(copy_case(tmp_path, "tree_enable")))
+    assert figures["enable_peak_pct"] == pytest.approx(0.5)
+    assert figures["enable_settle_us"] == pytest.approx(0.5 * 2 / 3 + 0.5)
+    assert figures["off_na"] == pytest.approx(2.0)
+
+
+def test_tree_enable_needs_its_case_record(tmp_path):
+    folder = copy_case(tmp_path, "tree_enable")
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace("tree_enable_case 11 1E-06 8E-06\n", ""))
+    with pytest.raises(ValueError, match="not one"):
+        post.tree_enable(folder)
+
+
+def test_tree_enable_needs_every_output(tmp_path):
+    folder = copy_case(tmp_path, "tree_enable")
+    data = folder / "tree_enable.dat"
+    data.write_text("\n".join(" ".join(line.split()[:12]) for line in data.read_text().splitlines()) + "\n")
+    with pytest.raises(ValueError, match="columns"):
+        post.tree_enable(folder)
+
+
+def test_tree_enable_reports_an_unsettled_output_as_the_observed_span(tmp_path):
+    folder = copy_case(tmp_path, "tree_enable")
+    data = folder / "tree_enable.dat"
+    lines = data.read_text().splitlines()
+    last = lines[-1].split()
+    last[1] = "1.01000000e-05"
+    data.write_text("\n".join(lines[:-1] + [" ".join(last)]) + "\n")
+    figures = dict(post.tree_enable(folder))
+    assert figures["enable_settle_us"] == pytest.approx(14.0)
+
+
+def test_tree_enable_log_with_a_fallback_fails(tmp_path):
+    folder = copy_case(tmp_path, "tree_enable")
+    log = folder / "run.log"
+    log.write_text("Transient op started\n" + log.read_text())
+    with pytest.raises(SpiceError):
+        post.tree_enable(folder)

@@ -342,6 +342,81 @@ showed the core's mismatch spreading the 27 to 125 C chord at TC code 0 by 28.7 
 transistor samples) and the CTAT loop's spreading a vbc unit's chord by 69 ppm/K, mostly through m1. Drawing each
 sample's error at each fit temperature would close the gap, and is not done yet.
 
+## Bias tree
+
+tektrim_tree (ip/tektrim_tree.sp) takes iout into an NMOS input diode and gives twelve sink copies of it. Each sink
+is two 36/9 segments in series (W/L 2, 648 um2 a unit, 7,776 um2 for the twelve), every segment its own instance.
+At W/L 2 the input stays below 0.39 V at slow and -40 C, and the sinks run at a gm/Id of about 11, which puts the
+copy sigma near 0.2 %. The input diode is one such unit.
+
+A plain low-voltage cascode does not hold the output at fast and 125 C. The long-channel NMOS threshold is only
+about 0.1 V there, so the sink's knee sits within 0.1 V of the input, and even a 40/10 cascode let the sink drain move
+about 25 mV per volt of output. That gave 2.6 % over the compliance sweep and +0.2 to +0.9 % of copy error at fast
+(scratch block runs, schematic). Each unit therefore regulates its own cascode. A 6/10 NMOS with a 2/4 PMOS load at
+0.5 uA holds the sink drain d at its own Vgs (0.14 V at fast and 125 C, 0.29 V at slow and -40 C), and the input
+branch has the same amplifier on its input cascode, so every d matches the diode's drain. The PMOS loads take their
+bias from a quarter-width sink copy on the gate line into five PMOS units, the small copy inside the tree.
+
+The enable steers. The amplifier output passes through a transmission gate either to the output cascode or to a
+second cascode whose drain is vdd, and a slow 0.15/4 NMOS pulls the other gate to vss. The sink and d never move,
+so the gate line sees no enable, and no switch sits in the current path (R-22). Both cascodes are the same 10/2
+device, so the amplifier keeps its level across the change. The gate line and the amplifier bias line carry
+estimated wire loads (2.6 Ohm and 1.2 fF a unit, Metal2 0.5 um wide, 15 um sections) until the block is drawn.
+
+Each output of every tree bench is loaded by a 20/2 PMOS diode at vdd through 2 mm of Metal2, 1 um wide, as four
+sections of 44 Ohm and 43.9 fF (88 mOhm/sq, 18.18 aF/um2 and 34.798 aF/um from the kit's Magic extraction deck).
+
+Design failures met on the way (scratch block runs with an ideal 10 uA input, schematic):
+
+- **Plain cascode at fast and 125 C.** See above. Fixed with a regulating amplifier in every unit.
+- **Four-unit diode.** Two stacks of two units at the same W/L ran 0.3 % away from the two-segment sinks. The diode
+  is now a single unit.
+- **Loops without compensation.** An enable kick set the twelve loops ringing and the outputs collapsed. About 1 pF of
+  MOS gate (10/10) on each amplifier output fixed it.
+- **Steer cascode on its own bias line.** On enable the amplifier output had to climb from vss at 0.5 uA, so d fell
+  and kicked the gate line by 5 %. The amplifier output itself now passes between the two cascode gates.
+- **Cascodes of different length.** An output cascode of 2 um and a steer cascode of 1 um needed gate levels 50 mV
+  apart, so the amplifier slewed at each edge and the peak reached 0.59 % at fast. Both are now the same device.
+- **Pass-gate leakage at fast and 125 C.** It took current from the units' amplifier outputs but not from the
+  input's, which offset d by 0.9 mV. An open pass gate on the input amplifier and 0.5 um long pass devices fixed it.
+- **Minimum pass gates at slow.** The output cascode's gate charged slowly and the peak reached 0.9 %. 1/0.5 pass
+  devices with the slow pull-downs fixed it.
+- **2/2 load diode.** It drops 0.85 V at slow, which leaves the output at 0.23 V at 1.08 V, below the tree's
+  compliance. The load diode is 20/2.
+
+### The tree as the reference's load
+
+Every whole-circuit bench outside the tree's own benches loads iout, and iout_tc alike, with tektrimref_load in
+tb/harness.sp, an equivalent of the tree's input. It holds the tree's input diode, with its drain on its gate, and
+fourteen 40/10 NMOS capacitors for the gate charge of the twelve sinks and the bias copy. An AC run of the whole tree
+fed with 10 uA and of the equivalent gave (scratch ngspice runs, schematic, corner models at their own temperature
+and 1.2 V):
+
+| Corner | Tree input capacitance | Equivalent | Tree input voltage | Equivalent |
+|---|---|---|---|---|
+| typ | 59.1 pF | 59.9 pF | 0.3413 V | 0.3394 V |
+| slow | 58.5 pF | 59.3 pF | 0.3856 V | 0.3843 V |
+| fast | 58.7 pF | 61.2 pF | 0.3135 V | 0.2853 V |
+
+At fast and 125 C the equivalent sits 28 mV lower because the tree's regulated diode drain is at about 0.14 V and
+the equivalent's at its gate. The reference's output changes by at most 0.12 % over 0 to 0.5 V, so the step moves
+iout by less than 0.01 %. The capacitance is within 5 %.
+
+- **Start-up deck with the new load.** The operating point at code 31, typ, 27 C and 1.2 V failed every fallback
+  (3.5 min, then an error), every time. A node set of 0.33 V on the load's input inside tektrimref_load made it
+  converge in 15 s. With it, the start-up rows hold with the new load: startup_10us 3.72 us at slow and 125 C
+  against 3.75 us with the old 2/2 diode (`signoff sim` of the start-up bench at the three corners).
+
+### Model of the tree
+
+The model bench runs the tree alone with an ideal 10 uA at 27 C and 1.2 V, takes each output's systematic copy error,
+and moves every MOS group of the tree by a 1 mV threshold step. A group that moves one output at least ten times more
+than any other is that output's own, a group that moves every output alike is common, and groups that move no output
+by 1e-4 per mV are left out. Output 0's own groups and the common groups then get the four kit terms at their
+operating points, as the reference's groups do. The yield draws a common term and twelve own terms for each sample,
+applies them to the sample's trimmed output at 27 C and 1.2 V, and counts the samples whose twelve outputs all lie
+within 2.5 % of 10 uA.
+
 ## Model
 
 tektrimref/model.py states the output as Ibase(T, V) (1 + t (Sp wp - Sn wn)/64) plus the leakage of the off units,
