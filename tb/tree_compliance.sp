@@ -8,6 +8,8 @@ xbench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in
 vamm iout iin 0
 xtree supply 0 iin supply supply supply supply supply supply supply supply supply supply supply supply
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 tektrim_tree
+* the tree's input near its diode voltage, as the reference's load has it
+.nodeset v(iin)=0.33
 
 * LOADS
 * out11, at the far end of the gate line, is driven in place of its load

@@ -459,12 +459,32 @@ def tree_deck():
                        saved=" ".join(f"vload{k}#branch" for k in outputs))
 
 
+def channel_groups(text, cell, port):
+    """Instance names of the MOS devices of a cell whose channel joins the port's net through other channels, the
+    supplies not counted, and of those whose gate sits on that net."""
+    devices = [(name, nodes) for name, nodes, _ in instances(text, cell, ("sg13_lv_nmos", "sg13_lv_pmos"))]
+    supplies = {"vdd", "vss"}
+    net = {port}
+    grown = True
+    while grown:
+        grown = False
+        for _, (drain, _, source, _) in devices:
+            ends = {drain, source} - supplies
+            if ends & net and not ends <= net:
+                net |= ends
+                grown = True
+    return {name for name, (drain, gate, source, _) in devices if {drain, source, gate} & net and drain != source}
+
+
 def tree_runs(simulator, text):
     """Each output's copy of the input at 27 C and 1.2 V, and the copy sigmas from the kit's four terms.
 
-    A group of the tree's devices belongs to one output when a threshold step moves that output at least ten times
-    more than any other, and is common when it moves every output alike. Output 0's own groups stand for every
-    output's. Groups that move no output by 1e-4 per mV (the enable logic, the pass gates) are left out.
+    Output 0's own devices are those on its current path from out0 (the output and steer cascodes and the sink's
+    segments) and its amplifier, whose gate sits on that path, and they stand for every output's. The common devices
+    are the input's (its cascode, its diode and its amplifier), which move every output alike. The amplifiers'
+    PMOS loads, the enable logic and the pass gates are left out. In a model bench run at typ that moved every group
+    of the tree, the largest of them, the load of output 0's amplifier, gave 0.011 % against 0.172 % for the
+    output's own devices.
     """
     simulator.load("tree", tree_deck())
     simulator.set_temperature(27)
@@ -478,34 +498,20 @@ def tree_runs(simulator, text):
 
     base = copies()
     groups, kinds = mos_groups(text, "tektrim_tree")
-    own, common = [], []
+    sides = ((channel_groups(text, "tektrim_tree", "out0"), lambda: copies()[0], []),
+             (channel_groups(text, "tektrim_tree", "iin"), lambda: copies().mean(), []))
     for names, kind in zip(groups, kinds):
-        devices = [device(f"xtree.{name}", kind) for name in names]
-        original = [simulator.parameter(name, "delvto") for name in devices]
-        for name, value in zip(devices, original):
-            simulator.alter(name, "delvto", value + STEPS["delvto"])
-        try:
-            response = np.abs(copies() / base - 1)
-        finally:
-            for name, value in zip(devices, original):
-                simulator.alter(name, "delvto", value)
-        largest = response.max()
-        if largest < 1e-4:
-            continue
-        others = np.sort(response)[-2]
-        if response.min() > 0.5 * largest:
-            place, measure = common, lambda: copies().mean()
-        elif response.argmax() == 0 and others < 0.1 * largest:
-            place, measure = own, lambda: copies()[0]
-        elif others < 0.1 * largest:
-            continue
-        else:
-            raise model.ModelError(f"tree group {names[0]} moves some outputs and not others")
-        width, length, multiplier = simulator.size(devices[0])
-        rule = model.NMOS if kind.endswith("nmos") else model.PMOS
-        sensitivity = simulator.sensitivity(devices, measure)
-        place.append((names[0], len(names), model.group_sigma(sensitivity, rule.sigmas(width, length, multiplier),
-                                                              len(names))))
+        for members, measure, found in sides:
+            if set(names) & members:
+                devices = [device(f"xtree.{name}", kind) for name in names]
+                width, length, multiplier = simulator.size(devices[0])
+                rule = model.NMOS if kind.endswith("nmos") else model.PMOS
+                sensitivity = simulator.sensitivity(devices, measure)
+                found.append((names[0], len(names), model.group_sigma(sensitivity, rule.sigmas(width, length,
+                                                                                               multiplier), len(names))))
+    own, common = sides[0][2], sides[1][2]
+    if len(own) < 2 or not common:
+        raise model.ModelError(f"the tree's own and common devices were not found: {own} {common}")
 
     simulator.command(f"option reltol={configured}")
     tree = model.Tree(copy=tuple(base - 1), sigma_common=float(np.sqrt(sum(sigma ** 2 for _, _, sigma in common))),

@@ -28,6 +28,8 @@ xbench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in
 vamm iout iin 0
 xtree supply 0 iin {enables}
 + {pins} tektrim_tree
+* the tree's input near its diode voltage, as the reference's load has it
+.nodeset v(iin)=0.33
 {loads}
 vsup supply 0 {{{{vdd}}}}
 vrst rst_in 0 {{{{vdd}}}}
@@ -98,9 +100,15 @@ def spread(bench):
 def trimmed(bench):
     """The reference trimmed at the row's supply and temperature with the tree as its load, then every output."""
     bench.set_supply(bench.supply)
-    k, current, first = closest_code(bench.measure)
-    bench.set_code(k)
-    input_current, input_voltage, outputs = bench.point()
+    points = {}
+
+    def measure(k):
+        bench.set_code(k)
+        points[k] = bench.point()
+        return points[k][0]
+
+    k, current, first = closest_code(measure)
+    input_current, input_voltage, outputs = points[k]
     print(f"code = {k}")
     print(f"i0_ua = {first * 1e6:.4f}")
     print(f"err27_pct = {error_pct(input_current):.4f}")

@@ -49,6 +49,26 @@ The part is trimmed the way production would, with readings at 27 C and 125 C on
 
 ![The second output over temperature at TC codes 0 to 15, typical](doc/plots/tc_codes.png)
 
+## Bias tree
+
+tektrim_tree carries iout to twelve loads across the chip as currents. iout flows into an NMOS input diode, and each
+output is a cascoded NMOS sink copy of it that sinks 10 uA from its load's own PMOS diode at vdd. The twelve sinks
+hold 7,776 um2 of gate for a copy sigma near 0.2 %. Each unit regulates its own cascode with a small amplifier that
+holds the sink's drain at the diode's, so an output keeps its current from 0.3 V up to vdd at every corner.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| iin | input | the reference current, from iout |
+| en0 to en11 | input | high enables the output, static CMOS on vdd |
+| out0 to out11 | output | sinks the copy of iin from the load while enabled |
+
+A disabled output keeps its sink on the gate line. Its current is steered into vdd through a second cascode, and the
+output cascode's gate goes to vss, so the gate line's charge never changes when an output is switched. The tree adds
+about 9 uA of bias from vdd, and a disabled output draws its 10 uA from vdd as well. Every whole-circuit bench of the
+reference loads iout and iout_tc with an equivalent of the tree's input (its diode and 60 pF of gate as MOS
+capacitors), and the tree's own benches feed the whole tree from the reference.
+
 ## Results
 
 All figures below come from one .ci/run on a clean clone of the commit that made the steps decks one DC sweep (wall
@@ -142,6 +162,7 @@ pins and production trim.
 | tektrim_tc | vdd vss vbp vbn vbc iout_tc tp0..tp3 tn0..tn3 tnx tc0..tc3 | ip/tektrim_tc.sp |
 | tektrim_decoder | vdd vss rst_n b0..b4 t0..t4 c0..c3 sp0..sp3 sn0..sn3 snx tp0..tp3 tn0..tn3 tnx tc0..tc3 | ip/tektrim_decoder.sp (generated from rtl/trim_decoder.sv) |
 | tektrimref | vdd vss iout iout_tc rst_n b4..b0 t4..t0 c3..c0 | ip/tektrimref.sp |
+| tektrim_tree | vdd vss iin en0..en11 out0..out11 | ip/tektrim_tree.sp |
 
 tektrim_bias holds the start-up and the core, with vcn inside. The start-up injector feeds vcn, the cascode bias node
 of the core, whose diode stacks on the pair's diode. Its current therefore reaches vbn too, which starts the cascode

@@ -409,13 +409,19 @@ iout by less than 0.01 %. The capacitance is within 5 %.
 
 ### Model of the tree
 
-The model bench runs the tree alone with an ideal 10 uA at 27 C and 1.2 V, takes each output's systematic copy error,
-and moves every MOS group of the tree by a 1 mV threshold step. A group that moves one output at least ten times more
-than any other is that output's own, a group that moves every output alike is common, and groups that move no output
-by 1e-4 per mV are left out. Output 0's own groups and the common groups then get the four kit terms at their
-operating points, as the reference's groups do. The yield draws a common term and twelve own terms for each sample,
-applies them to the sample's trimmed output at 27 C and 1.2 V, and counts the samples whose twelve outputs all lie
-within 2.5 % of 10 uA.
+The model bench runs the tree alone with an ideal 10 uA at 27 C and 1.2 V and takes each output's systematic copy
+error. Output 0's own devices are those on its current path from out0 (both cascodes and the sink's two segments)
+and its amplifier, and they stand for every output's. The common devices are the input's cascode, diode and
+amplifier, which move every output alike. Each gets the four kit terms at its operating point from perturbation
+runs, as the reference's groups do, with the tree solved at reltol 1e-6. The yield draws a common term and twelve
+own terms for each sample, applies them to the sample's trimmed output at 27 C and 1.2 V, and counts the samples
+whose twelve outputs all lie within 2.5 % of 10 uA.
+
+A first version moved every MOS group of the tree by 1 mV and sorted the groups by which outputs moved. That took 247
+operating points and 76 s of the model bench in the sign-off run, and found the same devices: the largest group it
+kept beyond those above was the load of output 0's amplifier at 0.011 % against 0.172 % for the output's own sigma.
+Taking the devices from the netlist's connections cut the model bench at typ from 156 to 124 s (`signoff sim` of
+the model bench) with the sigmas unchanged to 0.0004 %.
 
 ## Model
 
