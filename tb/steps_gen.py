@@ -11,7 +11,7 @@ FOLDER = Path(__file__).resolve().parent
 # levels to this code's while held by forcing sources, the forcing is then released, the code is read with the
 # forcing at exactly zero, and the forcing is engaged again. Every point starts from its neighbour, so only the first
 # needs the gmin fallback.
-PERIOD = 3.25
+PERIOD = 4
 STEP = 0.125
 RELTOL = "1e-5"
 FORCE = "1e-2"    # S, forcing conductance while engaged

@@ -121,6 +121,19 @@ process corners, so the units moved to vbc carry more or less than the units the
 attempts did not bring it inside (doc/notes.md). The magnitude correction of the trim absorbs it, so the drift and
 total error of the trimmed part are met at every corner.
 
+The bias tree's rows are the project's own targets, held with the reference feeding the tree (tree schematic):
+
+| Row | Target | Worst | Status |
+|---|---|---|---|
+| Copy of every output, 27 C, 1.2 V, 40 samples at each corner | +/-1.5 % | -0.753 % (fast) | met |
+| Copy over 1.08 to 1.32 V and -40 to 125 C | +/-1 % | -0.504 % (fast) | met |
+| Tree input with the reference trimmed to 10 uA, 40 samples at each corner | at most 0.45 V | 0.374 V (slow) | met |
+| Output change from 0.3 V to vdd at 1.08 V | under 1 % | 0.269 % (fast) | met |
+| Largest move of the other outputs when one is disabled and enabled | under 1 % | 0.246 % (fast) | met |
+| Settling of the other outputs to 0.1 % | 5 us | 0.34 us (fast) | met |
+| Current of a disabled output | under 10 nA | 4.02 nA (fast, 125 C) | met |
+| Every output after the reference's trim, 40 samples at each corner | +/-2.5 % | -1.523 % (fast) | met |
+
 The two analog configurations check DRC, LVS and extraction of both drawn blocks, and each holds one row on them:
 
 | Configuration | Row | Limit | Worst | Status |

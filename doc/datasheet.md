@@ -107,6 +107,53 @@ and CTAT loop schematic, sign-off run):
 
 ![Second output over the range](plots/tc_range.png)
 
+## Bias tree
+
+tektrim_tree carries iout to twelve loads as currents. iout flows into an NMOS input diode, and each output sinks a
+cascoded copy of it from the load's own PMOS diode at vdd. Every unit regulates its own cascode, so its sink's drain
+sits at the diode's from 0.3 V up to vdd on the output. A disabled output keeps its sink on the gate line and steers
+its current into vdd through a second cascode, while its output cascode's gate goes to vss. The gate line's charge
+therefore never changes when an output is switched.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.08 to 1.32 V |
+| vss | ground | |
+| iin | input | the reference current from iout, at 0.31 to 0.38 V |
+| en0 to en11 | input | high enables the output, static CMOS on vdd |
+| out0 to out11 | output | sinks the copy of iin from its load while enabled, from 0.3 V to vdd |
+
+The tree draws about 9 uA of bias from vdd, and each disabled output 10 uA more. Its targets are the project's own.
+They are held with the reference, both drawn blocks extracted, feeding the tree as a schematic, each output loaded by
+a 20/2 PMOS diode at vdd through 2 mm of Metal2 (sign-off run, tree, tree_range, tree_trim, tree_compliance and
+tree_enable benches):
+
+| Parameter | Conditions | Target | Worst | Status |
+|---|---|---|---|---|
+| Copy of every output against the input | 27 C, 1.2 V, 40 samples at each corner | +/-1.5 % | -0.753 % (fast) | met |
+| Copy over the range | 1.08 to 1.32 V, -40 to 125 C, every corner | +/-1 % | -0.504 % (fast, 125 C) | met |
+| Input voltage with the reference trimmed to 10 uA | 27 C, 1.2 V, 40 samples at each corner | at most 0.45 V | 0.374 V (slow) | met |
+| Output change from 0.3 V to vdd | 1.08 V, every corner | under 1 % | 0.269 % (fast) | met |
+| Largest move of the other outputs when one is disabled and enabled | every corner | under 1 % | 0.246 % (fast) | met |
+| Settling of the other outputs to 0.1 % | every corner | 5 us | 0.34 us (fast) | met |
+| Current of a disabled output from its load | every corner | under 10 nA | 4.02 nA (fast, 125 C) | met |
+| Every output against 10 uA, reference trimmed at 27 C, 1.2 V | 40 samples at each corner | +/-2.5 % | -1.523 % (fast) | met |
+
+Over the 480 copies of each corner the copy sigma is 0.243, 0.254 and 0.233 % at typ, slow and fast, of which the
+common part (the sigma of each sample's mean) is 0.181, 0.188 and 0.174 %. The model takes 0.172 % for an output's own
+devices and 0.172 % for the input side from the kit's four terms (0.243 % in all at typ), and its 10,000 samples all
+keep every output inside 2.5 % of 10 uA after trim (worst 1.68, -1.71 and -1.86 % at typ, slow and fast, model bench
+of the sign-off run).
+
+Copy error of the twelve outputs over the 40 samples of each corner (sign-off run):
+
+![Tree copies](plots/tree.png)
+
+Output 11, at the far end of the gate line, disabled at 1 us and enabled at 8 us, with the largest move of the other
+eleven outputs (sign-off run):
+
+![Tree enable](plots/tree_enable.png)
+
 ## Operating conditions
 
 | Parameter | Range |
@@ -114,7 +161,7 @@ and CTAT loop schematic, sign-off run):
 | Supply | 1.08 to 1.32 V |
 | Temperature | -40 to 125 C |
 | Output voltage | 0 to 0.5 V |
-| Load used in every bench | NMOS diode of the bias tree (2/2 um) and 1 pF of line |
+| Load used in every bench | the bias tree's input, or its equivalent (the tree's diode and 60 pF of MOS gate), and 1 pF of line |
 | Trim pins | driven by kit buffers (sg13g2_buf_1) on vdd |
 
 ## Performance

@@ -153,6 +153,13 @@ So every operating point still ended in gmin stepping, a third of the time per p
    give. At typical, 1.08 V and -40 C the 32 currents of each deck matched the deck of one `op` a code within
    9.6e-6 relative (the two `signoff sim ... --samples 0` runs of the table below).
 
+We tried shortening each code's span of u to cut the sweep's points. A span of 2 with every phase halved gave one
+more gmin fallback at typ and the same run time, since the larger steps take more Newton iterations (25.6 s against
+27.2 s for one run, ngspice alone). A span of 3.25, with the forcing engaged again over 0.25 in place of 1 after the
+read, matched within 7e-6 at the three corners and saved about 4 %, but in the next sign-off run the slow sample 4
+stopped at u = 90.875, on that short re-engaging ramp, with every fallback failed. The span is 4 again, as in the
+two sign-off runs in which all 240 steps runs completed.
+
 The trim, model and second-output benches in Python still take one `op` a point. In two sign-off runs with the
 second output, 3 and then 2 of the 3,840 operating points of the 120 steps runs (then one `op` a code) failed every
 fallback (dynamic and true gmin stepping, source stepping and the transient op), and each voided its run. Each of the
@@ -596,6 +603,23 @@ The extracted bias block adds 219 devices, 72 of them shorted dummies, and 486 w
 the decks that the options barely speed up (the transients of the start-up bench, and the steps decks at -40 C) are
 no faster or slower than before. The rules bench now draws both blocks.
 
+### Bias tree benches
+
+One `signoff sim signoff/tektrimref.toml BENCH --corner typ --samples 0` each, with nothing else running unless said:
+
+| Bench | One run | Runs in the sign-off |
+|---|---|---|
+| tree | 7.2 s | 120 (tree_copy) |
+| tree_range | 19 s (three other simulations running) | 3 |
+| tree_trim | 26 s, then 11.2 s with a node set on the tree's input | 120 (tree_input and tree_trimmed) |
+| tree_compliance | 7.4 s (three other simulations running) | 3 |
+| tree_enable | 18.2 s (three other simulations running) | 3, and the planted enable fault (3) |
+| model | 156 s, then 124 s with the tree's devices taken from the netlist | 3, and the planted model fault (3) |
+
+The first operating point of tree_trim fell through dynamic and true gmin stepping to source stepping once the
+second output was loaded by the tree's equivalent, which took 20 s. The node set of 0.33 V on the tree's input
+removed that, and the trimmed run no longer repeats the operating point of its final code.
+
 ## Sign-off run on a clean clone
 
 .ci/run on a clean clone of the commit that added the bench run times, with an empty HOME, ended green: SIGNOFF OPEN
@@ -666,3 +690,11 @@ Against the run before, the second output moved these figures:
 - The worst trim_range error went from +3.53 to +3.16 % (fast), the smallest step over the 40 samples from 1.266 to
   1.317 %, and the slowest start-up after a 10 us ramp from 3.35 to 3.75 us (slow, 125 C), where the CTAT loop's
   start-up now shares the supply ramp.
+
+With the bias tree, .ci/run on a clean clone of the commit that added it was green in 1,902 s, over the 30 minutes
+aimed at: tektrimref's 35 rows took 1,234 s and its five planted faults 507 s, the model fault alone about 250 s. The
+runs' own times summed to 9,660 s of CPU for the rows, of which the 120 steps runs took 3,825 s, the 120 tree_trim
+runs 1,433 s, the 123 trim runs 1,035 s, the 14 start-up runs 1,093 s and the 120 tree runs 699 s. The node set on the
+tree's input, the single final operating point of tree_trim and the model's tree devices from the netlist then
+brought the next .ci/run to 1,647 s, but in that run one of the 120 steps runs failed at the shortened span of u
+(Operating points, R-23), so it ended SIGNOFF FAIL. The span is back at 4.
