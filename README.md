@@ -71,28 +71,29 @@ capacitors), and the tree's own benches feed the whole tree from the reference.
 
 ## Results
 
-All figures below come from one .ci/run on a clean clone of the commit that made the steps decks one DC sweep (wall
-time 1,118 s), whose `signoff run` covered the three configurations at the corners typ (tt, 1.2 V, 27 C), slow (ss
+All figures below come from one .ci/run on a clean clone of the commit that put the steps span back at 4 after the
+bias tree was added (wall time 1,496 s), whose `signoff run` covered the three configurations at the corners typ (tt, 1.2 V, 27 C), slow (ss
 with wcs passives, 1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V, 125 C), with the conditions and mismatch
 samples that each row asks for. Every transistor bench simulates both drawn blocks, tektrim_bias (start-up and core)
 and tektrim_array (mirror and both arrays), extracted from their layouts (capacitance only), and the decoder's kit
-cells, the CTAT loop, the second output and the pin buffers as schematics. The netlist column of spec/values.csv says
+cells, the CTAT loop, the second output and the pin buffers as schematics. iout and iout_tc are loaded by the
+equivalent of the tree's input, and the tree's own rows feed the whole tree (schematic) from iout. The netlist column of spec/values.csv says
 schematic for those rows because signoff names a deck extracted only when every block in it is drawn. The model rows
 compare the model bench's fit with the same transistors. The logic rows come from Icarus on the RTL and on the mapped
 decoder, the flow rows from the kit's OpenROAD flow, and the two rule rows from both drawn GDS.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| Trimmed output at 27 C, 1.2 V, typical | +/-2 % | -0.600 % | met |
-| Trimmed output at 27 C, 1.2 V, every corner | +/-2 % | +0.665 % (fast) | met |
-| Trimmed output at 27 C, 1.2 V, 40 mismatch samples at each corner | +/-2 % | -0.947 % (fast) | met |
-| Trimmed output over supply and temperature | +/-7 % (stretch +/-5 %) | +3.16 % (fast) | met |
+| Trimmed output at 27 C, 1.2 V, typical | +/-2 % | -0.596 % | met |
+| Trimmed output at 27 C, 1.2 V, every corner | +/-2 % | +0.669 % (fast) | met |
+| Trimmed output at 27 C, 1.2 V, 40 mismatch samples at each corner | +/-2 % | +0.942 % (fast) | met |
+| Trimmed output over supply and temperature | +/-7 % (stretch +/-5 %) | +3.17 % (fast) | met |
 | Adjacent step at 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.317 to 1.746 % | met |
 | Output change over 0 to 0.5 V at 1.08 V | 2 % | 0.119 % (fast) | met |
-| Settling after a 10 us supply ramp, -40 and 125 C | 20 us | 3.75 us (slow, 125 C) | met |
+| Settling after a 10 us supply ramp, -40 and 125 C | 20 us | 3.72 us (slow, 125 C) | met |
 | Settling after a 1 ms supply ramp, -40 and 125 C | 20 us | 0 us | met |
 | Supply current at typical, start-up included, both outputs | 60 uA | 37.6 uA | met |
-| Model against transistors, 32 codes at 27 C, 1.2 V | 0.4 % | 0.012 % (fast) | met |
+| Model against transistors, 32 codes at 27 C, 1.2 V | 0.4 % | 0.011 % (fast) | met |
 | Decoder against the trim equations, RTL and mapped netlist | 0 failures | 0 | met |
 | Unknown decoder outputs under reset with an unknown word | 0 | 0 | met |
 | Decoder setup slack, slow and fast, 5 % derate | at least 0 ns | 6.305 ns (slow) | met |
@@ -105,16 +106,16 @@ The second output's rows are the project's own targets, held at every corner wit
 
 | Row | Target | Worst | Status |
 |---|---|---|---|
-| Chord of iout_tc from 27 to 125 C at TC code 0 | at least +100 ppm/K | +211.5 ppm/K (fast) | met |
-| The same at TC code 15 | at most -300 ppm/K | -331.7 ppm/K (slow) | met |
+| Chord of iout_tc from 27 to 125 C at TC code 0 | at least +100 ppm/K | +213.8 ppm/K (fast) | met |
+| The same at TC code 15 | at most -300 ppm/K | -330.1 ppm/K (slow) | met |
 | Level change at 27 C, 1.2 V from TC code 0 to 15 | +/-3 % | -5.59 % (fast), +5.05 % (slow) | missed, open |
-| Drift after both trims, 1.08 to 1.32 V, -40 to 125 C | +/-1.2 % (stretch +/-0.75 %) | 0.981 % (fast) | met, stretch missed |
-| Total error after both trims over the range | +/-2.5 % (stretch +/-2 %) | -0.958 % (typ) | met |
+| Drift after both trims, 1.08 to 1.32 V, -40 to 125 C | +/-1.2 % (stretch +/-0.75 %) | 0.987 % (fast) | met, stretch missed |
+| Total error after both trims over the range | +/-2.5 % (stretch +/-2 %) | -0.950 % (typ) | met |
 | Adjacent step of the word t4..t0 at 1.08 V, -40 C | 0.8 to 2.4 % | 1.555 to 1.577 % | met |
-| Settling of iout_tc after a 10 us ramp, -40 and 125 C | 20 us | 2.93 us (slow, 125 C) | met |
+| Settling of iout_tc after a 10 us ramp, -40 and 125 C | 20 us | 2.96 us (slow, 125 C) | met |
 | Settling of iout_tc after a 1 ms ramp | 20 us | 0 us | met |
 | Supply current with both outputs, typical | 50 uA | 37.6 uA | met |
-| Model against transistors on iout_tc, TC codes 0 to 15 | 0.4 % | 0.066 % (fast) | met |
+| Model against transistors on iout_tc, TC codes 0 to 15 | 0.4 % | 0.056 % (fast) | met |
 
 The level change is the one open item in signoff/pending. A Vgs/R current moves about 22 % against Ibase over the
 process corners, so the units moved to vbc carry more or less than the units they replace, and three recorded
@@ -138,25 +139,26 @@ The two analog configurations check DRC, LVS and extraction of both drawn blocks
 
 | Configuration | Row | Limit | Worst | Status |
 |---|---|---|---|---|
-| tektrim_array | Adjacent step at 1.08 V, -40 C, both drawn blocks extracted | 0.8 to 2.4 % | 1.5547 to 1.5774 % | met |
-| tektrim_bias | Start-up after a 10 us ramp at code 00000, -40 and 125 C | 20 us | 2.93 us (slow, 125 C) | met |
+| tektrim_array | Adjacent step at 1.08 V, -40 C, both drawn blocks extracted | 0.8 to 2.4 % | 1.5548 to 1.5773 % | met |
+| tektrim_bias | Start-up after a 10 us ramp at code 00000, -40 and 125 C | 20 us | 2.96 us (slow, 125 C) | met |
 
 ![Output against code at 1.08 V and -40 C, 40 mismatch samples at each corner](doc/plots/steps.png)
 
 The plot is drawn by `make plots` from the steps runs of the same sign-off run. The trim runs of that run give an
-untrimmed Ibase at 27 C and 1.2 V of 10.26 uA for the nominal part at typical, and over 40 samples a mean of 10.27,
-8.84 and 12.16 uA with a mismatch sigma of 1.36, 1.38 and 1.34 % at typ, slow and fast (the model's estimate from the
-kit's terms is 1.11 %). The mean sink-to-source unit ratio over the 40 samples of the steps runs is 1.0066, 1.0091 and
-1.0034. The supply current of both outputs peaks at 37.6 uA at typical during start-up. After a 10 us ramp the output
-settles within 0.88 us at typical (-40 C), 3.75 us at slow (125 C) and 0.36 us at fast (125 C), and after a 1 ms ramp
+untrimmed Ibase at 27 C and 1.2 V of 10.26 uA for the nominal part at typical, and over 40 samples a mean of 10.26,
+8.83 and 12.15 uA with a mismatch sigma of 1.14, 1.16 and 1.12 % at typ, slow and fast (the model's estimate from the
+kit's terms is 1.11 %). The mean sink-to-source unit ratio over the 40 samples of the steps runs is 1.0065, 1.0090 and
+1.0033. The supply current of both outputs peaks at 37.6 uA at typical during start-up. After a 10 us ramp the output
+settles within 0.86 us at typical (-40 C), 3.72 us at slow (125 C) and 0.32 us at fast (125 C), and after a 1 ms ramp
 it has settled before the ramp ends. The start-up deck also times a code change across a major carry (00111 to 01000
-and 10111 to 11000), which settles to 1 % within 1.47 to 2.17 us at every corner and temperature end. That is the
+and 10111 to 11000), which settles to 1 % within 1.48 to 2.18 us at every corner and temperature end. That is the
 production test time per code.
 
 The model bench of the same run fits the model at each corner from its own block runs and draws 10,000 samples with
-the kit's four mismatch terms. Every sample trims inside 2 % at 27 C and 1.2 V (worst -1.03 %, fast) and stays inside
-7 % over the range (worst +3.45 %, slow). Every sample of the second output, trimmed by the production procedure, stays
-inside 1.2 % of drift and 2.5 % of total error (worst 1.00 % and 1.92 %, fast). Its .noise estimate of the output
+the kit's four mismatch terms. Every sample trims inside 2 % at 27 C and 1.2 V (worst -1.02 %, fast) and stays inside
+7 % over the range (worst +3.47 %, fast). Every sample of the second output, trimmed by the production procedure, stays
+inside 1.2 % of drift and 2.5 % of total error (worst 1.03 % and 1.96 %, fast), and every sample keeps all twelve tree
+outputs inside 2.5 % of 10 uA (worst -1.86 %, fast). Its .noise estimate of the output
 noise is 18 to 23 pA/rtHz at 1 kHz and 2.6 to 3.1 nA rms from 0.1 Hz to 100 kHz. doc/datasheet.md gives the curves,
 pins and production trim.
 

@@ -9,11 +9,12 @@ supply, slow and cold.
 ## Figures and their sources
 
 Every figure below names the run that made it and says whether it comes from the model, the schematic or the
-extracted layout. Transistor figures come from the sign-off run of .ci/run on a clean clone of the commit that made
-the steps decks one DC sweep (`signoff run` on signoff/tektrimref.toml, and on signoff/tektrim_array.toml and
+extracted layout. Transistor figures come from the sign-off run of .ci/run on a clean clone of the commit that put
+the steps span back at 4 after the bias tree was added (`signoff run` on signoff/tektrimref.toml, and on signoff/tektrim_array.toml and
 signoff/tektrim_bias.toml for their rows). Both drawn blocks are extracted from their layouts, capacitance only:
 tektrim_bias (start-up and core) and tektrim_array (output mirror and both arrays). The decoder's kit cells, the CTAT
-loop, the second output and the pin buffers are schematics. Model figures come from the model bench of the same run. The corners are typ (tt,
+loop, the second output, the bias tree and the pin buffers are schematics. Outside the tree's own benches, iout and
+iout_tc are loaded by an equivalent of the tree's input. Model figures come from the model bench of the same run. The corners are typ (tt,
 1.2 V, 27 C), slow (ss with wcs passives, 1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V, 125 C).
 
 ## Function
@@ -86,20 +87,20 @@ loop schematic):
 
 | Parameter | Conditions | Target | Worst | Status |
 |---|---|---|---|---|
-| Chord from 27 to 125 C at TC code 0 | magnitude code of the part | at least +100 ppm/K | +211.5 ppm/K (fast) | met |
-| Chord from 27 to 125 C at TC code 15 | magnitude code of the part | at most -300 ppm/K | -331.7 ppm/K (slow) | met |
+| Chord from 27 to 125 C at TC code 0 | magnitude code of the part | at least +100 ppm/K | +213.8 ppm/K (fast) | met |
+| Chord from 27 to 125 C at TC code 15 | magnitude code of the part | at most -300 ppm/K | -330.1 ppm/K (slow) | met |
 | Level change from TC code 0 to 15 | 27 C, 1.2 V | +/-3 % | -5.59 % (fast), +5.05 % (slow) | missed |
-| Drift after both trims | 1.08 to 1.32 V, -40 to 125 C | +/-1.2 % (stretch +/-0.75 %) | 0.981 % (fast) | met |
-| Total error after both trims | 1.08 to 1.32 V, -40 to 125 C | +/-2.5 % (stretch +/-2 %) | -0.958 % (typ) | met |
+| Drift after both trims | 1.08 to 1.32 V, -40 to 125 C | +/-1.2 % (stretch +/-0.75 %) | 0.987 % (fast) | met |
+| Total error after both trims | 1.08 to 1.32 V, -40 to 125 C | +/-2.5 % (stretch +/-2 %) | -0.950 % (typ) | met |
 | Adjacent step of t4..t0 | 1.08 V, -40 C | 0.8 to 2.4 % | 1.555 to 1.577 % | met |
-| Settling to 1 % after a 10 us ramp | -40 and 125 C | 20 us | 2.93 us (slow, 125 C) | met |
+| Settling to 1 % after a 10 us ramp | -40 and 125 C | 20 us | 2.96 us (slow, 125 C) | met |
 | Settling to 1 % after a 1 ms ramp | -40 and 125 C | 20 us | 0 us | met |
 | Supply current of both outputs | typical, start-up included | 50 uA | 37.6 uA | met |
 
 The trimmed parts take TC codes 4, 5 and 3 and magnitude codes -2, 7 and -11 at typ, slow and fast. The level change
 is open. A Vgs/R current moves about 22 % against Ibase over the process corners, and the magnitude correction of the
 trim absorbs the change, so the trimmed figures are met. The model's 10,000 samples a corner, trimmed by the same
-procedure, all stay inside 1.2 % of drift and 2.5 % of total error (worst 1.00 % and 1.92 %, fast, model bench of
+procedure, all stay inside 1.2 % of drift and 2.5 % of total error (worst 1.03 % and 1.96 %, fast, model bench of
 the sign-off run).
 
 Second output after both trims over temperature at 1.08, 1.2 and 1.32 V (both drawn blocks extracted, second output
@@ -171,14 +172,14 @@ conditions and fixed-seed mismatch samples of each row.
 
 | Parameter | Conditions | Limit | Worst | Margin | Source |
 |---|---|---|---|---|---|
-| Trimmed output error | 27 C, 1.2 V, 40 samples at each corner | +/-2 % | -0.947 % (fast) | 1.05 % | extracted blocks |
-| Trimmed output error | 1.08 to 1.32 V, -40 to 125 C, trimmed at 27 C, 1.2 V | +/-7 % (stretch +/-5 %) | +3.16 % (fast) | 3.84 % (stretch 1.84 %) | extracted blocks |
+| Trimmed output error | 27 C, 1.2 V, 40 samples at each corner | +/-2 % | +0.942 % (fast) | 1.06 % | extracted blocks |
+| Trimmed output error | 1.08 to 1.32 V, -40 to 125 C, trimmed at 27 C, 1.2 V | +/-7 % (stretch +/-5 %) | +3.17 % (fast) | 3.83 % (stretch 1.83 %) | extracted blocks |
 | Adjacent step | 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.317 to 1.746 % | 0.52 % | extracted blocks |
 | Output change, 0 to 0.5 V output | 1.08 V, code 00000 | 2 % | 0.119 % (fast) | 1.88 % | extracted blocks |
-| Settling to 1 % after a 10 us supply ramp | -40 and 125 C | 20 us | 3.75 us (slow, 125 C) | 16.2 us | extracted blocks |
+| Settling to 1 % after a 10 us supply ramp | -40 and 125 C | 20 us | 3.72 us (slow, 125 C) | 16.3 us | extracted blocks |
 | Settling to 1 % after a 1 ms supply ramp | -40 and 125 C | 20 us | 0 us | 20 us | extracted blocks |
 | Supply current with both outputs, start-up included | typical | 60 uA | 37.6 uA | 22.4 uA | extracted blocks |
-| Model against transistors, 32 codes | 27 C, 1.2 V | 0.4 % of 10 uA | 0.012 % (fast) | 0.388 % | model and extracted blocks |
+| Model against transistors, 32 codes | 27 C, 1.2 V | 0.4 % of 10 uA | 0.011 % (fast) | 0.389 % | model and extracted blocks |
 | Decoder outputs against the trim equations | RTL and mapped netlist | 0 failures | 0 | | Icarus |
 | Unknown decoder outputs with reset held | trim word unknown | 0 | 0 | | Icarus |
 | Decoder setup and hold slack | slow and fast cells, 5 % derate | at least 0 ns | 6.305 and 1.418 ns | | OpenROAD flow |
@@ -188,14 +189,14 @@ Typical figures of the same run:
 
 | Parameter | typ | slow | fast | Source |
 |---|---|---|---|---|
-| Untrimmed Ibase at 27 C, 1.2 V, mean of 40 samples | 10.27 uA | 8.84 uA | 12.16 uA | extracted blocks |
-| Mismatch sigma of Ibase, 40 samples | 1.36 % | 1.38 % | 1.34 % | extracted blocks |
+| Untrimmed Ibase at 27 C, 1.2 V, mean of 40 samples | 10.26 uA | 8.83 uA | 12.15 uA | extracted blocks |
+| Mismatch sigma of Ibase, 40 samples | 1.14 % | 1.16 % | 1.12 % | extracted blocks |
 | Mismatch sigma of Ibase from the kit's four terms | 1.11 % | 1.13 % | 1.09 % | model |
-| Sink-to-source unit ratio, mean of 40 samples | 1.0066 | 1.0091 | 1.0034 | extracted blocks |
+| Sink-to-source unit ratio, mean of 40 samples | 1.0065 | 1.0090 | 1.0033 | extracted blocks |
 | Trimmed code of the nominal part | -2 | +8 | -11 | extracted blocks |
-| Supply coefficient of Ibase, s | 3.10 %/V | 3.33 %/V | 2.94 %/V | model |
-| Temperature coefficient of Ibase, a1 | 160 ppm/K | 188 ppm/K | 130 ppm/K | model |
-| Off-leakage of one sink unit at 125 C | 0.48 nA | 0.15 nA | 1.42 nA | model |
+| Supply coefficient of Ibase, s | 3.06 %/V | 3.31 %/V | 2.89 %/V | model |
+| Temperature coefficient of Ibase, a1 | 160 ppm/K | 188 ppm/K | 131 ppm/K | model |
+| Off-leakage of one sink unit at 125 C | 0.48 nA | 0.15 nA | 1.41 nA | model |
 | Share of 10,000 samples inside 2 % at 27 C and inside 7 % over the range | 100 %, 100 % | 100 %, 100 % | 100 %, 100 % | model |
 
 ## Curves
@@ -231,7 +232,7 @@ sink units, so the walk is needed. Over the 10,000 samples of the model at each 
 at the same code as a search over all 32 codes for every sample, after 2.8 to 3.1 measurements a part on average and
 4 at most (`make trim-table`, model).
 
-A code change settles to 1 % within 1.47 to 2.17 us at every corner and both temperature ends, which sets the test
+A code change settles to 1 % within 1.48 to 2.18 us at every corner and both temperature ends, which sets the test
 time per code (startup bench, both blocks extracted, sign-off run).
 
 ## Noise

@@ -686,7 +686,8 @@ Against the run before, the second output moved these figures:
 - The trim runs give a sigma of Ibase over the 40 samples of 1.36, 1.38 and 1.34 % at typ, slow and fast, against
   1.07, 1.09 and 1.06 % before and 1.11 % from the model's kit terms. The deck holds about 1.8 times the devices
   now, so the fixed seeds' draws fall differently, and 40 samples give a sigma only to about 11 % of its value. We
-  did not establish the cause, and no larger sample count was run.
+  did not establish the cause, and no larger sample count was run. The run after the bias tree was added, with the
+  tree's equivalent as every bench's load and so again other draws, gave 1.14, 1.16 and 1.12 %.
 - The worst trim_range error went from +3.53 to +3.16 % (fast), the smallest step over the 40 samples from 1.266 to
   1.317 %, and the slowest start-up after a 10 us ramp from 3.35 to 3.75 us (slow, 125 C), where the CTAT loop's
   start-up now shares the supply ramp.
@@ -698,3 +699,9 @@ runs 1,433 s, the 123 trim runs 1,035 s, the 14 start-up runs 1,093 s and the 12
 tree's input, the single final operating point of tree_trim and the model's tree devices from the netlist then
 brought the next .ci/run to 1,647 s, but in that run one of the 120 steps runs failed at the shortened span of u
 (Operating points, R-23), so it ended SIGNOFF FAIL. The span is back at 4.
+
+With the span back at 4, .ci/run on a clean clone of that commit, with an empty HOME and nothing else running, was
+green in 1,496 s. tektrim_array and tektrim_bias ended SIGNOFF PASS (array_steps 1.5548 to 1.5773 %, bias_startup
+2.96 us at slow and 125 C). tektrimref ended SIGNOFF OPEN with only tc_level open: its 35 rows took 1,016 s and its
+five planted faults 344 s, all five caught (tree_enable_gate_switch by tree_enable_peak at 11.5 to 17.2 %). Every row
+of the bias tree is met, and the README and datasheet figures come from this run.
