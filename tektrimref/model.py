@@ -11,6 +11,7 @@ from . import code
 from .figures import TARGET
 from .tc_trim import COLD, HOT, chord, corrected_code, drift_pct, tc_code
 from .trim import TC_HIGHEST, closest_code
+from .tree import OUTPUTS as TREE_OUTPUTS
 from .trim_range import SUPPLIES, TEMPERATURES
 
 REFERENCE_TEMPERATURE = 27.0
@@ -700,8 +701,6 @@ def tc_yield(parameters, second, points=RANGE_POINTS):
 # BIAS TREE
 # out_i = Iout (1 + c_i + e_common + e_i): c_i is each output's systematic copy error against the tree's input,
 # e_common the input side's draw, which moves every output alike, and e_i each output's own devices
-
-TREE_OUTPUTS = 12
 
 
 @dataclass(frozen=True)

@@ -10,6 +10,7 @@ from . import code, model
 from .figures import TARGET, agree_pct
 from .spice import Session, SpiceError, deck_option
 from .tc_trim import COLD, HOT
+from .tree import loads
 from .trim import TC_HIGHEST, Bench, closest_code, setting
 
 FIT_TEMPERATURES = (-40, 27, 125)
@@ -451,12 +452,10 @@ def unit_sensitivity(simulator, text, cell, prefix, gate, pins, pin, sign, posit
 
 
 def tree_deck():
-    outputs = range(model.TREE_OUTPUTS)
+    load_lines, saved = loads("vdd")
     return TREE.format(root=Path.cwd(), current=TREE_INPUT, enables=" ".join(["vdd"] * model.TREE_OUTPUTS),
-                       outputs=" ".join(f"out{k}" for k in outputs),
-                       loads="".join(f"vload{k} vdd load{k} 0\nxload{k} out{k} load{k} tektrim_tree_load\n"
-                                     for k in outputs),
-                       saved=" ".join(f"vload{k}#branch" for k in outputs))
+                       outputs=" ".join(f"out{k}" for k in range(model.TREE_OUTPUTS)), loads=load_lines,
+                       saved=saved)
 
 
 def channel_groups(text, cell, port):

@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from . import code  # noqa: E402
 from .post import read_table, step_currents  # noqa: E402
+from .tree import OUTPUTS as TREE_OUTPUTS  # noqa: E402
 
 RUNS = Path("build/signoff/tektrimref/spec")
 PLOTS = Path("doc/plots")
@@ -233,8 +234,8 @@ def tree_copies(folder):
     """The twelve copy errors of one tree run, in %."""
     values = [float(line.split("=")[1]) for line in (folder / "command.log").read_text(errors="replace").splitlines()
               if line.startswith("copy_pct = ")]
-    if len(values) != 12:
-        raise ValueError(f"{folder / 'command.log'} holds {len(values)} copies, not 12")
+    if len(values) != TREE_OUTPUTS:
+        raise ValueError(f"{folder / 'command.log'} holds {len(values)} copies, not {TREE_OUTPUTS}")
     return values
 
 
@@ -255,7 +256,7 @@ def tree_plot(runs, output):
         counts[corner] = counts.get(corner, 0) + 1
     for edge in (-1.5, 1.5):
         axes.axhline(edge, color="black", linewidth=0.8, linestyle="--")
-    axes.set_xticks(range(12))
+    axes.set_xticks(range(TREE_OUTPUTS))
     axes.set_xlabel("tree output")
     axes.set_ylabel("output against input (%)")
     axes.text(0.01, 0.1, ", ".join(f"{corner} {count} samples" for corner, count in counts.items()),
@@ -270,7 +271,7 @@ def tree_enable_plot(runs, output):
                                             rows=2)
     for folder in folders("tree_enable", runs):
         corner = corner_of(folder)
-        table = read_table(folder / "tree_enable.dat", 13)
+        table = read_table(folder / "tree_enable.dat", TREE_OUTPUTS + 1)
         time, currents = 1e6 * table[:, 0], numpy.abs(table[:, 1:])
         before = currents[time < 0.9][-1]
         moves = 100 * (currents[:, :11] / before[:11] - 1)

@@ -9,6 +9,7 @@ from . import code
 from .figures import (NotSettled, change_pct, code_settle_us, edge_figures, finite, settle_us, step_pct,
                       sweep_change_pct, unit_ratio, worst)
 from .spice import SpiceError, check_log
+from .tree import OUTPUTS as TREE_OUTPUTS
 
 WINDOW = (7.9e-6, 13.6e-6)
 CODE_CHANGE_RAMP = 1e-4   # s
@@ -99,7 +100,6 @@ def compliance(folder):
 # BIAS TREE
 
 TREE_SWEEP = (0.3, 1.07)   # V, the lowest supply less a step
-TREE_OUTPUTS = 12
 
 
 def tree_compliance(folder):

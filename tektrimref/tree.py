@@ -2,11 +2,19 @@ import sys
 
 from .spice import SpiceError
 from .trim import Bench, closest_code, error_pct
+from .trim_range import SUPPLIES
 
 OUTPUTS = 12
-SUPPLIES = (1.08, 1.2, 1.32)
 TEMPERATURES = (-40, 27, 125)
 MODES = ("tree", "range", "trim")
+
+
+def loads(supply, outputs=OUTPUTS):
+    """Every output's line and mirror diode at the supply node, each through its ammeter, and the ammeters'
+    currents to save."""
+    lines = "".join(f"vload{k} {supply} load{k} 0\nxload{k} out{k} load{k} tektrim_tree_load\n"
+                    for k in range(outputs))
+    return lines, " ".join(f"vload{k}#branch" for k in range(outputs))
 
 
 def bench_text(outputs=OUTPUTS):
@@ -14,8 +22,7 @@ def bench_text(outputs=OUTPUTS):
     loaded by its own line and mirror diode through an ammeter at the supply."""
     enables = " ".join(["supply"] * outputs)
     pins = " ".join(f"out{k}" for k in range(outputs))
-    loads = "".join(f"vload{k} supply load{k} 0\nxload{k} out{k} load{k} tektrim_tree_load\n" for k in range(outputs))
-    saved = " ".join(f"vload{k}#branch" for k in range(outputs))
+    load_lines, saved = loads("supply", outputs)
     return f"""\
 .include {{root}}/ip/tektrimref.sp
 .include {{root}}/tb/harness.sp
@@ -30,7 +37,7 @@ xtree supply 0 iin {enables}
 + {pins} tektrim_tree
 * the tree's input near its diode voltage, as the reference's load has it
 .nodeset v(iin)=0.33
-{loads}
+{load_lines}
 vsup supply 0 {{{{vdd}}}}
 vrst rst_in 0 {{{{vdd}}}}
 vb4 b4_in 0 0
