@@ -53,7 +53,8 @@ The part is trimmed the way production would, with readings at 27 C and 125 C on
 
 tektrim_tree carries iout to twelve loads across the chip as currents. iout flows into an NMOS input diode, and each
 output is a cascoded NMOS sink copy of it that sinks 10 uA from its load's own PMOS diode at vdd. The twelve sinks
-hold 7,776 um2 of gate for a copy sigma near 0.2 %. Each unit regulates its own cascode with a small amplifier that
+hold 7,776 um2 of gate for a copy sigma of 0.23 to 0.25 % over the 40 samples of each corner (sign-off run,
+schematic tree). Each unit regulates its own cascode with a small amplifier that
 holds the sink's drain at the diode's, so an output keeps its current from 0.3 V up to vdd at every corner.
 
 | Pin | Direction | Description |
@@ -65,9 +66,10 @@ holds the sink's drain at the diode's, so an output keeps its current from 0.3 V
 
 A disabled output keeps its sink on the gate line. Its current is steered into vdd through a second cascode, and the
 output cascode's gate goes to vss, so the gate line's charge never changes when an output is switched. The tree adds
-about 9 uA of bias from vdd, and a disabled output draws its 10 uA from vdd as well. Every whole-circuit bench of the
-reference loads iout and iout_tc with an equivalent of the tree's input (its diode and 60 pF of gate as MOS
-capacitors), and the tree's own benches feed the whole tree from the reference.
+about 9 uA of bias from vdd (scratch block runs, schematic), and a disabled output draws its 10 uA from vdd as well.
+Every whole-circuit bench of the reference loads iout and iout_tc with an equivalent of the tree's input (its diode
+and, by scratch AC runs, 60 pF of gate as MOS capacitors), and the tree's own benches feed the whole tree from the
+reference.
 
 ## Results
 

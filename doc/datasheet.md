@@ -120,11 +120,11 @@ therefore never changes when an output is switched.
 |---|---|---|
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
-| iin | input | the reference current from iout, at 0.31 to 0.38 V |
+| iin | input | the reference current from iout, at 0.31 to 0.38 V (sign-off run, schematic tree) |
 | en0 to en11 | input | high enables the output, static CMOS on vdd |
 | out0 to out11 | output | sinks the copy of iin from its load while enabled, from 0.3 V to vdd |
 
-The tree draws about 9 uA of bias from vdd, and each disabled output 10 uA more. Its targets are the project's own.
+The tree draws about 9 uA of bias from vdd, and each disabled output 10 uA more (scratch block runs, schematic). Its targets are the project's own.
 They are held with the reference, both drawn blocks extracted, feeding the tree as a schematic, each output loaded by
 a 20/2 PMOS diode at vdd through 2 mm of Metal2 (sign-off run, tree, tree_range, tree_trim, tree_compliance and
 tree_enable benches):
@@ -162,7 +162,7 @@ eleven outputs (sign-off run):
 | Supply | 1.08 to 1.32 V |
 | Temperature | -40 to 125 C |
 | Output voltage | 0 to 0.5 V |
-| Load used in every bench | the bias tree's input, or its equivalent (the tree's diode and 60 pF of MOS gate), and 1 pF of line |
+| Load used in every bench | the bias tree's input, or its equivalent (the tree's diode and 60 pF of MOS gate, scratch AC runs against the tree), and 1 pF of line |
 | Trim pins | driven by kit buffers (sg13g2_buf_1) on vdd |
 
 ## Performance
