@@ -9,9 +9,11 @@ YOSYS ?= yosys
 # DECODER
 decoder: ip/tektrim_decoder.sp
 
-build/decoder/trim_decoder_mapped.v: rtl/trim_decoder.sv rtl/trim_decoder.tcl
+# yosys runs with a short TMPDIR of its own and a time limit (tektrimref/tools.py)
+build/decoder/trim_decoder_mapped.v: rtl/trim_decoder.sv rtl/trim_decoder.tcl tektrimref/tools.py
 	mkdir -p build/decoder
-	TMPDIR=/tmp $(YOSYS) -q -l build/decoder/yosys.log -c rtl/trim_decoder.tcl
+	YOSYS=$(YOSYS) $(PYTHON) -m tektrimref.tools yosys build/decoder/yosys_output.log \
+		-q -l build/decoder/yosys.log -c rtl/trim_decoder.tcl
 
 ip/tektrim_decoder.sp: build/decoder/trim_decoder_mapped.v rtl/decoder_spice.py
 	$(PYTHON) rtl/decoder_spice.py $< $@

@@ -1,11 +1,11 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from .figures import BenchError, finite, setting
+from .tools import FLOW_LIMIT, YOSYS_LIMIT, run, with_short_temporary
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
@@ -108,13 +108,14 @@ def antenna_violations(route_log):
 
 
 # FLOW
-def make(work, targets, log):
+def make(work, targets, log, limit=FLOW_LIMIT):
+    """The stock flow's make targets, with a short TMPDIR for yosys and its ABC, under a time limit."""
     command = ["make", "-f", f"{setting('FLOW_HOME')}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"NUM_CORES={THREADS}", *targets]
-    with open(log, "w") as output:
-        result = subprocess.run(command, cwd=work, stdout=output, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise FlowError(f"make {' '.join(targets)} exited with {result.returncode}, see {log}")
+    try:
+        with_short_temporary(command, f"make {' '.join(targets)}", work, log, limit=limit)
+    except BenchError as error:
+        raise FlowError(str(error)) from None
 
 
 def flow_settings(work, log):
@@ -136,11 +137,10 @@ def time_layout(settings, report, log):
                        DECODER_SDC=str(SDC), TIMING_REPORT=str(report))
     command = [settings["OPENROAD_EXE"], "-exit", "-no_splash", "-threads", str(THREADS), str(TIMING)]
     report.unlink(missing_ok=True)
-    with open(log, "w") as output:
-        result = subprocess.run(command, cwd=report.parent, env=environment, stdout=output,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise FlowError(f"OpenROAD timing exited with {result.returncode}, see {log}")
+    try:
+        run(command, "OpenROAD timing", report.parent, log, environment, FLOW_LIMIT)
+    except BenchError as error:
+        raise FlowError(str(error)) from None
     return parse_timing(read(report))
 
 
@@ -153,6 +153,8 @@ def main():
     work = folder / "orfs"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir()
+    # synthesis first, on its own, so that a hung yosys fails within the yosys limit
+    make(work, ["synth"], folder / "synth.log", YOSYS_LIMIT)
     make(work, ["finish"], folder / "flow.log")
     settings = flow_settings(work, folder / "settings.log")
 

@@ -1,11 +1,10 @@
-import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from .figures import BenchError, setting
+from .tools import run, tool, yosys
 
 ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "tb" / "trim_decoder_tb.sv"
@@ -22,22 +21,6 @@ END = "end of trim_decoder_tb"
 # Every b, t and c with reset released and held, all inputs unknown, and each of the 14 bits unknown
 # alone with every value of the other 13
 VECTORS = 2 * 2 ** 14 + 1 + 14 * 2 ** 13
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise BenchError(f"{name} is not installed")
-    return path
-
-
-def run(command, name, folder, log, environment=None):
-    with open(log, "w") as output:
-        result = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                text=True, env=environment)
-    if result.returncode != 0:
-        raise BenchError(f"{name} exited with {result.returncode}, see {log}")
-    return Path(log).read_text()
 
 
 def parse(text):
@@ -103,9 +86,7 @@ def map_decoder(folder):
         shutil.copy(ROOT / path, work / path)
     (work / NETLIST).parent.mkdir(parents=True)
 
-    environment = dict(os.environ, TMPDIR=str(work))
-    run([tool("yosys"), "-q", "-l", "yosys.log", "-c", MAPPING[1]], "yosys", work, work / "yosys_output.log",
-        environment)
+    yosys(["-q", "-l", "yosys.log", "-c", MAPPING[1]], work, work / "yosys_output.log")
     netlist = work / NETLIST
     if not netlist.is_file() or "sg13g2_" not in netlist.read_text():
         raise BenchError(f"yosys left no cell netlist at {netlist}")
