@@ -100,8 +100,16 @@ def join(drawing, a, b):
     drawing.rect(METAL1, min(a[0], b[0]), max(a[1], b[1]), max(a[2], b[2]), min(a[3], b[3]))
 
 
+def bridge(drawing, a, b, under):
+    """Two heads joined on Metal1 by a bar over the head that lies between them."""
+    level = max(under[3], a[3], b[3]) + WIDE_SPACE
+    for box in (a, b):
+        drawing.rect(METAL1, box[0], box[1], box[2], level + M1_STUB)
+    drawing.rect(METAL1, min(a[0], b[0]), level, max(a[2], b[2]), level + M1_STUB)
+
+
 def string_width():
-    return SEGMENTS * RSIL_PITCH + 2 * RPPD_PITCH + RES_WIDTH + 2 * (RING_SIDE + TIE)
+    return (SEGMENTS + 1) * RSIL_PITCH + RPPD_PITCH + RES_WIDTH + 2 * (RING_SIDE + TIE)
 
 
 def clear_of_tracks(drawing, low, height):
@@ -116,13 +124,13 @@ def clear_of_tracks(drawing, low, height):
 
 
 def resistor_string(drawing, x, low):
-    """rsil from s2 to rp, a shorted dummy at each end, and the rppd from rp to vss, in a ptap ring.
-    s2 and the ring reach a channel inside the ring, placed clear of the tracks that cross the string."""
+    """rsil from s2 to rp with a shorted dummy beside each end segment, then the rppd from rp to vss, in a ptap
+    ring. s2 and the ring reach a channel inside the ring, placed clear of the tracks that cross the string."""
     first = x + TIE + RING_SIDE
     columns = [first + index * RSIL_PITCH for index in range(SEGMENTS + 1)]
-    rppd_x = columns[-1] + RPPD_PITCH
-    dummy_x = rppd_x + RPPD_PITCH
-    right = dummy_x + RES_WIDTH + RING_SIDE + TIE
+    dummy_x = columns[-1] + RSIL_PITCH
+    rppd_x = dummy_x + RPPD_PITCH
+    right = rppd_x + RES_WIDTH + RING_SIDE + TIE
 
     # the rppd's upper head lines up with the rsil heads for the rp join
     rsil_head = RSIL_CONT + CNT + RSIL_OVER
@@ -143,13 +151,16 @@ def resistor_string(drawing, x, low):
         join(drawing, heads[index][0], heads[index + 1][0])
     for index in range(2, SEGMENTS, 2):
         join(drawing, heads[index][1], heads[index + 1][1])
-    join(drawing, heads[SEGMENTS][1], rppd[1])
+    bridge(drawing, heads[SEGMENTS][1], rppd[1], dummy[1])
 
     # dummies and the rppd's lower head to the ring
+    # The right dummy's heads join beside its body, since its upper head sits between the two ends of rp.
     left_bar, right_bar = x + 0.05, right - 0.05
     for box in heads[0]:
         drawing.rect(METAL1, left_bar, box[1], box[2], box[3])
-    for box in dummy + [rppd[0]]:
+    low_head, high_head = dummy
+    drawing.rect(METAL1, low_head[2] - 0.05, low_head[1], low_head[2] + M1_STUB, high_head[3])
+    for box in (low_head, rppd[0]):
         drawing.rect(METAL1, box[0], box[1], right_bar, box[1] + M1_STUB)
 
     entry = heads[1][1]
