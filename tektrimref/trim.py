@@ -73,15 +73,16 @@ def deck_text(name, header, netlist, root, bench=BENCH):
 class Bench:
     """The reference with its harness and load in one ngspice session."""
 
-    def __init__(self, name, bench=BENCH):
+    def __init__(self, name, bench=BENCH, netlist=None):
+        """netlist replaces the cells' netlist from $SIGNOFF_NETLIST where given."""
         self.folder = Path(setting("SIGNOFF_DIR"))
         self.supply = finite(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
         self.word = 0
         self.second_word = 0
         self.tc_code = 0
         deck = self.folder / f"{name}.sp"
-        deck.write_text(deck_text(name, Path(setting("SIGNOFF_HEADER")), Path(setting("SIGNOFF_NETLIST")),
-                                  Path.cwd(), bench))
+        netlist = Path(setting("SIGNOFF_NETLIST")) if netlist is None else netlist
+        deck.write_text(deck_text(name, Path(setting("SIGNOFF_HEADER")), netlist, Path.cwd(), bench))
         init = Path(setting("SPICE_USERINIT_DIR"))
         if not (init / ".spiceinit").is_file():
             raise SpiceError(f"{init} holds no .spiceinit")
