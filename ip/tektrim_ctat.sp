@@ -22,9 +22,14 @@ xpb_7 b vbc vdd vdd sg13_lv_pmos w=0.8u l=6u
 
 * LOOP
 * m1 holds its own Vgs across the resistor, so I = Vgs1/R falls with temperature. m1 sits
-* in moderate inversion at 1/1, where its Vgs (0.32 V) falls about 0.75 mV/K; m2 follows
-* in weak inversion so that b stays low enough for pb at 1.08 V, slow and cold
-xm1 b a vss vss sg13_lv_nmos w=1u l=1u
+* in moderate inversion at W/L 1, where its Vgs (0.32 V) falls about 0.75 mV/K; m2 follows
+* in weak inversion so that b stays low enough for pb at 1.08 V, slow and cold.
+* m1 is two parallel stacks of two 1/1 devices: W/L 1 on 4 um2 of gate, which halves its
+* threshold mismatch, the largest term of a vbc unit's spread
+xm1_0 b a m1s0 vss sg13_lv_nmos w=1u l=1u
+xm1_1 m1s0 a vss vss sg13_lv_nmos w=1u l=1u
+xm1_2 b a m1s1 vss sg13_lv_nmos w=1u l=1u
+xm1_3 m1s1 a vss vss sg13_lv_nmos w=1u l=1u
 xm2 vbc b a vss sg13_lv_nmos w=8u l=1u
 
 * RESISTOR

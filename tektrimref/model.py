@@ -10,12 +10,17 @@ import numpy as np
 from . import code
 from .figures import TARGET
 from .tc_trim import COLD, HOT, chord, corrected_code, drift_pct, tc_code
+from .tc_yield import TARGETS as TC_TARGETS
+from .tc_yield import within
 from .trim import TC_HIGHEST, closest_code
 from .tree import OUTPUTS as TREE_OUTPUTS
 from .trim_range import SUPPLIES, TEMPERATURES
 
 REFERENCE_TEMPERATURE = 27.0
 REFERENCE_SUPPLY = 1.2
+FIT_TEMPERATURES = (-40, 27, 125)
+REFERENCE_INDEX = FIT_TEMPERATURES.index(REFERENCE_TEMPERATURE)
+END_INDICES = [index for index in range(len(FIT_TEMPERATURES)) if index != REFERENCE_INDEX]
 UNITS = 64
 
 SOURCE_UNITS = np.array([1, 2, 4, 8])
@@ -90,6 +95,35 @@ def group_sigma(sensitivity, sigmas, count):
     return instance_sigma(np.asarray(sensitivity, dtype=float) / count, sigmas) * math.sqrt(count)
 
 
+def group_terms(sensitivity, sigmas, count):
+    """Relative output error of count equal instances for one standard normal draw of each of the four terms,
+    the group's draws summed; group_sigma is their root sum of squares."""
+    group_sigma(sensitivity, sigmas, count)
+    return np.asarray(sensitivity, dtype=float) * np.asarray(sigmas, dtype=float) / math.sqrt(count)
+
+
+def spread_covariance(rows):
+    """Covariance of a relative error over the fit temperatures from its independent terms, one row a term and
+    one column a fit temperature."""
+    rows = np.asarray(rows, dtype=float).reshape(-1, len(FIT_TEMPERATURES))
+    if not np.all(np.isfinite(rows)):
+        raise ModelError(f"mismatch terms over temperature {rows.tolist()} are not finite")
+    return tuple(tuple(float(value) for value in row) for row in rows.T @ rows)
+
+
+def check_covariance(covariance, sigma, name):
+    """An empty covariance, or one over the fit temperatures whose 27 C variance is sigma squared."""
+    if np.size(covariance) == 0:
+        return
+    covariance = np.asarray(covariance, dtype=float)
+    size = len(FIT_TEMPERATURES)
+    if covariance.shape != (size, size) or not np.allclose(covariance, covariance.T, rtol=1e-9, atol=0):
+        raise ModelError(f"{name} covariance is not symmetric {size} x {size}")
+    if not math.isclose(covariance[REFERENCE_INDEX, REFERENCE_INDEX], sigma ** 2, rel_tol=1e-6, abs_tol=1e-15):
+        raise ModelError(f"{name} covariance at 27 C, {covariance[REFERENCE_INDEX, REFERENCE_INDEX]:.4g}, is not "
+                         f"the square of its sigma {sigma:.4g}")
+
+
 # PARAMETERS
 
 @dataclass(frozen=True)
@@ -108,10 +142,11 @@ class Parameters:
     sink_leak_rate: float
     transfer: float = 1.0       # share of an array step that reaches the output past the cascode
     sink_compression: float = 0.0   # sink unit loss per e-fold of the sink units on
-    sigma_core: float = 0.0     # relative, common to Ibase and every unit through vbp
+    sigma_core: float = 0.0     # relative, common to Ibase and every unit through vbp, at 27 C
     sigma_mirror: float = 0.0   # relative, the output mirror's devices, Ibase alone
     sigma_source_unit: float = 0.0
     sigma_sink_unit: float = 0.0
+    core_covariance: tuple = ()     # the core's relative error at the fit temperatures; empty keeps its 27 C draw
 
     def __post_init__(self):
         for field in dataclasses.fields(self):
@@ -120,6 +155,7 @@ class Parameters:
                 raise ModelError(f"parameter {field.name} is not finite")
         if np.shape(self.source)[-1:] != (4,) or np.shape(self.sink)[-1:] != (5,):
             raise ModelError("the model needs four source weights and five sink weights")
+        check_covariance(self.core_covariance, self.sigma_core, "the core's")
 
     def to_dict(self):
         return to_dict(self)
@@ -138,7 +174,8 @@ class SecondOutput:
     b2: float                   # 1/K^2
     s: float                    # 1/V
     tc: tuple                   # TC groups of bits 0 to 3 in units, moved from vbp to vbc
-    sigma_loop: float = 0.0     # relative, the CTAT loop's devices, every unit on vbc alike
+    sigma_loop: float = 0.0     # relative, the CTAT loop's devices, every unit on vbc alike, at 27 C
+    loop_covariance: tuple = ()     # the loop's relative error at the fit temperatures; empty keeps its 27 C draw
 
     def __post_init__(self):
         for field in dataclasses.fields(self):
@@ -148,6 +185,7 @@ class SecondOutput:
             raise ModelError("the second output needs four TC group weights")
         if not np.all(np.asarray(self.ratio) > 0):
             raise ModelError(f"unit ratio {self.ratio} is not positive")
+        check_covariance(self.loop_covariance, self.sigma_loop, "the loop's")
 
     def to_dict(self):
         return to_dict(self)
@@ -172,7 +210,8 @@ def from_dict(kind, values):
     except (TypeError, ValueError) as error:
         raise ModelError(f"a parameter is not a number: {error}") from None
     for name, value in fields.items():
-        fields[name] = tuple(value.tolist()) if value.ndim else float(value)
+        fields[name] = tuple(map(tuple, value.tolist())) if value.ndim == 2 else (
+            tuple(value.tolist()) if value.ndim else float(value))
     return kind(**fields)
 
 
@@ -439,6 +478,7 @@ class Draws:
     copy_units: np.ndarray      # (count, 4), the sink reference's PMOS copy
     diode_units: np.ndarray     # (count, 4), the sink reference's NMOS diode
     sink_units: np.ndarray      # (count, 16)
+    core_ends: np.ndarray       # (count, 2), the core's error at -40 and 125 C
 
 
 def draw(parameters, count, seed):
@@ -447,14 +487,56 @@ def draw(parameters, count, seed):
 
 
 def draw_from(parameters, count, generator):
+    """The draws in a fixed order; the core's ends come last, so that every other draw keeps its seed's values."""
+    core = generator.standard_normal(count) * parameters.sigma_core
     return Draws(
-        core=generator.standard_normal(count) * parameters.sigma_core,
+        core=core,
         mirror=generator.standard_normal(count) * parameters.sigma_mirror,
         source_units=generator.standard_normal((count, SOURCE_TOTAL)) * parameters.sigma_source_unit,
         copy_units=generator.standard_normal((count, 4)) * parameters.sigma_source_unit,
         diode_units=generator.standard_normal((count, 4)) * parameters.sigma_sink_unit,
         sink_units=generator.standard_normal((count, SINK_TOTAL)) * parameters.sigma_sink_unit,
+        core_ends=end_draws(parameters.sigma_core, parameters.core_covariance, core,
+                            generator.standard_normal((count, len(END_INDICES)))),
     )
+
+
+def end_draws(sigma, covariance, at_reference, normals):
+    """A draw's relative error at the cold and hot fit temperatures, from its error at 27 C.
+
+    Without a covariance the draw keeps its 27 C value. With one, the ends take their regression on the 27 C
+    error, and the rest of their covariance comes from normals of their own, one column an end.
+    """
+    at_reference = np.asarray(at_reference, dtype=float)
+    if np.size(covariance) == 0:
+        return np.repeat(at_reference[:, np.newaxis], len(END_INDICES), axis=-1)
+    covariance = np.asarray(covariance, dtype=float)
+    across = covariance[END_INDICES, REFERENCE_INDEX]
+    ends = covariance[np.ix_(END_INDICES, END_INDICES)]
+    if sigma > 0:
+        slope = across / sigma ** 2
+        ends = ends - np.outer(across, across) / sigma ** 2
+    else:
+        slope = np.zeros(len(END_INDICES))
+    values, vectors = np.linalg.eigh(ends)
+    factor = vectors * np.sqrt(np.clip(values, 0, None))
+    return at_reference[:, np.newaxis] * slope + np.asarray(normals, dtype=float) @ factor.T
+
+
+def reshaped(linear, square, ends):
+    """Linear and square terms, one of each a sample, of a drift 1 + linear dT + square dT^2 that is
+    multiplied by ends[:, 0] at the cold and by ends[:, 1] at the hot fit temperature, and kept at 27 C.
+
+    A sample's drift is then the quadratic through its own three fit temperatures, as the fit makes the
+    nominal one.
+    """
+    cold, hot = np.asarray(FIT_TEMPERATURES)[END_INDICES] - REFERENCE_TEMPERATURE
+    ends = np.asarray(ends, dtype=float)
+    moved_cold = (1 + linear * cold + square * cold ** 2) * ends[:, 0] - 1
+    moved_hot = (1 + linear * hot + square * hot ** 2) * ends[:, 1] - 1
+    determinant = cold * hot ** 2 - hot * cold ** 2
+    return ((moved_cold * hot ** 2 - moved_hot * cold ** 2) / determinant,
+            (moved_hot * cold - moved_cold * hot) / determinant)
 
 
 def bit_means(units, sizes):
@@ -475,7 +557,8 @@ def sampled(parameters, draws):
     source = np.asarray(parameters.source) * (1 + bit_means(draws.source_units, SOURCE_UNITS)) / mirror
     sink = (np.asarray(parameters.sink) * (1 + bit_means(draws.sink_units, SINK_UNITS))
             * reference[:, np.newaxis] / mirror)
-    return dataclasses.replace(parameters, i0=parameters.i0 * (1 + draws.core) * (1 + draws.mirror),
+    a1, a2 = reshaped(parameters.a1, parameters.a2, (1 + draws.core_ends) / (1 + draws.core[:, np.newaxis]))
+    return dataclasses.replace(parameters, i0=parameters.i0 * (1 + draws.core) * (1 + draws.mirror), a1=a1, a2=a2,
                                source=source, sink=sink)
 
 
@@ -483,7 +566,8 @@ def sampled(parameters, draws):
 class SecondDraws:
     arrays: Draws               # the second output's mirror and arrays, the core shared with output 1
     main_units: np.ndarray      # (count, 64), the 49 units on vbp, then the TC groups in bit order
-    loop: np.ndarray            # (count,), the CTAT loop
+    loop: np.ndarray            # (count,), the CTAT loop at 27 C
+    loop_ends: np.ndarray       # (count, 2), the CTAT loop at -40 and 125 C
 
 
 def draw_both(parameters, second, count, seed):
@@ -498,22 +582,28 @@ def draw_both(parameters, second, count, seed):
     own = draw_from(dataclasses.replace(parameters, sigma_mirror=rest), count, generator)
     main_units = generator.standard_normal((count, UNITS)) * parameters.sigma_source_unit
     mirror = (1 + own.mirror) * (1 + main_units.mean(axis=-1)) - 1
-    arrays = dataclasses.replace(own, core=first.core, mirror=mirror)
+    arrays = dataclasses.replace(own, core=first.core, core_ends=first.core_ends, mirror=mirror)
     loop = generator.standard_normal(count) * second.sigma_loop
-    return first, SecondDraws(arrays=arrays, main_units=main_units, loop=loop)
+    loop_ends = end_draws(second.sigma_loop, second.loop_covariance, loop,
+                          generator.standard_normal((count, len(END_INDICES))))
+    return first, SecondDraws(arrays=arrays, main_units=main_units, loop=loop, loop_ends=loop_ends)
 
 
 def sampled_second(parameters, second, draws):
     """The second output's parameters and terms with one row per sample.
 
     The core moves every unit on vbp but none on vbc, and the loop every unit on vbc, so the unit ratio
-    follows the loop over the core. Each TC group carries its own units' errors against the main device's.
+    follows the loop over the core, at each fit temperature. Each TC group carries its own units' errors
+    against the main device's.
     """
     own = sampled(parameters, draws.arrays)
     main = 1 + draws.main_units.mean(axis=-1)
     groups = 1 + bit_means(draws.main_units[:, VBP_UNITS:], TC_UNITS)
-    ratio = second.ratio * (1 + draws.loop) / (1 + draws.arrays.core)
-    return own, dataclasses.replace(second, ratio=ratio, tc=np.asarray(second.tc) * groups / main[:, np.newaxis])
+    at_reference = (1 + draws.loop) / (1 + draws.arrays.core)
+    at_ends = (1 + draws.loop_ends) / (1 + draws.arrays.core_ends)
+    b1, b2 = reshaped(second.b1, second.b2, at_ends / at_reference[:, np.newaxis])
+    return own, dataclasses.replace(second, ratio=second.ratio * at_reference, b1=b1, b2=b2,
+                                    tc=np.asarray(second.tc) * groups / main[:, np.newaxis])
 
 
 # TRIM YIELD
@@ -680,6 +770,32 @@ class TcYield:
     def worst_level(self):
         sample = worst_index(self.level)
         return sample, float(self.level[sample])
+
+    def slope_ppm(self, value):
+        """Each sample's chord from 27 to 125 C at TC code value and its magnitude code, in ppm/K."""
+        return 1e6 * chord(self.trim.readings[COLD, value], self.trim.readings[HOT, value])
+
+    def figures(self):
+        """Each sample's figures by the names that tc_trim prints, drift and total at their worst point."""
+        return {"tc_slope_c0_ppm": self.slope_ppm(0), "tc_slope_c15_ppm": self.slope_ppm(TC_HIGHEST),
+                "tc_level_pct": self.level, "tc_drift_pct": worst_each(self.drift),
+                "tc_total_pct": worst_each(self.total)}
+
+    def share_pct(self, names):
+        """Share in % of the samples whose every named figure meets its target."""
+        figures = self.figures()
+        inside = np.ones(len(self.level), dtype=bool)
+        for name in names:
+            if not np.all(np.isfinite(figures[name])):
+                raise ModelError(f"{name} is not finite for every sample")
+            inside &= within(name, figures[name])
+        return 100 * float(np.mean(inside))
+
+
+def worst_each(rows):
+    """The signed value farthest from zero of each row."""
+    rows = np.asarray(rows, dtype=float)
+    return rows[np.arange(len(rows)), np.argmax(np.abs(rows), axis=-1)]
 
 
 def tc_yield(parameters, second, points=RANGE_POINTS):

@@ -13,7 +13,7 @@ from .tc_trim import COLD, HOT
 from .tree import loads
 from .trim import TC_HIGHEST, Bench, closest_code, setting
 
-FIT_TEMPERATURES = (-40, 27, 125)
+FIT_TEMPERATURES = model.FIT_TEMPERATURES
 FIT_SUPPLIES = (1.08, 1.2, 1.32)
 RANGE_CORNERS = ((-40, 1.08), (-40, 1.32), (125, 1.08), (125, 1.32))
 SOURCE_PINS = ("sp0", "sp1", "sp2", "sp3")
@@ -26,6 +26,9 @@ TC_PINS = ("tc0", "tc1", "tc2", "tc3")
 # so that a 10 um finger stays inside the models' size range
 STEPS = {"delvto": 1e-3, "factuo": 0.01, "w": -0.01, "l": -0.01}
 TERMS = ("delvto", "factuo", "w", "l")
+
+# the second output's figures that the sign-off judges on mismatch samples
+SAMPLED_ROWS = ("tc_slope_c0_ppm", "tc_slope_c15_ppm", "tc_drift_pct", "tc_total_pct")
 
 # current injected at x in the mirror block, about ten codes
 INJECTION = 1.5e-6
@@ -380,6 +383,39 @@ def group_sigmas(simulator, text, cell, prefix, measure):
     return result
 
 
+def group_spreads(simulator, text, cell, prefix, measure, settle):
+    """Every MOS group of a cell as (name, count, terms): the relative output error at each fit temperature (columns)
+    for one standard normal draw of each of the kit's four terms (rows), from perturbations at that temperature.
+
+    settle(temperature) brings the deck to the temperature and holds its neighbours' nodes there; the deck is left
+    at 27 C.
+    """
+    groups, kinds = mos_groups(text, cell)
+    result = [(names[0], len(names), np.zeros((len(TERMS), len(FIT_TEMPERATURES))))
+              for names in groups]
+    for column, temperature in enumerate(FIT_TEMPERATURES):
+        settle(temperature)
+        for names, kind, (_, count, terms) in zip(groups, kinds, result):
+            devices = [device(f"{prefix}.{name}", kind) for name in names]
+            width, length, multiplier = simulator.size(devices[0])
+            rule = model.NMOS if kind.endswith("nmos") else model.PMOS
+            terms[:, column] = model.group_terms(simulator.sensitivity(devices, measure),
+                                                 rule.sigmas(width, length, multiplier), count)
+    settle(27)
+    return result
+
+
+def spreads_covariance(spreads):
+    """Covariance over the fit temperatures of the relative error that every group of group_spreads adds up to,
+    each group's terms (one row a term, one column a fit temperature) drawn once for all temperatures."""
+    return model.spread_covariance([terms for _, _, terms in spreads])
+
+
+def spread_sigmas(spreads):
+    """(name, count, sigma at 27 C) of each group, as group_sigmas gives them."""
+    return [(name, count, float(np.linalg.norm(terms[:, model.REFERENCE_INDEX]))) for name, count, terms in spreads]
+
+
 def mirror_runs(simulator, nodes):
     """The main device's current, x and vcp at each fit temperature, and the share of a step at x that
     reaches the output."""
@@ -529,9 +565,7 @@ def ctat_runs(simulator, nodes, vbp_over_supply):
     simulator.load("ctat", CTAT.format())
 
     def ratio(drain, vbp):
-        simulator.hold("vbp", vbp)
-        simulator.hold("vdrain_p", drain)
-        simulator.hold("vdrain_c", drain)
+        ctat_settle(simulator, None, drain, vbp)
         vbp_unit, vbc_unit, vbc = simulator.op("vdrain_p#branch", "vdrain_c#branch", "vbc")
         return vbc_unit / vbp_unit, vbc
 
@@ -549,6 +583,15 @@ def ctat_runs(simulator, nodes, vbp_over_supply):
     simulator.set_supply(1.2)
     ratio(nodes[27]["x"], nodes[27]["vbp"])
     return at_temperature, over_supply
+
+
+def ctat_settle(simulator, temperature, drain, vbp):
+    """The CTAT deck at a temperature, where given, with vbp and both probe drains held."""
+    if temperature is not None:
+        simulator.set_temperature(temperature)
+    simulator.hold("vbp", vbp)
+    simulator.hold("vdrain_p", drain)
+    simulator.hold("vdrain_c", drain)
 
 
 def sink_position(nodes):
@@ -670,9 +713,9 @@ def fit(simulator, text):
     # REFERENCE BLOCK
     nodes, over_supply, vbp_over_supply = reference_runs(simulator)
     simulator.load("core", CORE.format(drivers=drivers(SOURCE_PINS + SINK_PINS, "low")))
-    simulator.set_temperature(27)
     simulator.set_supply(1.2)
-    core = group_sigmas(simulator, text, "tektrim_core", "xcore", output)
+    core_spreads = group_spreads(simulator, text, "tektrim_core", "xcore", output, simulator.set_temperature)
+    core = spread_sigmas(core_spreads)
 
     # MIRROR BLOCK
     main_current, transfer = mirror_runs(simulator, nodes)
@@ -692,7 +735,10 @@ def fit(simulator, text):
 
     # CTAT LOOP AND TC GROUPS
     ratios, ratio_over_supply = ctat_runs(simulator, nodes, vbp_over_supply)
-    loop = group_sigmas(simulator, text, "tektrim_ctat", "xctat", lambda: simulator.op("vdrain_c#branch")[0])
+    loop_spreads = group_spreads(simulator, text, "tektrim_ctat", "xctat",
+                                 lambda: simulator.op("vdrain_c#branch")[0], lambda temperature: ctat_settle(
+                                     simulator, temperature, nodes[temperature]["x"], nodes[temperature]["vbp"]))
+    loop = spread_sigmas(loop_spreads)
     tc_deck = TC.format(drivers=drivers(TC_PINS) + "\n" + drivers(SECOND_PINS, "low"))
     tc_on, tc_off = array_runs(simulator, "tc", tc_deck, TC_PINS, (("vbp", "vbp"), ("vbn", "vbn"), ("vbc", "vbc")),
                                nodes, 1, "vamm#branch")
@@ -723,23 +769,28 @@ def fit(simulator, text):
     # its arrays are output 1's blocks on the same vbp, vcp and x, so they keep output 1's fit
     ratio, b1, b2, s_c = model.fit_unit_ratio(FIT_TEMPERATURES, ratios, FIT_SUPPLIES, ratio_over_supply)
     tc_steps = model.tc_steps(tc_off, tc_on, mains)
+    loop_covariance = spreads_covariance(loop_spreads)
     second = model.SecondOutput(ratio=ratio, b1=b1, b2=b2, s=s_c, tc=model.fit_tc_weights(ratios, tc_steps),
-                                sigma_loop=float(np.sqrt(sum(sigma ** 2 for _, _, sigma in loop))))
+                                sigma_loop=math.sqrt(loop_covariance[model.REFERENCE_INDEX][model.REFERENCE_INDEX]),
+                                loop_covariance=loop_covariance)
 
     # MISMATCH
     def unit_sigma(segments):
         return float(np.sqrt(sum(model.instance_sigma(sensitivity, sigmas) ** 2
                                  for _, sensitivity, sigmas in segments)))
 
+    core_covariance = spreads_covariance(core_spreads)
     parameters = model.Parameters(
         i0=i0, a1=a1, a2=a2, s=s, source=source, sink=sink, source_tc=source_tc, sink_tc=sink_tc,
         source_leak=source_leak, source_leak_rate=source_rate, sink_leak=sink_leak, sink_leak_rate=sink_rate,
         transfer=transfer, sink_compression=sink_compression,
-        sigma_core=float(np.sqrt(sum(sigma ** 2 for _, _, sigma in core))),
+        sigma_core=math.sqrt(core_covariance[model.REFERENCE_INDEX][model.REFERENCE_INDEX]),
         sigma_mirror=float(np.sqrt(sum(sigma ** 2 for _, _, sigma in mirror))),
-        sigma_source_unit=unit_sigma(source_units), sigma_sink_unit=unit_sigma(sink_units))
+        sigma_source_unit=unit_sigma(source_units), sigma_sink_unit=unit_sigma(sink_units),
+        core_covariance=core_covariance)
     return parameters, second, {"groups": core + mirror, "loop": loop, "source_units": source_units,
-                                "sink_units": sink_units, "ratios": ratios, "tc_steps": tc_steps}
+                                "sink_units": sink_units, "ratios": ratios, "tc_steps": tc_steps,
+                                "core_spreads": core_spreads, "loop_spreads": loop_spreads}
 
 
 # REPORT
@@ -811,6 +862,7 @@ def report_parameters(parameters, details):
     for name, count, sigma in details["groups"]:
         print(f"  group of {name} ({count} instances): {100 * sigma:.4f} % of Ibase")
     print(f"sigma_core_pct = {100 * p.sigma_core:.4f}")
+    report_spread("core", "Ibase", details["core_spreads"], p.core_covariance)
     print(f"sigma_mirror_pct = {100 * p.sigma_mirror:.4f}")
     print(f"sigma_ibase_pct = {100 * np.hypot(p.sigma_core, p.sigma_mirror):.4f}")
     print(f"sigma_source_unit_pct = {100 * p.sigma_source_unit:.4f}")
@@ -833,6 +885,30 @@ def report_second(parameters, second, details):
     for name, count, sigma in details["loop"]:
         print(f"  group of {name} ({count} instances): {100 * sigma:.4f} % of a unit on vbc")
     print(f"sigma_loop_pct = {100 * second.sigma_loop:.4f}")
+    report_spread("loop", "a unit on vbc", details["loop_spreads"], second.loop_covariance)
+
+
+def chord_sigma_ppm(covariance):
+    """Sigma of a relative error's chord from 27 to 125 C, in ppm/K."""
+    covariance = np.asarray(covariance, dtype=float)
+    cold, hot = FIT_TEMPERATURES.index(COLD), FIT_TEMPERATURES.index(HOT)
+    variance = covariance[hot, hot] + covariance[cold, cold] - 2 * covariance[hot, cold]
+    return 1e6 * math.sqrt(max(variance, 0.0)) / (HOT - COLD)
+
+
+def report_spread(name, of, spreads, covariance):
+    print(f"  {name} mismatch over temperature, perturbations at each fit temperature:")
+    for group, count, terms in spreads:
+        sigmas = np.linalg.norm(terms, axis=0)
+        print(f"  group of {group} ({count} instances): "
+              + ", ".join(f"{100 * sigma:.4f} %" for sigma in sigmas)
+              + f" of {of} at {', '.join(map(str, FIT_TEMPERATURES))} C, chord "
+              + f"{chord_sigma_ppm(model.spread_covariance(terms)):.2f} ppm/K")
+    for temperature, sigma in zip(FIT_TEMPERATURES, np.sqrt(np.diag(covariance))):
+        if temperature != model.REFERENCE_TEMPERATURE:
+            print(f"sigma_{name}_{'cold' if temperature < model.REFERENCE_TEMPERATURE else 'hot'}_pct = "
+                  f"{100 * sigma:.4f}")
+    print(f"{name}_chord_sigma_ppm = {chord_sigma_ppm(covariance):.3f}")
 
 
 def report_noise(spot, total, resistor_share):
@@ -883,6 +959,14 @@ def report_tc_yield(result, seed):
           f"procedure of tc_trim:")
     print(f"tc_yield_drift_pct = {result.drift_yield_pct():.2f}")
     print(f"tc_yield_total_pct = {result.total_yield_pct():.2f}")
+    print(f"tc_yield_c0_pct = {result.share_pct(['tc_slope_c0_ppm']):.2f}")
+    print(f"tc_yield_c15_pct = {result.share_pct(['tc_slope_c15_ppm']):.2f}")
+    print(f"tc_yield_level_pct = {result.share_pct(['tc_level_pct']):.2f}")
+    print(f"tc_yield_sampled_rows_pct = {result.share_pct(SAMPLED_ROWS):.2f}")
+    print(f"tc_yield_all_pct = {result.share_pct(model.TC_TARGETS):.2f}")
+    figures = result.figures()
+    print(f"tc_least_c0_ppm = {figures['tc_slope_c0_ppm'].min():.2f}")
+    print(f"tc_greatest_c15_ppm = {figures['tc_slope_c15_ppm'].max():.2f}")
     for name, (sample, value) in (("tc_worst_drift_pct", result.worst_drift()),
                                   ("tc_worst_total_pct", result.worst_total()),
                                   ("tc_worst_level_pct", result.worst_level())):

@@ -4,13 +4,22 @@ from . import code
 from .figures import TARGET, worst
 from .spice import SpiceError
 from .trim import TC_HIGHEST, Bench, closest_code, error_pct
-from .trim_range import SUPPLIES, TEMPERATURES
+from .trim_range import SUPPLIES
 
 # PRODUCTION CONSTANTS
 # Readings come only from the two insertions, 27 C and 125 C. The drift of the second output is smallest over
 # -40 to 125 C when its 125 C reading stands above its 27 C one by the curvature term, 0.45 % at typical.
 COLD, HOT = 27, 125
 CURVATURE_RISE = 0.45e-2
+
+# VERIFICATION POINTS
+# The output rises with the supply at every temperature, so its extremes over 1.08 to 1.32 V lie at the supply's
+# ends, and 1.2 V is read at 27 C alone as the reference. Over temperature the drift is a shallow bowl with its
+# bottom near 0 to 20 C and its largest values at the ends; seven points no more than 35 K apart miss its bottom by
+# about 0.03 % at most (curvature near 9e-5 %/K^2 at typical). Fewer points let CI take mismatch samples.
+VERIFY_TEMPERATURES = (-40, -20, 0, 27, 55, 90, 125)
+VERIFY_SUPPLIES = (SUPPLIES[0], SUPPLIES[-1])
+VERIFY_POINTS = tuple((supply, temperature) for temperature in VERIFY_TEMPERATURES for supply in VERIFY_SUPPLIES)
 
 
 def chord(cold, hot):
@@ -74,9 +83,10 @@ def main():
 
     # THE TRIMMED PART OVER THE RANGE
     currents = {}
-    for temperature in TEMPERATURES:
+    for temperature in VERIFY_TEMPERATURES:
         bench.set_temperature(temperature)
-        for supply in SUPPLIES:
+        for supply in [supply for supply in SUPPLIES if (supply, temperature) in VERIFY_POINTS
+                       or (supply, temperature) == (1.2, COLD)]:
             bench.set_supply(supply)
             currents[supply, temperature] = bench.currents()[1]
     bench.close()

@@ -34,8 +34,9 @@ def figures(log):
 
 
 def within(name, value):
+    """Whether a value, or each of an array of values, meets the figure's target."""
     low, high = TARGETS[name]
-    return (low is None or value >= low) and (high is None or value <= high)
+    return (True if low is None else value >= low) & (True if high is None else value <= high)
 
 
 def samples(folder, corner):

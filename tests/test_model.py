@@ -7,7 +7,8 @@ import pytest
 
 from tektrimref import model
 from tektrimref.model import ModelError, Parameters, SecondOutput
-from tektrimref.model_bench import check_resistor_noise, density_at, instances, mos_groups, sink_position
+from tektrimref.model_bench import (check_resistor_noise, density_at, instances, mos_groups, sink_position,
+                                   spread_sigmas, spreads_covariance)
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
 
@@ -400,6 +401,120 @@ def test_mismatch_needs_four_finite_terms():
         model.instance_sigma([math.nan, 0, 0, 0], [1e-3, 0, 0, 0])
 
 
+# MISMATCH OVER TEMPERATURE
+# a core whose error falls as 1/T: 1.29, 1 and 0.75 of its 27 C value at -40, 27 and 125 C, plus a term of
+# its own at the ends
+
+CORE_TERMS = np.array([[0.0142, 0.011, 0.0083], [0.001, 0.0, 0.0015]])
+
+
+def covariance(terms):
+    return model.spread_covariance(terms)
+
+
+def test_group_terms_add_up_to_the_group_sigma():
+    sensitivity, sigmas = [-10.0, 1.0, 1.25e6, -1 / 6e-6], [1e-3, 0.005, 4e-9, 2e-9]
+    terms = model.group_terms(sensitivity, sigmas, 4)
+    assert np.linalg.norm(terms) == pytest.approx(model.group_sigma(sensitivity, sigmas, 4), rel=1e-12)
+    assert terms[0] == pytest.approx(-10.0 * 1e-3 / 2, rel=1e-12)
+
+
+def test_covariance_of_independent_terms():
+    result = np.array(covariance(CORE_TERMS))
+    assert result == pytest.approx(CORE_TERMS.T @ CORE_TERMS, rel=1e-12)
+    assert result[1, 1] == pytest.approx(0.011 ** 2, rel=1e-12)
+    assert covariance([[0.01, 0.01, 0.01]]) == pytest.approx(np.full((3, 3), 1e-4), rel=1e-12)
+
+
+def test_groups_add_up_over_temperature_each_drawn_once():
+    # two groups of four terms (rows) at the three fit temperatures (columns), as group_spreads gives them
+    first = np.array([[0.01, 0.008, 0.006], [0.001, 0.001, 0.001], [0.0, 0.0, 0.0], [0.0, 0.0, 0.002]])
+    second = np.array([[0.002, 0.003, 0.005], [0.0, 0.0, 0.0], [0.0005, 0.0, -0.0005], [0.0, 0.0, 0.0]])
+    spreads = [("xm1", 1, first), ("xpa_0", 8, second)]
+    result = np.array(spreads_covariance(spreads))
+    assert result == pytest.approx(first.T @ first + second.T @ second, rel=1e-12)
+    # a group whose terms fall in step over temperature spreads a chord of their difference alone
+    assert result[0, 2] == pytest.approx(0.01 * 0.006 + 0.001 * 0.001 + 0.002 * 0.005 - 0.0005 * 0.0005, rel=1e-12)
+    assert [sigma for _, _, sigma in spread_sigmas(spreads)] == pytest.approx(
+        [np.linalg.norm(first[:, 1]), np.linalg.norm(second[:, 1])], rel=1e-12)
+
+
+def test_without_covariance_a_draw_keeps_its_27_c_value():
+    ends = model.end_draws(0.01, (), np.array([0.01, -0.02]), np.ones((2, 2)))
+    assert ends == pytest.approx(np.array([[0.01, 0.01], [-0.02, -0.02]]), rel=1e-12)
+
+
+def test_draws_over_temperature_follow_their_covariance():
+    generator = np.random.default_rng(7)
+    at_27 = generator.standard_normal(40000) * 0.011
+    ends = model.end_draws(0.011, covariance(CORE_TERMS), at_27, generator.standard_normal((40000, 2)))
+    drawn = np.cov(np.column_stack([ends[:, 0], at_27, ends[:, 1]]), rowvar=False)
+    assert drawn == pytest.approx(np.array(covariance(CORE_TERMS)), rel=0.03)
+
+
+def test_fully_correlated_ends_are_the_27_c_draw_scaled():
+    ends = model.end_draws(0.01, covariance([[0.012, 0.01, 0.008]]), np.array([0.01, -0.005]), np.ones((2, 2)))
+    assert ends == pytest.approx(np.array([[0.012, 0.008], [-0.006, -0.004]]), abs=1e-9)
+
+
+def test_a_covariance_must_match_its_sigma_and_be_symmetric():
+    with pytest.raises(ModelError, match="27 C"):
+        ideal(sigma_core=0.01, core_covariance=covariance(CORE_TERMS))
+    uneven = np.array(covariance(CORE_TERMS))
+    uneven[0, 2] *= 1.1
+    with pytest.raises(ModelError, match="symmetric"):
+        ideal(sigma_core=0.011, core_covariance=tuple(map(tuple, uneven)))
+    with pytest.raises(ModelError):
+        ctat(sigma_loop=0.02, loop_covariance=((4e-4, 4e-4), (4e-4, 4e-4)))
+
+
+def test_reshaped_drift_meets_the_three_points():
+    linear, square = model.reshaped(200e-6, 0.7e-6, np.array([[1.0, 1.0], [1.01, 0.99]]))
+    assert linear[0] == pytest.approx(200e-6, rel=1e-9) and square[0] == pytest.approx(0.7e-6, rel=1e-9)
+    for dt, factor in ((-67, 1.01), (98, 0.99)):
+        nominal = 1 + 200e-6 * dt + 0.7e-6 * dt ** 2
+        assert 1 + linear[1] * dt + square[1] * dt ** 2 == pytest.approx(nominal * factor, rel=1e-12)
+
+
+def test_core_draws_over_temperature_move_ibase_at_each_fit_temperature():
+    parameters = ideal(i0=10e-6, a1=160e-6, a2=0.7e-6, sigma_core=0.011, core_covariance=covariance(CORE_TERMS))
+    draws = model.draw(parameters, 5, 3)
+    samples = model.sampled(parameters, draws)
+    errors = {-40: draws.core_ends[:, 0], 27: draws.core, 125: draws.core_ends[:, 1]}
+    for temperature, error in errors.items():
+        assert model.ibase(samples, temperature) == pytest.approx(model.ibase(parameters, temperature) * (1 + error),
+                                                                  rel=1e-12)
+
+
+def test_core_draw_without_covariance_keeps_the_drift():
+    parameters = ideal(i0=10e-6, a1=160e-6, a2=0.7e-6, sigma_core=0.011)
+    samples = model.sampled(parameters, model.draw(parameters, 5, 3))
+    assert samples.a1 == pytest.approx(np.full(5, 160e-6), rel=1e-9)
+    assert samples.a2 == pytest.approx(np.full(5, 0.7e-6), rel=1e-9)
+
+
+def test_core_draws_over_temperature_spread_the_chord():
+    parameters = ideal(i0=10e-6, sigma_core=0.011, core_covariance=covariance(CORE_TERMS))
+    samples = model.sampled(parameters, model.draw(parameters, 20000, 3))
+    chords = (model.ibase(samples, 125) / model.ibase(samples, 27) - 1) / 98
+    expected = math.hypot(0.011 - 0.0083, 0.0015) / 98
+    assert np.std(chords) == pytest.approx(expected, rel=0.05)
+
+
+def test_loop_draws_over_temperature_move_the_ratio_against_the_core():
+    parameters = ideal(sigma_core=0.011, core_covariance=covariance(CORE_TERMS))
+    loop_terms = [[0.0125, 0.0156, 0.0205], [0.002, 0.0, 0.003]]
+    second = ctat(ratio=1.01, b2=1e-6, sigma_loop=0.0156, loop_covariance=covariance(loop_terms))
+    first, draws = model.draw_both(parameters, second, 5, 3)
+    assert np.array_equal(draws.arrays.core_ends, first.core_ends)
+    _, sampled = model.sampled_second(parameters, second, draws)
+    loop = {-40: draws.loop_ends[:, 0], 27: draws.loop, 125: draws.loop_ends[:, 1]}
+    core = {-40: first.core_ends[:, 0], 27: first.core, 125: first.core_ends[:, 1]}
+    for temperature in model.FIT_TEMPERATURES:
+        assert model.unit_ratio(sampled, temperature) == pytest.approx(
+            model.unit_ratio(second, temperature) * (1 + loop[temperature]) / (1 + core[temperature]), rel=1e-12)
+
+
 # PARAMETER FILES
 
 def test_parameters_load_from_the_bench_file():
@@ -643,6 +758,26 @@ def test_share_of_garbled_errors_fails():
         tc_result([[0.1, math.nan]]).drift_yield_pct()
 
 
+def test_tc_figures_of_each_sample_by_the_bench_names():
+    own, second = both_samples(ideal(i0=10e-6, a1=200e-6), CTAT)
+    result = model.tc_yield(own, second)
+    figures = result.figures()
+    assert figures["tc_slope_c0_ppm"] == pytest.approx(np.full(4, 200.0), rel=1e-9)
+    assert figures["tc_slope_c15_ppm"] == pytest.approx(np.full(4, -397.5), abs=0.1)
+    assert figures["tc_drift_pct"] == pytest.approx(np.full(4, 0.3987), abs=1e-4)
+    assert set(figures) == set(model.TC_TARGETS)
+    assert result.share_pct(model.TC_TARGETS) == 100.0
+
+
+def test_tc_shares_count_a_sample_only_when_every_named_figure_meets_its_target():
+    # a unit on vbc 30 % weak at 27 C: the level moves by 15 x 0.3 / 64 = -7 % and the chord at 15 is short
+    own, second = both_samples(ideal(i0=10e-6, a1=200e-6), ctat(ratio=0.7))
+    result = model.tc_yield(own, second)
+    assert result.share_pct(["tc_level_pct"]) == 0.0
+    assert result.share_pct(["tc_slope_c0_ppm", "tc_drift_pct"]) == 100.0
+    assert result.share_pct(["tc_slope_c0_ppm", "tc_level_pct"]) == 0.0
+
+
 # WORST SAMPLE
 
 @pytest.mark.parametrize("errors, sample, value", [
@@ -691,8 +826,9 @@ def test_netlist_lists_the_core_resistors():
 def test_ctat_groups_leave_out_the_bypass_and_the_start_up():
     text = (CASES / "ctat.spice").read_text()
     groups, kinds = mos_groups(text, "tektrim_ctat")
-    assert groups == [["xpa_0", "xpa_1"], ["xpb_0", "xpb_1"], ["xm1"], ["xm2"]]
-    assert kinds == ["sg13_lv_pmos", "sg13_lv_pmos", "sg13_lv_nmos", "sg13_lv_nmos"]
+    # each device of m1's two stacks sits between nets of its own, so each draws and is perturbed alone
+    assert groups == [["xpa_0", "xpa_1"], ["xpb_0", "xpb_1"], ["xm1_0"], ["xm1_1"], ["xm1_2"], ["xm1_3"], ["xm2"]]
+    assert kinds == ["sg13_lv_pmos"] * 2 + ["sg13_lv_nmos"] * 5
 
 
 def test_sink_segments_by_position():

@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from tektrimref import tc_yield
@@ -33,6 +34,12 @@ def test_worst_of_each_figure_in_both_orders(order):
     assert result["tc_slope_c0_ppm"] == (50, 90.0)
     assert result["tc_slope_c15_ppm"] == (50, -250.0)
     assert result["all"] == 0
+
+
+def test_targets_judge_each_value_of_an_array():
+    assert list(tc_yield.within("tc_drift_pct", np.array([1.19, -1.21, 0.0]))) == [True, False, True]
+    assert list(tc_yield.within("tc_slope_c15_ppm", np.array([-301.0, -299.0]))) == [True, False]
+    assert tc_yield.within("tc_slope_c0_ppm", 100.0)
 
 
 def test_samples_of_a_corner_in_order(tmp_path):
