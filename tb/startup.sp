@@ -8,7 +8,8 @@
 .param tchange=1
 .param code_start=0
 .param code_end=0
-.param word2=0
+.param word2_start=0
+.param word2_end=0
 .param tc_start=0
 .param tc_end=0
 
@@ -29,11 +30,11 @@ vb3 b3_in 0 pwl(0 {bit(code_start,3)*vstart} {tramp} {bit(code_start,3)*vdd} {tc
 vb2 b2_in 0 pwl(0 {bit(code_start,2)*vstart} {tramp} {bit(code_start,2)*vdd} {tchange} {bit(code_start,2)*vdd} {tchange+1n} {bit(code_end,2)*vdd})
 vb1 b1_in 0 pwl(0 {bit(code_start,1)*vstart} {tramp} {bit(code_start,1)*vdd} {tchange} {bit(code_start,1)*vdd} {tchange+1n} {bit(code_end,1)*vdd})
 vb0 b0_in 0 pwl(0 {bit(code_start,0)*vstart} {tramp} {bit(code_start,0)*vdd} {tchange} {bit(code_start,0)*vdd} {tchange+1n} {bit(code_end,0)*vdd})
-vt4 t4_in 0 pwl(0 {bit(word2,4)*vstart} {tramp} {bit(word2,4)*vdd})
-vt3 t3_in 0 pwl(0 {bit(word2,3)*vstart} {tramp} {bit(word2,3)*vdd})
-vt2 t2_in 0 pwl(0 {bit(word2,2)*vstart} {tramp} {bit(word2,2)*vdd})
-vt1 t1_in 0 pwl(0 {bit(word2,1)*vstart} {tramp} {bit(word2,1)*vdd})
-vt0 t0_in 0 pwl(0 {bit(word2,0)*vstart} {tramp} {bit(word2,0)*vdd})
+vt4 t4_in 0 pwl(0 {bit(word2_start,4)*vstart} {tramp} {bit(word2_start,4)*vdd} {tchange} {bit(word2_start,4)*vdd} {tchange+1n} {bit(word2_end,4)*vdd})
+vt3 t3_in 0 pwl(0 {bit(word2_start,3)*vstart} {tramp} {bit(word2_start,3)*vdd} {tchange} {bit(word2_start,3)*vdd} {tchange+1n} {bit(word2_end,3)*vdd})
+vt2 t2_in 0 pwl(0 {bit(word2_start,2)*vstart} {tramp} {bit(word2_start,2)*vdd} {tchange} {bit(word2_start,2)*vdd} {tchange+1n} {bit(word2_end,2)*vdd})
+vt1 t1_in 0 pwl(0 {bit(word2_start,1)*vstart} {tramp} {bit(word2_start,1)*vdd} {tchange} {bit(word2_start,1)*vdd} {tchange+1n} {bit(word2_end,1)*vdd})
+vt0 t0_in 0 pwl(0 {bit(word2_start,0)*vstart} {tramp} {bit(word2_start,0)*vdd} {tchange} {bit(word2_start,0)*vdd} {tchange+1n} {bit(word2_end,0)*vdd})
 vc3 c3_in 0 pwl(0 {bit(tc_start,3)*vstart} {tramp} {bit(tc_start,3)*vdd} {tchange} {bit(tc_start,3)*vdd} {tchange+1n} {bit(tc_end,3)*vdd})
 vc2 c2_in 0 pwl(0 {bit(tc_start,2)*vstart} {tramp} {bit(tc_start,2)*vdd} {tchange} {bit(tc_start,2)*vdd} {tchange+1n} {bit(tc_end,2)*vdd})
 vc1 c1_in 0 pwl(0 {bit(tc_start,1)*vstart} {tramp} {bit(tc_start,1)*vdd} {tchange} {bit(tc_start,1)*vdd} {tchange+1n} {bit(tc_end,1)*vdd})
@@ -63,7 +64,8 @@ let stop = ramp_seconds + 30u
 foreach code 0 31
   alterparam code_start = $code
   alterparam code_end = $code
-  alterparam word2 = $code
+  alterparam word2_start = $code
+  alterparam word2_end = $code
   alterparam tc_start = 0
   alterparam tc_end = 0
   alterparam tchange = 1
@@ -87,6 +89,31 @@ foreach code 0 31
   wrdata startup_tc_{$code}.dat i(vamm_tc) idd
 end
 
+* START-UP AT TC CODE 15
+* fifteen units of the second output on vbc, so that it needs the CTAT loop to start. Both words carry the
+* codes of the nominal part trimmed at slow (01000 and 00111), where start-up is slowest, and a positive word
+* puts the source units on vbp, which the cases above leave off. The windows follow the words' gains.
+alterparam code_start = 8
+alterparam code_end = 8
+alterparam word2_start = 7
+alterparam word2_end = 7
+alterparam tc_start = 15
+alterparam tc_end = 15
+alterparam tchange = 1
+alterparam vstart = $&vhigh
+reset
+op
+let idc = i(vamm)
+let idc_tc = i(vamm_tc)
+echo "startup_case c15 $&ramp_seconds $&idc 1.125"
+echo "tc_startup_case c15 $&ramp_seconds $&idc_tc 1.109"
+alterparam vstart = 0
+reset
+tran $&step $&stop 0 $&longest
+let idd = i(vsup)
+wrdata startup_c15.dat i(vamm) idd
+wrdata startup_tc_c15.dat i(vamm_tc) idd
+
 * CODE CHANGES
 * run after the short ramp only, since a code change starts from the supply already up and does not
 * depend on the ramp
@@ -97,7 +124,8 @@ if ramp_seconds < 1e-4
 * already up, and the ramp point is moved ahead of the change to keep the PWL times in order. A change
 * settles within about 2 us, so 10 us after it show the settled current.
 alterparam tramp = 0.5u
-alterparam word2 = 0
+alterparam word2_start = 0
+alterparam word2_end = 0
 foreach change 7 23
   let newcode = $change + 1
   alterparam code_start = $&newcode
@@ -116,23 +144,30 @@ foreach change 7 23
   wrdata code_{$change}.dat i(vamm) idd
 end
 
-* TC CODE CHANGE
-* 0000 to 1111 moves fifteen gates of the second output from vbp to vbc, a kick to both
-* self-biased loops, with both words at 00000
+* SECOND WORD AND TC CODE TOGETHER
+* 00111 to 01000 on t4..t0 moves every source unit of the second output, and TC code 0000 to 1111
+* moves fifteen of its main units from vbp to vbc, a kick to vbp and both self-biased loops. The
+* second output and output 1 at 00000 are watched in the same run.
 alterparam code_start = 0
 alterparam code_end = 0
+alterparam word2_start = 8
+alterparam word2_end = 8
 alterparam tc_start = 15
 alterparam tc_end = 15
 alterparam tchange = 1
 reset
 op
-let ifinal = i(vamm_tc)
-echo "tc_code_case 15 1e-6 $&ifinal"
+let ifinal = i(vamm)
+let ifinal_tc = i(vamm_tc)
+echo "kick_case 15 1e-6 $&ifinal"
+echo "tc_code_case 15 1e-6 $&ifinal_tc"
+alterparam word2_start = 7
 alterparam tc_start = 0
 alterparam tchange = 1u
 reset
 tran 10n 11u 0 50n
 let idd = i(vsup)
+wrdata kick_15.dat i(vamm) idd
 wrdata code_tc_15.dat i(vamm_tc) idd
 end
 echo "tektrim_end"

@@ -31,7 +31,8 @@ xbuf_en9 en9 en_on supply 0 sg13g2_buf_1
 xbuf_en10 en10 en_on supply 0 sg13g2_buf_1
 xbuf_en11 en11 en11_in supply 0 sg13g2_buf_1
 ven_on en_on 0 {vdd}
-ven11 en11_in 0 pwl(0 {vdd} {tdisable} {vdd} {tdisable+1n} 0 {tenable} 0 {tenable+1n} {vdd})
+* low for the operating point, which reads the disabled output's current with every line settled
+ven11 en11_in 0 dc 0 pwl(0 {vdd} {tdisable} {vdd} {tdisable+1n} 0 {tenable} 0 {tenable+1n} {vdd})
 
 * LOADS
 vload0 supply load0 0
@@ -76,6 +77,13 @@ vb0 b0_in 0 0
 .control
 set wr_singlescale
 set wr_vecnames
+
+* DISABLED OUTPUT
+op
+let off = i(vload11)
+echo "tree_off_case 11 $&off"
+
+* ENABLE EDGES
 save vload0#branch vload1#branch vload2#branch vload3#branch vload4#branch vload5#branch vload6#branch vload7#branch vload8#branch vload9#branch vload10#branch vload11#branch
 * the largest step is 20 ns: the edges are 1 ns and the tree settles in about a microsecond
 tran 10n $&stop_time 0 20n

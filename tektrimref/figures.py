@@ -105,7 +105,7 @@ def code_settle_us(time, current, change, final, tolerance=0.01):
 
 def edge_figures(time, currents, switched, edges, tolerance=0.001):
     """Peak move in % and settling in us of the outputs other than switched after each edge, each against its
-    value just before that edge, and the switched output's current just before the second edge.
+    value just before that edge.
 
     currents holds one column an output. Each edge is watched until the next one or the end of the trace.
     """
@@ -132,8 +132,7 @@ def edge_figures(time, currents, switched, edges, tolerance=0.001):
             trace = currents[window, column]
             peaks.append(100 * numpy.max(numpy.abs(trace - start)) / start)
             settles.append(1e6 * settle_time(time[window], trace, edge, start, tolerance))
-    off = currents[numpy.nonzero(time < edges[1])[0][-1], switched]
-    return max(peaks), max(settles), off
+    return max(peaks), max(settles)
 
 
 def finite(value, name="value"):

@@ -116,8 +116,9 @@ def tree_compliance(folder):
 
 def tree_enable(folder):
     """Peak move and settling of the other tree outputs when one is disabled and enabled again, and the disabled
-    output's current."""
-    cases = records(read_log(folder), "tree_enable_case", 3)
+    output's current from an operating point with it disabled."""
+    text = read_log(folder)
+    cases = records(text, "tree_enable_case", 3)
     if len(cases) != 1:
         raise ValueError(f"run.log holds {len(cases)} tree_enable_case records, not one")
     switched, disable, enable = cases[0]
@@ -126,81 +127,128 @@ def tree_enable(folder):
         raise ValueError(f"switched output {switched} is not an integer")
     edges = [finite(disable, "disable time"), finite(enable, "enable time")]
 
+    offs = records(text, "tree_off_case", 2)
+    if len(offs) != 1 or finite(offs[0][0], "disabled output") != switched:
+        raise ValueError(f"run.log holds {len(offs)} tree_off_case records, "
+                         f"not one for output {int(switched)}")
+    off = abs(finite(offs[0][1], "disabled output's current"))
+
     table = read_table(Path(folder) / "tree_enable.dat", TREE_OUTPUTS + 1)
     time = table[:, 0]
     if numpy.any(numpy.diff(time) < 0):
         raise ValueError("tree_enable.dat has time running backwards")
     try:
-        peak, settle, off = edge_figures(time, table[:, 1:], int(switched), edges)
+        peak, settle = edge_figures(time, table[:, 1:], int(switched), edges)
     except NotSettled as reason:
         print(f"an output never settled, reported as the observed span: {reason}")
-        peak, _, off = edge_figures(time, table[:, 1:], int(switched), edges, tolerance=numpy.inf)
+        peak, _ = edge_figures(time, table[:, 1:], int(switched), edges, tolerance=numpy.inf)
         settle = 1e6 * (time[-1] - edges[0])
     return [("enable_peak_pct", peak), ("enable_settle_us", settle), ("off_na", 1e9 * off)]
 
 
+def tree_startup(folder):
+    """Settling of every tree output to 1 % of its DC value after a supply ramp, in us from the ramp's end, and the
+    peak of any output over its DC value."""
+    cases = records(read_log(folder), "tree_startup_case", TREE_OUTPUTS + 1)
+    if len(cases) != 1:
+        raise ValueError(f"run.log holds {len(cases)} tree_startup_case records, not one")
+    ramp_end = finite(cases[0][0], "ramp end")
+    finals = [abs(finite(value, f"DC current of output {k}")) for k, value in enumerate(cases[0][1:])]
+
+    time, *currents = trace(Path(folder) / "tree_startup.dat", ramp_end, TREE_OUTPUTS + 1)
+    settle, peaks = [], []
+    for k, (current, final) in enumerate(zip(currents, finals)):
+        if final <= 0:
+            raise ValueError(f"output {k} carries no current at its operating point")
+        settle.append(unsettled(f"out{k}", time, ramp_end, settle_us, time, current, ramp_end, final, *WINDOW))
+        peaks.append(current.max() / final)
+    return [("settle_us", max(settle)), ("peak_ratio", max(peaks))]
+
+
 # START-UP AND CODE CHANGE
 
-def startup(folder, code_changes=True, second_output=True):
-    """Settling and peak supply current of every start-up case, and settling after every code change, for the
-    reference output and, where the deck drives it, the second output.
+CASES = {"startup_case": 4, "code_case": 3, "tc_startup_case": 4, "tc_code_case": 3, "kick_case": 3}
 
-    The start-up deck times code changes after ramps shorter than CODE_CHANGE_RAMP only. The bias deck runs
-    start-up cases of the reference output alone, and must then hold no other case.
-    """
-    text = read_log(folder)
-    cases = {keyword: records(text, keyword, fields) for keyword, fields in
-             (("startup_case", 4), ("code_case", 3), ("tc_startup_case", 4), ("tc_code_case", 3))}
-    ramps = {finite(case[1], f"ramp end of {case[0]}") for case in cases["startup_case"]}
-    if code_changes and ramps and min(ramps) >= CODE_CHANGE_RAMP:
-        code_changes = False
-    expected = {"startup_case": True, "code_case": code_changes, "tc_startup_case": second_output,
-                "tc_code_case": second_output and code_changes}
-    for keyword, wanted in expected.items():
-        if bool(cases[keyword]) != wanted:
+
+def case_records(text, expected):
+    """Records of every case keyword in the log, each present exactly when expected says so, with plain tags that
+    are not repeated."""
+    cases = {keyword: records(text, keyword, fields) for keyword, fields in CASES.items()}
+    for keyword in CASES:
+        if bool(cases[keyword]) != expected.get(keyword, False):
             counts = ", ".join(f"{len(found)} {name}" for name, found in cases.items())
             raise ValueError(f"run.log holds {counts} records")
         tags = [case[0] for case in cases[keyword]]
         for tag in tags:
             if not TAG.match(tag) or tags.count(tag) > 1:
                 raise ValueError(f"case tag {tag} is repeated or not a plain word")
+    return cases
+
+
+def start_settling(folder, cases, prefix, supply):
+    """Worst settling of start-up cases against their DC values, each inside its scaled window, with the peak
+    supply current of each case added to supply."""
+    settle = []
+    for tag, ramp_end, dc_value, scale in cases:
+        ramp_end = finite(ramp_end, f"ramp end of {tag}")
+        dc_value = abs(finite(dc_value, f"DC current of {tag}"))
+        scale = finite(scale, f"scale of {tag}")
+        time, current, idd = trace(Path(folder) / f"{prefix}_{tag}.dat", ramp_end, 3)
+        low, high = WINDOW[0] * scale, WINDOW[1] * scale
+        settle.append(unsettled(tag, time, ramp_end, settle_us, time, current, ramp_end, dc_value, low, high))
+        supply.append(1e6 * idd.max())
+    return worst(settle)
+
+
+def change_settling(folder, cases, prefix):
+    """Worst settling of code-change cases against their final DC values."""
+    settle = []
+    for tag, change, final in cases:
+        change = finite(change, f"change time of {tag}")
+        time, current = trace(Path(folder) / f"{prefix}_{tag}.dat", change, 2)[:2]
+        final = abs(finite(final, f"final current of {tag}"))
+        settle.append(unsettled(tag, time, change, code_settle_us, time, current, change, final))
+    return worst(settle)
+
+
+def startup(folder, code_changes=True, second_output=True):
+    """Settling and peak supply current of every start-up case, and settling after every code change, for the
+    reference output and, where the deck drives it, the second output.
+
+    The start-up deck times code changes after ramps shorter than CODE_CHANGE_RAMP only. The kick cases change
+    the second word and the TC code together while the reference output is watched. The bias deck runs start-up
+    cases of the reference output alone, and must then hold no other case.
+    """
+    text = read_log(folder)
+    ramps = {finite(case[1], f"ramp end of {case[0]}") for case in records(text, "startup_case", 4)}
+    if code_changes and ramps and min(ramps) >= CODE_CHANGE_RAMP:
+        code_changes = False
+    cases = case_records(text, {"startup_case": True, "code_case": code_changes, "tc_startup_case": second_output,
+                                "tc_code_case": second_output and code_changes,
+                                "kick_case": second_output and code_changes})
 
     supply = []
-
-    def settling(keyword, prefix):
-        settle = []
-        for tag, ramp_end, dc_value, scale in cases[keyword]:
-            ramp_end = finite(ramp_end, f"ramp end of {tag}")
-            dc_value = abs(finite(dc_value, f"DC current of {tag}"))
-            scale = finite(scale, f"scale of {tag}")
-            time, current, idd = trace(Path(folder) / f"{prefix}_{tag}.dat", ramp_end, 3)
-            low, high = WINDOW[0] * scale, WINDOW[1] * scale
-            settle.append(unsettled(tag, time, ramp_end, settle_us, time, current, ramp_end, dc_value, low, high))
-            supply.append(1e6 * idd.max())
-        return worst(settle)
-
-    def changing(keyword, prefix):
-        settle = []
-        for tag, change, final in cases[keyword]:
-            change = finite(change, f"change time of {tag}")
-            time, current = trace(Path(folder) / f"{prefix}_{tag}.dat", change, 2)[:2]
-            final = abs(finite(final, f"final current of {tag}"))
-            settle.append(unsettled(tag, time, change, code_settle_us, time, current, change, final))
-        return worst(settle)
-
-    figures = [("settle_us", settling("startup_case", "startup"))]
+    figures = [("settle_us", start_settling(folder, cases["startup_case"], "startup", supply))]
     if second_output:
-        figures.append(("tc_settle_us", settling("tc_startup_case", "startup_tc")))
+        figures.append(("tc_settle_us", start_settling(folder, cases["tc_startup_case"], "startup_tc", supply)))
     figures.append(("idd_max_ua", max(supply)))
     if code_changes:
-        figures.append(("code_settle_us", changing("code_case", "code")))
+        figures.append(("code_settle_us", change_settling(folder, cases["code_case"], "code")))
     if second_output and code_changes:
-        figures.append(("tc_code_settle_us", changing("tc_code_case", "code_tc")))
+        figures.append(("tc_code_settle_us", change_settling(folder, cases["tc_code_case"], "code_tc")))
+        figures.append(("tc_kick_us", change_settling(folder, cases["kick_case"], "kick")))
     return figures
 
 
 def bias(folder):
     return startup(folder, code_changes=False, second_output=False)
+
+
+def ctat_startup(folder):
+    """Settling of the second output after a supply ramp in the deck of the bias, the CTAT loop and the second
+    output alone."""
+    cases = case_records(read_log(folder), {"tc_startup_case": True})
+    return [("tc_settle_us", start_settling(folder, cases["tc_startup_case"], "startup_tc", []))]
 
 
 def unsettled(tag, time, start, measure, *arguments):
@@ -227,7 +275,8 @@ def trace(path, start, columns):
 
 
 POSTS = {"steps": steps, "tc_steps": tc_steps, "compliance": compliance, "startup": startup, "bias": bias,
-         "tree_compliance": tree_compliance, "tree_enable": tree_enable}
+         "ctat_startup": ctat_startup, "tree_compliance": tree_compliance, "tree_enable": tree_enable,
+         "tree_startup": tree_startup}
 
 
 def main(arguments):

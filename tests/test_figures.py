@@ -149,17 +149,16 @@ def edge_case():
 
 def test_edge_figures_of_a_clean_trace():
     time, currents = edge_case()
-    peak, settle, off = edge_figures(time, currents, 2, [1.5e-6, 4.5e-6])
+    peak, settle = edge_figures(time, currents, 2, [1.5e-6, 4.5e-6])
     assert peak == pytest.approx(2.0)
     assert settle == pytest.approx(0.5 + 0.95)
-    assert off == pytest.approx(1e-9)
 
 
 def test_edge_figures_ignore_the_switched_output():
     time, currents = edge_case()
     currents[:, 0] = 10e-6
     currents[5, 1] = 10e-6
-    assert edge_figures(time, currents, 2, [1.5e-6, 4.5e-6])[:2] == (0, 0)
+    assert edge_figures(time, currents, 2, [1.5e-6, 4.5e-6]) == (0, 0)
 
 
 def test_edge_figures_need_edges_inside_the_trace():

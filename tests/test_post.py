@@ -137,6 +137,7 @@ def test_startup_cases(tmp_path):
     assert figures["idd_max_ua"] == pytest.approx(43.0)
     assert figures["code_settle_us"] == pytest.approx(1.0670, abs=1e-4)
     assert figures["tc_code_settle_us"] == pytest.approx(3.5, abs=1e-4)
+    assert figures["tc_kick_us"] == pytest.approx(2.5, abs=1e-4)
 
 
 def test_startup_without_its_second_output_fails(tmp_path):
@@ -191,8 +192,8 @@ def test_trace_that_stops_before_the_ramp_ends_fails(tmp_path):
 def reference_starts_only(folder):
     log = folder / "run.log"
     log.write_text("".join(line for line in log.read_text().splitlines(keepends=True)
-                           if not line.startswith(("code_case", "tc_"))))
-    for name in ("code_up.dat", "code_tc_up.dat", "startup_tc_slow.dat", "startup_tc_fast.dat"):
+                           if not line.startswith(("code_case", "tc_", "kick_case"))))
+    for name in ("code_up.dat", "code_tc_up.dat", "kick_up.dat", "startup_tc_slow.dat", "startup_tc_fast.dat"):
         (folder / name).unlink()
     return folder
 
@@ -235,6 +236,76 @@ def test_startup_log_without_a_code_case_fails(tmp_path):
         post.startup(reference_starts_only(copy_case(tmp_path, "startup")))
 
 
+def test_startup_log_without_a_kick_case_fails(tmp_path):
+    folder = copy_case(tmp_path, "startup")
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace("kick_case up 5e-6 1.0e-05\n", ""))
+    with pytest.raises(ValueError, match="0 kick_case"):
+        post.startup(folder)
+
+
+def test_kick_without_its_trace_fails(tmp_path):
+    folder = copy_case(tmp_path, "startup")
+    (folder / "kick_up.dat").unlink()
+    with pytest.raises(OSError):
+        post.startup(folder)
+
+
+def test_kick_that_never_settles_gives_the_observed_span(tmp_path):
+    folder = copy_case(tmp_path, "startup")
+    data = folder / "kick_up.dat"
+    data.write_text(data.read_text().replace(" 2.00000000e-05  1.00000000e-05", " 2.00000000e-05  9.50000000e-06"))
+    assert dict(post.startup(folder))["tc_kick_us"] == pytest.approx(15.0)
+
+
+def test_startup_at_a_trimmed_tc_code_joins_the_worst_case(tmp_path):
+    folder = copy_case(tmp_path, "startup")
+    shutil.copy(folder / "startup_tc_slow.dat", folder / "startup_tc_c15.dat")
+    data = folder / "startup_tc_c15.dat"
+    data.write_text(data.read_text().replace(" 1.50000000e-05  9.80000000e-06", " 1.50000000e-05  9.00000000e-06"))
+    shutil.copy(folder / "startup_fast.dat", folder / "startup_c15.dat")
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace("code_case up", "startup_case c15 10e-6 1.002e-05 1.125\n"
+                                           "tc_startup_case c15 10e-6 1.0e-05 1.109\ncode_case up", 1))
+    figures = dict(post.startup(folder))
+    assert figures["settle_us"] == pytest.approx(3.7778, abs=1e-4)
+    assert figures["tc_settle_us"] == pytest.approx(9.5, abs=1e-4)
+
+
+# CTAT LOOP START-UP
+
+def second_output_starts_only(folder):
+    log = folder / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True)
+                           if not line.startswith(("startup_case", "code_case", "tc_code_case", "kick_case"))))
+    return folder
+
+
+def test_ctat_startup_gives_the_second_output_alone(tmp_path):
+    figures = post.ctat_startup(second_output_starts_only(copy_case(tmp_path, "startup")))
+    assert figures == [("tc_settle_us", pytest.approx(7.5, abs=1e-4))]
+
+
+def test_ctat_startup_with_another_case_fails(tmp_path):
+    with pytest.raises(ValueError, match="records"):
+        post.ctat_startup(copy_case(tmp_path, "startup"))
+
+
+def test_ctat_startup_without_its_case_fails(tmp_path):
+    folder = copy_case(tmp_path, "startup")
+    log = folder / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True) if "_case" not in line))
+    with pytest.raises(ValueError, match="0 tc_startup_case"):
+        post.ctat_startup(folder)
+
+
+def test_ctat_loop_that_never_starts_gives_the_observed_span(tmp_path):
+    folder = second_output_starts_only(copy_case(tmp_path, "startup"))
+    data = folder / "startup_tc_slow.dat"
+    data.write_text(data.read_text().replace(" 3.00000000e-05  1.00000000e-05", " 3.00000000e-05  7.70000000e-06"))
+    assert post.ctat_startup(folder) == [("tc_settle_us", pytest.approx(20.0))]
+
+
 # COMMAND LINE
 
 def run_post(name, folder):
@@ -248,7 +319,7 @@ def test_command_prints_figures(tmp_path):
     assert result.returncode == 0
     assert result.stdout.splitlines() == [
         "settle_us = 3.7778", "tc_settle_us = 7.5000", "idd_max_ua = 43.0000", "code_settle_us = 1.0670",
-        "tc_code_settle_us = 3.5000"]
+        "tc_code_settle_us = 3.5000", "tc_kick_us = 2.5000"]
 
 
 def test_command_fails_on_a_fallback_log(tmp_path):
@@ -286,7 +357,7 @@ def test_tree_enable_figures(tmp_path):
     figures = dict(post.tree_enable(copy_case(tmp_path, "tree_enable")))
     assert figures["enable_peak_pct"] == pytest.approx(0.5)
     assert figures["enable_settle_us"] == pytest.approx(0.5 * 2 / 3 + 0.5)
-    assert figures["off_na"] == pytest.approx(2.0)
+    assert figures["off_na"] == pytest.approx(3.5)
 
 
 def test_tree_enable_needs_its_case_record(tmp_path):
@@ -294,6 +365,21 @@ def test_tree_enable_needs_its_case_record(tmp_path):
     log = folder / "run.log"
     log.write_text(log.read_text().replace("tree_enable_case 11 1E-06 8E-06\n", ""))
     with pytest.raises(ValueError, match="not one"):
+        post.tree_enable(folder)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("tree_off_case 11 -3.5e-09\n", ""),
+    ("tree_off_case 11 -3.5e-09\n", "tree_off_case 10 -3.5e-09\n"),
+    ("tree_off_case 11 -3.5e-09\n", "tree_off_case 11 -3.5e-09\ntree_off_case 11 -3.5e-09\n"),
+    ("tree_off_case 11 -3.5e-09\n", "tree_off_case 11\n"),
+])
+def test_tree_enable_needs_one_operating_point_of_the_disabled_output(tmp_path, old, new):
+    folder = copy_case(tmp_path, "tree_enable")
+    log = folder / "run.log"
+    assert old in log.read_text()
+    log.write_text(log.read_text().replace(old, new))
+    with pytest.raises(ValueError):
         post.tree_enable(folder)
 
 
@@ -322,3 +408,66 @@ def test_tree_enable_log_with_a_fallback_fails(tmp_path):
     log.write_text("Transient op started\n" + log.read_text())
     with pytest.raises(SpiceError):
         post.tree_enable(folder)
+
+
+def test_tree_startup_figures(tmp_path):
+    figures = dict(post.tree_startup(copy_case(tmp_path, "tree_startup")))
+    assert figures["settle_us"] == pytest.approx(7.0)
+    assert figures["peak_ratio"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("tree_startup_case 1E-05 ", "tree_start 1E-05 "),
+    ("tree_startup_case 1E-05 1.0E-05 ", "tree_startup_case 1E-05 "),
+    ("tree_startup_case 1E-05 1.0E-05 ", "tree_startup_case 1E-05 1.OE-05 "),
+    ("tree_startup_case 1E-05 1.0E-05 ", "tree_startup_case 1E-05 0 "),
+    ("tektrim_end\n", ""),
+])
+def test_tree_startup_needs_a_whole_record_and_log(tmp_path, old, new):
+    folder = copy_case(tmp_path, "tree_startup")
+    log = folder / "run.log"
+    assert old in log.read_text()
+    log.write_text(log.read_text().replace(old, new))
+    with pytest.raises((SpiceError, ValueError)):
+        post.tree_startup(folder)
+
+
+def test_tree_startup_needs_every_output(tmp_path):
+    folder = copy_case(tmp_path, "tree_startup")
+    data = folder / "tree_startup.dat"
+    data.write_text("\n".join(" ".join(line.split()[:12]) for line in data.read_text().splitlines()) + "\n")
+    with pytest.raises(ValueError, match="columns"):
+        post.tree_startup(folder)
+
+
+def test_tree_startup_trace_that_ends_at_the_ramp_fails(tmp_path):
+    folder = copy_case(tmp_path, "tree_startup")
+    data = folder / "tree_startup.dat"
+    data.write_text("\n".join(data.read_text().splitlines()[:4]) + "\n")
+    with pytest.raises(ValueError, match="before"):
+        post.tree_startup(folder)
+
+
+def test_tree_startup_time_running_backwards_fails(tmp_path):
+    folder = copy_case(tmp_path, "tree_startup")
+    data = folder / "tree_startup.dat"
+    lines = data.read_text().splitlines()
+    data.write_text("\n".join(lines[:3] + [lines[4], lines[3]] + lines[5:]) + "\n")
+    with pytest.raises(ValueError, match="backwards"):
+        post.tree_startup(folder)
+
+
+def test_tree_output_that_never_settles_gives_the_observed_span(tmp_path):
+    folder = copy_case(tmp_path, "tree_startup")
+    data = folder / "tree_startup.dat"
+    lines = data.read_text().splitlines()
+    last = lines[-1].split()
+    last[6] = "1.05000000e-05"
+    data.write_text("\n".join(lines[:-1] + [" ".join(last)]) + "\n")
+    assert dict(post.tree_startup(folder))["settle_us"] == pytest.approx(30.0)
+
+
+def test_tree_startup_command_prints_figures(tmp_path):
+    result = run_post("tree_startup", copy_case(tmp_path, "tree_startup"))
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == ["settle_us = 7.0000", "peak_ratio = 1.5000"]
