@@ -22,30 +22,32 @@ xpb_7 b vbc vdd vdd sg13_lv_pmos w=0.8u l=6u
 
 * LOOP
 * m1 holds its own Vgs across the resistor, so I = Vgs1/R falls with temperature. m1 sits
-* in moderate inversion at W/L 1, where its Vgs (0.32 V) falls about 0.75 mV/K; m2 follows
-* in weak inversion so that b stays low enough for pb at 1.08 V, slow and cold.
-* m1 is two parallel stacks of two 1/1 devices: W/L 1 on 4 um2 of gate, which halves its
-* threshold mismatch, the largest term of a vbc unit's spread
-xm1_0 b a m1s0 vss sg13_lv_nmos w=1u l=1u
-xm1_1 m1s0 a vss vss sg13_lv_nmos w=1u l=1u
-xm1_2 b a m1s1 vss sg13_lv_nmos w=1u l=1u
-xm1_3 m1s1 a vss vss sg13_lv_nmos w=1u l=1u
+* near weak inversion at W/L 2, where its Vgs is lower than at W/L 1 and falls faster against
+* itself, so the current falls more steeply; m2 follows in weak inversion so that b stays low
+* enough for pb at 1.08 V, slow and cold. m1 is two parallel stacks of two 1.4/0.7 devices:
+* 3.9 um2 of gate, four times the first 1/1 device, which halves its threshold mismatch. The
+* steeper current keeps the chord at TC code 15 inside its bracket on the slow part's samples
+xm1_0 b a m1s0 vss sg13_lv_nmos w=1.4u l=0.7u
+xm1_1 m1s0 a vss vss sg13_lv_nmos w=1.4u l=0.7u
+xm1_2 b a m1s1 vss sg13_lv_nmos w=1.4u l=0.7u
+xm1_3 m1s1 a vss vss sg13_lv_nmos w=1.4u l=0.7u
 xm2 vbc b a vss sg13_lv_nmos w=8u l=1u
 
 * RESISTOR
-* 243 kOhm of rppd as twelve equal segments, each with its own heads (140 Ohm)
-xr01 a r1 vss rppd w=0.5u l=39.58u
-xr02 r1 r2 vss rppd w=0.5u l=39.58u
-xr03 r2 r3 vss rppd w=0.5u l=39.58u
-xr04 r3 r4 vss rppd w=0.5u l=39.58u
-xr05 r4 r5 vss rppd w=0.5u l=39.58u
-xr06 r5 r6 vss rppd w=0.5u l=39.58u
-xr07 r6 r7 vss rppd w=0.5u l=39.58u
-xr08 r7 r8 vss rppd w=0.5u l=39.58u
-xr09 r8 r9 vss rppd w=0.5u l=39.58u
-xr10 r9 r10 vss rppd w=0.5u l=39.58u
-xr11 r10 r11 vss rppd w=0.5u l=39.58u
-xr12 r11 vss vss rppd w=0.5u l=39.58u
+* about 228 kOhm of rppd as twelve equal segments, each with its own heads (140 Ohm),
+* scaled with m1's lower Vgs so that a unit on vbc still carries close to a unit on vbp
+xr01 a r1 vss rppd w=0.5u l=37.2u
+xr02 r1 r2 vss rppd w=0.5u l=37.2u
+xr03 r2 r3 vss rppd w=0.5u l=37.2u
+xr04 r3 r4 vss rppd w=0.5u l=37.2u
+xr05 r4 r5 vss rppd w=0.5u l=37.2u
+xr06 r5 r6 vss rppd w=0.5u l=37.2u
+xr07 r6 r7 vss rppd w=0.5u l=37.2u
+xr08 r7 r8 vss rppd w=0.5u l=37.2u
+xr09 r8 r9 vss rppd w=0.5u l=37.2u
+xr10 r9 r10 vss rppd w=0.5u l=37.2u
+xr11 r10 r11 vss rppd w=0.5u l=37.2u
+xr12 r11 vss vss rppd w=0.5u l=37.2u
 
 * START-UP
 * the reference's own injector, sensing vbc and feeding m2's gate, so the loop leaves
