@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each
 finding below came with a failing case worked by hand. A second reading of the plan added R-10 and R-11, and the
-review of the first circuit added R-12 to R-19, and the review of the drawn core, the model and the plan beyond the
-specification added R-20 to R-25.
+review of the first circuit added R-12 to R-19, the review of the drawn core, the model and the plan beyond the
+specification added R-20 to R-25, and the review of the drawn bias block, the second output and the bias tree added
+R-26 to R-34.
 "Runs yet" says whether the covering test or run is part of CI today.
 
 .. list-table::
@@ -215,4 +216,87 @@ specification added R-20 to R-25.
      - The deck test reads the configuration that runs each deck, with every file that the deck includes. Every
        configuration lists both drawn leaves with their layouts. tektrim_bias.limits.toml is locked beside the others.
      - tests/test_decks.py, with its planted cases, and `signoff lock`
+     - yes
+   * - R-26
+     - high
+     - A clean-clone .ci/run with TERM=dumb hung in yosys's ABC step, in the logic bench and its planted decoder
+       fault, until signoff's 30-minute limit: the bench set TMPDIR to its long run folder, and with TERM unset or
+       dumb ABC's readline never completes a command line past 80 characters.
+     - Every yosys call of a bench or make target runs with a fresh short temporary folder under the system's
+       temporary directory, removed afterwards, and under a time limit (300 s) whose time-out fails the bench at once
+       with that message (tektrimref/tools.py).
+     - tests/test_tools.py: the logic bench maps the decoder with TERM unset from a run folder whose path is over 100
+       characters; a stand-in yosys that never returns fails with the time-out. .ci/run on a clean clone with TERM
+       unset. doc/notes.md records the case.
+     - yes
+   * - R-27
+     - high
+     - The start-up rows of the second output ran at TC code 0, where iout_tc does not depend on the CTAT loop, so a
+       loop that stays at zero current would pass them.
+     - The start-up cases also run at TC code 15 with both words at the trimmed codes of the slow part; a short deck
+       starts the bias block, the CTAT loop and the second output alone at TC code 15.
+     - tc_startup_10us and tc_startup_1ms judge the TC code 15 cases; the row ctat_startup of the short deck catches
+       the planted fault ctat_injector_off (the loop's injector on vbc in place of m2's gate)
+     - yes
+   * - R-28
+     - high
+     - The TC rows held the nominal part only, while `make tc-yield` missed the c = 15 bracket in 5 of 40 samples at
+       slow and the drift in 1 of 40 at fast. The loop's 1 x 1 um m1 carried most of a vbc unit's chord spread.
+     - m1 on four times its gate area as two parallel stacks of two devices. At W/L 1 (1/1 devices) 2 of 40 slow
+       samples still missed the c = 15 bracket, whose spread is mostly the core's; m1 is now 1.4/0.7 (W/L 2), whose
+       steeper current widens the bracket at slow (design notes, three recorded attempts). tc_trim verifies at seven
+       temperatures, and the TC rows take mismatch samples at every corner. The model draws the core's and the CTAT
+       loop's mismatch at each fit temperature.
+     - tc_bracket_c0, tc_bracket_c15, tc_drift and tc_total with 10 samples at each corner; the model bench's
+       10,000-sample TC yield beside a rerun of `make tc-yield` in the datasheet
+     - yes
+   * - R-29
+     - medium
+     - Thirteen regulated-cascode amplifiers in the tree and the CTAT loop had no loop-gain check, and without their
+       capacitors the tree's loops had rung.
+     - A loop-gain bench by Tian's method, each loop cut at a MOS gate in a copy of the netlist with its loading
+       kept, for tree output 0, the tree's input and the CTAT loop at TC codes 15 and 0.
+     - loop bench with the rows tree_unit_pm, tree_input_pm and ctat_pm (at least 45 degrees) at every corner and
+       both temperature ends, the unity-gain frequency printed beside each; tests/test_loop.py
+     - yes
+   * - R-30
+     - medium
+     - No bench started the tree from a supply ramp, and from a 10 us ramp the outputs peak at up to 1.46 times their
+       final current.
+     - A start-up bench of the reference feeding the loaded tree from a 10 us ramp at both temperature ends.
+     - tree_startup bench with the rows tree_startup (every output within 1 % within 20 us of the ramp's end) and
+       tree_startup_peak (at most 2 times the final current)
+     - yes
+   * - R-31
+     - medium
+     - The output moves 2.9 to 4.0 %/V with the supply at DC and about 19 %/V at 1 MHz with the tree's input as its
+       load.
+     - The 1x branch's drain held at the diode's voltage, vbp bypassed to vdd, the output cascode's gate checked.
+       Targets 0.5 %/V at DC and 5 %/V at 1 MHz, both outputs, every corner.
+     - supply-rejection bench with rows at DC and 1 MHz, built with the power-down pin
+     - no (not run yet)
+   * - R-32
+     - medium
+     - At the resistor crossings the level change of the second output went beyond the figure that signoff/pending
+       recorded.
+     - The crossing runs include tc_trim, and the pending row gives the worst figure with its case.
+     - tc_trim at the six crossings (design notes, Crossings of the second output); the tc_level row of
+       signoff/pending
+     - yes (crossings: outside CI, as the other crossing runs)
+   * - R-33
+     - medium
+     - The tree's schematic holds about 11,300 um2 of gate against the 7,400 um2 that its 200 x 120 um area was set
+       for.
+     - Cut what lies outside the sinks before the tree is drawn, and keep the area target.
+     - the drawn tree's area figure, with the tree's layout
+     - no (not run yet)
+   * - R-34
+     - low
+     - The README's sign-off paragraph was stale; tree_off was read while the load line recharged; tree_input was
+       judged at 27 C only; the bias block's right-hand rsil dummy sat beyond the rppd segment; no case changed the
+       second word and the TC code while iout was watched.
+     - The paragraph from the last run; tree_off from an operating point with the output disabled; tree_input at -40
+       and 125 C as well; the dummy beside the last active rsil segment; a code-change case of t and c together.
+     - README; the rows tree_off, tree_input_ends and kick_settle; `signoff run signoff/tektrim_bias.toml` (DRC and
+       LVS of the redrawn block)
      - yes

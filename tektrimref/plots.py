@@ -85,11 +85,16 @@ def range_points(folder):
 
 
 def range_plot(runs, output, bench, points_of, title, limit, label):
-    """Error against 10 uA over temperature, a line for each corner and supply."""
+    """Error against 10 uA over temperature, a line for each corner and supply of the nominal parts; a supply read at
+    one temperature alone (the second output's reference at 1.2 V) draws no line."""
     figure, (axes,) = new_figure(title)
     for folder in folders(bench, runs):
+        if "_sample_" in folder.name:
+            continue
         corner = corner_of(folder)
         for supply, points in sorted(points_of(folder).items()):
+            if len(points) < 2:
+                continue
             points.sort()
             axes.plot([point[0] for point in points], [point[1] for point in points],
                       color=COLOURS.get(corner, "grey"), linestyle=SUPPLY_STYLES.get(supply, "-"),

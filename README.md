@@ -37,8 +37,8 @@ iout_tc is a second trimmed 10 uA output whose temperature coefficient is trimme
 its own 64 main units, cascode and arrays on the word t4..t0, which follows the same sign-magnitude equations. A TC code
 c3..c0 moves c of its 64 main units (groups of 1, 2, 4 and 8) from vbp to vbc, the gate voltage of tektrim_ctat, a
 self-biased loop whose NMOS holds its Vgs across rppd, so that a unit on vbc carries close to a unit on vbp at 27 C
-but falls at about -2,300 ppm/K. Each unit of TC code turns the output's slope by about -45 ppm/K about a point near
-27 C. Reset leaves c = 0 and k = 0 on both outputs.
+but falls at about -2,650 ppm/K (model bench at typ). Each unit of TC code turns the output's slope by about -54 ppm/K
+about a point near 35 C (tc_sweep at typ). Reset leaves c = 0 and k = 0 on both outputs.
 
 The part is trimmed the way production would, with readings at 27 C and 125 C only (tektrimref/tc_trim.py):
 
@@ -73,28 +73,29 @@ reference.
 
 ## Results
 
-All figures below come from one .ci/run on a clean clone of the commit that put the steps span back at 4 after the
-bias tree was added (wall time 1,496 s), whose `signoff run` covered the three configurations at the corners typ (tt, 1.2 V, 27 C), slow (ss
-with wcs passives, 1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V, 125 C), with the conditions and mismatch
-samples that each row asks for. Every transistor bench simulates both drawn blocks, tektrim_bias (start-up and core)
-and tektrim_array (mirror and both arrays), extracted from their layouts (capacitance only), and the decoder's kit
-cells, the CTAT loop, the second output and the pin buffers as schematics. iout and iout_tc are loaded by the
-equivalent of the tree's input, and the tree's own rows feed the whole tree (schematic) from iout. The netlist column of spec/values.csv says
-schematic for those rows because signoff names a deck extracted only when every block in it is drawn. The model rows
-compare the model bench's fit with the same transistors. The logic rows come from Icarus on the RTL and on the mapped
-decoder, the flow rows from the kit's OpenROAD flow, and the two rule rows from both drawn GDS.
+All figures below come from one .ci/run on a clean clone of the commit that sized the CTAT loop's m1 at W/L 2 after the
+review of the second output and the tree (wall time 1,540 s, empty HOME, TERM unset), whose `signoff run` covered the
+three configurations at the corners typ (tt, 1.2 V, 27 C), slow (ss with wcs passives, 1.08 V, -40 C) and fast (ff
+with bcs passives, 1.32 V, 125 C), with the conditions and mismatch samples that each row asks for. Every transistor
+bench simulates both drawn blocks, tektrim_bias (start-up and core) and tektrim_array (mirror and both arrays),
+extracted from their layouts (capacitance only), and the decoder's kit cells, the CTAT loop, the second output and the
+pin buffers as schematics. iout and iout_tc are loaded by the equivalent of the tree's input, and the tree's own rows
+feed the whole tree (schematic) from iout. The netlist column of spec/values.csv says schematic for those rows because
+signoff names a deck extracted only when every block in it is drawn. The model rows compare the model bench's fit
+with the same transistors. The logic rows come from Icarus on the RTL and on the mapped decoder, the flow rows from
+the kit's OpenROAD flow, and the two rule rows from both drawn GDS.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
 | Trimmed output at 27 C, 1.2 V, typical | +/-2 % | -0.596 % | met |
 | Trimmed output at 27 C, 1.2 V, every corner | +/-2 % | +0.669 % (fast) | met |
-| Trimmed output at 27 C, 1.2 V, 40 mismatch samples at each corner | +/-2 % | +0.942 % (fast) | met |
+| Trimmed output at 27 C, 1.2 V, 40 mismatch samples at each corner | +/-2 % | +0.900 % (fast) | met |
 | Trimmed output over supply and temperature | +/-7 % (stretch +/-5 %) | +3.17 % (fast) | met |
-| Adjacent step at 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.317 to 1.746 % | met |
+| Adjacent step at 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.277 to 1.806 % | met |
 | Output change over 0 to 0.5 V at 1.08 V | 2 % | 0.119 % (fast) | met |
 | Settling after a 10 us supply ramp, -40 and 125 C | 20 us | 3.72 us (slow, 125 C) | met |
 | Settling after a 1 ms supply ramp, -40 and 125 C | 20 us | 0 us | met |
-| Supply current at typical, start-up included, both outputs | 60 uA | 37.6 uA | met |
+| Supply current at typical, start-up included, both outputs | 60 uA | 40.1 uA | met |
 | Model against transistors, 32 codes at 27 C, 1.2 V | 0.4 % | 0.011 % (fast) | met |
 | Decoder against the trim equations, RTL and mapped netlist | 0 failures | 0 | met |
 | Unknown decoder outputs under reset with an unknown word | 0 | 0 | met |
@@ -104,38 +105,50 @@ decoder, the flow rows from the kit's OpenROAD flow, and the two rule rows from 
 | Latch-up tie distance (LU.b), both drawn blocks | 20 um | 16.76 um (tektrim_array) | met |
 | Spacings beside wide metal below the rule, both drawn blocks | 0 | 0 | met |
 
-The second output's rows are the project's own targets, held at every corner without mismatch samples:
+The second output's rows are the project's own targets. Both chords, the drift and the total error hold on 10
+mismatch samples at each corner, each trimmed by the production procedure, and the other rows on the nominal part at
+every corner:
 
 | Row | Target | Worst | Status |
 |---|---|---|---|
-| Chord of iout_tc from 27 to 125 C at TC code 0 | at least +100 ppm/K | +213.8 ppm/K (fast) | met |
-| The same at TC code 15 | at most -300 ppm/K | -330.1 ppm/K (slow) | met |
-| Level change at 27 C, 1.2 V from TC code 0 to 15 | +/-3 % | -5.59 % (fast), +5.05 % (slow) | missed, open |
-| Drift after both trims, 1.08 to 1.32 V, -40 to 125 C | +/-1.2 % (stretch +/-0.75 %) | 0.987 % (fast) | met, stretch missed |
-| Total error after both trims over the range | +/-2.5 % (stretch +/-2 %) | -0.950 % (typ) | met |
+| Chord of iout_tc from 27 to 125 C at TC code 0, 10 samples at each corner | at least +100 ppm/K | +172.5 ppm/K (fast) | met |
+| The same at TC code 15, 10 samples at each corner | at most -300 ppm/K | -419.5 ppm/K (slow) | met |
+| The same at TC code 15, nominal part | at most -300 ppm/K | -449.0 ppm/K (slow) | met |
+| Level change at 27 C, 1.2 V from TC code 0 to 15 | +/-3 % | +5.73 % (slow), -5.58 % (fast) | missed, open |
+| Drift after both trims, 1.08 to 1.32 V, -40 to 125 C, 10 samples at each corner | +/-1.2 % (stretch +/-0.75 %) | 1.092 % (fast) | met, stretch missed (0.915 %, typ, nominal) |
+| Total error after both trims over the range, 10 samples at each corner | +/-2.5 % (stretch +/-2 %) | +1.653 % (fast) | met |
 | Adjacent step of the word t4..t0 at 1.08 V, -40 C | 0.8 to 2.4 % | 1.555 to 1.577 % | met |
-| Settling of iout_tc after a 10 us ramp, -40 and 125 C | 20 us | 2.96 us (slow, 125 C) | met |
+| Settling of iout_tc after a 10 us ramp, -40 and 125 C, TC code 0 and, with trimmed words, 15 | 20 us | 2.96 us (slow, 125 C) | met |
 | Settling of iout_tc after a 1 ms ramp | 20 us | 0 us | met |
-| Supply current with both outputs, typical | 50 uA | 37.6 uA | met |
+| Settling of iout after t4..t0 and c3..c0 change together | 20 us | 1.05 us (slow, -40 C) | met |
+| Settling of iout_tc at TC code 15, bias, CTAT loop and second output alone, 10 us ramp | 20 us | 0.055 us (typ, 125 C) | met |
+| Phase margin of the CTAT loop, TC codes 15 and 0, -40 and 125 C | at least 45 degrees | 55.6 degrees at 103 MHz (fast, -40 C) | met |
+| Supply current with both outputs, typical | 50 uA | 40.1 uA | met |
 | Model against transistors on iout_tc, TC codes 0 to 15 | 0.4 % | 0.056 % (fast) | met |
 
 The level change is the one open item in signoff/pending. A Vgs/R current moves about 22 % against Ibase over the
 process corners, so the units moved to vbc carry more or less than the units they replace, and three recorded
 attempts did not bring it inside (doc/notes.md). The magnitude correction of the trim absorbs it, so the drift and
-total error of the trimmed part are met at every corner.
+total error of the trimmed part are met at every corner. At the resistor crossings it reaches +7.08 % and -6.21 %
+(scratch tc_trim runs, doc/notes.md).
 
 The bias tree's rows are the project's own targets, held with the reference feeding the tree (tree schematic):
 
 | Row | Target | Worst | Status |
 |---|---|---|---|
-| Copy of every output, 27 C, 1.2 V, 40 samples at each corner | +/-1.5 % | -0.753 % (fast) | met |
+| Copy of every output, 27 C, 1.2 V, 40 samples at each corner | +/-1.5 % | +0.802 % (slow) | met |
 | Copy over 1.08 to 1.32 V and -40 to 125 C | +/-1 % | -0.504 % (fast) | met |
 | Tree input with the reference trimmed to 10 uA, 40 samples at each corner | at most 0.45 V | 0.374 V (slow) | met |
+| Tree input with the reference trimmed, nominal part at -40 and 125 C | at most 0.45 V | 0.386 V (slow, -40 C) | met |
 | Output change from 0.3 V to vdd at 1.08 V | under 1 % | 0.269 % (fast) | met |
 | Largest move of the other outputs when one is disabled and enabled | under 1 % | 0.246 % (fast) | met |
 | Settling of the other outputs to 0.1 % | 5 us | 0.34 us (fast) | met |
-| Current of a disabled output | under 10 nA | 4.02 nA (fast, 125 C) | met |
-| Every output after the reference's trim, 40 samples at each corner | +/-2.5 % | -1.523 % (fast) | met |
+| Current of a disabled output, from an operating point with it disabled | under 10 nA | 4.01 nA (fast, 125 C) | met |
+| Every output after the reference's trim, 40 samples at each corner | +/-2.5 % | -1.317 % (fast) | met |
+| Every output within 1 % after a 10 us supply ramp, -40 and 125 C | 20 us | 2.74 us (slow, -40 C) | met |
+| Peak of any output over its final current after the ramp | at most 2 | 1.47 (slow, -40 C) | met |
+| Phase margin of tree output 0's cascode loop, -40 and 125 C | at least 45 degrees | 85.0 degrees at 0.86 MHz (fast, 125 C) | met |
+| Phase margin of the tree input's cascode loop, -40 and 125 C | at least 45 degrees | 83.4 degrees at 0.86 MHz (fast, 125 C) | met |
 
 The two analog configurations check DRC, LVS and extraction of both drawn blocks, and each holds one row on them:
 
@@ -147,22 +160,24 @@ The two analog configurations check DRC, LVS and extraction of both drawn blocks
 ![Output against code at 1.08 V and -40 C, 40 mismatch samples at each corner](doc/plots/steps.png)
 
 The plot is drawn by `make plots` from the steps runs of the same sign-off run. The trim runs of that run give an
-untrimmed Ibase at 27 C and 1.2 V of 10.26 uA for the nominal part at typical, and over 40 samples a mean of 10.26,
-8.83 and 12.15 uA with a mismatch sigma of 1.14, 1.16 and 1.12 % at typ, slow and fast (the model's estimate from the
-kit's terms is 1.11 %). The mean sink-to-source unit ratio over the 40 samples of the steps runs is 1.0065, 1.0090 and
-1.0033. The supply current of both outputs peaks at 37.6 uA at typical during start-up. After a 10 us ramp the output
-settles within 0.86 us at typical (-40 C), 3.72 us at slow (125 C) and 0.32 us at fast (125 C), and after a 1 ms ramp
-it has settled before the ramp ends. The start-up deck also times a code change across a major carry (00111 to 01000
-and 10111 to 11000), which settles to 1 % within 1.48 to 2.18 us at every corner and temperature end. That is the
-production test time per code.
+untrimmed Ibase at 27 C and 1.2 V of 10.26 uA for the nominal part at typical, and over 40 samples a mean of 10.29,
+8.86 and 12.19 uA with a mismatch sigma of 1.08, 1.10 and 1.05 % at typ, slow and fast (the model's estimate from the
+kit's terms is 1.11 %). The mean sink-to-source unit ratio over the 40 samples of the steps runs is 1.0052, 1.0075 and
+1.0021. The supply current of both outputs peaks at 40.1 uA at typical during start-up, in the case with both words
+positive (37.6 uA at codes 00000 and 11111). After a 10 us ramp the output settles within 0.86 us at typical
+(-40 C), 3.72 us at slow (125 C) and 0.33 us at fast (125 C), and after a 1 ms ramp it has settled before the ramp
+ends. The start-up deck also times a code change across a major carry (00111 to 01000 and 10111 to 11000), which
+settles to 1 % within 1.46 to 2.16 us at every corner and temperature end. That is the production test time per
+code.
 
 The model bench of the same run fits the model at each corner from its own block runs and draws 10,000 samples with
-the kit's four mismatch terms. Every sample trims inside 2 % at 27 C and 1.2 V (worst -1.02 %, fast) and stays inside
-7 % over the range (worst +3.47 %, fast). Every sample of the second output, trimmed by the production procedure, stays
-inside 1.2 % of drift and 2.5 % of total error (worst 1.03 % and 1.96 %, fast), and every sample keeps all twelve tree
-outputs inside 2.5 % of 10 uA (worst -1.86 %, fast). Its .noise estimate of the output
-noise is 18 to 23 pA/rtHz at 1 kHz and 2.6 to 3.1 nA rms from 0.1 Hz to 100 kHz. doc/datasheet.md gives the curves,
-pins and production trim.
+the kit's four mismatch terms, the core's and the CTAT loop's at each fit temperature. Every sample trims inside 2 %
+at 27 C and 1.2 V (worst -1.02 %, fast) and stays inside 7 % over the range (worst +4.34 %, fast). Of the second
+output's samples, trimmed by the production procedure, every one meets both chords and the total error, and 100,
+100 and 99.90 % stay inside 1.2 % of drift at typ, slow and fast (worst 1.09, 1.03 and 1.22 %); doc/datasheet.md sets
+this beside the 40 transistor samples a corner of `make tc-yield`. Every sample keeps all twelve tree outputs inside
+2.5 % of 10 uA (worst -1.86 %, fast). Its .noise estimate of the output noise is 18 to 23 pA/rtHz at 1 kHz and 2.6
+to 3.1 nA rms from 0.1 Hz to 100 kHz. doc/datasheet.md gives the curves, pins and production trim.
 
 ## Blocks
 
@@ -199,7 +214,7 @@ Two blocks are drawn by gdstk scripts (run by `make layout`, which writes both G
 | Block | Script | Size | Contents |
 |---|---|---|---|
 | tektrim_array | layout/tektrim_array.py | 134.2 x 142.6 um | the output mirror with both arrays: the PMOS units in one common-centroid grid and the NMOS units in another, each inside a ring of dummies, the cascodes, bias devices and switches in a periphery row |
-| tektrim_bias | layout/tektrim_bias.py | 111.9 x 99.5 um | the start-up and the core: the NMOS pair as a 3 x 3 common-centroid grid (m1 in the centre), the 66 PMOS units in one grid with a common centroid for the 1x branch, the diode and the cascode feed, the rsil string with a dummy segment at each end, the cascodes and start-up devices beside them |
+| tektrim_bias | layout/tektrim_bias.py | 111.4 x 99.5 um | the start-up and the core: the NMOS pair as a 3 x 3 common-centroid grid (m1 in the centre), the 66 PMOS units in one grid with a common centroid for the 1x branch, the diode and the cascode feed, the rsil string with a dummy segment at each end beside its outer active segments, the cascodes and start-up devices beside them |
 
 Each block carries its nets on a Metal3 spine with every port labelled on it. `signoff run` on
 signoff/tektrim_array.toml and signoff/tektrim_bias.toml checks both blocks against the kit's DRC deck and their
@@ -231,7 +246,7 @@ targets:
 | `make layout-plot` | draws doc/plots/layout.png and doc/plots/bias_layout.png |
 | `make steps-decks` | types out the steps decks tb/steps.sp, tb/array.sp and tb/tc_steps.sp (generated, committed) from tb/steps_gen.py; a test fails if a committed deck differs |
 | `make gmid` | writes the gm/ID tables of the devices used to build/gmid/ and doc/plots/gmid.png |
-| `make tc-yield` | runs the second output's trim bench with 40 mismatch samples at each corner and summarises it (about 25 minutes on 8 cores) |
+| `make tc-yield` | runs the second output's trim bench with 40 mismatch samples at each corner and summarises it (about 11 minutes on 8 cores) |
 | `make tc-plots` | sweeps the second output over temperature at five TC codes at typical and draws every datasheet plot |
 
 The flow needs OpenROAD-flow-scripts under FLOW_HOME and the logic bench Icarus Verilog, both installed here. The
@@ -241,9 +256,12 @@ datasheet is doc/datasheet.md.
 
 The project needs the `signoff` command, installed on this machine, which judges every row of the specification.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in signoff/pending, which lists every figure not met and every part not built yet. The last run ended SIGNOFF
-PASS for tektrimref, with all four planted faults caught, and for tektrim_array and tektrim_bias. signoff/pending
-holds no row.
+stands in signoff/pending, which lists every figure not met and every part not built yet. In the last run (the
+.ci/run of the Results above) tektrim_array and tektrim_bias ended SIGNOFF PASS, and tektrimref ended SIGNOFF OPEN,
+so it is not signed off: of its 44 rows all but tc_level were met, and tc_level, the second output's level change
+from TC code 0 to 15, is the one row of signoff/pending, with its best figure and the three recorded attempts. All
+seven planted faults were caught, six in tektrimref (a layout rule, the decoder's sign, a sink unit's gate, a TC bit
+on vbp, a gate-switched tree output and the CTAT loop's injector) and one in tektrim_bias (the start-up pull-down).
 
 ## Files
 

@@ -9,9 +9,9 @@ supply, slow and cold.
 ## Figures and their sources
 
 Every figure below names the run that made it and says whether it comes from the model, the schematic or the
-extracted layout. Transistor figures come from the sign-off run of .ci/run on a clean clone of the commit that put
-the steps span back at 4 after the bias tree was added (`signoff run` on signoff/tektrimref.toml, and on signoff/tektrim_array.toml and
-signoff/tektrim_bias.toml for their rows). Both drawn blocks are extracted from their layouts, capacitance only:
+extracted layout. Transistor figures come from the sign-off run of .ci/run on a clean clone of the commit that sized
+the CTAT loop's m1 at W/L 2 after the review of the second output and the tree (`signoff run` on
+signoff/tektrimref.toml, and on signoff/tektrim_array.toml and signoff/tektrim_bias.toml for their rows). Both drawn blocks are extracted from their layouts, capacitance only:
 tektrim_bias (start-up and core) and tektrim_array (output mirror and both arrays). The decoder's kit cells, the CTAT
 loop, the second output, the bias tree and the pin buffers are schematics. Outside the tree's own benches, iout and
 iout_tc are loaded by an equivalent of the tree's input. Model figures come from the model bench of the same run. The corners are typ (tt,
@@ -68,8 +68,9 @@ kit standard cell.
 
 iout_tc follows the same trim equation on its own word t4..t0. Its TC code c = 8 c3 + 4 c2 + 2 c1 + c0 moves c of the
 output's 64 main units from the core's gate voltage vbp to vbc, the gate voltage of a self-biased loop whose current
-falls with temperature. A unit on vbc carries close to a unit on vbp at 27 C, so the code turns the output's slope
-about a point near 27 C by about -45 ppm/K a step.
+falls with temperature (about -2,650 ppm/K at typ, -2,170 at slow and -3,340 at fast, model bench of the sign-off
+run). A unit on vbc carries close to a unit on vbp at 27 C, so the code turns the output's slope about a point near
+35 C by about -54 ppm/K a step at typ (tc_sweep and tc_trim).
 
 Production trims iout_tc with readings at 27 C and 125 C:
 
@@ -81,30 +82,48 @@ Production trims iout_tc with readings at 27 C and 125 C:
 ![iout_tc over temperature at TC codes 0 to 15](plots/tc_codes.png)
 
 The curves come from the tc_sweep bench at typical (`make tc-plots`, both drawn blocks extracted, second output and
-CTAT loop schematic). The second output's targets are the project's own, held at every corner of the sign-off run
-without mismatch samples (tc_trim, tc_steps and startup benches, both drawn blocks extracted, second output and CTAT
-loop schematic):
+CTAT loop schematic). The second output's targets are the project's own, held at every corner of the sign-off run,
+both chords, the drift and the total error on 10 mismatch samples a corner and the rest on the nominal part (tc_trim,
+tc_steps, startup, ctat_startup and loop benches, both drawn blocks extracted, second output and CTAT loop
+schematic):
 
 | Parameter | Conditions | Target | Worst | Status |
 |---|---|---|---|---|
-| Chord from 27 to 125 C at TC code 0 | magnitude code of the part | at least +100 ppm/K | +213.8 ppm/K (fast) | met |
-| Chord from 27 to 125 C at TC code 15 | magnitude code of the part | at most -300 ppm/K | -330.1 ppm/K (slow) | met |
-| Level change from TC code 0 to 15 | 27 C, 1.2 V | +/-3 % | -5.59 % (fast), +5.05 % (slow) | missed |
-| Drift after both trims | 1.08 to 1.32 V, -40 to 125 C | +/-1.2 % (stretch +/-0.75 %) | 0.987 % (fast) | met |
-| Total error after both trims | 1.08 to 1.32 V, -40 to 125 C | +/-2.5 % (stretch +/-2 %) | -0.950 % (typ) | met |
+| Chord from 27 to 125 C at TC code 0 | magnitude code of the part, 10 samples a corner | at least +100 ppm/K | +172.5 ppm/K (fast) | met |
+| Chord from 27 to 125 C at TC code 15 | magnitude code of the part, 10 samples a corner | at most -300 ppm/K | -419.5 ppm/K (slow) | met |
+| The same, nominal part | magnitude code of the part | at most -300 ppm/K | -449.0 ppm/K (slow) | met |
+| Level change from TC code 0 to 15 | 27 C, 1.2 V | +/-3 % | +5.73 % (slow), -5.58 % (fast) | missed |
+| Drift after both trims | 1.08 to 1.32 V, -40 to 125 C, 10 samples a corner | +/-1.2 % (stretch +/-0.75 %) | 1.092 % (fast) | met (stretch missed, 0.915 % on the nominal part at typ) |
+| Total error after both trims | 1.08 to 1.32 V, -40 to 125 C, 10 samples a corner | +/-2.5 % (stretch +/-2 %) | +1.653 % (fast) | met |
 | Adjacent step of t4..t0 | 1.08 V, -40 C | 0.8 to 2.4 % | 1.555 to 1.577 % | met |
-| Settling to 1 % after a 10 us ramp | -40 and 125 C | 20 us | 2.96 us (slow, 125 C) | met |
+| Settling to 1 % after a 10 us ramp | -40 and 125 C, TC code 0 and, with trimmed words, 15 | 20 us | 2.96 us (slow, 125 C) | met |
 | Settling to 1 % after a 1 ms ramp | -40 and 125 C | 20 us | 0 us | met |
-| Supply current of both outputs | typical, start-up included | 50 uA | 37.6 uA | met |
+| Settling of iout to 1 % after t4..t0 and c3..c0 change together | -40 and 125 C | 20 us | 1.05 us (slow, -40 C) | met |
+| Settling of iout_tc at TC code 15, bias, CTAT loop and second output alone | 10 us ramp, -40 and 125 C | 20 us | 0.055 us (typ, 125 C) | met |
+| Phase margin of the CTAT loop | TC codes 15 and 0, -40 and 125 C | at least 45 degrees | 55.6 degrees at 103 MHz (fast, -40 C) | met |
+| Supply current of both outputs | typical, start-up included | 50 uA | 40.1 uA | met |
 
-The trimmed parts take TC codes 4, 5 and 3 and magnitude codes -2, 7 and -11 at typ, slow and fast. The level change
+The trimmed parts take TC codes 3, 4 and 3 and magnitude codes -2, 7 and -11 at typ, slow and fast. The level change
 is open. A Vgs/R current moves about 22 % against Ibase over the process corners, and the magnitude correction of the
-trim absorbs the change, so the trimmed figures are met. The model's 10,000 samples a corner, trimmed by the same
-procedure, all stay inside 1.2 % of drift and 2.5 % of total error (worst 1.03 % and 1.96 %, fast, model bench of
-the sign-off run).
+trim absorbs the change, so the trimmed figures are met.
 
-Second output after both trims over temperature at 1.08, 1.2 and 1.32 V (both drawn blocks extracted, second output
-and CTAT loop schematic, sign-off run):
+TC yield: the model bench of the sign-off run draws 10,000 samples a corner with the core's and the CTAT loop's
+mismatch at each fit temperature and trims each by the same procedure; a rerun of `make tc-yield` trims 40 transistor
+samples a corner (schematic second output and CTAT loop, both drawn blocks extracted, the design of the sign-off run):
+
+| Figure | Target | typ: 40 transistor samples, model | slow: transistors, model | fast: transistors, model |
+|---|---|---|---|---|
+| Chord at TC code 0, least | at least +100 ppm/K | +141.6, +112.2 | +149.9, +119.5 | +145.6, +104.8 |
+| Chord at TC code 15, greatest | at most -300 ppm/K | -553.6, -492.1 | -406.5, -360.9 | -731.8, -680.3 |
+| Drift, farthest | +/-1.2 % | 1.054, 1.088 % | 0.953, 1.029 % | 1.212, 1.222 % |
+| Total error, farthest | +/-2.5 % | 1.649, 1.889 % | 1.534, 1.684 % | 1.967, 2.170 % |
+| Share inside both chords, the drift and the total error | | 100 %, 100 % | 100 %, 100 % | 97.5 % (1 of 40 misses the drift), 99.90 % |
+
+The level change misses on every slow and fast sample, as on the nominal part. The rows of the sign-off take samples 1
+to 10 of the same fixed seeds; the one drift miss is sample 31.
+
+Second output after both trims over temperature at 1.08 and 1.32 V, the nominal part of each corner (both drawn
+blocks extracted, second output and CTAT loop schematic, sign-off run):
 
 ![Second output over the range](plots/tc_range.png)
 
@@ -120,28 +139,33 @@ therefore never changes when an output is switched.
 |---|---|---|
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
-| iin | input | the reference current from iout, at 0.31 to 0.38 V (sign-off run, schematic tree) |
+| iin | input | the reference current from iout, at 0.31 to 0.39 V (sign-off run, schematic tree) |
 | en0 to en11 | input | high enables the output, static CMOS on vdd |
 | out0 to out11 | output | sinks the copy of iin from its load while enabled, from 0.3 V to vdd |
 
 The tree draws about 9 uA of bias from vdd, and each disabled output 10 uA more (scratch block runs, schematic). Its targets are the project's own.
 They are held with the reference, both drawn blocks extracted, feeding the tree as a schematic, each output loaded by
-a 20/2 PMOS diode at vdd through 2 mm of Metal2 (sign-off run, tree, tree_range, tree_trim, tree_compliance and
-tree_enable benches):
+a 20/2 PMOS diode at vdd through 2 mm of Metal2 (sign-off run, tree, tree_range, tree_trim, tree_compliance,
+tree_enable, tree_startup and loop benches):
 
 | Parameter | Conditions | Target | Worst | Status |
 |---|---|---|---|---|
-| Copy of every output against the input | 27 C, 1.2 V, 40 samples at each corner | +/-1.5 % | -0.753 % (fast) | met |
+| Copy of every output against the input | 27 C, 1.2 V, 40 samples at each corner | +/-1.5 % | +0.802 % (slow) | met |
 | Copy over the range | 1.08 to 1.32 V, -40 to 125 C, every corner | +/-1 % | -0.504 % (fast, 125 C) | met |
 | Input voltage with the reference trimmed to 10 uA | 27 C, 1.2 V, 40 samples at each corner | at most 0.45 V | 0.374 V (slow) | met |
+| Input voltage with the reference trimmed to 10 uA | -40 and 125 C, nominal part | at most 0.45 V | 0.386 V (slow, -40 C) | met |
 | Output change from 0.3 V to vdd | 1.08 V, every corner | under 1 % | 0.269 % (fast) | met |
 | Largest move of the other outputs when one is disabled and enabled | every corner | under 1 % | 0.246 % (fast) | met |
 | Settling of the other outputs to 0.1 % | every corner | 5 us | 0.34 us (fast) | met |
-| Current of a disabled output from its load | every corner | under 10 nA | 4.02 nA (fast, 125 C) | met |
-| Every output against 10 uA, reference trimmed at 27 C, 1.2 V | 40 samples at each corner | +/-2.5 % | -1.523 % (fast) | met |
+| Current of a disabled output from its load | operating point with it disabled, every corner | under 10 nA | 4.01 nA (fast, 125 C) | met |
+| Every output against 10 uA, reference trimmed at 27 C, 1.2 V | 40 samples at each corner | +/-2.5 % | -1.317 % (fast) | met |
+| Every output within 1 % of its final value after a 10 us supply ramp | -40 and 125 C, from the ramp's end | 20 us | 2.74 us (slow, -40 C) | met |
+| Peak of any output over its final current after the ramp | -40 and 125 C | at most 2 | 1.47 (slow, -40 C) | met |
+| Phase margin of an output's cascode loop (output 0) | -40 and 125 C | at least 45 degrees | 85.0 degrees at 0.86 MHz (fast, 125 C) | met |
+| Phase margin of the input's cascode loop | -40 and 125 C | at least 45 degrees | 83.4 degrees at 0.86 MHz (fast, 125 C) | met |
 
-Over the 480 copies of each corner the copy sigma is 0.243, 0.254 and 0.233 % at typ, slow and fast, of which the
-common part (the sigma of each sample's mean) is 0.181, 0.188 and 0.174 %. The model takes 0.172 % for an output's own
+Over the 480 copies of each corner the copy sigma is 0.241, 0.252 and 0.227 % at typ, slow and fast, of which the
+common part (the sigma of each sample's mean) is 0.177, 0.185 and 0.164 %. The model takes 0.172 % for an output's own
 devices and 0.172 % for the input side from the kit's four terms (0.243 % in all at typ), and its 10,000 samples all
 keep every output inside 2.5 % of 10 uA after trim (worst 1.68, -1.71 and -1.86 % at typ, slow and fast, model bench
 of the sign-off run).
@@ -172,13 +196,13 @@ conditions and fixed-seed mismatch samples of each row.
 
 | Parameter | Conditions | Limit | Worst | Margin | Source |
 |---|---|---|---|---|---|
-| Trimmed output error | 27 C, 1.2 V, 40 samples at each corner | +/-2 % | +0.942 % (fast) | 1.06 % | extracted blocks |
+| Trimmed output error | 27 C, 1.2 V, 40 samples at each corner | +/-2 % | +0.900 % (fast) | 1.10 % | extracted blocks |
 | Trimmed output error | 1.08 to 1.32 V, -40 to 125 C, trimmed at 27 C, 1.2 V | +/-7 % (stretch +/-5 %) | +3.17 % (fast) | 3.83 % (stretch 1.83 %) | extracted blocks |
-| Adjacent step | 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.317 to 1.746 % | 0.52 % | extracted blocks |
+| Adjacent step | 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.277 to 1.806 % | 0.48 % | extracted blocks |
 | Output change, 0 to 0.5 V output | 1.08 V, code 00000 | 2 % | 0.119 % (fast) | 1.88 % | extracted blocks |
 | Settling to 1 % after a 10 us supply ramp | -40 and 125 C | 20 us | 3.72 us (slow, 125 C) | 16.3 us | extracted blocks |
 | Settling to 1 % after a 1 ms supply ramp | -40 and 125 C | 20 us | 0 us | 20 us | extracted blocks |
-| Supply current with both outputs, start-up included | typical | 60 uA | 37.6 uA | 22.4 uA | extracted blocks |
+| Supply current with both outputs, start-up included | typical | 60 uA | 40.1 uA | 19.9 uA | extracted blocks |
 | Model against transistors, 32 codes | 27 C, 1.2 V | 0.4 % of 10 uA | 0.011 % (fast) | 0.389 % | model and extracted blocks |
 | Decoder outputs against the trim equations | RTL and mapped netlist | 0 failures | 0 | | Icarus |
 | Unknown decoder outputs with reset held | trim word unknown | 0 | 0 | | Icarus |
@@ -189,10 +213,10 @@ Typical figures of the same run:
 
 | Parameter | typ | slow | fast | Source |
 |---|---|---|---|---|
-| Untrimmed Ibase at 27 C, 1.2 V, mean of 40 samples | 10.26 uA | 8.83 uA | 12.15 uA | extracted blocks |
-| Mismatch sigma of Ibase, 40 samples | 1.14 % | 1.16 % | 1.12 % | extracted blocks |
+| Untrimmed Ibase at 27 C, 1.2 V, mean of 40 samples | 10.29 uA | 8.86 uA | 12.19 uA | extracted blocks |
+| Mismatch sigma of Ibase, 40 samples | 1.08 % | 1.10 % | 1.05 % | extracted blocks |
 | Mismatch sigma of Ibase from the kit's four terms | 1.11 % | 1.13 % | 1.09 % | model |
-| Sink-to-source unit ratio, mean of 40 samples | 1.0065 | 1.0090 | 1.0033 | extracted blocks |
+| Sink-to-source unit ratio, mean of 40 samples | 1.0052 | 1.0075 | 1.0021 | extracted blocks |
 | Trimmed code of the nominal part | -2 | +8 | -11 | extracted blocks |
 | Supply coefficient of Ibase, s | 3.06 %/V | 3.31 %/V | 2.89 %/V | model |
 | Temperature coefficient of Ibase, a1 | 160 ppm/K | 188 ppm/K | 131 ppm/K | model |
@@ -232,7 +256,7 @@ sink units, so the walk is needed. Over the 10,000 samples of the model at each 
 at the same code as a search over all 32 codes for every sample, after 2.8 to 3.1 measurements a part on average and
 4 at most (`make trim-table`, model).
 
-A code change settles to 1 % within 1.48 to 2.18 us at every corner and both temperature ends, which sets the test
+A code change settles to 1 % within 1.46 to 2.16 us at every corner and both temperature ends, which sets the test
 time per code (startup bench, both blocks extracted, sign-off run).
 
 ## Noise
@@ -246,9 +270,9 @@ power, and the rest comes from the other devices.
 
 Two blocks are drawn. tektrim_array, the output mirror with both arrays, measures 134.2 by 142.6 um (layout/tektrim_array.py).
 Its PMOS and NMOS units sit in two common-centroid grids inside rings of dummies, with every bit centred on its grid.
-tektrim_bias, the start-up and the core, measures 111.9 by 99.5 um (layout/tektrim_bias.py). Its NMOS pair is a
+tektrim_bias, the start-up and the core, measures 111.4 by 99.5 um (layout/tektrim_bias.py). Its NMOS pair is a
 3 x 3 common-centroid grid with m1 in the centre, its 66 PMOS units share one centroid for the 1x branch, the diode
-and the cascode feed, and its rsil string is 24 equal segments between two dummy segments. The decoder is kit cells
+and the cascode feed, and its rsil string is 24 equal segments between two dummy segments, each beside an outer active segment. The decoder is kit cells
 and is not drawn here.
 
 ![tektrim_array](plots/layout.png)

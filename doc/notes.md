@@ -287,8 +287,9 @@ corners move an NMOS Vgs by about 60 mV of 0.32 V while rppd and rsil move by ab
 above its typical value at slow and 21 % below at fast. The row misses at both, and stands in signoff/pending with the
 best figure, that of the design kept. The attempts:
 
-1. NMOS 1/1 across 243 kOhm of rppd (kept): +0.31 % at typ, +5.05 % at slow and -5.59 % at fast (tc_trim bench at each
-   corner, schematic second output).
+1. NMOS 1/1 across 243 kOhm of rppd: +0.31 % at typ, +5.05 % at slow and -5.59 % at fast (tc_trim bench at each
+   corner, schematic second output). The loop's m1 is now two stacks of two 1.4/0.7 devices across about 228 kOhm
+   (R-28 below), which gives +0.68, +5.73 and -5.58 % (sign-off run of .ci/run, below); the level follows the loop's Vgs/R against Ibase whatever m1's size.
 2. m1 as 0.3/2 nearer strong inversion (Vgs 0.42 V): r at slow and fast is 1.226 and 0.789 times its typical value
    (scratch block runs at 27 C), no better, with a coefficient of only about -1,000 ppm/K.
 3. rsil in place of rppd, so that the loop's resistor follows the core's: r moves by +16.6 and -15.3 % (scratch block
@@ -323,7 +324,8 @@ Design failures met on the way:
 
 `make tc-yield` runs tc_trim with 40 mismatch samples at each corner (`signoff sim signoff/tektrimref.toml tc_trim
 --corner typ,slow,fast --samples 40`, second output and CTAT loop as schematics, both drawn blocks extracted) and
-summarises the samples with tektrimref/tc_yield.py. The run at the commit that added the second output gave:
+summarises the samples with tektrimref/tc_yield.py. The run at the commit that added the second output, at twelve verification
+temperatures, gave:
 
 | Figure | Target | typ | slow | fast |
 |---|---|---|---|---|
@@ -347,7 +349,8 @@ The model's 10,000-sample yield runs the same procedure but applies each sample'
 drift (worst 0.88, 0.85 and 1.01 %), where the transistor samples spread further. Perturbation runs at 27 and 125 C
 showed the core's mismatch spreading the 27 to 125 C chord at TC code 0 by 28.7 ppm/K (35 ppm/K over the 40
 transistor samples) and the CTAT loop's spreading a vbc unit's chord by 69 ppm/K, mostly through m1. Drawing each
-sample's error at each fit temperature would close the gap, and is not done yet.
+sample's error at each fit temperature would close the gap. Both this and a larger m1 are done since, and the
+rerun is under Mismatch of the second output (R-28) below.
 
 ## Bias tree
 
@@ -559,6 +562,148 @@ line, which covers the TC code's four switch inverters.
   to the analog corners. These are the only 1.08 and 1.32 V cell views in the kit. The flow extracts one RC corner
   and both timing corners use it.
 
+## Repairs after the review of the second output and the tree
+
+### yosys under TERM unset (R-26)
+
+A clean-clone .ci/run with TERM=dumb hung in the logic bench and again in its planted decoder fault until signoff's
+30-minute limit. ABC, inside yosys's mapping, had written its result and sat in readline waiting for its next command,
+while yosys waited for ABC's end marker. The bench had set TMPDIR to its run folder, so ABC's command line ('source'
+and the script's path under TMPDIR) ran past 80 characters, and with TERM unset or dumb readline never completed it.
+`timeout 20 yosys` of the decoder's script with TERM unset and a 75-character TMPDIR ended with status 124 (scratch
+run); with TMPDIR at /tmp it finishes in about a second.
+
+Fix: tektrimref/tools.py runs every yosys call of a bench or make target (decoder mapping, logic bench, the flow's
+synthesis) with TMPDIR set to a fresh folder under the system's temporary directory, removed afterwards, and under a
+time limit (YOSYS_LIMIT, 300 s; the flow's other steps FLOW_LIMIT, 1,200 s). A time-out kills the call's whole process
+group and fails the bench at once with the limit in its message. The flow now runs `make synth` alone under the yosys
+limit and then the rest of the flow. tests/test_tools.py maps the decoder with TERM unset from a run folder whose path
+is over 100 characters, and fails a stand-in yosys that never returns with the time-out. After the change both rows
+of the logic bench gave 0 with TERM unset (`env -u TERM signoff sim signoff/tektrimref.toml logic`), the flow the same
+slacks as before, 6.3051 and 1.418 ns, and the clean-clone .ci/run below ran with TERM unset.
+
+### CTAT loop start-up (R-27)
+
+The start-up deck now also starts the part at TC code 15 with both words at the codes of the nominal part trimmed at
+slow (01000 on b4..b0 and 00111 on t4..t0), where start-up is slowest, after the 10 us and the 1 ms ramp at -40 and
+125 C, and tc_startup_10us and tc_startup_1ms judge these cases with the others. At TC code 15 the second output needs
+the CTAT loop to carry its fifteen units on vbc. A short deck, tb/ctat_startup.sp, starts the bias block, the CTAT
+loop and the second output alone at TC code 15 from a 10 us ramp; its row ctat_startup catches the planted fault
+tests/faults/ctat_injector_off.patch (the loop's injector drain on vbc in place of m2's gate). In the sign-off run
+below the fault left 4 of the 6 cases unsettled for the whole 30 us window, the first at typ and -40 C; the others
+still start from leakage. Without the fault the short deck settles within 0.055 us of the ramp's end and the TC code
+15 cases of the start-up deck within 2.96 us (slow, 125 C), against 20 us.
+
+### Mismatch of the second output (R-28)
+
+The model now takes perturbation runs of the core's and the CTAT loop's devices at -40, 27 and 125 C, so that each
+draw carries its own error at each fit temperature, and a sample's drift is the quadratic through those three
+points. The first cut of this code fed each group's terms to the covariance transposed, which mixed terms with
+temperatures and gave a core chord sigma of 144 ppm/K in place of 28.6; a test of the covariance of two groups with
+known terms now guards the assembly.
+
+tc_trim verifies the trimmed part at seven temperatures (-40, -20, 0, 27, 55, 90 and 125 C) at 1.08 and 1.32 V, and
+at 1.2 V at 27 C as the reference, in place of twelve temperatures at three supplies: the output rises with the
+supply at every temperature, and the drift's bowl is flat near its bottom. A run took 82 s before and about 38 s
+after (`signoff sim` at typ, and six at a time at three corners with 10 samples). tc_bracket_c0, tc_bracket_c15,
+tc_drift and tc_total then take 10 mismatch samples at each corner. The planted TC fault is judged on
+tc_bracket_c15_nominal, the same chord of the nominal part at each corner, since a fault runs its row on one core and
+30 sampled runs would take about 20 minutes there.
+
+The chord at TC code 15 spreads by about 22 ppm/K over the samples at every corner, and most of that is the core's
+own chord spread (28.6 ppm/K on Ibase, model bench at typ, through the 49 units left on vbp), which m1 does not touch.
+The slow corner, where the CTAT current is least steep, therefore needs more nominal margin. The attempts, each a
+`signoff sim signoff/tektrimref.toml tc_trim` run with 10 samples a corner on the schematic second output unless
+said:
+
+1. m1 as two parallel stacks of two 1/1 devices (W/L 1 on 4 um2), rppd segments of 39.58 um: chord at TC code 15 of
+   the nominal slow part -338 ppm/K; in the 40-sample rerun of `make tc-yield` 2 of 40 slow samples missed (worst
+   -297.6 ppm/K), and the model's 10,000 samples at slow put 92.3 % inside. Drift worst 1.150 % (fast).
+2. m1 as two stacks of two 1.7/0.58 (W/L 2.9 on 3.9 um2), segments of 35.9 um: slow chord -506 ppm/K (samples to
+   -475.7), but the coarser TC step took one fast sample's drift to 1.232 %, over 1.2 %.
+3. m1 as two stacks of two 1.2/0.8 (W/L 1.5 on 3.8 um2), segments of 38.3 um: slow chord -403 ppm/K (samples to
+   -374.0), drift worst 1.153 % (fast) and 1.026 % on the nominal typical part.
+4. m1 as two stacks of two 1.4/0.7 (W/L 2 on 3.9 um2), segments of 37.2 um (kept): slow chord -449 ppm/K (samples to
+   -419.5), drift worst 1.092 % (fast), level change +0.68 % at typ. The CTAT loop's phase margin is 55.6 to 65.1
+   degrees (loop bench at the three corners), against 54.3 to 62.0 with attempt 1's m1.
+
+With m1 at W/L 2 a unit of TC code turns the output's slope by about 54 ppm/K at typ in place of 45, so the TC
+code's half-step leaves more drift; the kept sizes balance that against the slow bracket. The gate area is four
+times the first m1's, as the review asked, but the W/L is 2, not 1: at W/L 1 the slow bracket does not hold on the
+samples.
+
+The rerun of `make tc-yield` with the kept design (40 samples a corner, schematic second output, both drawn blocks
+extracted) and the model bench's 10,000 samples a corner, which now draw the core's and the loop's mismatch at each
+fit temperature, compare as follows (the model bench at the three corners, `signoff sim signoff/tektrimref.toml model
+--corner typ,slow,fast`, and `make tc-yield`, both scratch runs of the kept design):
+
+| Figure | Target | typ: transistors, model | slow: transistors, model | fast: transistors, model |
+|---|---|---|---|---|
+| tc_slope_c0_ppm, least | at least +100 | 141.6, 112.2 | 149.9, 119.5 | 145.6, 104.8 |
+| tc_slope_c15_ppm, greatest | at most -300 | -553.6, -492.1 | -406.5, -360.9 | -731.8, -680.3 |
+| tc_drift_pct, farthest | within +/-1.2 | 1.054, 1.088 | 0.953, 1.029 | 1.212 (1 of 40 misses), 1.222 (99.90 % inside) |
+| tc_total_pct, farthest | within +/-2.5 | 1.649, 1.889 | 1.534, 1.684 | 1.967, 2.170 |
+| Share inside the four sampled rows | | 100 %, 100 % | 100 %, 100 % | 97.5 %, 99.90 % |
+
+The level change misses on every sample at slow and fast, as on the nominal part. The one drift miss is fast sample
+31 at 1.2117 %; the rows of CI take samples 1 to 10, where the worst drift at fast is 1.092 %. About 0.4 % of that
+drift is the output's supply term (3.1 %/V at typ over 0.12 V), which the supply-rejection work of the plan is to
+cut to 0.5 %/V. The model's spread is now as wide as the transistors' at the drift's tail, where before it found every
+sample inside 1.2 % while the transistor samples spread further.
+### Loop stability (R-29)
+
+tektrimref/loop.py cuts each loop at a MOS gate in a copy of the sign-off netlist and probes it by Tian's method
+(two AC runs, a voltage and a current injection at the cut), with the reference feeding the loaded tree: tree output
+0's cascode amplifier (xa0 at d0), the tree input's (xain at din), and the CTAT loop at m2's gate (xm2 at b, at TC
+codes 15 and 0). The rows tree_unit_pm, tree_input_pm and ctat_pm ask at least 45 degrees at both temperature ends
+and every corner, and the bench prints the unity-gain frequency beside each. tests/test_loop.py checks the cut and
+the margin's reading on stored cases. In the sign-off run below the tree unit has 84.98 to 86.23 degrees at 0.74 to
+1.63 MHz, the tree's input 83.38 to 87.25 degrees at 0.72 to 1.44 MHz and the CTAT loop 55.6 to 65.1 degrees at 35 to
+104 MHz, its least at fast and -40 C. With m1 as one 1/1 device the CTAT loop had 70 to 75 degrees, and with two
+stacks of two 1/1 devices 54.3 to 62.0 (scratch loop runs at the three corners), since m1's larger gate loads the
+loop's node a. Each loop run takes about 20 s a corner and temperature.
+
+### The tree from a supply ramp (R-30)
+
+tb/tree_startup.sp feeds the whole tree, every output on its load line and diode, from the reference at code 00000
+after a 10 us supply ramp, and reads every output against its operating point. In the sign-off run below every
+output settles within 2.74 us of the ramp's end (slow, -40 C) and peaks at most 1.47 times its final current (slow,
+-40 C; 1.36 at typ and 1.25 at fast, both at -40 C, and at most 1.024 at 125 C). The peak is the load lines and
+diodes charging while the cascode loops start, as the review found. Both temperature ends at typ took 28 s
+(`signoff sim` with two runs at a time, schematic tree).
+
+### Crossings of the second output (R-32)
+
+tc_trim ran at the six crossings (`signoff sim tb/crossings.toml tc_trim --corner` with all six, `--samples 0`):
+
+| Crossing | Codes (magnitude, TC) | Chord at c = 0 | Chord at c = 15 | Level change | Drift | Total error |
+|---|---|---|---|---|---|---|
+| fast_hot_low (ff, bcs) | -11, 3 | +213.8 ppm/K | -775.7 ppm/K | -5.58 % | 0.661 % | -0.830 % |
+| slow_hot_low (ss, wcs) | 7, 4 | +232.4 ppm/K | -449.0 ppm/K | +5.73 % | 0.757 % | -1.044 % |
+| ss_bcs | -12, 4 | +254.1 ppm/K | -566.0 ppm/K | +4.65 % | 0.660 % | +1.177 % |
+| ff_wcs | 9, 2 | +159.4 ppm/K | -658.9 ppm/K | -2.72 % | 0.898 % | +0.957 % |
+| rppd_high_rsil_low | -10, 4 | +258.8 ppm/K | -547.1 ppm/K | -6.21 % | 0.916 % | +1.270 % |
+| rppd_low_rsil_high | 7, 3 | +196.0 ppm/K | -618.5 ppm/K | +7.08 % | 0.566 % | +0.706 % |
+
+tc_trim sets its own temperatures and supplies, so fast_hot_low and slow_hot_low give the fast and slow corners'
+figures again. The level change is worst where rppd and rsil move apart: +7.08 % at rppd_low_rsil_high and -6.21 % at
+rppd_high_rsil_low, and the tc_level row of signoff/pending now gives those. Every other TC figure holds at every
+crossing. The run before the last change of m1 (attempt 1 of R-28) gave +7.51 and -6.01 % there.
+
+### Smaller corrections (R-34)
+
+- tree_off is read from an operating point with the output disabled (tb/tree_enable.sp echoes it before the
+  transient), no longer 7 us after the edge, where the load line was still recharging: 4.01 nA at fast, 0.011 nA at
+  typ (sign-off run below). A test feeds the post script missing, wrong, repeated and garbled records of it.
+- tree_input_ends judges the tree's input voltage at -40 and 125 C on the nominal part: 0.3123 to 0.3861 V, worst at
+  slow and -40 C (sign-off run below), beside tree_input's 40 samples at 27 C (at most 0.3742 V).
+- The bias block's right-hand rsil dummy now sits beside the last active rsil segment, with the rppd dummy after it,
+  and rp is bridged over it on Metal1. The block is 111.36 x 99.49 um, and `signoff run signoff/tektrim_bias.toml`
+  ended SIGNOFF PASS with it.
+- The start-up deck's kick case changes the second word (00111 to 01000, every source unit of the second output) and
+  the TC code (0 to 15) together while iout is watched at code 00000; the row kick_settle asks iout within 1 % in
+  20 us: 0.73 to 1.05 us (sign-off run below, worst at slow and -40 C).
+
 ## Open points
 
 - The decoder leaks 1.1 nA at typical and 27 C, inside its 10 nA budget, but 160 to 270 nA at fast and 125 C
@@ -619,6 +764,21 @@ One `signoff sim signoff/tektrimref.toml BENCH --corner typ --samples 0` each, w
 The first operating point of tree_trim fell through dynamic and true gmin stepping to source stepping once the
 second output was loaded by the tree's equivalent, which took 20 s. The node set of 0.33 V on the tree's input
 removed that, and the trimmed run no longer repeats the operating point of its final code.
+
+### Benches added with the review of the second output and the tree
+
+One `signoff sim signoff/tektrimref.toml BENCH --corner typ` each, its runs at the rows' conditions two at a time,
+with other scratch simulations running beside them:
+
+| Bench | Runs at typ | Wall time | Runs in the sign-off |
+|---|---|---|---|
+| tc_trim, twelve temperatures at three supplies | 1 | 82 s | |
+| tc_trim, seven temperatures at the supply's ends | 1 | about 38 s (six at a time) | 33 (10 samples and the nominal part a corner), and the planted TC fault (3) |
+| startup, with the TC code 15 and kick cases | 4 | 83 s | 12, and no planted fault |
+| ctat_startup | 2 | 13 s | 6, and the planted injector fault (6) |
+| tree_startup | 2 | 28 s | 6 |
+| loop | 2 | about 20 s a run | 6 |
+| model, with perturbations at three temperatures | 1 | 142 s (124 s before) | 3, and the planted model fault (3) |
 
 ## Sign-off run on a clean clone
 
@@ -705,3 +865,24 @@ green in 1,496 s. tektrim_array and tektrim_bias ended SIGNOFF PASS (array_steps
 2.96 us at slow and 125 C). tektrimref ended SIGNOFF OPEN with only tc_level open: its 35 rows took 1,016 s and its
 five planted faults 344 s, all five caught (tree_enable_gate_switch by tree_enable_peak at 11.5 to 17.2 %). Every row
 of the bias tree is met, and the README and datasheet figures come from this run.
+
+With the repairs after the review of the second output and the tree (R-26 to R-34), .ci/run on a clean clone of the
+commit that sized the CTAT loop's m1 at W/L 2, with an empty HOME and TERM unset and nothing else running, was green
+in 1,540 s. make test now runs the three configurations side by side. tektrim_array and tektrim_bias ended SIGNOFF
+PASS (array_steps 1.5548 to 1.5773 %, bias_startup 2.96 us at slow and 125 C, the start-up fault caught). tektrimref
+ended SIGNOFF OPEN with only tc_level open, the one row of signoff/pending: its 44 rows took 1,135 s and its six
+planted faults 374 s, all six caught (ctat_injector_off by ctat_startup at 30 us, tc_bit_on_vbp by
+tc_bracket_c15_nominal at -94.8 ppm/K). The README and datasheet figures come from this run.
+
+Against the run before, these figures moved by more than their printed scatter:
+
+- The CTAT loop's m1 went from one device to four, so every sample of the fixed seeds draws differently: the sigma of
+  Ibase over the 40 trim samples is 1.08, 1.10 and 1.05 % at typ, slow and fast (1.14, 1.16 and 1.12 % before), the
+  smallest step over the 40 samples 1.277 % (1.317 % before), and the tree's worst copy +0.80 % at slow (-0.75 % at
+  fast before).
+- The model draws the core's mismatch at each fit temperature, so its 10,000 samples of output 1 spread further over
+  the range: worst +4.34 % at fast, against +3.47 % when each sample kept its 27 C error.
+- The peak supply current at typical rose from 37.6 to 40.1 uA. It comes from the new TC code 15 case, whose words
+  (01000 and 00111) raise both outputs; the cases at codes 00000 and 11111 peak at 37.6 uA as before (start-up
+  traces of the sign-off run at typ and a 10 us ramp).
+
