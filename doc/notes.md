@@ -646,10 +646,12 @@ fit temperature, compare as follows (the model bench at the three corners, `sign
 | Share inside the four sampled rows | | 100 %, 100 % | 100 %, 100 % | 97.5 %, 99.90 % |
 
 The level change misses on every sample at slow and fast, as on the nominal part. The one drift miss is fast sample
-31 at 1.2117 %; the rows of CI take samples 1 to 10, where the worst drift at fast is 1.092 %. About 0.4 % of that
-drift is the output's supply term (3.1 %/V at typ over 0.12 V), which the supply-rejection work of the plan is to
-cut to 0.5 %/V. The model's spread is now as wide as the transistors' at the drift's tail, where before it found every
-sample inside 1.2 % while the transistor samples spread further.
+31 at 1.2117 %; the rows of CI take samples 1 to 10 of the same fixed seeds, where the worst drift at fast is 1.092 %
+(the sign-off run gave the same figures to the printed digit). About 0.35 % of the drift at fast is the output's
+supply term (2.89 %/V at fast, model bench, over the 0.12 V from 1.2 to 1.32 V), which the supply-rejection work of
+the plan is to cut to 0.5 %/V. The model's drift tail now reaches as far as the transistors', where before it found
+every sample inside 1.2 % while the transistor samples spread further.
+
 ### Loop stability (R-29)
 
 tektrimref/loop.py cuts each loop at a MOS gate in a copy of the sign-off netlist and probes it by Tian's method
@@ -711,6 +713,9 @@ crossing. The run before the last change of m1 (attempt 1 of R-28) gave +7.51 an
   10 nA hot. The supply limit of the specification is set at typical only.
 - The operating points of the Python benches still take the gmin fallback; those of the steps decks take it at the
   first code only (R-17 and R-23 above).
+- In the rerun of `make tc-yield` one of the 40 fast samples drifts 1.2117 %, just over the 1.2 % target, and the
+  model puts 99.90 % of its fast samples inside; the rows of CI hold on their 10 samples a corner. The output's supply
+  term is about a third of that drift, and the supply-rejection repair (R-31) is to cut it.
 
 ## Bench run times
 
@@ -872,7 +877,9 @@ in 1,540 s. make test now runs the three configurations side by side. tektrim_ar
 PASS (array_steps 1.5548 to 1.5773 %, bias_startup 2.96 us at slow and 125 C, the start-up fault caught). tektrimref
 ended SIGNOFF OPEN with only tc_level open, the one row of signoff/pending: its 44 rows took 1,135 s and its six
 planted faults 374 s, all six caught (ctat_injector_off by ctat_startup at 30 us, tc_bit_on_vbp by
-tc_bracket_c15_nominal at -94.8 ppm/K). The README and datasheet figures come from this run.
+tc_bracket_c15_nominal at -94.8 ppm/K). The README and datasheet figures come from this run. A second .ci/run on a
+clean clone of the commit that wrote them into the docs, under the same conditions, was green in 1,569 s (rows
+1,153 s, faults 385 s) with every value of spec/values.csv the same.
 
 Against the run before, these figures moved by more than their printed scatter:
 
