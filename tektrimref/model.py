@@ -76,30 +76,35 @@ NMOS = Mismatch(threshold=3.9e-3, factor=0.005, width=4e-9, length=2e-9)
 PMOS = Mismatch(threshold=2.2e-3, factor=0.0033, width=4e-9, length=2e-9)
 
 
-def instance_sigma(sensitivity, sigmas):
-    """Relative current sigma of one instance from its four sensitivities (per V, per unit, per m, per m)."""
+def instance_terms(sensitivity, sigmas):
+    """Relative current error of one instance for one standard normal draw of each of its four terms, from its four
+    sensitivities (per V, per unit, per m, per m)."""
     terms = np.asarray(sensitivity, dtype=float) * np.asarray(sigmas, dtype=float)
     if terms.shape != (4,) or not np.all(np.isfinite(terms)):
         raise ModelError(f"four finite mismatch terms are needed, got {terms}")
-    return float(np.sqrt(np.sum(terms ** 2)))
+    return terms
 
 
-def group_sigma(sensitivity, sigmas, count):
-    """Relative output sigma from count equal instances, from the response to all of them moved together.
-
-    Each instance carries a count-th of the group's response and draws its own values, so the
-    variances add count times over.
-    """
-    if count < 1:
-        raise ModelError("a group needs at least one instance")
-    return instance_sigma(np.asarray(sensitivity, dtype=float) / count, sigmas) * math.sqrt(count)
+def instance_sigma(sensitivity, sigmas):
+    """Relative current sigma of one instance: the root sum of squares of its instance_terms."""
+    return float(np.sqrt(np.sum(instance_terms(sensitivity, sigmas) ** 2)))
 
 
 def group_terms(sensitivity, sigmas, count):
-    """Relative output error of count equal instances for one standard normal draw of each of the four terms,
-    the group's draws summed; group_sigma is their root sum of squares."""
-    group_sigma(sensitivity, sigmas, count)
-    return np.asarray(sensitivity, dtype=float) * np.asarray(sigmas, dtype=float) / math.sqrt(count)
+    """Relative output error of count equal instances for one standard normal draw of each of the four terms, from
+    the response to all of them moved together.
+
+    Each instance carries a count-th of the group's response and draws its own values, so each term's variance adds
+    count times over: the term is sensitivity x sigma / sqrt(count).
+    """
+    if count < 1:
+        raise ModelError("a group needs at least one instance")
+    return instance_terms(np.asarray(sensitivity, dtype=float) / count, sigmas) * math.sqrt(count)
+
+
+def group_sigma(sensitivity, sigmas, count):
+    """Relative output sigma from count equal instances: the root sum of squares of their group_terms."""
+    return float(np.linalg.norm(group_terms(sensitivity, sigmas, count)))
 
 
 def spread_covariance(rows):

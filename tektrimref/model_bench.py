@@ -369,18 +369,20 @@ def reference_runs(simulator):
     return nodes, over_supply, vbp
 
 
+def group_response(simulator, prefix, names, kind, measure):
+    """The four mismatch terms of one MOS group (model.group_terms) from its perturbation at the deck's state."""
+    devices = [device(f"{prefix}.{name}", kind) for name in names]
+    width, length, multiplier = simulator.size(devices[0])
+    rule = model.NMOS if kind.endswith("nmos") else model.PMOS
+    return model.group_terms(simulator.sensitivity(devices, measure), rule.sigmas(width, length, multiplier),
+                             len(names))
+
+
 def group_sigmas(simulator, text, cell, prefix, measure):
     """Relative output sigma of every MOS group of a cell from its perturbation, and the group's count."""
     groups, kinds = mos_groups(text, cell)
-    result = []
-    for names, kind in zip(groups, kinds):
-        devices = [device(f"{prefix}.{name}", kind) for name in names]
-        width, length, multiplier = simulator.size(devices[0])
-        rule = model.NMOS if kind.endswith("nmos") else model.PMOS
-        sensitivity = simulator.sensitivity(devices, measure)
-        result.append((names[0], len(names), model.group_sigma(sensitivity, rule.sigmas(width, length, multiplier),
-                                                               len(names))))
-    return result
+    return [(names[0], len(names), float(np.linalg.norm(group_response(simulator, prefix, names, kind, measure))))
+            for names, kind in zip(groups, kinds)]
 
 
 def group_spreads(simulator, text, cell, prefix, measure, settle):
@@ -395,12 +397,8 @@ def group_spreads(simulator, text, cell, prefix, measure, settle):
               for names in groups]
     for column, temperature in enumerate(FIT_TEMPERATURES):
         settle(temperature)
-        for names, kind, (_, count, terms) in zip(groups, kinds, result):
-            devices = [device(f"{prefix}.{name}", kind) for name in names]
-            width, length, multiplier = simulator.size(devices[0])
-            rule = model.NMOS if kind.endswith("nmos") else model.PMOS
-            terms[:, column] = model.group_terms(simulator.sensitivity(devices, measure),
-                                                 rule.sigmas(width, length, multiplier), count)
+        for names, kind, (_, _, terms) in zip(groups, kinds, result):
+            terms[:, column] = group_response(simulator, prefix, names, kind, measure)
     settle(27)
     return result
 
@@ -538,12 +536,8 @@ def tree_runs(simulator, text):
     for names, kind in zip(groups, kinds):
         for members, measure, found in sides:
             if set(names) & members:
-                devices = [device(f"xtree.{name}", kind) for name in names]
-                width, length, multiplier = simulator.size(devices[0])
-                rule = model.NMOS if kind.endswith("nmos") else model.PMOS
-                sensitivity = simulator.sensitivity(devices, measure)
-                found.append((names[0], len(names), model.group_sigma(sensitivity, rule.sigmas(width, length,
-                                                                                               multiplier), len(names))))
+                found.append((names[0], len(names),
+                              float(np.linalg.norm(group_response(simulator, "xtree", names, kind, measure)))))
     own, common = sides[0][2], sides[1][2]
     if len(own) < 2 or not common:
         raise model.ModelError(f"the tree's own and common devices were not found: {own} {common}")

@@ -18,8 +18,8 @@ CURVATURE_RISE = 0.45e-2
 # bottom near 0 to 20 C and its largest values at the ends; seven points no more than 35 K apart miss its bottom by
 # about 0.03 % at most (curvature near 9e-5 %/K^2 at typical). Fewer points let CI take mismatch samples.
 VERIFY_TEMPERATURES = (-40, -20, 0, 27, 55, 90, 125)
-VERIFY_SUPPLIES = (SUPPLIES[0], SUPPLIES[-1])
-VERIFY_POINTS = tuple((supply, temperature) for temperature in VERIFY_TEMPERATURES for supply in VERIFY_SUPPLIES)
+VERIFY_POINTS = ((1.2, COLD),) + tuple((supply, temperature) for temperature in VERIFY_TEMPERATURES
+                                       for supply in (SUPPLIES[0], SUPPLIES[-1]))
 
 
 def chord(cold, hot):
@@ -85,8 +85,7 @@ def main():
     currents = {}
     for temperature in VERIFY_TEMPERATURES:
         bench.set_temperature(temperature)
-        for supply in [supply for supply in SUPPLIES if (supply, temperature) in VERIFY_POINTS
-                       or (supply, temperature) == (1.2, COLD)]:
+        for supply in sorted(supply for supply, at in VERIFY_POINTS if at == temperature):
             bench.set_supply(supply)
             currents[supply, temperature] = bench.currents()[1]
     bench.close()

@@ -149,9 +149,10 @@ def test_startup_without_its_second_output_fails(tmp_path):
         post.startup(folder)
 
 
-def test_startup_without_its_trace_fails(tmp_path):
+@pytest.mark.parametrize("trace", ["code_up.dat", "kick_up.dat"])
+def test_startup_without_its_trace_fails(tmp_path, trace):
     folder = copy_case(tmp_path, "startup")
-    (folder / "code_up.dat").unlink()
+    (folder / trace).unlink()
     with pytest.raises(OSError):
         post.startup(folder)
 
@@ -241,13 +242,6 @@ def test_startup_log_without_a_kick_case_fails(tmp_path):
     log = folder / "run.log"
     log.write_text(log.read_text().replace("kick_case up 5e-6 1.0e-05\n", ""))
     with pytest.raises(ValueError, match="0 kick_case"):
-        post.startup(folder)
-
-
-def test_kick_without_its_trace_fails(tmp_path):
-    folder = copy_case(tmp_path, "startup")
-    (folder / "kick_up.dat").unlink()
-    with pytest.raises(OSError):
         post.startup(folder)
 
 
