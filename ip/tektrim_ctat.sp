@@ -1,4 +1,4 @@
-.subckt tektrim_ctat vdd vss vbc
+.subckt tektrim_ctat vdd vss vbc pd
 
 * PMOS MIRROR
 * the array's 0.8/6 unit, eight a side at about Ibase/64 each (1.3 uA a branch at 27 C),
@@ -50,9 +50,16 @@ xr11 r10 r11 vss rppd w=0.5u l=37.2u
 xr12 r11 vss vss rppd w=0.5u l=37.2u
 
 * START-UP
-* the reference's own injector, sensing vbc and feeding m2's gate, so the loop leaves
-* its zero-current state from either temperature end
-xstartup vdd vss vbc b tektrim_startup
+* the reference's own start-up block, sensing vbc, with both of its injectors on m2's gate,
+* so the loop leaves its zero-current state from either temperature end
+xstartup vdd vss vbc b b pdb tektrim_startup
+
+* POWER-DOWN
+* vbc to vdd and b to vss hold both branches and m2 off while pd is high
+xpdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpdp pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xoffc vbc pdb vdd vdd sg13_lv_pmos w=1u l=0.5u
+xoffb b pd vss vss sg13_lv_nmos w=1u l=0.5u
 
 * BYPASS
 * about 3 pF on vbc holds the kick when a TC group's gates move between vbp and vbc

@@ -68,15 +68,23 @@ xmain62 x vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
 xmain63 x vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
 
 * OUTPUT CASCODE
-* weak inversion at 10 uA keeps its source-gate voltage low, so x holds the main
-* device about 0.3 V below vdd; two 10 um fingers keep it inside the model range
+* weak inversion at 10 uA, at the core cascode's current density, so x = vcp + Vsg sits
+* where the core's 1x branch drain sits; two 10 um fingers keep it inside the model range
 xcas iout vcp x vdd sg13_lv_pmos w=20u l=1u ng=2
 
 * CASCODE BIAS
-* a weak diode against a quarter copy of m1, so vcp = vdd - Vsg follows the supply
-* and the main device keeps its drain voltage from 1.08 V up
-xnb vcp vbn vss vss sg13_lv_nmos w=4u l=2u           ; 1.3 uA
-xpd vcp vcp vdd vdd sg13_lv_pmos w=0.3u l=8u
+* vcp = vdd - Vsg of a 0.15/20 PMOS diode (two 0.15/10 in series, strong inversion at
+* about 0.1 uA), so x sits 0.25 V (slow, -40 C) to 0.45 V (fast, 125 C) below vdd, the
+* core's 1x branch drain voltage, and follows the supply. The diode's current comes from a
+* self-cascoded copy of m1 (1/4 under 8/1, both on vbn): a plain NMOS copy has Early
+* voltages of 2 to 10 V here, which let vcp follow vdd only 0.87 to 0.92 V/V; the stack
+* holds the bottom device's drain and gives 0.99 V/V (scratch device runs, schematic).
+xnb nb vbn vss vss sg13_lv_nmos w=1u l=4u
+xnbt vcp vbn nb vss sg13_lv_nmos w=8u l=1u
+xpda vcpm vcp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xpdb vcp vcp vcpm vdd sg13_lv_pmos w=0.15u l=10u
+* about 1.2 pF from vcp to vdd holds it on the supply at 1 MHz against its wiring to vss
+xbypc vdd vcp vdd vdd sg13_lv_pmos w=20u l=5u ng=2
 
 * BYPASS
 * about 20 pF from vbp to vdd keeps the kick of bit 8's gates under 10 mV

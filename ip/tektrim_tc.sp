@@ -73,7 +73,10 @@ xtc3_7 x k3 vdd vdd sg13_lv_pmos w=0.8u l=6u
 
 * TC GATE SWITCHES
 * a group's gates see vbp through one transmission gate while its bit is low, vbc through the
-* other while it is high
+* other while it is high. The NMOS of each pass gate is 2 um, so that the group's gate line
+* follows its bias line at 1 MHz against the line's capacitance to vss (a 0.3 um pass gate
+* left it 46 mV/V off at slow); the NMOS is on with its gate at vdd, so its channel adds to
+* the bias line's capacitance to vdd, where a wide PMOS, its gate at vss, would add to vss
 xin0 tcb0 tc0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xip0 tcb0 tc0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xin1 tcb1 tc1 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -82,21 +85,21 @@ xin2 tcb2 tc2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xip2 tcb2 tc2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xin3 tcb3 tc3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xip3 tcb3 tc3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xpn0 vbp tcb0 k0 vss sg13_lv_nmos w=0.3u l=0.13u
+xpn0 vbp tcb0 k0 vss sg13_lv_nmos w=2u l=0.13u
 xpp0 vbp tc0 k0 vdd sg13_lv_pmos w=0.3u l=0.13u
-xcn0 vbc tc0 k0 vss sg13_lv_nmos w=0.3u l=0.13u
+xcn0 vbc tc0 k0 vss sg13_lv_nmos w=2u l=0.13u
 xcp0 vbc tcb0 k0 vdd sg13_lv_pmos w=0.3u l=0.13u
-xpn1 vbp tcb1 k1 vss sg13_lv_nmos w=0.3u l=0.13u
+xpn1 vbp tcb1 k1 vss sg13_lv_nmos w=2u l=0.13u
 xpp1 vbp tc1 k1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xcn1 vbc tc1 k1 vss sg13_lv_nmos w=0.3u l=0.13u
+xcn1 vbc tc1 k1 vss sg13_lv_nmos w=2u l=0.13u
 xcp1 vbc tcb1 k1 vdd sg13_lv_pmos w=0.3u l=0.13u
-xpn2 vbp tcb2 k2 vss sg13_lv_nmos w=0.3u l=0.13u
+xpn2 vbp tcb2 k2 vss sg13_lv_nmos w=2u l=0.13u
 xpp2 vbp tc2 k2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xcn2 vbc tc2 k2 vss sg13_lv_nmos w=0.3u l=0.13u
+xcn2 vbc tc2 k2 vss sg13_lv_nmos w=2u l=0.13u
 xcp2 vbc tcb2 k2 vdd sg13_lv_pmos w=0.3u l=0.13u
-xpn3 vbp tcb3 k3 vss sg13_lv_nmos w=0.3u l=0.13u
+xpn3 vbp tcb3 k3 vss sg13_lv_nmos w=2u l=0.13u
 xpp3 vbp tc3 k3 vdd sg13_lv_pmos w=0.3u l=0.13u
-xcn3 vbc tc3 k3 vss sg13_lv_nmos w=0.3u l=0.13u
+xcn3 vbc tc3 k3 vss sg13_lv_nmos w=2u l=0.13u
 xcp3 vbc tcb3 k3 vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * OUTPUT CASCODE
@@ -104,13 +107,22 @@ xcp3 vbc tcb3 k3 vdd sg13_lv_pmos w=0.3u l=0.13u
 xcas iout_tc vcp x vdd sg13_lv_pmos w=20u l=1u ng=2
 
 * CASCODE BIAS
-xnb vcp vbn vss vss sg13_lv_nmos w=4u l=2u           ; 1.3 uA
-xpd vcp vcp vdd vdd sg13_lv_pmos w=0.3u l=8u
+* as output 1's mirror
+xnb nb vbn vss vss sg13_lv_nmos w=1u l=4u
+xnbt vcp vbn nb vss sg13_lv_nmos w=8u l=1u
+xpda vcpm vcp vdd vdd sg13_lv_pmos w=0.15u l=10u
+xpdb vcp vcp vcpm vdd sg13_lv_pmos w=0.15u l=10u
+xbypc vdd vcp vdd vdd sg13_lv_pmos w=20u l=5u ng=2
 
 * TRIM ARRAYS
 * output 1's blocks on the second word
 xsource vdd vss vbp x tp0 tp1 tp2 tp3 tektrim_source_array
 xsink vdd vss vbp vcp x tn0 tn1 tn2 tn3 tnx tektrim_sink_array
+
+* BYPASS
+* about 20 pF from vbp to vdd, as in output 1's mirror: with the TC groups' gate lines reaching
+* vbp through their switches, the second output needs its own share to follow the supply at 1 MHz
+xbyp vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u m=16
 
 * WIRE LOADS
 cw_x x vss 60f

@@ -43,6 +43,10 @@ LU_B = 20.0           # LU_b
 GRID = 0.005
 
 WIDE = {"x": 0.6, "iout": 0.6}
+# Lines referred to vdd (the mirror's gate line and the cascode gates) run in each channel between vdd tracks, and on
+# the spine beside vdd, so that their wiring capacitance lands on vdd rather than on vss and they follow the supply
+# at 1 MHz.
+SHIELDED = ("vbp", "vcp", "vq")
 SPINE_WIDE = {"x": 1.0, "iout": 1.0, "vdd": 0.6, "vss": 0.6}
 PORTS = "vdd vss vbp vbn iout sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 snx".split()
 
@@ -224,22 +228,33 @@ class Drawing:
         for _, _, net in sorted(pins):
             if net not in nets:
                 nets.append(net)
-        cursor, previous, level = base, None, {}
-        for net in nets:
+        # in a channel that holds vdd, each shielded line goes between the vdd track and a shield of its own
+        order = [net for net in nets if net not in SHIELDED or "vdd" not in nets]
+        for net in (net for net in nets if net in SHIELDED and "vdd" in nets):
+            order.insert(order.index("vdd") + 1, net)
+            order.insert(order.index(net) + 1, ("shield", net))
+        cursor, previous, level, shields = base, None, {}, []
+        for net in order:
             width = WIDE.get(net, TRACK)
             space = WIDE_SPACE if (net in WIDE or previous in WIDE) else SPACE
             if previous is not None:
                 cursor += space
-            level[net] = cursor + width / 2
+            if isinstance(net, tuple):
+                shields.append((net[1], cursor + width / 2))
+            else:
+                level[net] = cursor + width / 2
             cursor += width
             previous = net
         for pin_x, pin_y, net in pins:
             track_y = level[net]
             self.rect(METAL1, pin_x - M1_STUB / 2, pin_y, pin_x + M1_STUB / 2, track_y + VIA / 2 + VIA_END)
             self.square(VIA1, pin_x, track_y, VIA)
-        for net in nets:
+        for net in level:
             xs = [pin_x for pin_x, _, pin_net in pins if pin_net == net]
             self.tracks.setdefault(net, []).append([level[net], min(xs), max(xs), WIDE.get(net, TRACK)])
+        for net, shield_level in shields:
+            xs = [pin_x for pin_x, _, pin_net in pins if pin_net == net]
+            self.tracks["vdd"].append([shield_level, min(xs), max(xs), TRACK])
         return cursor, level
 
     def tie_bar(self, left, bottom, right, top, ptype):
@@ -328,6 +343,11 @@ class Drawing:
         if missing:
             sys.exit(f"ports with no wire: {missing}")
         nets += sorted(net for net, count in rows_of.items() if count > 1 and net not in nets)
+        # the shielded lines next to vdd, vdd between them
+        shielded = [net for net in nets if net in SHIELDED]
+        nets = [net for net in nets if net not in shielded]
+        place = nets.index("vdd")
+        nets = nets[:place] + shielded[:1] + ["vdd"] + shielded[1:] + nets[place + 1:]
         cursor, previous = x0, None
         for net in nets:
             width = SPINE_WIDE.get(net, TRACK)
@@ -421,7 +441,8 @@ def draw():
     ptap_tall = ("tap", 5.0, True, "vss")
     items = [ptap_tall, bypass, ptap_tall, bypass, ptap_tall,
              ("mos", dict(w=8.0, gates=[2.0], sd=["y", "x"], gate="vcasn", pmos=False)),
-             ("mos", dict(w=4.0, gates=[2.0], sd=["vss", "vcp"], gate="vbn", pmos=False)),
+             ("mos", dict(w=1.0, gates=[4.0], sd=["vss", "nb"], gate="vbn", pmos=False)),
+             ("mos", dict(w=8.0, gates=[1.0], sd=["nb", "vcp"], gate="vbn", pmos=False)),
              ("mos", dict(w=0.2, gates=[2.0], sd=["bc", "vcasn"], gate="vcasn", pmos=False)),
              ptap_tall]
     placed, top = drawing.periphery_row(x0, top + 1.5, items)
@@ -439,7 +460,8 @@ def draw():
     items = bypass + [
              ("mos", dict(w=10.0, gates=[1.0, 1.0], sd=["iout", "x", "iout"], gate="vcp", pmos=True)),
              ("mos", dict(w=1.25, gates=[1.0], sd=["pc", "vsn"], gate="vcp", pmos=True)),
-             ("mos", dict(w=0.3, gates=[8.0], sd=["vdd", "vcp"], gate="vcp", pmos=True)),
+             ("mos", dict(w=0.15, gates=[10.0, 10.0], sd=["vdd", None, "vcp"], gate="vcp", pmos=True)),
+             ("mos", dict(w=10.0, gates=[5.0, 5.0], sd=["vdd", "vdd", "vdd"], gate="vcp", pmos=True)),
              ntap_tall]
     placed, top = drawing.periphery_row(x0, pmos_grid["top"] + 1.0, items)
     right = max(d["right"] for d in placed)

@@ -23,7 +23,7 @@ PSD_RES = 0.18        # Rppd_b
 HEAD_SIDE = 0.05      # Metal1 beside the contact bar
 RSIL_OVER = 0.05      # Metal1 beyond the contact bar, rsil
 RPPD_OVER = 0.07      # Metal1 beyond the contact bar, rppd
-RSIL_L = 42.22
+RSIL_L = 40.58
 RPPD_L = 1.0
 SEGMENTS = 24
 
@@ -34,9 +34,9 @@ RPPD_PITCH = 1.3
 RING_SIDE = 1.0       # body to ring Activ, pSD of the ring 0.31 clear of EXTBlock
 RING_END = 1.2
 
-SPINE_WIDTH = 7.0
+SPINE_WIDTH = 7.5
 SIZE = 120.0
-PORTS = ["vdd", "vss", "vbp", "vbn"]
+PORTS = ["vdd", "vss", "vbp", "vbn", "pd"]
 
 # NMOS PAIR, m1 in the centre of the eight m2 devices
 PAIR_ROWS = [
@@ -48,13 +48,13 @@ PAIR_CELLS = {"A": ("vbn", "vbn", "vss"), "B": ("d2", "vbn", "s2"), "D": ("vss",
 PAIR_UNIT = dict(w=8.0, gates=[2.0, 2.0], pattern="dsd")
 
 # PMOS GRID, 6 x 11 units mirrored through the centre
-# A 1x branch, B diode, C cascode feed
+# A 1x branch (drain y1, under its cascode), B diode, C the regulation amplifier's load
 PMOS_HALF = [
     "ABABABABABA",
     "BABABABABAB",
     "ABABACBABAB",
 ]
-PMOS_CELLS = {"A": ("vbn", "vbp"), "B": ("vbp", "vbp"), "C": ("vcn", "vbp"), "D": ("vdd", "vdd")}
+PMOS_CELLS = {"A": ("y1", "vbp"), "B": ("vbp", "vbp"), "C": ("vcn", "vbp"), "D": ("vdd", "vdd")}
 PMOS_UNIT = dict(w=0.8, gates=[6.0])
 PMOS_COUNTS = {"A": 32, "B": 32, "C": 2}
 
@@ -173,9 +173,9 @@ def resistor_string(drawing, x, low):
 
 # DEVICES
 def pulldown():
-    """The sixteen 0.15/10 segments in pairs, sense down to vss."""
+    """The sixteen 0.15/10 segments in pairs, sense down to vss, gated by pd's inverse."""
     nodes = ["sense"] + [f"pd{index}" for index in range(1, 16)] + ["vss"]
-    return [("mos", dict(w=0.15, gates=[10.0, 10.0], sd=[nodes[2 * k], None, nodes[2 * k + 2]], gate="vdd", pmos=False))
+    return [("mos", dict(w=0.15, gates=[10.0, 10.0], sd=[nodes[2 * k], None, nodes[2 * k + 2]], gate="pdb", pmos=False))
             for k in range(8)]
 
 
@@ -204,14 +204,20 @@ def draw():
     # NMOS PAIR
     pair = drawing.grid(x0 + string_width() + 1.0, 1.0, PAIR_ROWS, PAIR_CELLS, PAIR_UNIT, False, "vss")
 
-    # CASCODES AND PULL-DOWN, BESIDE THE PAIR
+    # CASCODE, REGULATION, CASCODE BIAS, POWER-DOWN AND PULL-DOWN, BESIDE THE PAIR
     # Each row sits at the foot of a pair row, so that its channel crosses the pair between the pair's own
     # channels. The pull-down starts at the top, next to the start-up PMOS.
     ptap = ("tap", 0.6, True, "vss")
     ptap_tall = ("tap", 4.0, True, "vss")
     cascodes = [ptap_tall,
-                ("mos", dict(w=1.0, gates=[1.0], sd=["vbn", "vcn"], gate="vcn", pmos=False)),
-                ("mos", dict(w=4.0, gates=[1.0] * 16, sd=["d2", "vbp"] * 8 + ["d2"], gate="vcn", pmos=False)),
+                ("mos", dict(w=4.0, gates=[1.0, 1.0], sd=["d2", "vbp", "d2"], gate="vcn", pmos=False)),
+                ("mos", dict(w=0.6, gates=[5.0], sd=["vss", "vcn"], gate="d2", pmos=False)),
+                ("mos", dict(w=1.0, gates=[4.0], sd=["vss", "nq"], gate="vbn", pmos=False)),
+                ("mos", dict(w=4.0, gates=[1.0, 1.0], sd=["nq", "vq", "nq"], gate="vbn", pmos=False)),
+                ptap_tall,
+                ("mos", dict(w=1.0, gates=[0.5], sd=["vss", "vbn"], gate="pd", pmos=False)),
+                ("mos", dict(w=1.0, gates=[0.5], sd=["vss", "vcn"], gate="pd", pmos=False)),
+                ("mos", dict(w=0.3, gates=[0.13], sd=["vss", "pdb"], gate="pd", pmos=False)),
                 ptap_tall]
     strips = pulldown()
     rows = [cascodes] + [[ptap, strips[2 * k], ptap, strips[2 * k + 1], ptap] for k in reversed(range(4))]
@@ -225,15 +231,29 @@ def draw():
     string = resistor_string(drawing, x0, 1.0)
     tops.append(string["top"])
 
-    # PMOS GRID AND START-UP PMOS, ONE NWELL
+    # PMOS GRID, START-UP, POWER-DOWN AND CASCODE PMOS, BYPASS, ONE NWELL
     pmos_grid = drawing.grid(x0, max(tops) + 2.0, pmos_rows, PMOS_CELLS, PMOS_UNIT, True, "vdd")
-    ntap = ("tap", 1.0, False, "vdd")
+    ntap = ("tap", 2.5, False, "vdd")
     sense = ("mos", dict(w=0.8, gates=[6.0], sd=["vdd", "sense"], gate="vbp", pmos=True))
-    items = [ntap] + [sense] * 4 + [("mos", dict(w=1.0, gates=[2.0], sd=["vdd", "vcn"], gate="sense", pmos=True)), ntap]
+    items = ([ntap] + [sense] * 4 + [
+        ("mos", dict(w=1.0, gates=[2.0], sd=["vdd", "vcn"], gate="sense", pmos=True)),
+        ("mos", dict(w=1.0, gates=[2.0], sd=["vdd", "vbn"], gate="sense", pmos=True)),
+        ("mos", dict(w=0.3, gates=[0.5], sd=["vdd", "sense"], gate="pdb", pmos=True)),
+        ("mos", dict(w=0.3, gates=[0.13], sd=["vdd", "pdb"], gate="pd", pmos=True)),
+        ("mos", dict(w=1.0, gates=[0.5], sd=["vdd", "vbp"], gate="pdb", pmos=True)),
+        ntap,
+        ("mos", dict(w=2.5, gates=[1.0] * 4, sd=["y1", "vbn", "y1", "vbn", "y1"], gate="vq", pmos=True)),
+        ("mos", dict(w=0.15, gates=[10.0, 10.0], sd=["vdd", None, "vq"], gate="vq", pmos=True)),
+        ntap])
     placed, top = drawing.periphery_row(x0, pmos_grid["top"] + 1.0, items)
-    well_right = max(pmos_grid["right"], max(d["right"] for d in placed))
+    ntap_tall = ("tap", 10.0, False, "vdd")
+    bypass = ("mos", dict(w=10.0, gates=[10.0] * 4, sd=["vdd"] * 5, gate="vbp", pmos=True))
+    vq_bypass = ("mos", dict(w=10.0, gates=[5.0, 5.0], sd=["vdd"] * 3, gate="vq", pmos=True))
+    caps, top = drawing.periphery_row(x0, top + 1.0, [ntap_tall, bypass, ntap_tall, bypass, ntap_tall, vq_bypass,
+                                                      ntap_tall])
+    well_right = max(pmos_grid["right"], max(d["right"] for d in placed + caps))
     drawing.rect(NWELL, x0 - NWELL_ENC, pmos_grid["low"] - NWELL_ENC, well_right + NWELL_ENC,
-                 max(d["activ"][3] for d in placed) + NWELL_ENC)
+                 max(d["activ"][3] for d in caps) + NWELL_ENC)
 
     spine_end = drawing.spine(0.5, PORTS)
     if spine_end > x0 - 0.5:

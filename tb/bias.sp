@@ -10,13 +10,14 @@
 
 .param tramp=10u
 
-xbench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in c3_in c2_in c1_in c0_in iout iout_tc
+xbench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in c3_in c2_in c1_in c0_in pd_in iout iout_tc
 + tektrimref_bench
 vamm iout tree 0
 xload tree tektrimref_load
 
 vsup supply 0 pwl(0 {vstart} {tramp} {vdd})
 vrst rst_in 0 pwl(0 {vstart} {tramp} {vdd})
+vpd pd_in 0 0
 vb4 b4_in 0 0
 vb3 b3_in 0 0
 vb2 b2_in 0 0

@@ -8,8 +8,8 @@
 * BIAS, CTAT LOOP AND SECOND OUTPUT
 * the TC pins sit on vdd and the word's pins on vss, in place of the decoder
 rsource supply vdd 1
-xbias vdd 0 vbp vbn tektrim_bias
-xctat vdd 0 vbc tektrim_ctat
+xbias vdd 0 vbp vbn 0 tektrim_bias
+xctat vdd 0 vbc 0 tektrim_ctat
 xtc vdd 0 vbp vbn vbc iout_tc 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd tektrim_tc
 cline_tc iout_tc 0 1p
 vamm_tc iout_tc tree_tc 0

@@ -1,5 +1,5 @@
 .subckt tektrimref_bench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in
-+ c3_in c2_in c1_in c0_in iout iout_tc
++ c3_in c2_in c1_in c0_in pd_in iout iout_tc
 
 * SUPPLY
 rsource supply vdd 1
@@ -20,8 +20,9 @@ xbuf_c3 c3 c3_in vdd 0 sg13g2_buf_1
 xbuf_c2 c2 c2_in vdd 0 sg13g2_buf_1
 xbuf_c1 c1 c1_in vdd 0 sg13g2_buf_1
 xbuf_c0 c0 c0_in vdd 0 sg13g2_buf_1
+xbuf_pd pd pd_in vdd 0 sg13g2_buf_1
 
-xdut vdd 0 iout iout_tc rst_n b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 c3 c2 c1 c0 tektrimref
+xdut vdd 0 iout iout_tc rst_n pd b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 c3 c2 c1 c0 tektrimref
 
 * OUTPUT LINES
 cline iout 0 1p

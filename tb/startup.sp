@@ -16,7 +16,7 @@
 * pin word levels; a bit is high when its place in the code is set
 .func bit(code, place) {floor(code / pow(2, place)) - 2 * floor(code / pow(2, place + 1))}
 
-xbench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in c3_in c2_in c1_in c0_in iout iout_tc
+xbench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in c3_in c2_in c1_in c0_in pd_in iout iout_tc
 + tektrimref_bench
 vamm iout tree 0
 xload tree tektrimref_load
@@ -25,6 +25,7 @@ xload_tc tree_tc tektrimref_load
 
 vsup supply 0 pwl(0 {vstart} {tramp} {vdd})
 vrst rst_in 0 pwl(0 {vstart} {tramp} {vdd})
+vpd pd_in 0 0
 vb4 b4_in 0 pwl(0 {bit(code_start,4)*vstart} {tramp} {bit(code_start,4)*vdd} {tchange} {bit(code_start,4)*vdd} {tchange+1n} {bit(code_end,4)*vdd})
 vb3 b3_in 0 pwl(0 {bit(code_start,3)*vstart} {tramp} {bit(code_start,3)*vdd} {tchange} {bit(code_start,3)*vdd} {tchange+1n} {bit(code_end,3)*vdd})
 vb2 b2_in 0 pwl(0 {bit(code_start,2)*vstart} {tramp} {bit(code_start,2)*vdd} {tchange} {bit(code_start,2)*vdd} {tchange+1n} {bit(code_end,2)*vdd})

@@ -110,11 +110,11 @@ def deck(name):
         lines += [f".include ../ip/{block}.sp" for block in UNDRAWN]
     lines += [".include harness.sp", "",
               "xbench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in c3_in c2_in c1_in "
-              "c0_in iout iout_tc",
+              "c0_in pd_in iout iout_tc",
               "+ tektrimref_bench",
               "vamm iout tree 0", "xload tree tektrimref_load",
               "vamm_tc iout_tc tree_tc 0", "xload_tc tree_tc tektrimref_load", "",
-              "vsup supply 0 {vdd}", "vrst rst_in 0 {vdd}"]
+              "vsup supply 0 {vdd}", "vrst rst_in 0 {vdd}", "vpd pd_in 0 0"]
     lines += [f"v{other}{place} {other}{place}_in 0 0" for place in (4, 3, 2, 1, 0)]
     lines += [f"vc{place} c{place}_in 0 0" for place in (3, 2, 1, 0)]
 

@@ -3,7 +3,7 @@
 .include harness.sp
 .include tree_load.sp
 
-xbench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in c3_in c2_in c1_in c0_in iout iout_tc
+xbench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in c3_in c2_in c1_in c0_in pd_in iout iout_tc
 + tektrimref_bench
 vamm iout iin 0
 xtree supply 0 iin supply supply supply supply supply supply supply supply supply supply supply supply
@@ -28,6 +28,7 @@ xload10 out10 supply tektrim_tree_load
 
 vsup supply 0 {vdd}
 vrst rst_in 0 {vdd}
+vpd pd_in 0 0
 vb4 b4_in 0 0
 vb3 b3_in 0 0
 vb2 b2_in 0 0

@@ -21,6 +21,12 @@ LOOPS = (
 )
 GATE = 2    # MOS instance line: name, drain, gate, source, bulk
 
+# The core's regulated cascode, cut at its amplifier's gate (xma, gate on d2, drain on vcn). The drawn bias block is
+# one flat cell whose devices are renumbered, so there the amplifier is the one MOS of tektrim_bias with its drain on
+# vcn and its gate on the core's d2; in the schematic it is xma of tektrim_core.
+CORE_SCHEMATIC = Loop("core_cascode", "tektrim_core", "xma", "d2", "xbench.xdut.xbias.xcore")
+CORE_DRAWN = ("tektrim_bias", "vcn", "xcore_d2", "xbench.xdut.xbias")
+
 # SWEEP
 START_HZ = 1
 STOP_HZ = 1e9
@@ -35,6 +41,21 @@ PHASE_STEP = 45
 
 
 # NETLIST CUT
+
+def core_loop(text):
+    """The core's regulation loop as it stands in this netlist, drawn or schematic."""
+    lines = text.splitlines()
+    cells = {line.split()[1].lower() for line in lines if line.lower().startswith(".subckt ") and len(line.split()) > 1}
+    if CORE_SCHEMATIC.cell in cells:
+        return CORE_SCHEMATIC
+    cell, drain, gate, path = CORE_DRAWN
+    start, end = cell_span(lines, cell)
+    found = [lines[n].split()[0] for n in range(start + 1, end)
+             if len(lines[n].split()) > GATE and lines[n].split()[1] == drain and lines[n].split()[GATE] == gate]
+    if len(found) != 1:
+        raise BenchError(f"{cell} holds {len(found)} devices with the drain on {drain} and the gate on {gate}, not one")
+    return Loop("core_cascode", cell, found[0], gate, path)
+
 
 def probe_node(loop):
     return f"loop_{loop.name}"
@@ -139,9 +160,9 @@ class LoopBench(Bench):
     """The reference at code 00000 feeding the tree, every output loaded, with every loop cut and probed."""
 
     def __init__(self, name="loop", loops=LOOPS):
-        self.loops = loops
         text = Path(setting("SIGNOFF_NETLIST")).read_text()
-        for loop in loops:
+        self.loops = tuple(loops) + (core_loop(text),)
+        for loop in self.loops:
             text = cut(text, loop)
         netlist = Path(setting("SIGNOFF_DIR")) / f"{name}_cells.spice"
         netlist.write_text(text)

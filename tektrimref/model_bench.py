@@ -49,9 +49,9 @@ vsup supply 0 {{vdd}}
 rsource supply vdd 1
 vlow low 0 0
 {drivers}
-xbias vdd 0 vbp vbn tektrim_bias
+xbias vdd 0 vbp vbn low tektrim_bias
 xarray vdd 0 vbp vbn iout sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 snx tektrim_array
-xctat vdd 0 vbc tektrim_ctat
+xctat vdd 0 vbc low tektrim_ctat
 xtc vdd 0 vbp vbn vbc iout_tc tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 tnx tc0 tc1 tc2 tc3 tektrim_tc
 cline iout 0 1p
 vamm iout tree 0
@@ -81,7 +81,7 @@ vsup supply 0 {{vdd}}
 rsource supply vdd 1
 vlow low 0 0
 {drivers}
-xstartup vdd 0 vbp vcn tektrim_startup
+xstartup vdd 0 vbp vcn vbn vdd tektrim_startup
 xcore vdd 0 vbp vbn vcn tektrim_core
 xarray vdd 0 vbp vbn iout sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 snx tektrim_array
 cline iout 0 1p
@@ -128,7 +128,7 @@ CTAT = """\
 vsup supply 0 {{vdd}}
 rsource supply vdd 1
 vbp vbp 0 {{vdd-0.55}}
-xctat vdd 0 vbc tektrim_ctat
+xctat vdd 0 vbc 0 tektrim_ctat
 vdrain_p drain_p 0 {{vdd-0.3}}
 vdrain_c drain_c 0 {{vdd-0.3}}
 xunit_p drain_p vbp vdd vdd sg13_lv_pmos w=0.8u l=6u
@@ -158,12 +158,13 @@ WHOLE = """\
 .nodeset v(xbench.xdut.vbp)={{vdd-0.55}} v(xbench.xdut.vbn)=0.22 v(xbench.xdut.vbc)={{vdd-0.5}}
 .nodeset v(xbench.xdut.xctat.xstartup.sense)={{vdd-0.02}}
 
-xbench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in c3_in c2_in c1_in c0_in iout iout_tc
+xbench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in c3_in c2_in c1_in c0_in pd_in iout iout_tc
 + tektrimref_bench
 vamm iout tree 0
 xload tree tektrimref_load
 vsup supply 0 {{vdd}} ac 1
 vrst rst_in 0 {{vdd}}
+vpd pd_in 0 0
 vb4 b4_in 0 0
 vb3 b3_in 0 0
 vb2 b2_in 0 0

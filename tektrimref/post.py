@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 
 from . import code
-from .figures import (NotSettled, change_pct, code_settle_us, edge_figures, finite, settle_us, step_pct,
+from .figures import (NotSettled, change_pct, code_settle_us, edge_figures, finite, settle_time, settle_us, step_pct,
                       sweep_change_pct, unit_ratio, worst)
 from .spice import SpiceError, check_log
 from .tree import OUTPUTS as TREE_OUTPUTS
@@ -97,6 +97,78 @@ def compliance(folder):
     return [("change_pct", change_pct(list(current)))]
 
 
+# SUPPLY REJECTION
+
+PSRR_POINTS = (("psrr_dc_pct", 1.0), ("psrr_1mhz_pct", 1e6))   # figure, Hz
+
+
+def psrr(folder):
+    """Change of each output per volt of supply at 1 Hz and 1 MHz, in % of its DC current: the deck drives the supply
+    with 1 V of AC, so the AC current over the DC current is %/V once scaled by 100. Output 1 is printed first."""
+    found = records(read_log(folder), "psrr_dc_current", 2)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} lines of DC currents, one expected")
+    dc = [abs(finite(value, "DC current")) for value in found[0]]
+    if min(dc) <= 0:
+        raise ValueError(f"DC currents {dc} are not positive")
+    table = read_table(Path(folder) / "psrr.dat", 4)
+    frequency = table[:, 0]
+    figures = []
+    for name, point in PSRR_POINTS:
+        row = numpy.flatnonzero(numpy.abs(frequency / point - 1) < 1e-6)
+        if len(row) != 1:
+            raise ValueError(f"psrr.dat holds {len(row)} points at {point:g} Hz, one expected")
+        figures += [(name, 100 * table[row[0], column] / dc[output]) for output, column in enumerate((1, 2))]
+    return figures
+
+
+# POWER-DOWN
+
+PD_IDD_SPAN = 10e-6   # s of pd high before the wake over which the supply current is averaged
+PD_OFF = 100e-9       # A, an output under this is off
+
+
+def pd(folder):
+    """Supply current of the reference and the tree with pd high, from the transient; the time until both outputs
+    stay under 100 nA after pd rises; and the time until both outputs and every tree output stay within 1 % of their
+    pd-low operating point after pd falls."""
+    text = read_log(folder)
+    finals = records(text, "pd_final", 2 + TREE_OUTPUTS)
+    times = records(text, "pd_times", 2)
+    if len(finals) != 1 or len(times) != 1:
+        raise ValueError(f"run.log holds {len(finals)} pd_final and {len(times)} pd_times records, not one each")
+    finals = [abs(finite(value, f"final current {k}")) for k, value in enumerate(finals[0])]
+    wake, off = (finite(value, "pd edge") for value in times[0])
+    if min(finals) <= 0:
+        raise ValueError(f"an output carries no current with pd low: {finals}")
+
+    time, supply, *currents = trace(Path(folder) / "pd.dat", off, 4 + TREE_OUTPUTS)
+    window = (time >= wake - PD_IDD_SPAN) & (time < wake)
+    if window.sum() < 10:
+        raise ValueError(f"only {window.sum()} points in the supply current's window before the wake")
+    span, current = time[window], supply[window]
+    idd = numpy.sum(0.5 * (current[1:] + current[:-1]) * numpy.diff(span)) / (span[-1] - span[0])
+
+    awake = time <= off
+    settle = []
+    for k, (current, final) in enumerate(zip(currents, finals)):
+        settle.append(unsettled(f"wake_{k}", time[awake], wake,
+                                lambda t, c, f: 1e6 * settle_time(t, c, wake, f), time[awake], current[awake], final))
+
+    # the last point after pd rises at which either output still carries 100 nA or more
+    on = ((currents[0] >= PD_OFF) | (currents[1] >= PD_OFF)) & (time >= off)
+    if on[-1]:
+        print(f"case off not settled, an output still carries {max(currents[0][-1], currents[1][-1]):.4g} A at the "
+              "end; reported as the observed span")
+        off_us = 1e6 * (time[-1] - off)
+    elif not on.any():
+        off_us = 0.0
+    else:
+        last = numpy.nonzero(on)[0][-1]
+        off_us = 1e6 * (time[last + 1] - off)
+    return [("idd_na", 1e9 * idd), ("idd_ua", 1e6 * idd), ("off_us", off_us), ("wake_us", max(settle))]
+
+
 # BIAS TREE
 
 TREE_SWEEP = (0.3, 1.07)   # V, the lowest supply less a step
@@ -167,7 +239,8 @@ def tree_startup(folder):
 
 # START-UP AND CODE CHANGE
 
-CASES = {"startup_case": 4, "code_case": 3, "tc_startup_case": 4, "tc_code_case": 3, "kick_case": 3}
+CASES = {"startup_case": 4, "code_case": 3, "tc_startup_case": 4, "tc_code_case": 3, "kick_case": 3,
+         "pd_wake_case": 4}
 
 
 def case_records(text, expected):
@@ -251,6 +324,13 @@ def ctat_startup(folder):
     return [("tc_settle_us", start_settling(folder, cases["tc_startup_case"], "startup_tc", []))]
 
 
+def pd_wake(folder):
+    """Settling of the second output after pd falls, in the deck of the bias, the CTAT loop and the second output
+    alone."""
+    cases = case_records(read_log(folder), {"pd_wake_case": True})
+    return [("wake_us", start_settling(folder, cases["pd_wake_case"], "pd_wake", []))]
+
+
 def unsettled(tag, time, start, measure, *arguments):
     """The settling time, or where the circuit never settles, the whole observed span after start.
 
@@ -275,8 +355,8 @@ def trace(path, start, columns):
 
 
 POSTS = {"steps": steps, "tc_steps": tc_steps, "compliance": compliance, "startup": startup, "bias": bias,
-         "ctat_startup": ctat_startup, "tree_compliance": tree_compliance, "tree_enable": tree_enable,
-         "tree_startup": tree_startup}
+         "ctat_startup": ctat_startup, "psrr": psrr, "pd": pd, "pd_wake": pd_wake, "tree_compliance": tree_compliance,
+         "tree_enable": tree_enable, "tree_startup": tree_startup}
 
 
 def main(arguments):

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 BLOCKS = {
     "tektrim_array": ("vdd vss vbp vbn iout sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 snx".split(), 150.0),
-    "tektrim_bias": ("vdd vss vbp vbn".split(), 120.0),
+    "tektrim_bias": ("vdd vss vbp vbn pd".split(), 120.0),
 }
 
 

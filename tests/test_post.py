@@ -1,9 +1,11 @@
+import math
 import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 from tektrimref import post
@@ -465,3 +467,101 @@ def test_tree_startup_command_prints_figures(tmp_path):
     result = run_post("tree_startup", copy_case(tmp_path, "tree_startup"))
     assert result.returncode == 0
     assert result.stdout.splitlines() == ["settle_us = 7.0000", "peak_ratio = 1.5000"]
+
+
+# SUPPLY REJECTION
+
+def psrr_case(tmp_path, log="psrr_dc_current 1E-05 2E-05\ntektrim_end\n", points=None):
+    """A psrr run: 1 Hz to 10 MHz at ten points a decade, output 1 moving 20 nA/V and output 2 1 uA/V."""
+    (tmp_path / "run.log").write_text(log)
+    rows = ["frequency out out_tc gate"]
+    for k in range(71) if points is None else points:
+        rows.append(f"{10 ** (k / 10):.10e} 2e-08 1e-06 1e-03")
+    (tmp_path / "psrr.dat").write_text("\n".join(rows) + "\n")
+    return tmp_path
+
+
+def test_psrr_figures_in_percent_a_volt_of_each_output(tmp_path):
+    figures = post.psrr(psrr_case(tmp_path))
+    assert [name for name, _ in figures] == ["psrr_dc_pct", "psrr_dc_pct", "psrr_1mhz_pct", "psrr_1mhz_pct"]
+    assert [value for _, value in figures] == pytest.approx([0.2, 5.0, 0.2, 5.0])
+
+
+@pytest.mark.parametrize("log", ["tektrim_end\n", "psrr_dc_current 1E-05\ntektrim_end\n",
+                                 "psrr_dc_current 1E-05 0\ntektrim_end\n", "psrr_dc_current 1E-05 2E-05\n"])
+def test_psrr_needs_both_dc_currents_and_a_whole_log(tmp_path, log):
+    with pytest.raises((SpiceError, ValueError)):
+        post.psrr(psrr_case(tmp_path, log=log))
+
+
+def test_psrr_needs_the_1_mhz_point(tmp_path):
+    with pytest.raises(ValueError, match="1e\\+06 Hz"):
+        post.psrr(psrr_case(tmp_path, points=range(55)))
+
+
+# POWER-DOWN
+
+PD_WAKE, PD_OFF, PD_FINAL = 30e-6, 70e-6, 10e-6
+
+
+def pd_case(tmp_path, settles=True, turns_off=True, log=None):
+    """A pd run on a 10 ns grid: 50 nA of supply with pd high, every current rising to 10 uA with a 1 us time constant
+    after the wake, and both outputs falling with a 0.2 us one after pd rises."""
+    time = numpy.arange(0, 80e-6 + 5e-9, 10e-9)
+    awake = (time >= PD_WAKE) & (time < PD_OFF)
+    rise = numpy.where(awake, 1 - numpy.exp(-(time - PD_WAKE) / 1e-6), 0.0)
+    final = PD_FINAL if settles else 0.9 * PD_FINAL
+    level = numpy.where(awake, final * rise, 0.0)
+    fall = numpy.where(time >= PD_OFF, final * numpy.exp(-(time - PD_OFF) / 0.2e-6), 0.0)
+    if not turns_off:
+        fall = numpy.where(time >= PD_OFF, 0.5e-6, 0.0)
+    supply = numpy.where(awake, 40e-6, 50e-9)
+    columns = [time, supply, level + fall, level + fall] + [level + numpy.where(time >= PD_OFF, final, 0.0)] * 12
+    names = ["time", "supply", "iout", "iout_tc"] + [f"out{k}" for k in range(12)]
+    rows = [" ".join(names)] + [" ".join(f"{value:.8e}" for value in row) for row in zip(*columns)]
+    (tmp_path / "pd.dat").write_text("\n".join(rows) + "\n")
+    finals = " ".join(["1E-05"] * 14)
+    (tmp_path / "run.log").write_text(log if log is not None else
+                                      f"pd_final {finals}\npd_times 3E-05 7E-05\ntektrim_end\n")
+    return tmp_path
+
+
+def test_pd_figures(tmp_path):
+    figures = dict(post.pd(pd_case(tmp_path)))
+    assert figures["idd_na"] == pytest.approx(50, rel=1e-6)
+    assert figures["idd_ua"] == pytest.approx(0.05, rel=1e-6)
+    assert figures["wake_us"] == pytest.approx(math.log(100), abs=0.01)
+    assert figures["off_us"] == pytest.approx(0.2 * math.log(100), abs=0.01)
+
+
+def test_pd_output_that_stays_on_gives_the_observed_span(tmp_path, capsys):
+    figures = dict(post.pd(pd_case(tmp_path, turns_off=False)))
+    assert figures["off_us"] == pytest.approx(10, abs=0.02)
+    assert "case off not settled" in capsys.readouterr().out
+
+
+def test_pd_wake_that_settles_elsewhere_gives_the_observed_span(tmp_path, capsys):
+    figures = dict(post.pd(pd_case(tmp_path, settles=False)))
+    assert figures["wake_us"] == pytest.approx(40, abs=0.02)
+    assert "case wake_0 not settled" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("log", [
+    "pd_times 3E-05 7E-05\ntektrim_end\n",
+    f"pd_final {' '.join(['1E-05'] * 13)}\npd_times 3E-05 7E-05\ntektrim_end\n",
+    f"pd_final {' '.join(['1E-05'] * 13 + ['0'])}\npd_times 3E-05 7E-05\ntektrim_end\n",
+    f"pd_final {' '.join(['1E-05'] * 14)}\ntektrim_end\n",
+    f"pd_final {' '.join(['1E-05'] * 14)}\npd_times 3E-05 7E-05\n",
+])
+def test_pd_needs_whole_records_and_log(tmp_path, log):
+    with pytest.raises((SpiceError, ValueError)):
+        post.pd(pd_case(tmp_path, log=log))
+
+
+def test_pd_wake_figure_of_the_short_bench(tmp_path):
+    time = numpy.arange(0, 40e-6 + 5e-9, 10e-9)
+    current = numpy.where(time >= 10e-6, 10e-6 * (1 - numpy.exp(-(time - 10e-6) / 1e-6)), 0.0)
+    rows = ["time iout_tc idd"] + [f"{t:.8e} {c:.8e} 3e-05" for t, c in zip(time, current)]
+    (tmp_path / "pd_wake_15.dat").write_text("\n".join(rows) + "\n")
+    (tmp_path / "run.log").write_text("pd_wake_case 15 1E-05 1E-05 1\ntektrim_end\n")
+    assert post.pd_wake(tmp_path) == [("wake_us", pytest.approx(math.log(100), abs=0.01))]
