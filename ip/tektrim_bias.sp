@@ -1,6 +1,12 @@
 .subckt tektrim_bias vdd vss vbp vbn pd
-xstartup vdd vss vbp vcn vbn pdb tektrim_startup
-xcore vdd vss vbp vbn vcn tektrim_core
+xstartup vdd vss vbp vcn vbn pdb sense tektrim_startup
+xcore vdd vss vbp vbn vcn y1 tektrim_core
+
+* START-UP BYPASS OF THE 1X BRANCH CASCODE
+* while sense is low, xbyc joins y1 to vbn around xc1: at zero current vq sits a threshold
+* below vdd and leaves xc1 nearly off, and with only its 0.1 uA copy to pull vq down once vbn
+* rises, the core stayed half-started past 30 us at slow and -40 C (extracted bias block)
+xbyc vbn sense y1 vdd sg13_lv_pmos w=0.3u l=1u
 
 * POWER-DOWN
 * pd is static CMOS on vdd, high for off; its inverse drives the PMOS clamps

@@ -1,4 +1,4 @@
-.subckt tektrim_core vdd vss vbp vbn vcn
+.subckt tektrim_core vdd vss vbp vbn vcn y1
 
 * PMOS MIRROR
 * every PMOS here is the array's unit, 0.8/6 at gm/ID near 11 and 0.16 uA, so the
@@ -107,8 +107,9 @@ xnq nq vbn vss vss sg13_lv_nmos w=1u l=4u
 xnqt vq vbn nq vss sg13_lv_nmos w=8u l=1u
 xpqa pq vq vdd vdd sg13_lv_pmos w=0.15u l=10u
 xpqb vq vq pq vdd sg13_lv_pmos w=0.15u l=10u
-* about 1.2 pF from vq to vdd, so y1 follows vdd at 1 MHz
-xbypq vdd vq vdd vdd sg13_lv_pmos w=20u l=5u ng=2
+* about 0.3 pF from vq to vdd, so y1 follows vdd at 1 MHz; 1.2 pF, charged by the 0.1 uA
+* copy while vbn is still low, held the core's start-up past 20 us at slow and 125 C
+xbypq vdd vq vdd vdd sg13_lv_pmos w=5u l=5u
 
 * BYPASS
 * about 10 pF from vbp to vdd beside the diode, against vbp's capacitance to vss (mc2's drain,

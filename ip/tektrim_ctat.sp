@@ -52,7 +52,7 @@ xr12 r11 vss vss rppd w=0.5u l=37.2u
 * START-UP
 * the reference's own start-up block, sensing vbc, with both of its injectors on m2's gate,
 * so the loop leaves its zero-current state from either temperature end
-xstartup vdd vss vbc b b pdb tektrim_startup
+xstartup vdd vss vbc b b pdb sense tektrim_startup
 
 * POWER-DOWN
 * vbc to vdd and b to vss hold both branches and m2 off while pd is high

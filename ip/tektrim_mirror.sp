@@ -83,8 +83,9 @@ xnb nb vbn vss vss sg13_lv_nmos w=1u l=4u
 xnbt vcp vbn nb vss sg13_lv_nmos w=8u l=1u
 xpda vcpm vcp vdd vdd sg13_lv_pmos w=0.15u l=10u
 xpdb vcp vcp vcpm vdd sg13_lv_pmos w=0.15u l=10u
-* about 1.2 pF from vcp to vdd holds it on the supply at 1 MHz against its wiring to vss
-xbypc vdd vcp vdd vdd sg13_lv_pmos w=20u l=5u ng=2
+* about 0.3 pF from vcp to vdd holds it on the supply at 1 MHz against its wiring to vss;
+* 1.2 pF, pulled down by the 0.1 uA copy after a wake, held the outputs past 15 us
+xbypc vdd vcp vdd vdd sg13_lv_pmos w=5u l=5u
 
 * BYPASS
 * about 20 pF from vbp to vdd keeps the kick of bit 8's gates under 10 mV

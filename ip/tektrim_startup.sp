@@ -1,4 +1,4 @@
-.subckt tektrim_startup vdd vss vbp vcn vbn pdb
+.subckt tektrim_startup vdd vss vbp vcn vbn pdb sense
 
 * SENSE
 * a four-unit copy of the core current (0.65 uA) against a weak pull-down; once the core

@@ -112,7 +112,7 @@ xnb nb vbn vss vss sg13_lv_nmos w=1u l=4u
 xnbt vcp vbn nb vss sg13_lv_nmos w=8u l=1u
 xpda vcpm vcp vdd vdd sg13_lv_pmos w=0.15u l=10u
 xpdb vcp vcp vcpm vdd sg13_lv_pmos w=0.15u l=10u
-xbypc vdd vcp vdd vdd sg13_lv_pmos w=20u l=5u ng=2
+xbypc vdd vcp vdd vdd sg13_lv_pmos w=5u l=5u
 
 * TRIM ARRAYS
 * output 1's blocks on the second word

@@ -461,7 +461,7 @@ def draw():
              ("mos", dict(w=10.0, gates=[1.0, 1.0], sd=["iout", "x", "iout"], gate="vcp", pmos=True)),
              ("mos", dict(w=1.25, gates=[1.0], sd=["pc", "vsn"], gate="vcp", pmos=True)),
              ("mos", dict(w=0.15, gates=[10.0, 10.0], sd=["vdd", None, "vcp"], gate="vcp", pmos=True)),
-             ("mos", dict(w=10.0, gates=[5.0, 5.0], sd=["vdd", "vdd", "vdd"], gate="vcp", pmos=True)),
+             ("mos", dict(w=5.0, gates=[5.0], sd=["vdd", "vdd"], gate="vcp", pmos=True)),
              ntap_tall]
     placed, top = drawing.periphery_row(x0, pmos_grid["top"] + 1.0, items)
     right = max(d["right"] for d in placed)

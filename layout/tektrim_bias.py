@@ -242,15 +242,15 @@ def draw():
         ("mos", dict(w=0.3, gates=[0.13], sd=["vdd", "pdb"], gate="pd", pmos=True)),
         ("mos", dict(w=1.0, gates=[0.5], sd=["vdd", "vbp"], gate="pdb", pmos=True)),
         ntap,
+        ("mos", dict(w=0.3, gates=[1.0], sd=["y1", "vbn"], gate="sense", pmos=True)),
         ("mos", dict(w=2.5, gates=[1.0] * 4, sd=["y1", "vbn", "y1", "vbn", "y1"], gate="vq", pmos=True)),
         ("mos", dict(w=0.15, gates=[10.0, 10.0], sd=["vdd", None, "vq"], gate="vq", pmos=True)),
+        ("mos", dict(w=2.5, gates=[5.0, 5.0], sd=["vdd", "vdd", "vdd"], gate="vq", pmos=True)),
         ntap])
     placed, top = drawing.periphery_row(x0, pmos_grid["top"] + 1.0, items)
     ntap_tall = ("tap", 10.0, False, "vdd")
     bypass = ("mos", dict(w=10.0, gates=[10.0] * 4, sd=["vdd"] * 5, gate="vbp", pmos=True))
-    vq_bypass = ("mos", dict(w=10.0, gates=[5.0, 5.0], sd=["vdd"] * 3, gate="vq", pmos=True))
-    caps, top = drawing.periphery_row(x0, top + 1.0, [ntap_tall, bypass, ntap_tall, bypass, ntap_tall, vq_bypass,
-                                                      ntap_tall])
+    caps, top = drawing.periphery_row(x0, top + 1.0, [ntap_tall, bypass, ntap_tall, bypass, ntap_tall])
     well_right = max(pmos_grid["right"], max(d["right"] for d in placed + caps))
     drawing.rect(NWELL, x0 - NWELL_ENC, pmos_grid["low"] - NWELL_ENC, well_right + NWELL_ENC,
                  max(d["activ"][3] for d in caps) + NWELL_ENC)

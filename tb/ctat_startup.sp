@@ -18,7 +18,7 @@ xload_tc tree_tc tektrimref_load
 vsup supply 0 pwl(0 {vstart} {tramp} {vdd})
 
 .nodeset v(vbp)={vdd-0.55} v(vbn)=0.22 v(xbias.vcn)=0.5 v(vbc)={vdd-0.5} v(xtc.x)={vdd-0.3}
-.nodeset v(xctat.xstartup.sense)={vdd-0.02}
+.nodeset v(xctat.sense)={vdd-0.02}
 .csparam ramp_seconds={tramp}
 .csparam vhigh={vdd}
 

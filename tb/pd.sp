@@ -75,7 +75,7 @@ xload11 out11 load11 tektrim_tree_load
 .nodeset v(iin)=0.33
 .nodeset v(xdut.vbp)={vdd-0.55} v(xdut.vbn)=0.22 v(xdut.xbias.vcn)=0.5
 .nodeset v(xdut.xarray.x)={vdd-0.3} v(xdut.vbc)={vdd-0.5} v(xdut.xtc.x)={vdd-0.3}
-.nodeset v(xdut.xctat.xstartup.sense)={vdd-0.02}
+.nodeset v(xdut.xctat.sense)={vdd-0.02}
 .csparam t_wake={t_wake}
 .csparam t_off={t_off}
 .csparam t_stop={t_stop}

@@ -23,7 +23,7 @@ vsup supply 0 pwl(0 {vstart} {t_ramp} {vdd})
 vpd pd 0 pwl(0 0 {t_ramp} {vdd} {t_wake} {vdd} {t_wake+edge} 0)
 
 .nodeset v(vbp)={vdd-0.55} v(vbn)=0.22 v(xbias.vcn)=0.5 v(vbc)={vdd-0.5} v(xtc.x)={vdd-0.3}
-.nodeset v(xctat.xstartup.sense)={vdd-0.02}
+.nodeset v(xctat.sense)={vdd-0.02}
 .csparam t_wake={t_wake}
 .csparam vhigh={vdd}
 

@@ -49,9 +49,10 @@ vc0 c0_in 0 pwl(0 {bit(tc_start,0)*vstart} {tramp} {bit(tc_start,0)*vdd} {tchang
 set wr_singlescale
 set wr_vecnames
 let step = ramp_seconds / 1000
-* the largest step is a hundredth of the ramp, but at most 1 us: the 1 ms ramp stopped with a
-* timestep too small at slow, -40 C on 10 us steps
-let longest = ramp_seconds / 100
+* the largest step is a two-hundredth of the ramp, but at most 1 us: the 1 ms ramp stopped with a
+* timestep too small at slow, -40 C on 10 us steps, and the 10 us ramp of the TC code 15 case at typical,
+* -40 C on 100 ns steps once the drawn array carried its vdd shields (3 us into the ramp, on the supply node)
+let longest = ramp_seconds / 200
 if longest > 1u
   let longest = 1u
 end

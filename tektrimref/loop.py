@@ -21,11 +21,15 @@ LOOPS = (
 )
 GATE = 2    # MOS instance line: name, drain, gate, source, bulk
 
-# The core's regulated cascode, cut at its amplifier's gate (xma, gate on d2, drain on vcn). The drawn bias block is
-# one flat cell whose devices are renumbered, so there the amplifier is the one MOS of tektrim_bias with its drain on
-# vcn and its gate on the core's d2; in the schematic it is xma of tektrim_core.
-CORE_SCHEMATIC = Loop("core_cascode", "tektrim_core", "xma", "d2", "xbench.xdut.xbias.xcore")
-CORE_DRAWN = ("tektrim_bias", "vcn", "xcore_d2", "xbench.xdut.xbias")
+# The core's regulated cascode, cut at the cascode's gate (mc2, gate on vcn, between vbp and m2's drain d2), the
+# amplifier xma's output. Cut at xma's gate instead, the return ratio reads -180 degrees at 1 Hz: xma's current is its
+# load's, a copy of Ibase, so its gate voltage is fixed by that current and the tiny pull of d2 on Ibase through m2
+# sets the sign at DC. The drawn bias block is one flat cell whose devices are renumbered and whose mc2 is two
+# fingers, so there the cascode is every MOS of tektrim_bias with its gate on vcn and a diffusion on the core's d2;
+# in the schematic it is xmc2 of tektrim_core.
+CORE_SCHEMATIC = Loop("core_cascode", "tektrim_core", "xmc2", "vcn", "xbench.xdut.xbias.xcore")
+CORE_DRAWN = ("tektrim_bias", "xcore_d2", "vcn", "xbench.xdut.xbias")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # SWEEP
 START_HZ = 1
@@ -45,16 +49,17 @@ PHASE_STEP = 45
 def core_loop(text):
     """The core's regulation loop as it stands in this netlist, drawn or schematic."""
     lines = text.splitlines()
-    cells = {line.split()[1].lower() for line in lines if line.lower().startswith(".subckt ") and len(line.split()) > 1}
-    if CORE_SCHEMATIC.cell in cells:
-        return CORE_SCHEMATIC
-    cell, drain, gate, path = CORE_DRAWN
+    cell, diffusion, gate, path = CORE_DRAWN
     start, end = cell_span(lines, cell)
-    found = [lines[n].split()[0] for n in range(start + 1, end)
-             if len(lines[n].split()) > GATE and lines[n].split()[1] == drain and lines[n].split()[GATE] == gate]
-    if len(found) != 1:
-        raise BenchError(f"{cell} holds {len(found)} devices with the drain on {drain} and the gate on {gate}, not one")
-    return Loop("core_cascode", cell, found[0], gate, path)
+    # a schematic bias block holds the core as an instance; a drawn one is flat (the netlist may still define the
+    # schematic core for other benches)
+    if any(lines[n].split()[-1:] == [CORE_SCHEMATIC.cell] for n in range(start + 1, end)):
+        return CORE_SCHEMATIC
+    found = [words[0] for words in (lines[n].split() for n in range(start + 1, end))
+             if len(words) > 5 and words[5] in MOS_MODELS and words[GATE] == gate and diffusion in (words[1], words[3])]
+    if not found:
+        raise BenchError(f"{cell} holds no device with the gate on {gate} and a diffusion on {diffusion}")
+    return Loop("core_cascode", cell, tuple(found), gate, path)
 
 
 def probe_node(loop):
@@ -82,22 +87,23 @@ def cell_span(lines, cell):
 
 
 def cut(text, loop):
-    """The netlist with the loop's device gate moved to the probe node and the probe added to its cell."""
+    """The netlist with the gate of the loop's device, or of each of its devices (a drawn device may be several
+    fingers), moved to the probe node and the probe added to its cell."""
     lines = text.splitlines()
     start, end = cell_span(lines, loop.cell)
     body = range(start + 1, end)
-    found = [n for n in body if lines[n].split()[:1] == [loop.device]]
-    if len(found) != 1:
-        raise BenchError(f"{loop.cell} holds {len(found)} instances {loop.device}, not one")
     node = probe_node(loop)
     if any(node in lines[n].split() for n in body):
         raise BenchError(f"{loop.cell} already has a node {node}")
-
-    words = lines[found[0]].split()
-    if len(words) <= GATE or words[GATE] != loop.node:
-        raise BenchError(f"the gate of {loop.device} in {loop.cell} is not on {loop.node}: {lines[found[0]]}")
-    words[GATE] = node
-    lines[found[0]] = " ".join(words)
+    for device in (loop.device,) if isinstance(loop.device, str) else loop.device:
+        found = [n for n in body if lines[n].split()[:1] == [device]]
+        if len(found) != 1:
+            raise BenchError(f"{loop.cell} holds {len(found)} instances {device}, not one")
+        words = lines[found[0]].split()
+        if len(words) <= GATE or words[GATE] != loop.node:
+            raise BenchError(f"the gate of {device} in {loop.cell} is not on {loop.node}: {lines[found[0]]}")
+        words[GATE] = node
+        lines[found[0]] = " ".join(words)
     return "\n".join(lines[:end] + probe_lines(loop) + lines[end:]) + "\n"
 
 

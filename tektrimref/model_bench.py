@@ -81,8 +81,8 @@ vsup supply 0 {{vdd}}
 rsource supply vdd 1
 vlow low 0 0
 {drivers}
-xstartup vdd 0 vbp vcn vbn vdd tektrim_startup
-xcore vdd 0 vbp vbn vcn tektrim_core
+xstartup vdd 0 vbp vcn vbn vdd sense tektrim_startup
+xcore vdd 0 vbp vbn vcn y1 tektrim_core
 xarray vdd 0 vbp vbn iout sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 snx tektrim_array
 cline iout 0 1p
 vamm iout tree 0
@@ -156,7 +156,7 @@ WHOLE = """\
 .include {root}/ip/tektrimref.sp
 .include {root}/tb/output2.sp
 .nodeset v(xbench.xdut.vbp)={{vdd-0.55}} v(xbench.xdut.vbn)=0.22 v(xbench.xdut.vbc)={{vdd-0.5}}
-.nodeset v(xbench.xdut.xctat.xstartup.sense)={{vdd-0.02}}
+.nodeset v(xbench.xdut.xctat.sense)={{vdd-0.02}}
 
 xbench supply rst_in b4_in b3_in b2_in b1_in b0_in t4_in t3_in t2_in t1_in t0_in c3_in c2_in c1_in c0_in pd_in iout iout_tc
 + tektrimref_bench

@@ -154,30 +154,31 @@ def test_every_loop_is_found_in_the_schematics():
 
 DRAWN_BIAS = """\
 .subckt tektrim_bias vdd vss vbp vbn pd
-X3 vbp vcn xcore_d2 vss sg13_lv_nmos w=4u l=1u
+X3 xcore_d2 vcn vbp vss sg13_lv_nmos w=4u l=1u
+X5 vbp vcn xcore_d2 vss sg13_lv_nmos w=4u l=1u
 X7 vcn xcore_d2 vss vss sg13_lv_nmos w=0.6u l=5u
 X9 vcn vcn vss vss sg13_lv_nmos w=1u l=0.5u
+Cw1 vcn xcore_d2 1e-15
 .ends tektrim_bias
 """
 
 
-def test_the_core_loop_is_xma_in_the_schematic():
+def test_the_core_loop_is_the_cascode_in_the_schematic():
     text = "".join((ROOT / "ip" / f"{cell}.sp").read_text() for cell in ("tektrim_bias", "tektrim_core"))
     item = loop.core_loop(text)
     assert item == loop.CORE_SCHEMATIC
-    assert "vloop_core_cascode loop_core_cascode d2 dc 0 ac 0" in loop.cut(text, item)
+    assert "vloop_core_cascode loop_core_cascode vcn dc 0 ac 0" in loop.cut(text, item)
 
 
-def test_the_core_loop_is_found_by_its_nets_in_the_drawn_block():
-    item = loop.core_loop(DRAWN_BIAS)
-    assert item == loop.Loop("core_cascode", "tektrim_bias", "X7", "xcore_d2", "xbench.xdut.xbias")
-    assert "X7 vcn loop_core_cascode vss vss" in loop.cut(DRAWN_BIAS, item)
+def test_the_core_loop_cuts_every_finger_of_the_drawn_cascode():
+    # the schematic core may stand in the netlist beside the drawn block, unused
+    item = loop.core_loop(DRAWN_BIAS + (ROOT / "ip" / "tektrim_core.sp").read_text())
+    assert item == loop.Loop("core_cascode", "tektrim_bias", ("X3", "X5"), "vcn", "xbench.xdut.xbias")
+    text = loop.cut(DRAWN_BIAS, item)
+    assert "X3 xcore_d2 loop_core_cascode vbp" in text and "X5 vbp loop_core_cascode xcore_d2" in text
+    assert "X9 vcn vcn vss" in text
 
 
-@pytest.mark.parametrize("old, new, count", [
-    ("X7 vcn xcore_d2", "X7 vcn xcore_s2", 0),
-    ("X9 vcn vcn", "X9 vcn xcore_d2", 2),
-])
-def test_the_drawn_core_loop_needs_exactly_one_amplifier(old, new, count):
-    with pytest.raises(BenchError, match=f"holds {count} devices"):
-        loop.core_loop(DRAWN_BIAS.replace(old, new))
+def test_a_drawn_block_without_the_cascode_fails():
+    with pytest.raises(BenchError, match="no device"):
+        loop.core_loop(DRAWN_BIAS.replace("X3 xcore_d2 vcn", "X3 xcore_d2 vbn").replace("X5 vbp vcn", "X5 vbp vbn"))
