@@ -28,7 +28,8 @@ R-26 to R-34.
    * - DR-2
      - high
      - The K-side drain follows vdd, and drain-induced threshold shift moves Ibase 1 to 3 % over the supply range.
-     - The K-side pair device is cascoded (mc2), with its gate on a diode stacked on m1, so both pair drains sit near vbn.
+     - The K-side pair device is cascoded (mc2); since the supply-rejection repair (R-31) its gate is driven by the
+       regulation amplifier xma, which holds m2's drain at its own Vgs (the diode stacked on m1 is gone).
      - trim_range at 1.08, 1.2 and 1.32 V, with supply_pct printed as its own figure
      - yes
    * - DR-3
@@ -271,10 +272,15 @@ R-26 to R-34.
      - medium
      - The output moves 2.9 to 4.0 %/V with the supply at DC and about 19 %/V at 1 MHz with the tree's input as its
        load.
-     - The 1x branch's drain held at the diode's voltage, vbp bypassed to vdd, the output cascode's gate checked.
-       Targets 0.5 %/V at DC and 5 %/V at 1 MHz, both outputs, every corner.
-     - supply-rejection bench with rows at DC and 1 MHz, built with the power-down pin
-     - no (not run yet)
+     - The DC term was split by scratch runs (m2's drain through the plain cascode, the 1x branch's drain, the
+       output cascode's gate) and repaired where it came from: m2's drain held by a regulation amplifier on the
+       cascode's gate, the 1x branch cascoded with its drain 0.25 to 0.45 V below vdd, both cascode gates and the
+       outputs' biased from vdd by a PMOS diode on a self-cascoded copy of m1; vbp bypassed to vdd in the bias block
+       and in the second output, the lines referred to vdd run between vdd shields in the drawn leaves (design notes,
+       Supply rejection and power-down).
+     - psrr bench with the rows psrr_dc and psrr_1mhz, both outputs, every corner; the core's new loop in the loop
+       bench (core_cascode_pm); pd, pd_wake benches of the power-down pin built with it
+     - yes
    * - R-32
      - medium
      - At the resistor crossings the level change of the second output went beyond the figure that signoff/pending

@@ -7,11 +7,11 @@
 * TIMING
 * the supply and pd ramp up together from zero over t_ramp, so the circuit comes up in power-down from the zero
 * state; pd falls at t_wake and rises again at t_off. The supply current is read over the 10 us before t_wake,
-* 19 us after the ramp. vstart at vdd gives the operating point with pd low, the final currents.
+* 9 us after the ramp. vstart at vdd gives the operating point with pd low, the final currents.
 .param t_ramp=1u
-.param t_wake=30u
-.param t_off=70u
-.param t_stop=80u
+.param t_wake=20u
+.param t_off=50u
+.param t_stop=60u
 .param edge=10n
 .param vstart=0
 

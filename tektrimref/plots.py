@@ -291,9 +291,57 @@ def tree_enable_plot(runs, output):
     finish(figure, [others, switched], output)
 
 
+# SUPPLY REJECTION
+
+def psrr_plot(runs, output):
+    """Change of both outputs per volt of supply against frequency, in % of their DC currents."""
+    figure, (axes,) = new_figure("Output change against supply frequency, code 00000, TC code 0, tree input load\n"
+                                 "both drawn blocks extracted, sign-off run")
+    for folder in folders("psrr", runs):
+        corner = corner_of(folder)
+        dc = [abs(float(value)) for value in
+              next(line.split()[1:] for line in (folder / "run.log").read_text().splitlines()
+                   if line.startswith("psrr_dc_current"))]
+        table = read_table(folder / "psrr.dat", 3)
+        for column, style, name in ((1, "-", "iout"), (2, "--", "iout_tc")):
+            axes.loglog(table[:, 0], 100 * table[:, column] / dc[column - 1], color=COLOURS.get(corner, "grey"),
+                        linestyle=style, linewidth=0.8, label=f"{corner}, {name}")
+    for limit, point in ((0.5, (1, 1e3)), (5, (1e5, 1e7))):
+        axes.plot(point, (limit, limit), color="black", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("supply frequency (Hz)")
+    axes.set_ylabel("output change (%/V)")
+    finish(figure, [axes], output)
+
+
+# POWER-DOWN
+
+def pd_plot(runs, output):
+    """iout and the supply current of the reference and the tree through pd high, the wake and pd high again, at
+    every corner and both temperature ends."""
+    figure, (outputs, supply) = new_figure("pd high to 20 us, low to 50 us, high again, words 00000, TC code 15\n"
+                                           "both drawn blocks extracted, tree schematic, sign-off run", rows=2)
+    for folder in folders("pd", runs):
+        temperature = folder.name.rsplit("_", 1)[-1]
+        if "_temp_" not in folder.name or temperature not in ("-40", "125"):
+            continue
+        corner = corner_of(folder)
+        style = {"-40": ":", "125": "--"}[temperature]
+        table = read_table(folder / "pd.dat", 3)
+        time = 1e6 * table[:, 0]
+        outputs.plot(time, 1e6 * abs(table[:, 2]), color=COLOURS.get(corner, "grey"), linestyle=style,
+                     linewidth=0.8, label=f"{corner}, {temperature} C")
+        supply.semilogy(time, numpy.maximum(1e6 * abs(table[:, 1]), 1e-3), color=COLOURS.get(corner, "grey"),
+                        linestyle=style, linewidth=0.8)
+    outputs.set_ylabel("iout (uA)")
+    supply.set_xlabel("time (us)")
+    supply.set_ylabel("supply current,\nreference and tree (uA)")
+    finish(figure, [outputs, supply], output)
+
+
 PLOTS_MADE = {"steps.png": steps_plot, "trim_range.png": trim_range_plot, "startup.png": startup_plot,
               "compliance.png": compliance_plot, "yield.png": yield_plot, "tc_codes.png": tc_codes_plot,
-              "tc_range.png": tc_range_plot, "tree.png": tree_plot, "tree_enable.png": tree_enable_plot}
+              "tc_range.png": tc_range_plot, "tree.png": tree_plot, "tree_enable.png": tree_enable_plot,
+              "psrr.png": psrr_plot, "pd.png": pd_plot}
 
 
 def main(runs=RUNS, plots=PLOTS):

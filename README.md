@@ -183,22 +183,26 @@ to 3.1 nA rms from 0.1 Hz to 100 kHz. doc/datasheet.md gives the curves, pins an
 
 | Block | Ports | File |
 |---|---|---|
-| tektrim_startup | vdd vss vbp vcn | ip/tektrim_startup.sp |
-| tektrim_core | vdd vss vbp vbn vcn | ip/tektrim_core.sp |
-| tektrim_bias | vdd vss vbp vbn | ip/tektrim_bias.sp |
+| tektrim_startup | vdd vss vbp vcn vbn pdb sense | ip/tektrim_startup.sp |
+| tektrim_core | vdd vss vbp vbn vcn y1 | ip/tektrim_core.sp |
+| tektrim_bias | vdd vss vbp vbn pd | ip/tektrim_bias.sp |
 | tektrim_mirror | vdd vss vbp vbn x iout vcp | ip/tektrim_mirror.sp |
 | tektrim_source_array | vdd vss vbp x sp0..sp3 | ip/tektrim_source_array.sp |
 | tektrim_sink_array | vdd vss vbp vcp x sn0..sn3 snx | ip/tektrim_sink_array.sp |
 | tektrim_array | vdd vss vbp vbn iout sp0..sp3 sn0..sn3 snx | ip/tektrim_array.sp |
-| tektrim_ctat | vdd vss vbc | ip/tektrim_ctat.sp |
+| tektrim_ctat | vdd vss vbc pd | ip/tektrim_ctat.sp |
 | tektrim_tc | vdd vss vbp vbn vbc iout_tc tp0..tp3 tn0..tn3 tnx tc0..tc3 | ip/tektrim_tc.sp |
 | tektrim_decoder | vdd vss rst_n b0..b4 t0..t4 c0..c3 sp0..sp3 sn0..sn3 snx tp0..tp3 tn0..tn3 tnx tc0..tc3 | ip/tektrim_decoder.sp (generated from rtl/trim_decoder.sv) |
-| tektrimref | vdd vss iout iout_tc rst_n b4..b0 t4..t0 c3..c0 | ip/tektrimref.sp |
+| tektrimref | vdd vss iout iout_tc rst_n pd b4..b0 t4..t0 c3..c0 | ip/tektrimref.sp |
 | tektrim_tree | vdd vss iin en0..en11 out0..out11 | ip/tektrim_tree.sp |
 
-tektrim_bias holds the start-up and the core, with vcn inside. The start-up injector feeds vcn, the cascode bias node
-of the core, whose diode stacks on the pair's diode. Its current therefore reaches vbn too, which starts the cascode
-and the pair together. The core's resistor is 24 rsil segments of 42.22 um and one rppd segment, as drawn.
+tektrim_bias holds the start-up and the core, with vcn, y1 and sense inside, and the power-down inverter and clamps.
+m2's drain sits under a regulated cascode: the amplifier xma holds it at its own Vgs by driving the cascode's gate vcn,
+so the cascode's drain can follow vdd on vbp while m2's does not. The 1x branch is cascoded too (xc1, its drain y1
+0.25 to 0.45 V below vdd), with its gate vq taken from vdd by a PMOS diode on a self-cascoded copy of m1, as the
+outputs' cascode gates are. The start-up has two injectors, one into vcn and one into vbn, and while it is active a
+PMOS joins y1 to vbn around xc1, whose gate sits near vdd at zero current. The core's resistor is 24 rsil segments of
+40.58 um and one rppd segment, as drawn.
 
 The mirror hands its cascode gate (vcp) to the sink array, whose reference copy is cascoded from it, and the sink
 units hang below their own NMOS cascode. Both halves of the sink mirror then see matching drain voltages, and a sink

@@ -55,6 +55,7 @@ Ibase/64 (1.5625 %). While rst_n is low every array switch is off and the output
 | iout | output | reference current, sourced into a load between 0 and 0.5 V |
 | iout_tc | output | second reference current with a trimmed temperature coefficient, into a load between 0 and 0.5 V |
 | rst_n | input | low holds every trim switch off and the TC code at 0 |
+| pd | input | high powers the reference down: vbp and vbc at vdd, vbn at vss, both injectors off, both outputs and the tree fed by iout off; low runs it, and it starts as from a supply ramp |
 | b4 | input | sign of the trim word of iout |
 | b3 to b0 | input | magnitude of the trim word of iout |
 | t4 | input | sign of the trim word of iout_tc |
@@ -62,7 +63,8 @@ Ibase/64 (1.5625 %). While rst_n is low every array switch is off and the output
 | c3 to c0 | input | TC code of iout_tc |
 
 The trim pins are static CMOS inputs on vdd, written once at production test. Each output switch of the decoder is a
-kit standard cell.
+kit standard cell. pd is a static CMOS input on vdd as well; the decoder keeps its words while pd is high, since it is
+combinational and its pins stay driven.
 
 ## Second output
 

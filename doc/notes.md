@@ -706,6 +706,100 @@ crossing. The run before the last change of m1 (attempt 1 of R-28) gave +7.51 an
   the TC code (0 to 15) together while iout is watched at code 00000; the row kick_settle asks iout within 1 % in
   20 us: 0.73 to 1.05 us (sign-off run below, worst at slow and -40 C).
 
+## Supply rejection and power-down
+
+### Split of the DC term (R-31)
+
+With the supply driven by 1 V of AC at code 00000 and TC code 0, both outputs into the tree's input equivalent, the
+outputs moved 2.91 %/V at typ, 4.03 and 4.05 %/V at slow and 2.95 %/V at fast at 1 Hz, and 6.2 to 17.6 %/V at
+1 MHz (psrr deck, schematic; 2.91 and 18.3 %/V at typ with both leaves extracted). Scratch runs at typ held one node
+at a time with an ideal source that followed vdd or vss, and split the DC term:
+
+- m2's drain, through the plain cascode mc2 (gate on a diode stacked on m1): d2 moved 36 mV/V as vbp followed vdd,
+  about 1.49 %/V of Ibase through m2's Early voltage. A longer mc2 barely helped (23 mV/V at L = 4 um).
+- the core's 1x PMOS branch, its drain at vbn while the diode's sits at vbp: about 0.77 %/V; the two units feeding
+  the cascode bias about 0.1 %/V.
+- the output mirror: about 0.55 %/V. Its cascode bias (a 4/2 NMOS copy into a 0.3/8 PMOS diode) left xnb in triode
+  and vcp near 0.15 V, moving 0.75 V/V, so x moved 0.78 V/V; with vcp held to vdd the term fell to 0.024 %/V.
+
+### The repair, step by step (scratch runs, schematic, at each corner's own supply and temperature)
+
+1. A regulation amplifier xma (gate on d2, drain on mc2's gate, two units of PMOS load) in place of the diode, and a
+   PMOS cascode xc1 on the 1x branch, its gate from a plain NMOS copy of m1 into a strong-inversion PMOS diode:
+   3.04 %/V at typ, 22.5 %/V at slow, 0.99 %/V at fast. At slow the 1x branch kept only 0.09 V of drain. Failed.
+2. The wide-swing form, a second cascode xc2 on the diode side so that both PMOS halves see the same drain voltage:
+   0.07 %/V at typ and 0.34 %/V at slow, but 2.52 %/V at fast, where vbp sits only 0.37 V below vdd at 125 C and
+   left xc2 0.03 V of drain. Rejected: the diode's 0.19 to 0.34 V difference over the corners has no room there.
+3. Back to a plain diode with xc1 alone, and the cause of the weak tracking found: a plain NMOS copy has an Early
+   voltage of 2 to 10 V in these models even at L = 8 um (halo implants), so vq and vcp followed vdd at only 0.87 to
+   0.92 V/V. A self-cascoded copy (1/4 under 8/1, both on vbn) gives 0.99 V/V at all three corners (scratch device
+   runs). With a 0.15/10 diode: 0.29, 0.68 and 2.27 %/V; with 0.15/20 (two 0.15/10 in series), which puts the 1x
+   branch's drain 0.25 to 0.45 V below vdd: 0.19, 0.31 and 2.24 %/V.
+4. The fast term traced: d2 sat at xma's Vgs, 0.105 V, against s2 at 0.07 V, so m2 worked in triode at fast and
+   125 C and d2's 3 mV/V moved Ibase 2 %/V. xma at 0.6/5 (W/L 0.12) lifts d2 to 0.25 V there and keeps mc2 0.16 V
+   of drain at slow: 0.21, 0.37 and 0.23 %/V. The rsil segments went from 42.22 to 40.58 um to bring Ibase back to
+   10.3 uA at typ, since xpc's current no longer reaches m1.
+
+At 1 MHz the schematic then gave 5.5 to 18.6 %/V. vcp no longer followed vdd (0.19 and 0.34 V/V off at slow in the
+two outputs), and the TC groups' gate lines, reaching vbp through 0.3 um pass gates, sat 46 mV/V off against their
+wire loads to vss. A 0.3 pF bypass on vcp and on vq, 2 um NMOS pass gates on the TC lines (on with their gate at vdd,
+so their channel adds to vdd), mc2 from 16 to 8 um and 10 pF from vbp to vdd in the core gave 2.9/3.4, 3.6/4.1 and
+2.1/2.8 %/V (out1/out2 at typ, slow and fast).
+
+### Extracted
+
+With both leaves drawn anew the first extracted run gave 7.9 to 8.4, 10.3 to 10.8 and 5.9 to 6.5 %/V at 1 MHz
+(`signoff sim ... psrr`, extracted leaves): vbp sat 7 mV/V off vdd. The extracted netlists put about 150 fF of
+wiring between vbp and nodes held to vss (the spine beside vss and vbn, channel tracks beside d2, vcn and vss).
+Three repairs, each measured on the extracted deck at slow:
+
+1. vcp's and vq's bypasses from 0.3 to 1.2 pF: 8.8/8.9 %/V; adding another 10 pF on vbp as well: 7.1/7.4 %/V.
+2. vdd shields: in each channel that holds vdd, vbp, vcp and vq run between the vdd track and a vdd shield of their
+   own, and on the spine beside vdd. vbp's wiring to vss-held nodes fell from about 150 to about 55 fF: 5.3/5.7 %/V.
+3. 20 pF from vbp to vdd in the second output's block, as in output 1's mirror: 3.6/4.1 %/V at slow, 2.9/3.7 at
+   typ and 2.0/3.3 at fast.
+
+The 1.2 pF bypasses then held the core's start-up (vq, charged by its 0.1 uA copy while vbn is still low, left xc1
+nearly off) and the outputs' wake (vcp comes down from near vdd after pd) past 15 us at slow and 125 C. Both are back
+at 0.3 pF, which gives 4.37/4.60 %/V at slow (scratch `signoff sim` of the extracted deck). Even so the core came up
+half-started at slow and -40 C with the second output at 2.5 uA after 30 us in ctat_startup: with vq a threshold
+below vdd at zero current, xc1 let the 1x branch feed m1 only through its subthreshold current. xbyc, a PMOS on
+sense, joins y1 to vbn while the start-up is active; ctat_startup then settles in 6.4 us at worst and bias_startup
+in 9 to 11 us at slow and 125 C (extracted).
+
+### Power-down
+
+pd is static CMOS on vdd, high for off, with an inverter in each of tektrim_bias and tektrim_ctat. With pd high
+PMOS clamps hold vbp and vbc at vdd, NMOS clamps hold vbn, vcn and the CTAT loop's b at vss, the start-up's pull-down
+stack takes pd's inverse on its gates, and a PMOS holds sense at vdd, so both injectors stay off; when pd falls the
+pull-down takes sense low and the injectors fire as from a supply ramp. The pd deck takes the supply current from
+the transient, as the mean over the 10 us before the wake, and the wake against the pd-low operating point.
+
+pd_idd_hot misses at fast and 125 C. Recorded attempts (scratch pd runs at fast and 125 C):
+
+1. The clamps alone: 2.60 uA against 2 uA. Split by an ammeter in each block's supply: the tree 1.17 uA, the decoder
+   0.53 uA, the bias block 0.56 uA, the CTAT loop 0.19 uA, the second output 0.09 uA and the array 0.05 uA. The tree's
+   share is its twelve steer cascodes (10/2 at Vgs 0, 103 nA each) leaking into the drains of its off sinks; the bias
+   block's is the clamped vbp leaking through mc2 and m2's 128 um into the resistor (wide lv NMOS leak 30 to 50 nA
+   an um at Vgs 0 there, nearly whatever their length).
+2. mc2's gate held at vss with pd high: 2.55 uA.
+3. mc2 from 16 to 8 um (which also lowers vbp's capacitance to vss): 2.36 uA in the schematic, 2.38 uA extracted.
+
+The tree and the decoder alone take 1.70 uA of the 2 uA, neither is changed by this repair, and the reference's own
+blocks would have to fall from 0.68 to under 0.3 uA with vbp and vbc held at vdd as the plan asks. The row stays in
+signoff/pending with its figure. pd_idd_typ is 38.9 nA at 27 C.
+
+The wake is slower than a supply ramp, since vq and vcp start near vdd rather than at zero and come down through
+their 0.1 uA copies: 14.7 us at slow and 125 C with the 0.3 pF bypasses (17.8 us with 1.2 pF), against 20 us
+(extracted).
+
+### The core's regulation loop
+
+The loop bench cuts the regulated cascode at mc2's gate (in the drawn block every finger of mc2 with its gate on vcn).
+Cut at xma's gate instead, the return ratio read -180 degrees at 1 Hz: xma's current is its load's, a copy of Ibase,
+so its gate voltage is held by that current and the small pull of d2 on Ibase through m2's Early voltage sets the sign
+of the voltage run, whose gate moved by -0.0104 V against 1 V in the series source.
+
 ## Open points
 
 - The decoder leaks 1.1 nA at typical and 27 C, inside its 10 nA budget, but 160 to 270 nA at fast and 125 C
@@ -715,7 +809,8 @@ crossing. The run before the last change of m1 (attempt 1 of R-28) gave +7.51 an
   first code only (R-17 and R-23 above).
 - In the rerun of `make tc-yield` one of the 40 fast samples drifts 1.2117 %, just over the 1.2 % target, and the
   model puts 99.90 % of its fast samples inside; the rows of CI hold on their 10 samples a corner. The output's supply
-  term is about a third of that drift, and the supply-rejection repair (R-31) is to cut it.
+  term was about a third of that drift; the supply-rejection repair (R-31) cut it from 2.9 to 0.25 %/V at fast, and
+  `make tc-yield` has not been rerun since.
 
 ## Bench run times
 
