@@ -41,16 +41,18 @@ trim: setup decoder layout
 # TESTS AND SIGN-OFF
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# The configurations run side by side, each printed whole when all have ended: the analog ones hold few
-# simulations, so they fill the cores that the reference's last long runs leave idle.
+# pytest and the configurations run side by side, each printed whole when all have ended: the analog
+# configurations and the tests hold few simulations, so they fill the cores that the reference's last long runs
+# leave idle.
 test: setup decoder layout
 	@start=$$(date +%s); status=0; \
-	$(PYTHON) -m pytest -q tests || status=1; \
 	mkdir -p build/ci; pids=""; \
+	$(PYTHON) -m pytest -q tests > build/ci/pytest.log 2>&1 & pids="$$!"; \
 	for config in $(CONFIGS); do \
 		signoff run $$config > build/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
+	echo "== pytest"; cat build/ci/pytest.log; \
 	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/ci/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== wall time $$(( $$(date +%s) - start )) s"; \

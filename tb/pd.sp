@@ -10,8 +10,8 @@
 * 9 us after the ramp. vstart at vdd gives the operating point with pd low, the final currents.
 .param t_ramp=1u
 .param t_wake=20u
-.param t_off=50u
-.param t_stop=60u
+.param t_off=45u
+.param t_stop=50u
 .param edge=10n
 .param vstart=0
 
@@ -110,7 +110,7 @@ echo "pd_times $&t_wake $&t_off"
 * POWER-DOWN, WAKE AND POWER-DOWN AGAIN
 alterparam vstart = 0
 reset
-tran 10n $&t_stop 0 50n
+tran 10n $&t_stop 0 100n
 wrdata pd.dat i(vidd) i(vamm) i(vamm_tc) i(vload0) i(vload1) i(vload2) i(vload3) i(vload4) i(vload5) i(vload6) i(vload7) i(vload8) i(vload9) i(vload10) i(vload11)
 echo "tektrim_end"
 .endc

@@ -318,7 +318,7 @@ def psrr_plot(runs, output):
 def pd_plot(runs, output):
     """iout and the supply current of the reference and the tree through pd high, the wake and pd high again, at
     every corner and both temperature ends."""
-    figure, (outputs, supply) = new_figure("pd high to 20 us, low to 50 us, high again, words 00000, TC code 15\n"
+    figure, (outputs, supply) = new_figure("pd high to 20 us, low to 45 us, high again, words 00000, TC code 15\n"
                                            "both drawn blocks extracted, tree schematic, sign-off run", rows=2)
     for folder in folders("pd", runs):
         temperature = folder.name.rsplit("_", 1)[-1]

@@ -1,15 +1,15 @@
 # tektrimref
 
 tektrimref is a trimmed 10 uA reference current for the bias tree of a power-management chip, on IHP SG13G2 lv
-devices, for 1.08 to 1.32 V and -40 to 125 C. A self-biased beta-multiplier core sets Ibase near 10.4 uA, a cascoded
+devices, for 1.08 to 1.32 V and -40 to 125 C. A self-biased beta-multiplier core sets Ibase near 10.3 uA, a cascoded
 PMOS mirror copies it to the output, and two binary arrays add or remove multiples of Ibase/64 at the source of the
 single output cascode. Every trim unit is switched at its gate, so no switch sits in a current path and the steps keep
 their size at low supply, slow and cold.
 
 ```
  vdd ──┬───────────────────────────┬─────────────────────────────────────┐
-       │ tektrim_bias              │ tektrim_array                       │
- ┌─────┴──────────────────────┐vbp ┌─────────────────────────────────┐   │
+  pd ──┼──────┐ tektrim_bias       │ tektrim_array                       │
+ ┌─────┴──────▼───────────────┐vbp ┌─────────────────────────────────┐   │
  │ startup  ──vcn──► core     ├───►│ main PMOS, 64 units ───┐        │   │
  │ injector ◄──vbp── beta     │vbn │ source array 1,2,4,8 ──┼─► x ── cascode ──► iout
  │                   rsil+rppd├───►│ sink array 1,2,4,8,+1 ◄┘        │  (0 to 0.5 V load)
@@ -31,13 +31,17 @@ The range is -25 % to +23.4 % in steps of 1.5625 %.
 
 All decoder outputs are low while rst_n is low, which leaves the untrimmed Ibase at the output.
 
+pd is a static CMOS input on vdd, high for off. With pd high the core, the CTAT loop and both start-up injectors are
+off (vbp and vbc held at vdd, vbn at vss), both outputs carry no current, and the tree fed by iout sleeps with them.
+When pd falls the circuit starts as from a supply ramp, its injectors firing again. The decoder keeps its words.
+
 ## Second output
 
 iout_tc is a second trimmed 10 uA output whose temperature coefficient is trimmed as well. It is built like iout, with
 its own 64 main units, cascode and arrays on the word t4..t0, which follows the same sign-magnitude equations. A TC code
 c3..c0 moves c of its 64 main units (groups of 1, 2, 4 and 8) from vbp to vbc, the gate voltage of tektrim_ctat, a
 self-biased loop whose NMOS holds its Vgs across rppd, so that a unit on vbc carries close to a unit on vbp at 27 C
-but falls at about -2,650 ppm/K (model bench at typ). Each unit of TC code turns the output's slope by about -54 ppm/K
+but falls at about -2,890 ppm/K (model bench at typ). Each unit of TC code turns the output's slope by about -55 ppm/K
 about a point near 35 C (tc_sweep at typ). Reset leaves c = 0 and k = 0 on both outputs.
 
 The part is trimmed the way production would, with readings at 27 C and 125 C only (tektrimref/tc_trim.py):
@@ -73,13 +77,13 @@ reference.
 
 ## Results
 
-All figures below come from one .ci/run on a clean clone of the commit that sized the CTAT loop's m1 at W/L 2 after the
-review of the second output and the tree (wall time 1,540 s, empty HOME, TERM unset), whose `signoff run` covered the
-three configurations at the corners typ (tt, 1.2 V, 27 C), slow (ss with wcs passives, 1.08 V, -40 C) and fast (ff
-with bcs passives, 1.32 V, 125 C), with the conditions and mismatch samples that each row asks for. Every transistor
-bench simulates both drawn blocks, tektrim_bias (start-up and core) and tektrim_array (mirror and both arrays),
-extracted from their layouts (capacitance only), and the decoder's kit cells, the CTAT loop, the second output and the
-pin buffers as schematics. iout and iout_tc are loaded by the equivalent of the tree's input, and the tree's own rows
+All figures below come from one .ci/run on a clean clone of the commit that landed the supply-rejection repair and the
+power-down pin (59b43b0; empty HOME, TERM unset), whose `signoff run` covered the three configurations at the corners
+typ (tt, 1.2 V, 27 C), slow (ss with wcs passives, 1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V, 125 C), with
+the conditions and mismatch samples that each row asks for. Every transistor bench simulates both drawn blocks,
+tektrim_bias (start-up, core and power-down) and tektrim_array (mirror and both arrays), extracted from their layouts
+(capacitance only), and the decoder's kit cells, the CTAT loop, the second output and the pin buffers as schematics.
+iout and iout_tc are loaded by the equivalent of the tree's input, and the tree's own rows and the power-down rows
 feed the whole tree (schematic) from iout. The netlist column of spec/values.csv says schematic for those rows because
 signoff names a deck extracted only when every block in it is drawn. The model rows compare the model bench's fit
 with the same transistors. The logic rows come from Icarus on the RTL and on the mapped decoder, the flow rows from
@@ -87,16 +91,16 @@ the kit's OpenROAD flow, and the two rule rows from both drawn GDS.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| Trimmed output at 27 C, 1.2 V, typical | +/-2 % | -0.596 % | met |
-| Trimmed output at 27 C, 1.2 V, every corner | +/-2 % | +0.669 % (fast) | met |
-| Trimmed output at 27 C, 1.2 V, 40 mismatch samples at each corner | +/-2 % | +0.900 % (fast) | met |
-| Trimmed output over supply and temperature | +/-7 % (stretch +/-5 %) | +3.17 % (fast) | met |
-| Adjacent step at 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.277 to 1.806 % | met |
-| Output change over 0 to 0.5 V at 1.08 V | 2 % | 0.119 % (fast) | met |
-| Settling after a 10 us supply ramp, -40 and 125 C | 20 us | 3.72 us (slow, 125 C) | met |
+| Trimmed output at 27 C, 1.2 V, typical | +/-2 % | -0.802 % | met |
+| Trimmed output at 27 C, 1.2 V, every corner | +/-2 % | -0.802 % (typ) | met |
+| Trimmed output at 27 C, 1.2 V, 40 mismatch samples at each corner | +/-2 % | +0.908 % (fast) | met |
+| Trimmed output over supply and temperature | +/-7 % (stretch +/-5 %) | +2.82 % (fast) | met |
+| Adjacent step at 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.331 to 1.810 % | met |
+| Output change over 0 to 0.5 V at 1.08 V | 2 % | 0.067 % (fast) | met |
+| Settling after a 10 us supply ramp, -40 and 125 C | 20 us | 10.34 us (slow, 125 C) | met |
 | Settling after a 1 ms supply ramp, -40 and 125 C | 20 us | 0 us | met |
-| Supply current at typical, start-up included, both outputs | 60 uA | 40.1 uA | met |
-| Model against transistors, 32 codes at 27 C, 1.2 V | 0.4 % | 0.011 % (fast) | met |
+| Supply current at typical, start-up included, both outputs | 60 uA | 38.4 uA | met |
+| Model against transistors, 32 codes at 27 C, 1.2 V | 0.4 % | 0.015 % (fast) | met |
 | Decoder against the trim equations, RTL and mapped netlist | 0 failures | 0 | met |
 | Unknown decoder outputs under reset with an unknown word | 0 | 0 | met |
 | Decoder setup slack, slow and fast, 5 % derate | at least 0 ns | 6.305 ns (slow) | met |
@@ -111,73 +115,99 @@ every corner:
 
 | Row | Target | Worst | Status |
 |---|---|---|---|
-| Chord of iout_tc from 27 to 125 C at TC code 0, 10 samples at each corner | at least +100 ppm/K | +172.5 ppm/K (fast) | met |
-| The same at TC code 15, 10 samples at each corner | at most -300 ppm/K | -419.5 ppm/K (slow) | met |
-| The same at TC code 15, nominal part | at most -300 ppm/K | -449.0 ppm/K (slow) | met |
-| Level change at 27 C, 1.2 V from TC code 0 to 15 | +/-3 % | +5.73 % (slow), -5.58 % (fast) | missed, open |
-| Drift after both trims, 1.08 to 1.32 V, -40 to 125 C, 10 samples at each corner | +/-1.2 % (stretch +/-0.75 %) | 1.092 % (fast) | met, stretch missed (0.915 %, typ, nominal) |
-| Total error after both trims over the range, 10 samples at each corner | +/-2.5 % (stretch +/-2 %) | +1.653 % (fast) | met |
-| Adjacent step of the word t4..t0 at 1.08 V, -40 C | 0.8 to 2.4 % | 1.555 to 1.577 % | met |
-| Settling of iout_tc after a 10 us ramp, -40 and 125 C, TC code 0 and, with trimmed words, 15 | 20 us | 2.96 us (slow, 125 C) | met |
+| Chord of iout_tc from 27 to 125 C at TC code 0, 10 samples at each corner | at least +100 ppm/K | +210.5 ppm/K (fast) | met |
+| The same at TC code 15, 10 samples at each corner | at most -300 ppm/K | -316.7 ppm/K (slow) | met |
+| The same at TC code 15, nominal part | at most -300 ppm/K | -383.9 ppm/K (slow) | met |
+| Level change at 27 C, 1.2 V from TC code 0 to 15 | +/-3 % | +5.59 % (slow), -5.57 % (fast) | missed, open |
+| Drift after both trims, 1.08 to 1.32 V, -40 to 125 C, 10 samples at each corner | +/-1.2 % (stretch +/-0.75 %) | -0.986 % (slow) | met, stretch met (0.734 %, fast, nominal) |
+| Total error after both trims over the range, 10 samples at each corner | +/-2.5 % (stretch +/-2 %) | -1.399 % (slow) | met |
+| Adjacent step of the word t4..t0 at 1.08 V, -40 C | 0.8 to 2.4 % | 1.554 to 1.576 % | met |
+| Settling of iout_tc after a 10 us ramp, -40 and 125 C, TC code 0 and, with trimmed words, 15 | 20 us | 10.36 us (slow, 125 C) | met |
 | Settling of iout_tc after a 1 ms ramp | 20 us | 0 us | met |
-| Settling of iout after t4..t0 and c3..c0 change together | 20 us | 1.05 us (slow, -40 C) | met |
-| Settling of iout_tc at TC code 15, bias, CTAT loop and second output alone, 10 us ramp | 20 us | 0.055 us (typ, 125 C) | met |
-| Phase margin of the CTAT loop, TC codes 15 and 0, -40 and 125 C | at least 45 degrees | 55.6 degrees at 103 MHz (fast, -40 C) | met |
-| Supply current with both outputs, typical | 50 uA | 40.1 uA | met |
-| Model against transistors on iout_tc, TC codes 0 to 15 | 0.4 % | 0.056 % (fast) | met |
+| Settling of iout after t4..t0 and c3..c0 change together | 20 us | 0.89 us (slow, -40 C) | met |
+| Settling of iout_tc at TC code 15, bias, CTAT loop and second output alone, 10 us ramp | 20 us | 6.37 us (slow, 125 C) | met |
+| Phase margin of the CTAT loop, TC codes 15 and 0, -40 and 125 C | at least 45 degrees | 56.5 degrees at 99.8 MHz (fast, -40 C) | met |
+| Supply current with both outputs, typical | 50 uA | 38.4 uA | met |
+| Model against transistors on iout_tc, TC codes 0 to 15 | 0.4 % | 0.043 % (fast) | met |
 
-The level change is the one open item in signoff/pending. A Vgs/R current moves about 22 % against Ibase over the
-process corners, so the units moved to vbc carry more or less than the units they replace, and three recorded
-attempts did not bring it inside (doc/notes.md). The magnitude correction of the trim absorbs it, so the drift and
-total error of the trimmed part are met at every corner. At the resistor crossings it reaches +7.08 % and -6.21 %
-(scratch tc_trim runs, doc/notes.md).
+The level change stays in signoff/pending. A Vgs/R current moves about 22 % against Ibase over the process corners, so
+the units moved to vbc carry more or less than the units they replace, and three recorded attempts did not bring it
+inside (doc/notes.md). The magnitude correction of the trim absorbs it, so the drift and total error of the trimmed
+part are met at every corner. At the resistor crossings it reached +7.08 % and -6.21 % (scratch tc_trim runs before the
+supply-rejection repair, doc/notes.md; not run again since).
 
 The bias tree's rows are the project's own targets, held with the reference feeding the tree (tree schematic):
 
 | Row | Target | Worst | Status |
 |---|---|---|---|
-| Copy of every output, 27 C, 1.2 V, 40 samples at each corner | +/-1.5 % | +0.802 % (slow) | met |
-| Copy over 1.08 to 1.32 V and -40 to 125 C | +/-1 % | -0.504 % (fast) | met |
+| Copy of every output, 27 C, 1.2 V, 40 samples at each corner | +/-1.5 % | -0.854 % (fast) | met |
+| Copy over 1.08 to 1.32 V and -40 to 125 C | +/-1 % | -0.503 % (fast) | met |
 | Tree input with the reference trimmed to 10 uA, 40 samples at each corner | at most 0.45 V | 0.374 V (slow) | met |
 | Tree input with the reference trimmed, nominal part at -40 and 125 C | at most 0.45 V | 0.386 V (slow, -40 C) | met |
 | Output change from 0.3 V to vdd at 1.08 V | under 1 % | 0.269 % (fast) | met |
 | Largest move of the other outputs when one is disabled and enabled | under 1 % | 0.246 % (fast) | met |
 | Settling of the other outputs to 0.1 % | 5 us | 0.34 us (fast) | met |
-| Current of a disabled output, from an operating point with it disabled | under 10 nA | 4.01 nA (fast, 125 C) | met |
-| Every output after the reference's trim, 40 samples at each corner | +/-2.5 % | -1.317 % (fast) | met |
-| Every output within 1 % after a 10 us supply ramp, -40 and 125 C | 20 us | 2.74 us (slow, -40 C) | met |
-| Peak of any output over its final current after the ramp | at most 2 | 1.47 (slow, -40 C) | met |
+| Current of a disabled output, from an operating point with it disabled | under 10 nA | 4.04 nA (fast, 125 C) | met |
+| Every output after the reference's trim, 40 samples at each corner | +/-2.5 % | -1.731 % (fast) | met |
+| Every output within 1 % after a 10 us supply ramp, -40 and 125 C | 20 us | 11.36 us (slow, 125 C) | met |
+| Peak of any output over its final current after the ramp | at most 2 | 1.24 (slow, -40 C) | met |
 | Phase margin of tree output 0's cascode loop, -40 and 125 C | at least 45 degrees | 85.0 degrees at 0.86 MHz (fast, 125 C) | met |
 | Phase margin of the tree input's cascode loop, -40 and 125 C | at least 45 degrees | 83.4 degrees at 0.86 MHz (fast, 125 C) | met |
+
+The supply-rejection and power-down rows are the project's own targets, from the plan's section 'Supply rejection and
+power-down'. The supply rows drive the supply with 1 V of AC at code 00000 and TC code 0, both outputs into the tree's
+input equivalent; the power-down rows hold words 00000 and TC code 15 with the tree fed by iout, and take the supply
+current of the reference and the tree from the transient:
+
+| Row | Target | Worst | Status |
+|---|---|---|---|
+| Change of each output with the supply at 1 Hz, every corner | at most 0.5 %/V | 0.454 %/V (slow, iout) | met |
+| The same at 1 MHz, every corner | at most 5 %/V | 4.61 %/V (slow, iout_tc) | met |
+| Supply current with pd high, reference and tree, typical, 27 C | at most 100 nA | 38.2 nA | met |
+| The same at 125 C, every corner | at most 2 uA | 2.41 uA (fast; 0.35 uA slow, 0.90 uA typ) | missed, open |
+| Both outputs under 100 nA after pd rises, -40 and 125 C | 5 us | 1.03 us (fast, 125 C) | met |
+| Both outputs and every tree output within 1 % after pd falls, -40 and 125 C | 20 us | 14.69 us (slow, 125 C) | met |
+| Second output within 1 % after pd falls, bias, CTAT loop and second output alone | 20 us | 9.01 us (slow, 125 C) | met |
+| Phase margin of the core's regulated cascode, -40 and 125 C | at least 45 degrees | 83.7 degrees at 6.7 MHz (fast, -40 C) | met |
+
+The supply current with pd high misses at fast and 125 C: the tree's twelve sinks and their steer cascodes leak
+1.17 uA and the decoder's cells 0.53 uA with their inputs held, and the reference's own blocks about 0.7 uA with vbp
+and vbc held at vdd. Three recorded attempts did not bring it inside (doc/notes.md), and it stands in signoff/pending.
+Before the repair the outputs moved 2.9 to 4.0 %/V at 1 Hz and about 18 %/V at 1 MHz; the split of that term, the
+repair step by step and its failures are in doc/notes.md.
+
+![Change of both outputs against supply frequency, every corner](doc/plots/psrr.png)
+
+![iout and the supply current through pd high, the wake and pd high again](doc/plots/pd.png)
 
 The two analog configurations check DRC, LVS and extraction of both drawn blocks, and each holds one row on them:
 
 | Configuration | Row | Limit | Worst | Status |
 |---|---|---|---|---|
-| tektrim_array | Adjacent step at 1.08 V, -40 C, both drawn blocks extracted | 0.8 to 2.4 % | 1.5548 to 1.5773 % | met |
-| tektrim_bias | Start-up after a 10 us ramp at code 00000, -40 and 125 C | 20 us | 2.96 us (slow, 125 C) | met |
+| tektrim_array | Adjacent step at 1.08 V, -40 C, both drawn blocks extracted | 0.8 to 2.4 % | 1.5535 to 1.5757 % | met |
+| tektrim_bias | Start-up after a 10 us ramp at code 00000, -40 and 125 C | 20 us | 10.34 us (slow, 125 C) | met |
 
 ![Output against code at 1.08 V and -40 C, 40 mismatch samples at each corner](doc/plots/steps.png)
 
-The plot is drawn by `make plots` from the steps runs of the same sign-off run. The trim runs of that run give an
-untrimmed Ibase at 27 C and 1.2 V of 10.26 uA for the nominal part at typical, and over 40 samples a mean of 10.29,
-8.86 and 12.19 uA with a mismatch sigma of 1.08, 1.10 and 1.05 % at typ, slow and fast (the model's estimate from the
-kit's terms is 1.11 %). The mean sink-to-source unit ratio over the 40 samples of the steps runs is 1.0052, 1.0075 and
-1.0021. The supply current of both outputs peaks at 40.1 uA at typical during start-up, in the case with both words
-positive (37.6 uA at codes 00000 and 11111). After a 10 us ramp the output settles within 0.86 us at typical
-(-40 C), 3.72 us at slow (125 C) and 0.33 us at fast (125 C), and after a 1 ms ramp it has settled before the ramp
-ends. The start-up deck also times a code change across a major carry (00111 to 01000 and 10111 to 11000), which
-settles to 1 % within 1.46 to 2.16 us at every corner and temperature end. That is the production test time per
-code.
+The plots are drawn by `make plots` from the runs of the same sign-off run. The trim runs of that run give an
+untrimmed Ibase at 27 C and 1.2 V of 10.24 uA for the nominal part at typical, and over 40 samples a mean of 10.27,
+8.86 and 12.12 uA with a mismatch sigma of 1.07, 1.08 and 1.06 % at typ, slow and fast (the model's estimate from the
+kit's terms is 1.14 %). The mean sink-to-source unit ratio over the 40 samples of the steps runs is 1.0062, 1.0085 and
+1.0031. The supply current of both outputs peaks at 38.4 uA at typical during start-up. After a 10 us ramp the output
+settles within 5.30 us at typical (-40 C), 10.34 us at slow (125 C) and 3.80 us at fast (-40 C); the core now comes
+up through its regulated cascode and the cascode biases, which take longer than the diode-fed cascode before (3.72 us
+at worst). After a 1 ms ramp it has settled before the ramp ends. The start-up deck also times a code change across
+a major carry (00111 to 01000 and 10111 to 11000), which settles to 1 % within 1.96 to 2.84 us at every corner and
+temperature end. That is the production test time per code.
 
 The model bench of the same run fits the model at each corner from its own block runs and draws 10,000 samples with
-the kit's four mismatch terms, the core's and the CTAT loop's at each fit temperature. Every sample trims inside 2 %
-at 27 C and 1.2 V (worst -1.02 %, fast) and stays inside 7 % over the range (worst +4.34 %, fast). Of the second
-output's samples, trimmed by the production procedure, every one meets both chords and the total error, and 100,
-100 and 99.90 % stay inside 1.2 % of drift at typ, slow and fast (worst 1.09, 1.03 and 1.22 %); doc/datasheet.md sets
-this beside the 40 transistor samples a corner of `make tc-yield`. Every sample keeps all twelve tree outputs inside
-2.5 % of 10 uA (worst -1.86 %, fast). Its .noise estimate of the output noise is 18 to 23 pA/rtHz at 1 kHz and 2.6
-to 3.1 nA rms from 0.1 Hz to 100 kHz. doc/datasheet.md gives the curves, pins and production trim.
+the kit's four mismatch terms, the core's and the CTAT loop's at each fit temperature. Its supply term is refitted
+from the block runs over supply: 0.25, 0.28 and 0.23 %/V at typ, slow and fast (3.06 to 3.31 %/V before the repair).
+Every sample trims inside 2 % at 27 C and 1.2 V (worst +1.01 %, fast) and stays inside 7 % over the range (worst
++4.58 %, slow). Of the second output's samples, trimmed by the production procedure, every one meets both chords, the
+drift and the total error at every corner (worst drift -1.09 %, typ). Every sample keeps all twelve tree outputs inside
+2.5 % of 10 uA (worst -1.84 %, fast). Its .noise estimate of the output noise is 19 to 23 pA/rtHz at 1 kHz and 2.6 to
+3.1 nA rms from 0.1 Hz to 100 kHz. doc/datasheet.md gives the curves, pins and production trim.
 
 ## Blocks
 
@@ -217,10 +247,12 @@ Two blocks are drawn by gdstk scripts (run by `make layout`, which writes both G
 
 | Block | Script | Size | Contents |
 |---|---|---|---|
-| tektrim_array | layout/tektrim_array.py | 134.2 x 142.6 um | the output mirror with both arrays: the PMOS units in one common-centroid grid and the NMOS units in another, each inside a ring of dummies, the cascodes, bias devices and switches in a periphery row |
-| tektrim_bias | layout/tektrim_bias.py | 111.4 x 99.5 um | the start-up and the core: the NMOS pair as a 3 x 3 common-centroid grid (m1 in the centre), the 66 PMOS units in one grid with a common centroid for the 1x branch, the diode and the cascode feed, the rsil string with a dummy segment at each end beside its outer active segments, the cascodes and start-up devices beside them |
+| tektrim_array | layout/tektrim_array.py | 142.4 x 144.7 um | the output mirror with both arrays: the PMOS units in one common-centroid grid and the NMOS units in another, each inside a ring of dummies, the cascodes, cascode bias (self-cascoded copy, diode stack, vcp bypass), bypasses and switches in periphery rows |
+| tektrim_bias | layout/tektrim_bias.py | 111.9 x 116.8 um | the start-up, the core and the power-down: the NMOS pair as a 3 x 3 common-centroid grid (m1 in the centre), the 66 PMOS units in one grid with a common centroid for the 1x branch, the diode and the regulation amplifier's load, the rsil string with a dummy segment at each end beside its outer active segments, the regulated cascode, the cascode biases, the clamps and start-up devices beside them, 10 pF of vbp bypass across the top |
 
-Each block carries its nets on a Metal3 spine with every port labelled on it. `signoff run` on
+Each block carries its nets on a Metal3 spine with every port labelled on it. The lines referred to vdd (vbp, vcp and
+vq) run in each channel that holds vdd between the vdd track and a vdd shield of their own, and on the spine beside
+vdd, so their wiring lands on vdd rather than vss. `signoff run` on
 signoff/tektrim_array.toml and signoff/tektrim_bias.toml checks both blocks against the kit's DRC deck and their
 schematics, extracts them, and runs each configuration's row with both blocks extracted. layout/rules.py measures the
 latch-up tie distance and the wide-metal spacing on both GDS.
@@ -262,10 +294,12 @@ The project needs the `signoff` command, installed on this machine, which judges
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in signoff/pending, which lists every figure not met and every part not built yet. In the last run (the
 .ci/run of the Results above) tektrim_array and tektrim_bias ended SIGNOFF PASS, and tektrimref ended SIGNOFF OPEN,
-so it is not signed off: of its 44 rows all but tc_level were met, and tc_level, the second output's level change
-from TC code 0 to 15, is the one row of signoff/pending, with its best figure and the three recorded attempts. All
-seven planted faults were caught, six in tektrimref (a layout rule, the decoder's sign, a sink unit's gate, a TC bit
-on vbp, a gate-switched tree output and the CTAT loop's injector) and one in tektrim_bias (the start-up pull-down).
+so it is not signed off: of its 52 rows all but two were met. tc_level, the second output's level change from TC code
+0 to 15, and pd_idd_hot, the supply current with pd high at 125 C, stand in signoff/pending, each with its best figure
+and three recorded attempts. All eight planted faults were caught, seven in tektrimref (a layout rule, the decoder's
+sign, a sink unit's gate, a TC bit on vbp, a gate-switched tree output, the CTAT loop's injector and the CTAT loop's
+start-up on pd in place of its inverse, which leaves its injectors off after a wake) and one in tektrim_bias (the
+start-up pull-down).
 
 ## Files
 

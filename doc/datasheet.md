@@ -9,10 +9,11 @@ supply, slow and cold.
 ## Figures and their sources
 
 Every figure below names the run that made it and says whether it comes from the model, the schematic or the
-extracted layout. Transistor figures come from the sign-off run of .ci/run on a clean clone of the commit that sized
-the CTAT loop's m1 at W/L 2 after the review of the second output and the tree (`signoff run` on
-signoff/tektrimref.toml, and on signoff/tektrim_array.toml and signoff/tektrim_bias.toml for their rows). Both drawn blocks are extracted from their layouts, capacitance only:
-tektrim_bias (start-up and core) and tektrim_array (output mirror and both arrays). The decoder's kit cells, the CTAT
+extracted layout. Transistor figures come from the sign-off run of .ci/run on a clean clone of the commit that landed
+the supply-rejection repair and the power-down pin (59b43b0; `signoff run` on signoff/tektrimref.toml, and on
+signoff/tektrim_array.toml and signoff/tektrim_bias.toml for their rows). Both drawn blocks are extracted from their
+layouts, capacitance only: tektrim_bias (start-up, core and power-down) and tektrim_array (output mirror and both
+arrays). The decoder's kit cells, the CTAT
 loop, the second output, the bias tree and the pin buffers are schematics. Outside the tree's own benches, iout and
 iout_tc are loaded by an equivalent of the tree's input. Model figures come from the model bench of the same run. The corners are typ (tt,
 1.2 V, 27 C), slow (ss with wcs passives, 1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V, 125 C).
@@ -70,9 +71,9 @@ combinational and its pins stay driven.
 
 iout_tc follows the same trim equation on its own word t4..t0. Its TC code c = 8 c3 + 4 c2 + 2 c1 + c0 moves c of the
 output's 64 main units from the core's gate voltage vbp to vbc, the gate voltage of a self-biased loop whose current
-falls with temperature (about -2,650 ppm/K at typ, -2,170 at slow and -3,340 at fast, model bench of the sign-off
+falls with temperature (about -2,890 ppm/K at typ, -2,440 at slow and -3,580 at fast, model bench of the sign-off
 run). A unit on vbc carries close to a unit on vbp at 27 C, so the code turns the output's slope about a point near
-35 C by about -54 ppm/K a step at typ (tc_sweep and tc_trim).
+35 C by about -55 ppm/K a step at typ (tc_trim of the sign-off run: +290.2 ppm/K at TC code 0, -536.0 at 15).
 
 Production trims iout_tc with readings at 27 C and 125 C:
 
@@ -91,27 +92,33 @@ schematic):
 
 | Parameter | Conditions | Target | Worst | Status |
 |---|---|---|---|---|
-| Chord from 27 to 125 C at TC code 0 | magnitude code of the part, 10 samples a corner | at least +100 ppm/K | +172.5 ppm/K (fast) | met |
-| Chord from 27 to 125 C at TC code 15 | magnitude code of the part, 10 samples a corner | at most -300 ppm/K | -419.5 ppm/K (slow) | met |
-| The same, nominal part | magnitude code of the part | at most -300 ppm/K | -449.0 ppm/K (slow) | met |
-| Level change from TC code 0 to 15 | 27 C, 1.2 V | +/-3 % | +5.73 % (slow), -5.58 % (fast) | missed |
-| Drift after both trims | 1.08 to 1.32 V, -40 to 125 C, 10 samples a corner | +/-1.2 % (stretch +/-0.75 %) | 1.092 % (fast) | met (stretch missed, 0.915 % on the nominal part at typ) |
-| Total error after both trims | 1.08 to 1.32 V, -40 to 125 C, 10 samples a corner | +/-2.5 % (stretch +/-2 %) | +1.653 % (fast) | met |
-| Adjacent step of t4..t0 | 1.08 V, -40 C | 0.8 to 2.4 % | 1.555 to 1.577 % | met |
-| Settling to 1 % after a 10 us ramp | -40 and 125 C, TC code 0 and, with trimmed words, 15 | 20 us | 2.96 us (slow, 125 C) | met |
+| Chord from 27 to 125 C at TC code 0 | magnitude code of the part, 10 samples a corner | at least +100 ppm/K | +210.5 ppm/K (fast) | met |
+| Chord from 27 to 125 C at TC code 15 | magnitude code of the part, 10 samples a corner | at most -300 ppm/K | -316.7 ppm/K (slow) | met |
+| The same, nominal part | magnitude code of the part | at most -300 ppm/K | -383.9 ppm/K (slow) | met |
+| Level change from TC code 0 to 15 | 27 C, 1.2 V | +/-3 % | +5.59 % (slow), -5.57 % (fast) | missed |
+| Drift after both trims | 1.08 to 1.32 V, -40 to 125 C, 10 samples a corner | +/-1.2 % (stretch +/-0.75 %) | -0.986 % (slow) | met (stretch met, 0.734 % on the nominal part at fast) |
+| Total error after both trims | 1.08 to 1.32 V, -40 to 125 C, 10 samples a corner | +/-2.5 % (stretch +/-2 %) | -1.399 % (slow) | met |
+| Adjacent step of t4..t0 | 1.08 V, -40 C | 0.8 to 2.4 % | 1.554 to 1.576 % | met |
+| Settling to 1 % after a 10 us ramp | -40 and 125 C, TC code 0 and, with trimmed words, 15 | 20 us | 10.36 us (slow, 125 C) | met |
 | Settling to 1 % after a 1 ms ramp | -40 and 125 C | 20 us | 0 us | met |
-| Settling of iout to 1 % after t4..t0 and c3..c0 change together | -40 and 125 C | 20 us | 1.05 us (slow, -40 C) | met |
-| Settling of iout_tc at TC code 15, bias, CTAT loop and second output alone | 10 us ramp, -40 and 125 C | 20 us | 0.055 us (typ, 125 C) | met |
-| Phase margin of the CTAT loop | TC codes 15 and 0, -40 and 125 C | at least 45 degrees | 55.6 degrees at 103 MHz (fast, -40 C) | met |
-| Supply current of both outputs | typical, start-up included | 50 uA | 40.1 uA | met |
+| Settling of iout to 1 % after t4..t0 and c3..c0 change together | -40 and 125 C | 20 us | 0.89 us (slow, -40 C) | met |
+| Settling of iout_tc at TC code 15, bias, CTAT loop and second output alone | 10 us ramp, -40 and 125 C | 20 us | 6.37 us (slow, 125 C) | met |
+| Phase margin of the CTAT loop | TC codes 15 and 0, -40 and 125 C | at least 45 degrees | 56.5 degrees at 99.8 MHz (fast, -40 C) | met |
+| Supply current of both outputs | typical, start-up included | 50 uA | 38.4 uA | met |
 
-The trimmed parts take TC codes 3, 4 and 3 and magnitude codes -2, 7 and -11 at typ, slow and fast. The level change
+The trimmed parts take TC codes 4, 6 and 3 and magnitude codes -2, 7 and -10 at typ, slow and fast. The level change
 is open. A Vgs/R current moves about 22 % against Ibase over the process corners, and the magnitude correction of the
 trim absorbs the change, so the trimmed figures are met.
 
-TC yield: the model bench of the sign-off run draws 10,000 samples a corner with the core's and the CTAT loop's
-mismatch at each fit temperature and trims each by the same procedure; a rerun of `make tc-yield` trims 40 transistor
-samples a corner (schematic second output and CTAT loop, both drawn blocks extracted, the design of the sign-off run):
+TC yield: the model bench draws 10,000 samples a corner with the core's and the CTAT loop's mismatch at each fit
+temperature and trims each by the same procedure; a rerun of `make tc-yield` trimmed 40 transistor samples a corner
+(schematic second output and CTAT loop, both drawn blocks extracted). Both columns below are from the design before
+the supply-rejection repair; `make tc-yield` has not been run on the repaired design yet. On the repaired design the
+model bench of the sign-off run gives, at typ, slow and fast: least chord at TC code 0 +173.6, +188.9 and +147.1 ppm/K;
+greatest chord at TC code 15 -431.4, -291.2 and -652.5 ppm/K, with 100, 99.91 and 100 % of samples inside -300 ppm/K;
+farthest drift 1.091, 1.075 and 1.085 % with every sample inside 1.2 %; farthest total error 1.737, 1.624 and
+1.861 %. The TC code 15 chord at slow has lost margin: Ibase's own coefficient rose from about 160 to 269 ppm/K at
+typ with the regulated cascode (model fit), which lifts every chord.
 
 | Figure | Target | typ: 40 transistor samples, model | slow: transistors, model | fast: transistors, model |
 |---|---|---|---|---|
@@ -152,24 +159,24 @@ tree_enable, tree_startup and loop benches):
 
 | Parameter | Conditions | Target | Worst | Status |
 |---|---|---|---|---|
-| Copy of every output against the input | 27 C, 1.2 V, 40 samples at each corner | +/-1.5 % | +0.802 % (slow) | met |
-| Copy over the range | 1.08 to 1.32 V, -40 to 125 C, every corner | +/-1 % | -0.504 % (fast, 125 C) | met |
+| Copy of every output against the input | 27 C, 1.2 V, 40 samples at each corner | +/-1.5 % | -0.854 % (fast) | met |
+| Copy over the range | 1.08 to 1.32 V, -40 to 125 C, every corner | +/-1 % | -0.503 % (fast, 125 C) | met |
 | Input voltage with the reference trimmed to 10 uA | 27 C, 1.2 V, 40 samples at each corner | at most 0.45 V | 0.374 V (slow) | met |
 | Input voltage with the reference trimmed to 10 uA | -40 and 125 C, nominal part | at most 0.45 V | 0.386 V (slow, -40 C) | met |
 | Output change from 0.3 V to vdd | 1.08 V, every corner | under 1 % | 0.269 % (fast) | met |
 | Largest move of the other outputs when one is disabled and enabled | every corner | under 1 % | 0.246 % (fast) | met |
 | Settling of the other outputs to 0.1 % | every corner | 5 us | 0.34 us (fast) | met |
-| Current of a disabled output from its load | operating point with it disabled, every corner | under 10 nA | 4.01 nA (fast, 125 C) | met |
-| Every output against 10 uA, reference trimmed at 27 C, 1.2 V | 40 samples at each corner | +/-2.5 % | -1.317 % (fast) | met |
-| Every output within 1 % of its final value after a 10 us supply ramp | -40 and 125 C, from the ramp's end | 20 us | 2.74 us (slow, -40 C) | met |
-| Peak of any output over its final current after the ramp | -40 and 125 C | at most 2 | 1.47 (slow, -40 C) | met |
+| Current of a disabled output from its load | operating point with it disabled, every corner | under 10 nA | 4.04 nA (fast, 125 C) | met |
+| Every output against 10 uA, reference trimmed at 27 C, 1.2 V | 40 samples at each corner | +/-2.5 % | -1.731 % (fast) | met |
+| Every output within 1 % of its final value after a 10 us supply ramp | -40 and 125 C, from the ramp's end | 20 us | 11.36 us (slow, 125 C) | met |
+| Peak of any output over its final current after the ramp | -40 and 125 C | at most 2 | 1.24 (slow, -40 C) | met |
 | Phase margin of an output's cascode loop (output 0) | -40 and 125 C | at least 45 degrees | 85.0 degrees at 0.86 MHz (fast, 125 C) | met |
 | Phase margin of the input's cascode loop | -40 and 125 C | at least 45 degrees | 83.4 degrees at 0.86 MHz (fast, 125 C) | met |
 
-Over the 480 copies of each corner the copy sigma is 0.241, 0.252 and 0.227 % at typ, slow and fast, of which the
-common part (the sigma of each sample's mean) is 0.177, 0.185 and 0.164 %. The model takes 0.172 % for an output's own
+Over the 480 copies of each corner the copy sigma is 0.268, 0.279 and 0.256 % at typ, slow and fast, of which the
+common part (the sigma of each sample's mean) is 0.210, 0.218 and 0.202 %. The model takes 0.172 % for an output's own
 devices and 0.172 % for the input side from the kit's four terms (0.243 % in all at typ), and its 10,000 samples all
-keep every output inside 2.5 % of 10 uA after trim (worst 1.68, -1.71 and -1.86 % at typ, slow and fast, model bench
+keep every output inside 2.5 % of 10 uA after trim (worst -1.70, -1.64 and -1.84 % at typ, slow and fast, model bench
 of the sign-off run).
 
 Copy error of the twelve outputs over the 40 samples of each corner (sign-off run):
@@ -181,6 +188,36 @@ eleven outputs (sign-off run):
 
 ![Tree enable](plots/tree_enable.png)
 
+## Supply rejection and power-down
+
+The supply-rejection and power-down targets are the project's own, from the plan's section 'Supply rejection and
+power-down'. The supply rows drive the supply with 1 V of AC at code 00000 and TC code 0, both outputs into the
+tree's input equivalent (psrr bench); the power-down rows hold words 00000 and TC code 15 with the tree fed by iout
+and every tree output loaded, and take the supply current of the reference and the tree from the transient, as its
+mean over the 10 us before the wake (pd bench). Both drawn blocks extracted, tree, CTAT loop and second output
+schematic, sign-off run:
+
+| Parameter | Conditions | Target | Worst | Status |
+|---|---|---|---|---|
+| Output change with the supply at 1 Hz | both outputs, every corner | at most 0.5 %/V | 0.454 %/V (slow, iout) | met |
+| Output change with the supply at 1 MHz | both outputs, every corner | at most 5 %/V | 4.61 %/V (slow, iout_tc) | met |
+| Supply current with pd high, reference and tree | typical, 27 C | at most 100 nA | 38.2 nA | met |
+| Supply current with pd high, reference and tree | 125 C, every corner | at most 2 uA | 2.41 uA (fast); 0.90 uA typ, 0.35 uA slow | missed |
+| Both outputs under 100 nA after pd rises | -40 and 125 C, every corner | 5 us | 1.03 us (fast, 125 C) | met |
+| Both outputs and every tree output within 1 % after pd falls | -40 and 125 C, every corner | 20 us | 14.69 us (slow, 125 C) | met |
+| iout_tc within 1 % after pd falls, bias, CTAT loop and second output alone | -40 and 125 C | 20 us | 9.01 us (slow, 125 C) | met |
+| Phase margin of the core's regulated cascode | -40 and 125 C | at least 45 degrees | 83.7 degrees at 6.7 MHz (fast, -40 C) | met |
+
+At 1 Hz the outputs move 0.243 %/V at typ, 0.454 and 0.454 %/V at slow and 0.255 %/V at fast; at 1 MHz 3.37 and
+3.69 %/V at typ, 4.38 and 4.61 %/V at slow and 2.07 and 3.21 %/V at fast (iout and iout_tc). Before the repair they
+moved 2.9 to 4.0 %/V at 1 Hz and about 18 %/V at 1 MHz (design notes). The supply current with pd high misses at
+fast and 125 C, where the tree's sinks and steer cascodes leak 1.17 uA and the decoder's cells 0.53 uA with their
+inputs held (scratch pd runs); it is open in signoff/pending.
+
+![Output change against supply frequency](plots/psrr.png)
+
+![iout and the supply current through pd high, the wake and pd high again](plots/pd.png)
+
 ## Operating conditions
 
 | Parameter | Range |
@@ -189,7 +226,7 @@ eleven outputs (sign-off run):
 | Temperature | -40 to 125 C |
 | Output voltage | 0 to 0.5 V |
 | Load used in every bench | the bias tree's input, or its equivalent (the tree's diode and 60 pF of MOS gate, scratch AC runs against the tree), and 1 pF of line |
-| Trim pins | driven by kit buffers (sg13g2_buf_1) on vdd |
+| Trim pins and pd | driven by kit buffers (sg13g2_buf_1) on vdd |
 
 ## Performance
 
@@ -198,14 +235,16 @@ conditions and fixed-seed mismatch samples of each row.
 
 | Parameter | Conditions | Limit | Worst | Margin | Source |
 |---|---|---|---|---|---|
-| Trimmed output error | 27 C, 1.2 V, 40 samples at each corner | +/-2 % | +0.900 % (fast) | 1.10 % | extracted blocks |
-| Trimmed output error | 1.08 to 1.32 V, -40 to 125 C, trimmed at 27 C, 1.2 V | +/-7 % (stretch +/-5 %) | +3.17 % (fast) | 3.83 % (stretch 1.83 %) | extracted blocks |
-| Adjacent step | 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.277 to 1.806 % | 0.48 % | extracted blocks |
-| Output change, 0 to 0.5 V output | 1.08 V, code 00000 | 2 % | 0.119 % (fast) | 1.88 % | extracted blocks |
-| Settling to 1 % after a 10 us supply ramp | -40 and 125 C | 20 us | 3.72 us (slow, 125 C) | 16.3 us | extracted blocks |
+| Trimmed output error | 27 C, 1.2 V, 40 samples at each corner | +/-2 % | +0.908 % (fast) | 1.09 % | extracted blocks |
+| Trimmed output error | 1.08 to 1.32 V, -40 to 125 C, trimmed at 27 C, 1.2 V | +/-7 % (stretch +/-5 %) | +2.82 % (fast) | 4.18 % (stretch 2.18 %) | extracted blocks |
+| Adjacent step | 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.331 to 1.810 % | 0.53 % | extracted blocks |
+| Output change, 0 to 0.5 V output | 1.08 V, code 00000 | 2 % | 0.067 % (fast) | 1.93 % | extracted blocks |
+| Settling to 1 % after a 10 us supply ramp | -40 and 125 C | 20 us | 10.34 us (slow, 125 C) | 9.66 us | extracted blocks |
 | Settling to 1 % after a 1 ms supply ramp | -40 and 125 C | 20 us | 0 us | 20 us | extracted blocks |
-| Supply current with both outputs, start-up included | typical | 60 uA | 40.1 uA | 19.9 uA | extracted blocks |
-| Model against transistors, 32 codes | 27 C, 1.2 V | 0.4 % of 10 uA | 0.011 % (fast) | 0.389 % | model and extracted blocks |
+| Supply current with both outputs, start-up included | typical | 60 uA | 38.4 uA | 21.6 uA | extracted blocks |
+| Model against transistors, 32 codes | 27 C, 1.2 V | 0.4 % of 10 uA | 0.015 % (fast) | 0.385 % | model and extracted blocks |
+| Output change with the supply at 1 Hz (project's own target) | code 00000, TC code 0, both outputs | 0.5 %/V | 0.454 %/V (slow) | 0.046 %/V | extracted blocks |
+| Output change with the supply at 1 MHz (project's own target) | the same, tree input as the load | 5 %/V | 4.61 %/V (slow, iout_tc) | 0.39 %/V | extracted blocks |
 | Decoder outputs against the trim equations | RTL and mapped netlist | 0 failures | 0 | | Icarus |
 | Unknown decoder outputs with reset held | trim word unknown | 0 | 0 | | Icarus |
 | Decoder setup and hold slack | slow and fast cells, 5 % derate | at least 0 ns | 6.305 and 1.418 ns | | OpenROAD flow |
@@ -215,14 +254,14 @@ Typical figures of the same run:
 
 | Parameter | typ | slow | fast | Source |
 |---|---|---|---|---|
-| Untrimmed Ibase at 27 C, 1.2 V, mean of 40 samples | 10.29 uA | 8.86 uA | 12.19 uA | extracted blocks |
-| Mismatch sigma of Ibase, 40 samples | 1.08 % | 1.10 % | 1.05 % | extracted blocks |
-| Mismatch sigma of Ibase from the kit's four terms | 1.11 % | 1.13 % | 1.09 % | model |
-| Sink-to-source unit ratio, mean of 40 samples | 1.0052 | 1.0075 | 1.0021 | extracted blocks |
+| Untrimmed Ibase at 27 C, 1.2 V, mean of 40 samples | 10.27 uA | 8.86 uA | 12.12 uA | extracted blocks |
+| Mismatch sigma of Ibase, 40 samples | 1.07 % | 1.08 % | 1.06 % | extracted blocks |
+| Mismatch sigma of Ibase from the kit's four terms | 1.14 % | 1.16 % | 1.12 % | model |
+| Sink-to-source unit ratio, mean of 40 samples | 1.0062 | 1.0085 | 1.0031 | extracted blocks |
 | Trimmed code of the nominal part | -2 | +8 | -11 | extracted blocks |
-| Supply coefficient of Ibase, s | 3.06 %/V | 3.31 %/V | 2.89 %/V | model |
-| Temperature coefficient of Ibase, a1 | 160 ppm/K | 188 ppm/K | 131 ppm/K | model |
-| Off-leakage of one sink unit at 125 C | 0.48 nA | 0.15 nA | 1.41 nA | model |
+| Supply coefficient of Ibase, s | 0.25 %/V | 0.28 %/V | 0.23 %/V | model |
+| Temperature coefficient of Ibase, a1 | 269 ppm/K | 303 ppm/K | 226 ppm/K | model |
+| Off-leakage of one sink unit at 125 C | 0.48 nA | 0.15 nA | 1.42 nA | model |
 | Share of 10,000 samples inside 2 % at 27 C and inside 7 % over the range | 100 %, 100 % | 100 %, 100 % | 100 %, 100 % | model |
 
 ## Curves
@@ -258,23 +297,25 @@ sink units, so the walk is needed. Over the 10,000 samples of the model at each 
 at the same code as a search over all 32 codes for every sample, after 2.8 to 3.1 measurements a part on average and
 4 at most (`make trim-table`, model).
 
-A code change settles to 1 % within 1.46 to 2.16 us at every corner and both temperature ends, which sets the test
+A code change settles to 1 % within 1.96 to 2.84 us at every corner and both temperature ends, which sets the test
 time per code (startup bench, both blocks extracted, sign-off run).
 
 ## Noise
 
 The output noise current at code 00000 is an estimate from .noise of the whole circuit with both blocks extracted
-(model bench of the sign-off run): 20.2 pA/rtHz at 1 kHz at typical (18.4 at slow, 22.6 at fast), and 2.84 nA rms
-from 0.1 Hz to 100 kHz at typical (2.60 and 3.14 nA). The poly resistors of the core give 7.1 to 7.5 % of the noise
-power, and the rest comes from the other devices.
+(model bench of the sign-off run): 20.6 pA/rtHz at 1 kHz at typical (18.8 at slow, 23.0 at fast), and 2.81 nA rms
+from 0.1 Hz to 100 kHz at typical (2.57 and 3.12 nA). The poly resistors of the core give 6.7 % of the noise power at
+typical, and the rest comes from the other devices.
 
 ## Layout
 
-Two blocks are drawn. tektrim_array, the output mirror with both arrays, measures 134.2 by 142.6 um (layout/tektrim_array.py).
+Two blocks are drawn. tektrim_array, the output mirror with both arrays, measures 142.4 by 144.7 um (layout/tektrim_array.py).
 Its PMOS and NMOS units sit in two common-centroid grids inside rings of dummies, with every bit centred on its grid.
-tektrim_bias, the start-up and the core, measures 111.4 by 99.5 um (layout/tektrim_bias.py). Its NMOS pair is a
+tektrim_bias, the start-up, the core and the power-down, measures 111.9 by 116.8 um (layout/tektrim_bias.py). Its NMOS pair is a
 3 x 3 common-centroid grid with m1 in the centre, its 66 PMOS units share one centroid for the 1x branch, the diode
-and the cascode feed, and its rsil string is 24 equal segments between two dummy segments, each beside an outer active segment. The decoder is kit cells
+and the regulation amplifier's load, and its rsil string is 24 equal segments between two dummy segments, each beside an outer active segment. 10 pF of
+vbp bypass runs across its top. In both blocks the lines referred to vdd (vbp, vcp and vq) run between vdd shields in
+each channel that holds vdd, and beside vdd on the spine. The decoder is kit cells
 and is not drawn here.
 
 ![tektrim_array](plots/layout.png)

@@ -988,3 +988,14 @@ Against the run before, these figures moved by more than their printed scatter:
   (01000 and 00111) raise both outputs; the cases at codes 00000 and 11111 peak at 37.6 uA as before (start-up
   traces of the sign-off run at typ and a 10 us ramp).
 
+With the supply-rejection repair and the power-down pin, .ci/run on a clean clone of 59b43b0, with an empty HOME and
+TERM unset and nothing else running, was green with a make test wall time of 1,742 s, about 30 minutes in all with the
+set-up: too close to the 30 minutes aimed at. tektrim_array and tektrim_bias ended SIGNOFF PASS (array_steps 1.5535 to
+1.5757 %, bias_startup 10.34 us at slow and 125 C, the start-up fault caught). tektrimref ended SIGNOFF OPEN on
+tc_level and pd_idd_hot, the two rows of signoff/pending: its 52 rows took 1,238 s and its seven planted faults 486 s,
+all seven caught (ctat_startup_on_pd by pd_wake_blocks at 30 us, fast and -40 C). Every other value of
+spec/values.csv matched the make test run before it. The README and datasheet figures come from this run. Two
+changes then cut the wall time without a row or a sample less: the pd deck runs 50 us instead of 80 us with a largest
+step of 100 ns (57.6 s against 92.5 s for its seven runs alone, pd figures within 0.02 us and 0.1 nA), and make test
+runs pytest beside the configurations. The pd figures in the README and datasheet are those of the shorter deck (a
+`signoff sim` of the pd bench on the same design).
