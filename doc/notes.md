@@ -999,3 +999,9 @@ changes then cut the wall time without a row or a sample less: the pd deck runs 
 step of 100 ns (57.6 s against 92.5 s for its seven runs alone, pd figures within 0.02 us and 0.1 nA), and make test
 runs pytest beside the configurations. The pd figures in the README and datasheet are those of the shorter deck (a
 `signoff sim` of the pd bench on the same design).
+
+.ci/run on a clean clone of 2112806, the commit with both changes, under the same conditions, was green in 1,654 s
+(make test 1,652 s): tektrimref's rows took about 20 minutes and its seven planted faults 459 s, pytest 47 s beside
+them. Every value of spec/values.csv matched the run on 59b43b0 except the pd rows, which matched the shorter deck's
+`signoff sim` run (pd_off_us 1.0295 us and pd_wake_us 14.6936 us at worst). The datasheet's plots are drawn by `make
+plots` from this run, the TC codes plot from a tc_sweep run at typ on the same design.
