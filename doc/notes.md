@@ -802,6 +802,13 @@ of the voltage run, whose gate moved by -0.0104 V against 1 V in the series sour
 
 ## Open points
 
+- A first trial at the tree's gate area (R-33), not kept: every unit's amplifier bias halved (the bias copy at
+  4.5/9), its xa at 3/10 and its 1 pF capacitor at 5/10, the input's alike, which takes 1,120 of the 11,351 um2 of
+  gate away (the sinks and the input diode alone hold 8,424 um2, more than the 7,400 um2 that the area target was set
+  for). Every tree row stayed met, but tree_copy_range went from -0.50 to -0.78 % at fast, tree_enable_peak from 0.25
+  to 0.39 % and tree_startup_peak from 1.24 to 1.55 (`signoff sim` of the loop, tree_enable, tree_startup,
+  tree_compliance and tree_range benches, tree schematic, both leaves extracted). The input loop's gain at hot, which
+  R-36 asks back, falls with it, so the area is left for the drawn tree.
 - The decoder leaks 1.1 nA at typical and 27 C, inside its 10 nA budget, but 160 to 270 nA at fast and 125 C
   (scratch ngspice run of the mapped netlist). One kit inverter alone leaks 5 to 15 nA there, so no mapping meets
   10 nA hot. The supply limit of the specification is set at typical only.
