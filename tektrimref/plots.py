@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from . import code  # noqa: E402
-from .post import read_table, step_currents  # noqa: E402
+from .post import psrr_dc_currents, read_table, step_currents  # noqa: E402
 from .tree import OUTPUTS as TREE_OUTPUTS  # noqa: E402
 
 RUNS = Path("build/signoff/tektrimref/spec")
@@ -299,9 +299,7 @@ def psrr_plot(runs, output):
                                  "both drawn blocks extracted, sign-off run")
     for folder in folders("psrr", runs):
         corner = corner_of(folder)
-        dc = [abs(float(value)) for value in
-              next(line.split()[1:] for line in (folder / "run.log").read_text().splitlines()
-                   if line.startswith("psrr_dc_current"))]
+        dc = psrr_dc_currents(folder)
         table = read_table(folder / "psrr.dat", 3)
         for column, style, name in ((1, "-", "iout"), (2, "--", "iout_tc")):
             axes.loglog(table[:, 0], 100 * table[:, column] / dc[column - 1], color=COLOURS.get(corner, "grey"),

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 
 from . import code
-from .figures import (NotSettled, change_pct, code_settle_us, edge_figures, finite, settle_time, settle_us, step_pct,
+from .figures import (NotSettled, change_pct, code_settle_us, edge_figures, finite, settle_us, step_pct,
                       sweep_change_pct, unit_ratio, worst)
 from .spice import SpiceError, check_log
 from .tree import OUTPUTS as TREE_OUTPUTS
@@ -102,15 +102,21 @@ def compliance(folder):
 PSRR_POINTS = (("psrr_dc_pct", 1.0), ("psrr_1mhz_pct", 1e6))   # figure, Hz
 
 
-def psrr(folder):
-    """Change of each output per volt of supply at 1 Hz and 1 MHz, in % of its DC current: the deck drives the supply
-    with 1 V of AC, so the AC current over the DC current is %/V once scaled by 100. Output 1 is printed first."""
+def psrr_dc_currents(folder):
+    """The DC currents of both outputs from a psrr run's checked log, output 1 first."""
     found = records(read_log(folder), "psrr_dc_current", 2)
     if len(found) != 1:
         raise ValueError(f"{len(found)} lines of DC currents, one expected")
     dc = [abs(finite(value, "DC current")) for value in found[0]]
     if min(dc) <= 0:
         raise ValueError(f"DC currents {dc} are not positive")
+    return dc
+
+
+def psrr(folder):
+    """Change of each output per volt of supply at 1 Hz and 1 MHz, in % of its DC current: the deck drives the supply
+    with 1 V of AC, so the AC current over the DC current is %/V once scaled by 100. Output 1 is printed first."""
+    dc = psrr_dc_currents(folder)
     table = read_table(Path(folder) / "psrr.dat", 4)
     frequency = table[:, 0]
     figures = []
@@ -152,8 +158,8 @@ def pd(folder):
     awake = time <= off
     settle = []
     for k, (current, final) in enumerate(zip(currents, finals)):
-        settle.append(unsettled(f"wake_{k}", time[awake], wake,
-                                lambda t, c, f: 1e6 * settle_time(t, c, wake, f), time[awake], current[awake], final))
+        settle.append(unsettled(f"wake_{k}", time[awake], wake, code_settle_us, time[awake], current[awake], wake,
+                                final))
 
     # the last point after pd rises at which either output still carries 100 nA or more
     on = ((currents[0] >= PD_OFF) | (currents[1] >= PD_OFF)) & (time >= off)
