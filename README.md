@@ -77,8 +77,8 @@ reference.
 
 ## Results
 
-All figures below come from one .ci/run on a clean clone of the commit that landed the supply-rejection repair and the
-power-down pin (59b43b0; empty HOME, TERM unset), whose `signoff run` covered the three configurations at the corners
+All figures below come from one .ci/run on a clean clone of the commit that shortened the pd deck after the
+supply-rejection repair and the power-down pin landed (2112806; empty HOME, TERM unset, 1,654 s), whose `signoff run` covered the three configurations at the corners
 typ (tt, 1.2 V, 27 C), slow (ss with wcs passives, 1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V, 125 C), with
 the conditions and mismatch samples that each row asks for. Every transistor bench simulates both drawn blocks,
 tektrim_bias (start-up, core and power-down) and tektrim_array (mirror and both arrays), extracted from their layouts

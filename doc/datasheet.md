@@ -9,8 +9,8 @@ supply, slow and cold.
 ## Figures and their sources
 
 Every figure below names the run that made it and says whether it comes from the model, the schematic or the
-extracted layout. Transistor figures come from the sign-off run of .ci/run on a clean clone of the commit that landed
-the supply-rejection repair and the power-down pin (59b43b0; `signoff run` on signoff/tektrimref.toml, and on
+extracted layout. Transistor figures come from the sign-off run of .ci/run on a clean clone of the commit that
+shortened the pd deck after the supply-rejection repair and the power-down pin landed (2112806; `signoff run` on signoff/tektrimref.toml, and on
 signoff/tektrim_array.toml and signoff/tektrim_bias.toml for their rows). Both drawn blocks are extracted from their
 layouts, capacitance only: tektrim_bias (start-up, core and power-down) and tektrim_array (output mirror and both
 arrays). The decoder's kit cells, the CTAT

@@ -1000,15 +1000,14 @@ TERM unset and nothing else running, was green with a make test wall time of 1,7
 set-up: too close to the 30 minutes aimed at. tektrim_array and tektrim_bias ended SIGNOFF PASS (array_steps 1.5535 to
 1.5757 %, bias_startup 10.34 us at slow and 125 C, the start-up fault caught). tektrimref ended SIGNOFF OPEN on
 tc_level and pd_idd_hot, the two rows of signoff/pending: its 52 rows took 1,238 s and its seven planted faults 486 s,
-all seven caught (ctat_startup_on_pd by pd_wake_blocks at 30 us, fast and -40 C). Every other value of
-spec/values.csv matched the make test run before it. The README and datasheet figures come from this run. Two
-changes then cut the wall time without a row or a sample less: the pd deck runs 50 us instead of 80 us with a largest
+all seven caught (ctat_startup_on_pd by pd_wake_blocks at 30 us, fast and -40 C). Every value of spec/values.csv
+outside the pd rows, whose deck had changed, matched the make test run before it. Two changes then cut the wall time without a row or a sample less: the pd deck runs 50 us instead of 80 us with a largest
 step of 100 ns (57.6 s against 92.5 s for its seven runs alone, pd figures within 0.02 us and 0.1 nA), and make test
-runs pytest beside the configurations. The pd figures in the README and datasheet are those of the shorter deck (a
-`signoff sim` of the pd bench on the same design).
+runs pytest beside the configurations. The pd figures of the shorter deck were first read from a `signoff sim` of the pd
+bench on the same design.
 
 .ci/run on a clean clone of 2112806, the commit with both changes, under the same conditions, was green in 1,654 s
 (make test 1,652 s): tektrimref's rows took about 20 minutes and its seven planted faults 459 s, pytest 47 s beside
 them. Every value of spec/values.csv matched the run on 59b43b0 except the pd rows, which matched the shorter deck's
-`signoff sim` run (pd_off_us 1.0295 us and pd_wake_us 14.6936 us at worst). The datasheet's plots are drawn by `make
-plots` from this run, the TC codes plot from a tc_sweep run at typ on the same design.
+`signoff sim` run (pd_off_us 1.0295 us and pd_wake_us 14.6936 us at worst). The README and datasheet figures and
+plots come from this run (`make plots`), the TC codes plot from a tc_sweep run at typ on the same design.
