@@ -172,8 +172,9 @@ current of the reference and the tree from the transient:
 
 The supply current with pd high misses at fast and 125 C: the tree's twelve sinks and their steer cascodes leak
 1.17 uA and the decoder's cells 0.53 uA with their inputs held, and the reference's own blocks about 0.7 uA with vbp
-and vbc held at vdd. Three recorded attempts did not bring it inside (doc/notes.md), and it stands in signoff/pending.
-Before the repair the outputs moved 2.9 to 4.0 %/V at 1 Hz and about 18 %/V at 1 MHz; the split of that term, the
+and vbc held at vdd (scratch pd runs with an ammeter in each block's supply, schematic). Three recorded attempts did not bring it inside (doc/notes.md), and it stands in signoff/pending.
+Before the repair the outputs moved 2.9 to 4.0 %/V at 1 Hz and about 18 %/V at 1 MHz (psrr deck, schematic, and
+18.3 %/V at typ extracted); the split of that term, the
 repair step by step and its failures are in doc/notes.md.
 
 ![Change of both outputs against supply frequency, every corner](doc/plots/psrr.png)
@@ -229,7 +230,7 @@ drift and the total error at every corner (worst drift -1.09 %, typ). Every samp
 tektrim_bias holds the start-up and the core, with vcn, y1 and sense inside, and the power-down inverter and clamps.
 m2's drain sits under a regulated cascode: the amplifier xma holds it at its own Vgs by driving the cascode's gate vcn,
 so the cascode's drain can follow vdd on vbp while m2's does not. The 1x branch is cascoded too (xc1, its drain y1
-0.25 to 0.45 V below vdd), with its gate vq taken from vdd by a PMOS diode on a self-cascoded copy of m1, as the
+0.25 to 0.45 V below vdd in scratch runs of the schematic), with its gate vq taken from vdd by a PMOS diode on a self-cascoded copy of m1, as the
 outputs' cascode gates are. The start-up has two injectors, one into vcn and one into vbn, and while it is active a
 PMOS joins y1 to vbn around xc1, whose gate sits near vdd at zero current. The core's resistor is 24 rsil segments of
 40.58 um and one rppd segment, as drawn.

@@ -210,9 +210,9 @@ schematic, sign-off run:
 
 At 1 Hz the outputs move 0.243 %/V at typ, 0.454 and 0.454 %/V at slow and 0.255 %/V at fast; at 1 MHz 3.37 and
 3.69 %/V at typ, 4.38 and 4.61 %/V at slow and 2.07 and 3.21 %/V at fast (iout and iout_tc). Before the repair they
-moved 2.9 to 4.0 %/V at 1 Hz and about 18 %/V at 1 MHz (design notes). The supply current with pd high misses at
+moved 2.9 to 4.0 %/V at 1 Hz and about 18 %/V at 1 MHz (psrr deck before the repair, design notes). The supply current with pd high misses at
 fast and 125 C, where the tree's sinks and steer cascodes leak 1.17 uA and the decoder's cells 0.53 uA with their
-inputs held (scratch pd runs); it is open in signoff/pending.
+inputs held (scratch pd runs, schematic); it is open in signoff/pending.
 
 ![Output change against supply frequency](plots/psrr.png)
 
