@@ -19,7 +19,7 @@ ip/tektrim_decoder.sp: build/decoder/trim_decoder_mapped.v rtl/decoder_spice.py
 	$(PYTHON) rtl/decoder_spice.py $< $@
 
 # STEPS DECKS
-# tb/steps.sp, tb/array.sp and tb/tc_steps.sp are typed out by their generator and committed
+# tb/steps.sp, tb/array.sp, tb/tc_steps.sp and tb/tc_array.sp are typed out by their generator and committed
 .PHONY: steps-decks
 steps-decks:
 	$(PYTHON) tb/steps_gen.py
@@ -64,11 +64,17 @@ layout:
 	mkdir -p build/layout
 	$(PYTHON) layout/tektrim_array.py build/layout/tektrim_array.gds
 	$(PYTHON) layout/tektrim_bias.py build/layout/tektrim_bias.gds
+	$(PYTHON) layout/tektrim_ctat.py build/layout/tektrim_ctat.gds
+	$(PYTHON) layout/tektrim_tc.py build/layout/tektrim_tc.gds
+	$(PYTHON) layout/tektrim_tree.py build/layout/tektrim_tree.gds
 
 layout-plot:
 	mkdir -p build/layout doc/plots
 	$(PYTHON) layout/tektrim_array.py build/layout/tektrim_array.gds --png doc/plots/layout.png
 	$(PYTHON) layout/tektrim_bias.py build/layout/tektrim_bias.gds --png doc/plots/bias_layout.png
+	$(PYTHON) layout/tektrim_ctat.py build/layout/tektrim_ctat.gds --png doc/plots/ctat_layout.png
+	$(PYTHON) layout/tektrim_tc.py build/layout/tektrim_tc.gds --png doc/plots/tc_layout.png
+	$(PYTHON) layout/tektrim_tree.py build/layout/tektrim_tree.gds --png doc/plots/tree_layout.png
 
 # DECODER FLOW
 # the decoder through the kit's stock OpenROAD flow, timed at slow and fast

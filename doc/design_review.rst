@@ -293,9 +293,12 @@ R-26 to R-34.
      - medium
      - The tree's schematic holds about 11,300 um2 of gate against the 7,400 um2 that its 200 x 120 um area was set
        for.
-     - Cut what lies outside the sinks before the tree is drawn, and keep the area target.
-     - the drawn tree's area figure, with the tree's layout
-     - no (not run yet)
+     - Cut what lies outside the sinks before the tree is drawn, and keep the area target. The thirteen
+       compensation capacitors went from 10/10 to 7/7, which leaves 10,688 um2 of gate (design notes, Gate area of
+       the tree).
+     - the rows tree_width and tree_height of signoff/tektrim_tree.toml on the drawn tree (199.6 x 119.5 um); the
+       loop, tree_enable and tree_startup rows with the smaller capacitors
+     - yes
    * - R-34
      - low
      - The README's sign-off paragraph was stale; tree_off was read while the load line recharged; tree_input was

@@ -31,7 +31,9 @@ xm1_0 b a m1s0 vss sg13_lv_nmos w=1.4u l=0.7u
 xm1_1 m1s0 a vss vss sg13_lv_nmos w=1.4u l=0.7u
 xm1_2 b a m1s1 vss sg13_lv_nmos w=1.4u l=0.7u
 xm1_3 m1s1 a vss vss sg13_lv_nmos w=1.4u l=0.7u
-xm2 vbc b a vss sg13_lv_nmos w=8u l=1u
+* m2 is drawn as two 4/1 fingers, which keeps the block within 70 um
+xm2_0 vbc b a vss sg13_lv_nmos w=4u l=1u
+xm2_1 vbc b a vss sg13_lv_nmos w=4u l=1u
 
 * RESISTOR
 * about 228 kOhm of rppd as twelve equal segments, each with its own heads (140 Ohm),
@@ -68,8 +70,4 @@ xbyp_1 vdd vbc vdd vdd sg13_lv_pmos w=10u l=10u
 xbyp_2 vdd vbc vdd vdd sg13_lv_pmos w=10u l=10u
 xbyp_3 vdd vbc vdd vdd sg13_lv_pmos w=10u l=10u
 
-* WIRE LOADS
-cw_vbc vbc vss 30f
-cw_b b vss 10f
-cw_a a vss 10f
 .ends tektrim_ctat

@@ -124,11 +124,4 @@ xsink vdd vss vbp vcp x tn0 tn1 tn2 tn3 tnx tektrim_sink_array
 * vbp through their switches, the second output needs its own share to follow the supply at 1 MHz
 xbyp vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u m=16
 
-* WIRE LOADS
-cw_x x vss 60f
-cw_vcp vcp vss 20f
-cw_k0 k0 vss 5f
-cw_k1 k1 vss 5f
-cw_k2 k2 vss 10f
-cw_k3 k3 vss 15f
 .ends tektrim_tc

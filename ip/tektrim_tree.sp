@@ -4,12 +4,12 @@
 * INPUT
 * the diode is a single sink unit: four units as two stacks of two, the same W/L, ran 0.3 % apart
 * from the two-segment sinks (scratch block runs, schematic)
-xcin iin ain din vss sg13_lv_nmos w=10u ng=4 l=2u
+xcin iin ain din vss sg13_lv_nmos w=10u ng=2 l=2u
 xdia din iin dim vss sg13_lv_nmos w=36u ng=4 l=9u
 xdib dim iin vss vss sg13_lv_nmos w=36u ng=4 l=9u
 xain ain din vss vss sg13_lv_nmos w=6u l=10u
-xpin ain p0 vdd vdd sg13_lv_pmos w=2u l=4u
-xcpin vss ain vss vss sg13_lv_nmos w=10u l=10u
+xpin ain vbp vdd vdd sg13_lv_pmos w=2u l=4u
+xcpin vss ain vss vss sg13_lv_nmos w=7u l=7u
 
 * an open pass gate, so that ain loses the same leakage as a unit's amplifier output
 xgin ain vss gin vss sg13_lv_nmos w=1u l=0.5u
@@ -18,8 +18,8 @@ xdin gin vdd vss vss sg13_lv_nmos w=0.15u l=4u
 
 * AMPLIFIER BIAS
 * quarter-width copy on the gate line into five PMOS units, 0.5 uA a unit
-xbsa vbp g0 bsm vss sg13_lv_nmos w=9u l=9u
-xbsb bsm g0 vss vss sg13_lv_nmos w=9u l=9u
+xbsa vbp iin bsm vss sg13_lv_nmos w=9u ng=2 l=9u
+xbsb bsm iin vss vss sg13_lv_nmos w=9u ng=2 l=9u
 xbp0 vbp vbp vdd vdd sg13_lv_pmos w=2u l=4u
 xbp1 vbp vbp vdd vdd sg13_lv_pmos w=2u l=4u
 xbp2 vbp vbp vdd vdd sg13_lv_pmos w=2u l=4u
@@ -37,16 +37,18 @@ xbp4 vbp vbp vdd vdd sg13_lv_pmos w=2u l=4u
 * cascode xt, whose drain is vdd, and pulls the other gate to vss through a slow 0.15/4 device.
 * The sink and d stay where they are, so the gate line never sees an enable. xc and xt are the
 * same device, so that a keeps its level across the change.
-* 1 pF of MOS gate on a keeps the loop stable against the pole at d.
+* About 0.5 pF of MOS gate on a (7/7) keeps the loop stable against the pole at d. A smaller
+* one lets the cascode gate that an enable edge connects pull a further, and the kick reaches the
+* gate line through the sink (5/5 gave 0.84 % on the other outputs at fast, schematic).
 
 * unit 0
-xs0a d0 g1 s0 vss sg13_lv_nmos w=36u ng=4 l=9u
-xs0b s0 g1 vss vss sg13_lv_nmos w=36u ng=4 l=9u
-xc0 out0 gc0 d0 vss sg13_lv_nmos w=10u ng=4 l=2u
-xt0 vdd gt0 d0 vss sg13_lv_nmos w=10u ng=4 l=2u
+xs0a d0 iin s0 vss sg13_lv_nmos w=36u ng=4 l=9u
+xs0b s0 iin vss vss sg13_lv_nmos w=36u ng=4 l=9u
+xc0 out0 gc0 d0 vss sg13_lv_nmos w=10u ng=2 l=2u
+xt0 vdd gt0 d0 vss sg13_lv_nmos w=10u ng=2 l=2u
 xa0 a0 d0 vss vss sg13_lv_nmos w=6u l=10u
-xp0 a0 p1 vdd vdd sg13_lv_pmos w=2u l=4u
-xcp0 vss a0 vss vss sg13_lv_nmos w=10u l=10u
+xp0 a0 vbp vdd vdd sg13_lv_pmos w=2u l=4u
+xcp0 vss a0 vss vss sg13_lv_nmos w=7u l=7u
 xib0p enb0 en0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xib0n enb0 en0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xie0p ena0 enb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -59,13 +61,13 @@ xdc0 gc0 enb0 vss vss sg13_lv_nmos w=0.15u l=4u
 xdt0 gt0 ena0 vss vss sg13_lv_nmos w=0.15u l=4u
 
 * unit 1
-xs1a d1 g2 s1 vss sg13_lv_nmos w=36u ng=4 l=9u
-xs1b s1 g2 vss vss sg13_lv_nmos w=36u ng=4 l=9u
-xc1 out1 gc1 d1 vss sg13_lv_nmos w=10u ng=4 l=2u
-xt1 vdd gt1 d1 vss sg13_lv_nmos w=10u ng=4 l=2u
+xs1a d1 iin s1 vss sg13_lv_nmos w=36u ng=4 l=9u
+xs1b s1 iin vss vss sg13_lv_nmos w=36u ng=4 l=9u
+xc1 out1 gc1 d1 vss sg13_lv_nmos w=10u ng=2 l=2u
+xt1 vdd gt1 d1 vss sg13_lv_nmos w=10u ng=2 l=2u
 xa1 a1 d1 vss vss sg13_lv_nmos w=6u l=10u
-xp1 a1 p2 vdd vdd sg13_lv_pmos w=2u l=4u
-xcp1 vss a1 vss vss sg13_lv_nmos w=10u l=10u
+xp1 a1 vbp vdd vdd sg13_lv_pmos w=2u l=4u
+xcp1 vss a1 vss vss sg13_lv_nmos w=7u l=7u
 xib1p enb1 en1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xib1n enb1 en1 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xie1p ena1 enb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -78,13 +80,13 @@ xdc1 gc1 enb1 vss vss sg13_lv_nmos w=0.15u l=4u
 xdt1 gt1 ena1 vss vss sg13_lv_nmos w=0.15u l=4u
 
 * unit 2
-xs2a d2 g3 s2 vss sg13_lv_nmos w=36u ng=4 l=9u
-xs2b s2 g3 vss vss sg13_lv_nmos w=36u ng=4 l=9u
-xc2 out2 gc2 d2 vss sg13_lv_nmos w=10u ng=4 l=2u
-xt2 vdd gt2 d2 vss sg13_lv_nmos w=10u ng=4 l=2u
+xs2a d2 iin s2 vss sg13_lv_nmos w=36u ng=4 l=9u
+xs2b s2 iin vss vss sg13_lv_nmos w=36u ng=4 l=9u
+xc2 out2 gc2 d2 vss sg13_lv_nmos w=10u ng=2 l=2u
+xt2 vdd gt2 d2 vss sg13_lv_nmos w=10u ng=2 l=2u
 xa2 a2 d2 vss vss sg13_lv_nmos w=6u l=10u
-xp2 a2 p3 vdd vdd sg13_lv_pmos w=2u l=4u
-xcp2 vss a2 vss vss sg13_lv_nmos w=10u l=10u
+xp2 a2 vbp vdd vdd sg13_lv_pmos w=2u l=4u
+xcp2 vss a2 vss vss sg13_lv_nmos w=7u l=7u
 xib2p enb2 en2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xib2n enb2 en2 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xie2p ena2 enb2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -97,13 +99,13 @@ xdc2 gc2 enb2 vss vss sg13_lv_nmos w=0.15u l=4u
 xdt2 gt2 ena2 vss vss sg13_lv_nmos w=0.15u l=4u
 
 * unit 3
-xs3a d3 g4 s3 vss sg13_lv_nmos w=36u ng=4 l=9u
-xs3b s3 g4 vss vss sg13_lv_nmos w=36u ng=4 l=9u
-xc3 out3 gc3 d3 vss sg13_lv_nmos w=10u ng=4 l=2u
-xt3 vdd gt3 d3 vss sg13_lv_nmos w=10u ng=4 l=2u
+xs3a d3 iin s3 vss sg13_lv_nmos w=36u ng=4 l=9u
+xs3b s3 iin vss vss sg13_lv_nmos w=36u ng=4 l=9u
+xc3 out3 gc3 d3 vss sg13_lv_nmos w=10u ng=2 l=2u
+xt3 vdd gt3 d3 vss sg13_lv_nmos w=10u ng=2 l=2u
 xa3 a3 d3 vss vss sg13_lv_nmos w=6u l=10u
-xp3 a3 p4 vdd vdd sg13_lv_pmos w=2u l=4u
-xcp3 vss a3 vss vss sg13_lv_nmos w=10u l=10u
+xp3 a3 vbp vdd vdd sg13_lv_pmos w=2u l=4u
+xcp3 vss a3 vss vss sg13_lv_nmos w=7u l=7u
 xib3p enb3 en3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xib3n enb3 en3 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xie3p ena3 enb3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -116,13 +118,13 @@ xdc3 gc3 enb3 vss vss sg13_lv_nmos w=0.15u l=4u
 xdt3 gt3 ena3 vss vss sg13_lv_nmos w=0.15u l=4u
 
 * unit 4
-xs4a d4 g5 s4 vss sg13_lv_nmos w=36u ng=4 l=9u
-xs4b s4 g5 vss vss sg13_lv_nmos w=36u ng=4 l=9u
-xc4 out4 gc4 d4 vss sg13_lv_nmos w=10u ng=4 l=2u
-xt4 vdd gt4 d4 vss sg13_lv_nmos w=10u ng=4 l=2u
+xs4a d4 iin s4 vss sg13_lv_nmos w=36u ng=4 l=9u
+xs4b s4 iin vss vss sg13_lv_nmos w=36u ng=4 l=9u
+xc4 out4 gc4 d4 vss sg13_lv_nmos w=10u ng=2 l=2u
+xt4 vdd gt4 d4 vss sg13_lv_nmos w=10u ng=2 l=2u
 xa4 a4 d4 vss vss sg13_lv_nmos w=6u l=10u
-xp4 a4 p5 vdd vdd sg13_lv_pmos w=2u l=4u
-xcp4 vss a4 vss vss sg13_lv_nmos w=10u l=10u
+xp4 a4 vbp vdd vdd sg13_lv_pmos w=2u l=4u
+xcp4 vss a4 vss vss sg13_lv_nmos w=7u l=7u
 xib4p enb4 en4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xib4n enb4 en4 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xie4p ena4 enb4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -135,13 +137,13 @@ xdc4 gc4 enb4 vss vss sg13_lv_nmos w=0.15u l=4u
 xdt4 gt4 ena4 vss vss sg13_lv_nmos w=0.15u l=4u
 
 * unit 5
-xs5a d5 g6 s5 vss sg13_lv_nmos w=36u ng=4 l=9u
-xs5b s5 g6 vss vss sg13_lv_nmos w=36u ng=4 l=9u
-xc5 out5 gc5 d5 vss sg13_lv_nmos w=10u ng=4 l=2u
-xt5 vdd gt5 d5 vss sg13_lv_nmos w=10u ng=4 l=2u
+xs5a d5 iin s5 vss sg13_lv_nmos w=36u ng=4 l=9u
+xs5b s5 iin vss vss sg13_lv_nmos w=36u ng=4 l=9u
+xc5 out5 gc5 d5 vss sg13_lv_nmos w=10u ng=2 l=2u
+xt5 vdd gt5 d5 vss sg13_lv_nmos w=10u ng=2 l=2u
 xa5 a5 d5 vss vss sg13_lv_nmos w=6u l=10u
-xp5 a5 p6 vdd vdd sg13_lv_pmos w=2u l=4u
-xcp5 vss a5 vss vss sg13_lv_nmos w=10u l=10u
+xp5 a5 vbp vdd vdd sg13_lv_pmos w=2u l=4u
+xcp5 vss a5 vss vss sg13_lv_nmos w=7u l=7u
 xib5p enb5 en5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xib5n enb5 en5 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xie5p ena5 enb5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -154,13 +156,13 @@ xdc5 gc5 enb5 vss vss sg13_lv_nmos w=0.15u l=4u
 xdt5 gt5 ena5 vss vss sg13_lv_nmos w=0.15u l=4u
 
 * unit 6
-xs6a d6 g7 s6 vss sg13_lv_nmos w=36u ng=4 l=9u
-xs6b s6 g7 vss vss sg13_lv_nmos w=36u ng=4 l=9u
-xc6 out6 gc6 d6 vss sg13_lv_nmos w=10u ng=4 l=2u
-xt6 vdd gt6 d6 vss sg13_lv_nmos w=10u ng=4 l=2u
+xs6a d6 iin s6 vss sg13_lv_nmos w=36u ng=4 l=9u
+xs6b s6 iin vss vss sg13_lv_nmos w=36u ng=4 l=9u
+xc6 out6 gc6 d6 vss sg13_lv_nmos w=10u ng=2 l=2u
+xt6 vdd gt6 d6 vss sg13_lv_nmos w=10u ng=2 l=2u
 xa6 a6 d6 vss vss sg13_lv_nmos w=6u l=10u
-xp6 a6 p7 vdd vdd sg13_lv_pmos w=2u l=4u
-xcp6 vss a6 vss vss sg13_lv_nmos w=10u l=10u
+xp6 a6 vbp vdd vdd sg13_lv_pmos w=2u l=4u
+xcp6 vss a6 vss vss sg13_lv_nmos w=7u l=7u
 xib6p enb6 en6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xib6n enb6 en6 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xie6p ena6 enb6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -173,13 +175,13 @@ xdc6 gc6 enb6 vss vss sg13_lv_nmos w=0.15u l=4u
 xdt6 gt6 ena6 vss vss sg13_lv_nmos w=0.15u l=4u
 
 * unit 7
-xs7a d7 g8 s7 vss sg13_lv_nmos w=36u ng=4 l=9u
-xs7b s7 g8 vss vss sg13_lv_nmos w=36u ng=4 l=9u
-xc7 out7 gc7 d7 vss sg13_lv_nmos w=10u ng=4 l=2u
-xt7 vdd gt7 d7 vss sg13_lv_nmos w=10u ng=4 l=2u
+xs7a d7 iin s7 vss sg13_lv_nmos w=36u ng=4 l=9u
+xs7b s7 iin vss vss sg13_lv_nmos w=36u ng=4 l=9u
+xc7 out7 gc7 d7 vss sg13_lv_nmos w=10u ng=2 l=2u
+xt7 vdd gt7 d7 vss sg13_lv_nmos w=10u ng=2 l=2u
 xa7 a7 d7 vss vss sg13_lv_nmos w=6u l=10u
-xp7 a7 p8 vdd vdd sg13_lv_pmos w=2u l=4u
-xcp7 vss a7 vss vss sg13_lv_nmos w=10u l=10u
+xp7 a7 vbp vdd vdd sg13_lv_pmos w=2u l=4u
+xcp7 vss a7 vss vss sg13_lv_nmos w=7u l=7u
 xib7p enb7 en7 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xib7n enb7 en7 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xie7p ena7 enb7 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -192,13 +194,13 @@ xdc7 gc7 enb7 vss vss sg13_lv_nmos w=0.15u l=4u
 xdt7 gt7 ena7 vss vss sg13_lv_nmos w=0.15u l=4u
 
 * unit 8
-xs8a d8 g9 s8 vss sg13_lv_nmos w=36u ng=4 l=9u
-xs8b s8 g9 vss vss sg13_lv_nmos w=36u ng=4 l=9u
-xc8 out8 gc8 d8 vss sg13_lv_nmos w=10u ng=4 l=2u
-xt8 vdd gt8 d8 vss sg13_lv_nmos w=10u ng=4 l=2u
+xs8a d8 iin s8 vss sg13_lv_nmos w=36u ng=4 l=9u
+xs8b s8 iin vss vss sg13_lv_nmos w=36u ng=4 l=9u
+xc8 out8 gc8 d8 vss sg13_lv_nmos w=10u ng=2 l=2u
+xt8 vdd gt8 d8 vss sg13_lv_nmos w=10u ng=2 l=2u
 xa8 a8 d8 vss vss sg13_lv_nmos w=6u l=10u
-xp8 a8 p9 vdd vdd sg13_lv_pmos w=2u l=4u
-xcp8 vss a8 vss vss sg13_lv_nmos w=10u l=10u
+xp8 a8 vbp vdd vdd sg13_lv_pmos w=2u l=4u
+xcp8 vss a8 vss vss sg13_lv_nmos w=7u l=7u
 xib8p enb8 en8 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xib8n enb8 en8 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xie8p ena8 enb8 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -211,13 +213,13 @@ xdc8 gc8 enb8 vss vss sg13_lv_nmos w=0.15u l=4u
 xdt8 gt8 ena8 vss vss sg13_lv_nmos w=0.15u l=4u
 
 * unit 9
-xs9a d9 g10 s9 vss sg13_lv_nmos w=36u ng=4 l=9u
-xs9b s9 g10 vss vss sg13_lv_nmos w=36u ng=4 l=9u
-xc9 out9 gc9 d9 vss sg13_lv_nmos w=10u ng=4 l=2u
-xt9 vdd gt9 d9 vss sg13_lv_nmos w=10u ng=4 l=2u
+xs9a d9 iin s9 vss sg13_lv_nmos w=36u ng=4 l=9u
+xs9b s9 iin vss vss sg13_lv_nmos w=36u ng=4 l=9u
+xc9 out9 gc9 d9 vss sg13_lv_nmos w=10u ng=2 l=2u
+xt9 vdd gt9 d9 vss sg13_lv_nmos w=10u ng=2 l=2u
 xa9 a9 d9 vss vss sg13_lv_nmos w=6u l=10u
-xp9 a9 p10 vdd vdd sg13_lv_pmos w=2u l=4u
-xcp9 vss a9 vss vss sg13_lv_nmos w=10u l=10u
+xp9 a9 vbp vdd vdd sg13_lv_pmos w=2u l=4u
+xcp9 vss a9 vss vss sg13_lv_nmos w=7u l=7u
 xib9p enb9 en9 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xib9n enb9 en9 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xie9p ena9 enb9 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -230,13 +232,13 @@ xdc9 gc9 enb9 vss vss sg13_lv_nmos w=0.15u l=4u
 xdt9 gt9 ena9 vss vss sg13_lv_nmos w=0.15u l=4u
 
 * unit 10
-xs10a d10 g11 s10 vss sg13_lv_nmos w=36u ng=4 l=9u
-xs10b s10 g11 vss vss sg13_lv_nmos w=36u ng=4 l=9u
-xc10 out10 gc10 d10 vss sg13_lv_nmos w=10u ng=4 l=2u
-xt10 vdd gt10 d10 vss sg13_lv_nmos w=10u ng=4 l=2u
+xs10a d10 iin s10 vss sg13_lv_nmos w=36u ng=4 l=9u
+xs10b s10 iin vss vss sg13_lv_nmos w=36u ng=4 l=9u
+xc10 out10 gc10 d10 vss sg13_lv_nmos w=10u ng=2 l=2u
+xt10 vdd gt10 d10 vss sg13_lv_nmos w=10u ng=2 l=2u
 xa10 a10 d10 vss vss sg13_lv_nmos w=6u l=10u
-xp10 a10 p11 vdd vdd sg13_lv_pmos w=2u l=4u
-xcp10 vss a10 vss vss sg13_lv_nmos w=10u l=10u
+xp10 a10 vbp vdd vdd sg13_lv_pmos w=2u l=4u
+xcp10 vss a10 vss vss sg13_lv_nmos w=7u l=7u
 xib10p enb10 en10 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xib10n enb10 en10 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xie10p ena10 enb10 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -249,13 +251,13 @@ xdc10 gc10 enb10 vss vss sg13_lv_nmos w=0.15u l=4u
 xdt10 gt10 ena10 vss vss sg13_lv_nmos w=0.15u l=4u
 
 * unit 11
-xs11a d11 g12 s11 vss sg13_lv_nmos w=36u ng=4 l=9u
-xs11b s11 g12 vss vss sg13_lv_nmos w=36u ng=4 l=9u
-xc11 out11 gc11 d11 vss sg13_lv_nmos w=10u ng=4 l=2u
-xt11 vdd gt11 d11 vss sg13_lv_nmos w=10u ng=4 l=2u
+xs11a d11 iin s11 vss sg13_lv_nmos w=36u ng=4 l=9u
+xs11b s11 iin vss vss sg13_lv_nmos w=36u ng=4 l=9u
+xc11 out11 gc11 d11 vss sg13_lv_nmos w=10u ng=2 l=2u
+xt11 vdd gt11 d11 vss sg13_lv_nmos w=10u ng=2 l=2u
 xa11 a11 d11 vss vss sg13_lv_nmos w=6u l=10u
-xp11 a11 p12 vdd vdd sg13_lv_pmos w=2u l=4u
-xcp11 vss a11 vss vss sg13_lv_nmos w=10u l=10u
+xp11 a11 vbp vdd vdd sg13_lv_pmos w=2u l=4u
+xcp11 vss a11 vss vss sg13_lv_nmos w=7u l=7u
 xib11p enb11 en11 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xib11n enb11 en11 vss vss sg13_lv_nmos w=0.15u l=0.13u
 xie11p ena11 enb11 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -267,59 +269,4 @@ xgt11p a11 ena11 gt11 vdd sg13_lv_pmos w=1u l=0.5u
 xdc11 gc11 enb11 vss vss sg13_lv_nmos w=0.15u l=4u
 xdt11 gt11 ena11 vss vss sg13_lv_nmos w=0.15u l=4u
 
-* WIRE LOADS
-* gate line g and amplifier bias line p run along the twelve units on Metal2, 0.5 um wide, one
-* 15 um section a unit (2.6 Ohm, 1.2 fF)
-rg0 iin g0 2.6
-cg0 g0 vss 1.2f
-rg1 g0 g1 2.6
-cg1 g1 vss 1.2f
-rg2 g1 g2 2.6
-cg2 g2 vss 1.2f
-rg3 g2 g3 2.6
-cg3 g3 vss 1.2f
-rg4 g3 g4 2.6
-cg4 g4 vss 1.2f
-rg5 g4 g5 2.6
-cg5 g5 vss 1.2f
-rg6 g5 g6 2.6
-cg6 g6 vss 1.2f
-rg7 g6 g7 2.6
-cg7 g7 vss 1.2f
-rg8 g7 g8 2.6
-cg8 g8 vss 1.2f
-rg9 g8 g9 2.6
-cg9 g9 vss 1.2f
-rg10 g9 g10 2.6
-cg10 g10 vss 1.2f
-rg11 g10 g11 2.6
-cg11 g11 vss 1.2f
-rg12 g11 g12 2.6
-cg12 g12 vss 1.2f
-rp0 vbp p0 2.6
-cp0 p0 vss 1.2f
-rp1 p0 p1 2.6
-cp1 p1 vss 1.2f
-rp2 p1 p2 2.6
-cp2 p2 vss 1.2f
-rp3 p2 p3 2.6
-cp3 p3 vss 1.2f
-rp4 p3 p4 2.6
-cp4 p4 vss 1.2f
-rp5 p4 p5 2.6
-cp5 p5 vss 1.2f
-rp6 p5 p6 2.6
-cp6 p6 vss 1.2f
-rp7 p6 p7 2.6
-cp7 p7 vss 1.2f
-rp8 p7 p8 2.6
-cp8 p8 vss 1.2f
-rp9 p8 p9 2.6
-cp9 p9 vss 1.2f
-rp10 p9 p10 2.6
-cp10 p10 vss 1.2f
-rp11 p10 p11 2.6
-cp11 p11 vss 1.2f
-rp12 p11 p12 2.6
-cp12 p12 vss 1.2f
 .ends tektrim_tree

@@ -42,12 +42,12 @@ DEVICE_GAP = 0.45
 LU_B = 20.0           # LU_b
 GRID = 0.005
 
-WIDE = {"x": 0.6, "iout": 0.6}
-# Lines referred to vdd (the mirror's gate line and the cascode gates) run in each channel between vdd tracks, and on
-# the spine beside vdd, so that their wiring capacitance lands on vdd rather than on vss and they follow the supply
-# at 1 MHz.
-SHIELDED = ("vbp", "vcp", "vq")
-SPINE_WIDE = {"x": 1.0, "iout": 1.0, "vdd": 0.6, "vss": 0.6}
+WIDE = {"x": 0.6, "iout": 0.6, "iout_tc": 0.6}
+# Lines referred to vdd (the mirror's gate line, the cascode gates and the TC bias line) run in each channel between
+# vdd tracks, and on the spine beside vdd, so that their wiring capacitance lands on vdd rather than on vss and they
+# follow the supply at 1 MHz.
+SHIELDED = ("vbp", "vcp", "vq", "vbc")
+SPINE_WIDE = {"x": 1.0, "iout": 1.0, "iout_tc": 1.0, "vdd": 0.6, "vss": 0.6}
 PORTS = "vdd vss vbp vbn iout sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 snx".split()
 
 # UNITS
@@ -221,18 +221,24 @@ class Drawing:
                           run[-1]["right"] + PSD_GATE, max(d["activ"][3] for d in run) + PSD_GATE)
             run = []
 
-    def channel(self, placed, base):
-        """Metal2 tracks above a row, one per net, reached by Metal1 stubs from every pin."""
+    def channel(self, placed, base, shielded=SHIELDED, followers=()):
+        """Metal2 tracks above a row, one per net, reached by Metal1 stubs from every pin. Followers, lines that
+        follow vbp or vdd, go next to the last shield, so that they neighbour no line that moves against vdd."""
         pins = [pin for device in placed for pin in device["pins"]]
         nets = []
         for _, _, net in sorted(pins):
             if net not in nets:
                 nets.append(net)
         # in a channel that holds vdd, each shielded line goes between the vdd track and a shield of its own
-        order = [net for net in nets if net not in SHIELDED or "vdd" not in nets]
-        for net in (net for net in nets if net in SHIELDED and "vdd" in nets):
+        order = [net for net in nets if net not in shielded or "vdd" not in nets]
+        for net in (net for net in nets if net in shielded and "vdd" in nets):
             order.insert(order.index("vdd") + 1, net)
             order.insert(order.index(net) + 1, ("shield", net))
+        if "vdd" in nets:
+            moved = [net for net in followers if net in order]
+            order = [net for net in order if net not in moved]
+            last = max(index for index, net in enumerate(order) if net == "vdd" or isinstance(net, tuple))
+            order[last + 1:last + 1] = moved
         cursor, previous, level, shields = base, None, {}, []
         for net in order:
             width = WIDE.get(net, TRACK)
@@ -278,7 +284,7 @@ class Drawing:
             self.tie_bar(*side, ptype)
         return x0 + width / 2
 
-    def grid(self, x, y, rows, cells, unit, pmos, dummy_net):
+    def grid(self, x, y, rows, cells, unit, pmos, dummy_net, followers=()):
         """Unit grid with a dummy ring, every row followed by its own channel.
         A cell gives (drain, gate) or (drain, gate, source); unit["pattern"] spells its diffusions in d and s."""
         framed = ["D" * (len(rows[0]) + 2)] + ["D" + row + "D" for row in rows] + ["D" * (len(rows[0]) + 2)]
@@ -315,7 +321,7 @@ class Drawing:
             if pmos:
                 self.rect(PSD, placed[0]["left"] - PSD_GATE, row_y - PSD_GATE,
                           placed[-1]["right"] + PSD_GATE, row_y + unit["w"] + PSD_GATE)
-            top, level = self.channel(placed, max(d["top"] for d in placed) + 0.4)
+            top, level = self.channel(placed, max(d["top"] for d in placed) + 0.4, followers=followers)
             if index == middle:
                 bar = top + 0.45
             placed_all += placed
@@ -329,14 +335,17 @@ class Drawing:
             self.square(VIA1, ring_centre, level[dummy_net], VIA)
         return dict(left=ring_x, right=right, low=ring_y, top=top_edge, rows=row_ys)
 
-    def periphery_row(self, x, y, items):
+    def periphery_row(self, x, y, items, shielded=SHIELDED):
         placed = self.row(x, y, items)
         self.psd_runs(placed)
-        top, _ = self.channel(placed, max(d["top"] for d in placed) + 0.4)
+        top, _ = self.channel(placed, max(d["top"] for d in placed) + 0.4, shielded)
         return placed, top
 
     # GLOBAL WIRING
-    def spine(self, x0, ports=PORTS):
+    def spine(self, x0, ports=PORTS, shielded=SHIELDED, devices=None, followers=()):
+        """Metal3 lines from x0, one per port and per net with more than one track, ending 0.5 um short of
+        devices when that is given. The first shielded line present goes left of vdd, the others and then the
+        followers right of it, in the order given."""
         rows_of = {net: len(tracks) for net, tracks in self.tracks.items()}
         nets = [net for net in ports if net in self.tracks]
         missing = [net for net in ports if net not in self.tracks]
@@ -344,10 +353,11 @@ class Drawing:
             sys.exit(f"ports with no wire: {missing}")
         nets += sorted(net for net, count in rows_of.items() if count > 1 and net not in nets)
         # the shielded lines next to vdd, vdd between them
-        shielded = [net for net in nets if net in SHIELDED]
-        nets = [net for net in nets if net not in shielded]
+        beside = list(dict.fromkeys(net for net in shielded if net in nets))
+        moved = [net for net in followers if net in nets and net not in beside]
+        nets = [net for net in nets if net not in beside + moved]
         place = nets.index("vdd")
-        nets = nets[:place] + shielded[:1] + ["vdd"] + shielded[1:] + nets[place + 1:]
+        nets = nets[:place] + beside[:1] + ["vdd"] + beside[1:] + moved + nets[place + 1:]
         cursor, previous = x0, None
         for net in nets:
             width = SPINE_WIDE.get(net, TRACK)
@@ -370,6 +380,8 @@ class Drawing:
             for level, x_left, x_right, width in tracks:
                 self.rect(METAL2, x_left - VIA / 2 - VIA_END, level - width / 2,
                           x_right + VIA / 2 + VIA_END, level + width / 2)
+        if devices is not None and cursor > devices - 0.5:
+            sys.exit(f"spine ends at {cursor:.2f} um, past the devices at {devices:.2f} um")
         return cursor
 
     # LATCH-UP
@@ -392,26 +404,83 @@ class Drawing:
         return worst + step / np.sqrt(2)
 
 
-def switches():
-    """Gate switches, PMOS and NMOS lists."""
-    small = dict(w=0.3, gates=[0.13])
-    inverter = dict(w=0.6, gates=[0.13])
+SMALL = dict(w=0.3, gates=[0.13])
+INVERTER = dict(w=0.6, gates=[0.13])
+NTAP_TALL = ("tap", 10.0, False, "vdd")
+
+
+def switches(source="sp", sink="sn"):
+    """Gate switches, PMOS and NMOS lists, with the bits' nets named from source and sink."""
     pmos, nmos = [], []
     for bit in "0123":
-        sp, spb, g = f"sp{bit}", f"spb{bit}", f"g{bit}"
-        pmos += [("mos", dict(inverter, sd=["vdd", spb], gate=sp, pmos=True)),
-                 ("mos", dict(small, sd=[g, "vbp"], gate=spb, pmos=True)),
-                 ("mos", dict(small, sd=["vdd", g], gate=sp, pmos=True))]
-        nmos += [("mos", dict(small, sd=["vss", spb], gate=sp, pmos=False)),
-                 ("mos", dict(small, sd=[g, "vbp"], gate=sp, pmos=False))]
+        sp, spb, g = f"{source}{bit}", f"{source}b{bit}", f"g{bit}"
+        pmos += [("mos", dict(INVERTER, sd=["vdd", spb], gate=sp, pmos=True)),
+                 ("mos", dict(SMALL, sd=[g, "vbp"], gate=spb, pmos=True)),
+                 ("mos", dict(SMALL, sd=["vdd", g], gate=sp, pmos=True))]
+        nmos += [("mos", dict(SMALL, sd=["vss", spb], gate=sp, pmos=False)),
+                 ("mos", dict(SMALL, sd=[g, "vbp"], gate=sp, pmos=False))]
     for bit in "0123x":
-        sn, snb, h = f"sn{bit}", f"snb{bit}", f"h{bit}"
-        pmos += [("mos", dict(inverter, sd=["vdd", snb], gate=sn, pmos=True)),
-                 ("mos", dict(small, sd=[h, "vsn"], gate=snb, pmos=True))]
-        nmos += [("mos", dict(small, sd=["vss", snb], gate=sn, pmos=False)),
-                 ("mos", dict(small, sd=[h, "vsn"], gate=sn, pmos=False)),
-                 ("mos", dict(small, sd=["vss", h], gate=snb, pmos=False))]
+        sn, snb, h = f"{sink}{bit}", f"{sink}b{bit}", f"h{bit}"
+        pmos += [("mos", dict(INVERTER, sd=["vdd", snb], gate=sn, pmos=True)),
+                 ("mos", dict(SMALL, sd=[h, "vsn"], gate=snb, pmos=True))]
+        nmos += [("mos", dict(SMALL, sd=["vss", snb], gate=sn, pmos=False)),
+                 ("mos", dict(SMALL, sd=[h, "vsn"], gate=sn, pmos=False)),
+                 ("mos", dict(SMALL, sd=["vss", h], gate=snb, pmos=False))]
     return pmos, nmos
+
+
+def switch_row(drawing, x, y, pmos, nmos, shielded=SHIELDED):
+    """PMOS switches in their NWell between ntaps, then the NMOS switches in two halves between ptaps."""
+    ntap = ("tap", 0.6, False, "vdd")
+    ptap = ("tap", 0.6, True, "vss")
+    half = len(nmos) // 2
+    items = [ntap] + pmos + [ntap, ("space", 2.0), ptap] + nmos[:half] + [ptap] + nmos[half:] + [ptap]
+    placed, top = drawing.periphery_row(x, y, items, shielded)
+    well = [d for d in placed if d["pmos"]] + [placed[0], placed[len(pmos) + 1]]
+    drawing.rect(NWELL, min(d["left"] for d in well) - NWELL_ENC, min(d["low"] for d in well) - NWELL_ENC,
+                 max(d["right"] for d in well) + NWELL_ENC, max(d["activ"][3] for d in well) + 0.6)
+    return placed, top
+
+
+def nmos_periphery():
+    """The sink's bypass, unit cascode and its bias diode, and the cascode bias's NMOS stack, between ptaps."""
+    bypass = ("mos", dict(w=5.0, gates=[5.0] * 4, sd=["vss"] * 5, gate="vsn", pmos=False))
+    ptap_tall = ("tap", 5.0, True, "vss")
+    return [ptap_tall, bypass, ptap_tall, bypass, ptap_tall,
+            ("mos", dict(w=8.0, gates=[2.0], sd=["y", "x"], gate="vcasn", pmos=False)),
+            ("mos", dict(w=1.0, gates=[4.0], sd=["vss", "nb"], gate="vbn", pmos=False)),
+            ("mos", dict(w=8.0, gates=[1.0], sd=["nb", "vcp"], gate="vbn", pmos=False)),
+            ("mos", dict(w=0.2, gates=[2.0], sd=["bc", "vcasn"], gate="vcasn", pmos=False)),
+            ptap_tall]
+
+
+def vbp_bypass(groups):
+    """10/10 PMOS gates from vbp to vdd, one strip for each count in groups, ntaps between."""
+    items = [NTAP_TALL]
+    for fingers in groups:
+        items += [("mos", dict(w=10.0, gates=[10.0] * fingers, sd=["vdd"] * (fingers + 1), gate="vbp", pmos=True)),
+                  NTAP_TALL]
+    return items
+
+
+def cascode(iout="iout"):
+    """Output cascode, the sink reference's cascode, the vcp diode and vcp's bypass."""
+    return [("mos", dict(w=10.0, gates=[1.0, 1.0], sd=[iout, "x", iout], gate="vcp", pmos=True)),
+            ("mos", dict(w=1.25, gates=[1.0], sd=["pc", "vsn"], gate="vcp", pmos=True)),
+            ("mos", dict(w=0.15, gates=[10.0, 10.0], sd=["vdd", None, "vcp"], gate="vcp", pmos=True)),
+            ("mos", dict(w=5.0, gates=[5.0], sd=["vdd", "vdd"], gate="vcp", pmos=True))]
+
+
+def pmos_block(drawing, x, y, rows, cells, periphery, followers=()):
+    """PMOS grid and its periphery rows above it, in one NWell."""
+    grid = drawing.grid(x, y, rows, cells, PMOS_UNIT, True, "vdd", followers)
+    top, right = grid["top"], grid["right"]
+    for items in periphery:
+        placed, top = drawing.periphery_row(x, top + 1.0, items)
+        right = max(right, max(d["right"] for d in placed))
+    drawing.rect(NWELL, x - NWELL_ENC, grid["low"] - NWELL_ENC, right + NWELL_ENC,
+                 max(d["activ"][3] for d in placed) + NWELL_ENC)
+    return top
 
 
 def draw():
@@ -425,54 +494,19 @@ def draw():
     check_centroid(nmos_rows, "NMOS", singles="XB")
 
     # SWITCH ROW
-    pmos_switches, nmos_switches = switches()
-    ntap = ("tap", 0.6, False, "vdd")
-    ptap = ("tap", 0.6, True, "vss")
-    half = len(nmos_switches) // 2
-    items = ([ntap] + pmos_switches + [ntap, ("space", 2.0), ptap] + nmos_switches[:half] + [ptap]
-             + nmos_switches[half:] + [ptap])
-    placed, top = drawing.periphery_row(x0, 1.0, items)
-    well = [d for d in placed if d["pmos"]] + [placed[0], placed[len(pmos_switches) + 1]]
-    drawing.rect(NWELL, min(d["left"] for d in well) - NWELL_ENC, min(d["low"] for d in well) - NWELL_ENC,
-                 max(d["right"] for d in well) + NWELL_ENC, max(d["activ"][3] for d in well) + 0.6)
+    _, top = switch_row(drawing, x0, 1.0, *switches())
 
     # NMOS PERIPHERY
-    bypass = ("mos", dict(w=5.0, gates=[5.0] * 4, sd=["vss"] * 5, gate="vsn", pmos=False))
-    ptap_tall = ("tap", 5.0, True, "vss")
-    items = [ptap_tall, bypass, ptap_tall, bypass, ptap_tall,
-             ("mos", dict(w=8.0, gates=[2.0], sd=["y", "x"], gate="vcasn", pmos=False)),
-             ("mos", dict(w=1.0, gates=[4.0], sd=["vss", "nb"], gate="vbn", pmos=False)),
-             ("mos", dict(w=8.0, gates=[1.0], sd=["nb", "vcp"], gate="vbn", pmos=False)),
-             ("mos", dict(w=0.2, gates=[2.0], sd=["bc", "vcasn"], gate="vcasn", pmos=False)),
-             ptap_tall]
-    placed, top = drawing.periphery_row(x0, top + 1.5, items)
+    _, top = drawing.periphery_row(x0, top + 1.5, nmos_periphery())
 
     # NMOS GRID
     nmos_grid = drawing.grid(x0, top + 1.0, nmos_rows, NMOS_CELLS, NMOS_UNIT, False, "vss")
 
     # PMOS GRID AND PERIPHERY, ONE NWELL
-    pmos_grid = drawing.grid(x0, nmos_grid["top"] + 2.0, pmos_rows, PMOS_CELLS, PMOS_UNIT, True, "vdd")
-    ntap_tall = ("tap", 10.0, False, "vdd")
-    bypass = [ntap_tall]
-    for fingers in (3, 3, 2):
-        bypass += [("mos", dict(w=10.0, gates=[10.0] * fingers, sd=["vdd"] * (fingers + 1), gate="vbp", pmos=True)),
-                   ntap_tall]
-    items = bypass + [
-             ("mos", dict(w=10.0, gates=[1.0, 1.0], sd=["iout", "x", "iout"], gate="vcp", pmos=True)),
-             ("mos", dict(w=1.25, gates=[1.0], sd=["pc", "vsn"], gate="vcp", pmos=True)),
-             ("mos", dict(w=0.15, gates=[10.0, 10.0], sd=["vdd", None, "vcp"], gate="vcp", pmos=True)),
-             ("mos", dict(w=5.0, gates=[5.0], sd=["vdd", "vdd"], gate="vcp", pmos=True)),
-             ntap_tall]
-    placed, top = drawing.periphery_row(x0, pmos_grid["top"] + 1.0, items)
-    right = max(d["right"] for d in placed)
-    placed, top = drawing.periphery_row(x0, top + 1.0, bypass)
-    right = max(right, pmos_grid["right"], max(d["right"] for d in placed))
-    drawing.rect(NWELL, x0 - NWELL_ENC, pmos_grid["low"] - NWELL_ENC, right + NWELL_ENC,
-                 max(d["activ"][3] for d in placed) + NWELL_ENC)
+    bypass = vbp_bypass((3, 3, 2))
+    pmos_block(drawing, x0, nmos_grid["top"] + 2.0, pmos_rows, PMOS_CELLS, [bypass + cascode() + [NTAP_TALL], bypass])
 
-    spine_end = drawing.spine(0.5)
-    if spine_end > x0 - 0.5:
-        sys.exit(f"spine ends at {spine_end:.2f} um, past the devices at {x0:.2f} um")
+    drawing.spine(0.5, devices=x0)
     return drawing
 
 
@@ -505,7 +539,8 @@ def plot(cell, path, more=None):
 
 
 def run(draw, size, more=None):
-    """Draw a block, check its LU.b and size, and write its GDS and, when asked, its plot."""
+    """Draw a block, check its LU.b and size, and write its GDS and, when asked, its plot.
+    size is the largest width and height, one number for both or a pair."""
     drawing = draw()
     name = drawing.cell.name
     parser = argparse.ArgumentParser(description=f"Draw {name} into a GDS file.")
@@ -518,8 +553,9 @@ def run(draw, size, more=None):
         sys.exit(f"LU.b: N+ Activ lies {worst:.2f} um from the nearest ptap, over {LU_B} um")
     (x0, y0), (x1, y1) = drawing.cell.bounding_box()
     print(f"size {x1 - x0:.2f} x {y1 - y0:.2f} um, LU.b {worst:.2f} um")
-    if x1 - x0 > size or y1 - y0 > size:
-        sys.exit(f"the block exceeds {size:g} x {size:g} um")
+    width, height = size if isinstance(size, tuple) else (size, size)
+    if x1 - x0 > width or y1 - y0 > height:
+        sys.exit(f"the block exceeds {width:g} x {height:g} um")
     drawing.library.write_gds(args.gds)
     if args.png:
         plot(drawing.cell, args.png, more)

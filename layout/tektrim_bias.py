@@ -34,6 +34,8 @@ RPPD_PITCH = 1.3
 RING_SIDE = 1.0       # body to ring Activ, pSD of the ring 0.31 clear of EXTBlock
 RING_END = 1.2
 
+PLOT_LAYERS = {"PolyRes": (POLYRES, "#e08030", 0.8)}
+
 SPINE_WIDTH = 7.5
 SIZE = 120.0
 PORTS = ["vdd", "vss", "vbp", "vbn", "pd"]
@@ -179,6 +181,13 @@ def pulldown():
             for k in range(8)]
 
 
+def finish(drawing, x0, ports):
+    """The spine left of the devices at x0, then the check of every Metal2 track."""
+    drawing.spine(0.5, ports, devices=x0)
+    check_tracks(drawing)
+    return drawing
+
+
 def check_tracks(drawing):
     """No two Metal2 tracks of different nets closer than the rule where they overlap."""
     flat = [(net, *track) for net, tracks in drawing.tracks.items() for track in tracks]
@@ -255,15 +264,11 @@ def draw():
     drawing.rect(NWELL, x0 - NWELL_ENC, pmos_grid["low"] - NWELL_ENC, well_right + NWELL_ENC,
                  max(d["activ"][3] for d in caps) + NWELL_ENC)
 
-    spine_end = drawing.spine(0.5, PORTS)
-    if spine_end > x0 - 0.5:
-        sys.exit(f"spine ends at {spine_end:.2f} um, past the devices at {x0:.2f} um")
-    check_tracks(drawing)
-    return drawing
+    return finish(drawing, x0, PORTS)
 
 
 def main():
-    run(draw, SIZE, {"PolyRes": (POLYRES, "#e08030", 0.8)})
+    run(draw, SIZE, PLOT_LAYERS)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,6 @@
 * tektrimref start-up from zero after a 10 us supply ramp, code 00000, drawn bias block
 .include ../ip/tektrimref.sp
 .include ../ip/tektrim_decoder.sp
-.include ../ip/tektrim_ctat.sp
-.include ../ip/tektrim_tc.sp
-.include ../ip/tektrim_startup.sp
-.include ../ip/tektrim_source_array.sp
-.include ../ip/tektrim_sink_array.sp
 .include harness.sp
 
 .param tramp=10u

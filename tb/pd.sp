@@ -15,6 +15,10 @@
 .param edge=10n
 .param vstart=0
 
+* with pd high most of the drawn tree's nodes float, and at the default gmin of 1e-12 the transient stopped in
+* power-down at typ and -40 C (timestep too small on a load's line)
+.option gmin=1e-13
+
 * the reference and the tree draw through vidd alone; the loads' mirror diodes and the pins' sources do not
 vsup supply 0 pwl(0 {vstart} {t_ramp} {vdd})
 vidd supply vdd 0

@@ -19,17 +19,18 @@ FORCE = "1e-2"    # S, forcing conductance while engaged
 # the switching inside a period: gates turning on move first, the pins and logic next, gates turning off last
 ON_END, PIN_START, PIN_END, OFF_START, MORPH_END, READ = 0.8, 0.8, 1.2, 1.2, 2.0, 3.0
 
-# the undrawn blocks that an analog configuration does not list, included by its decks themselves
-UNDRAWN = ["tektrim_decoder", "tektrim_ctat", "tektrim_tc", "tektrim_startup", "tektrim_source_array",
-           "tektrim_sink_array"]
+# the undrawn block that an analog configuration does not list, included by its decks themselves
+UNDRAWN = ["tektrim_decoder"]
 
 DECKS = {
     "steps": dict(title="tektrimref trim steps, all 32 codes in signed order", word="b", output="vamm",
                   record="steps_point", undrawn=False),
-    "array": dict(title="tektrimref trim steps with both drawn blocks extracted, all 32 codes in signed order",
+    "array": dict(title="tektrimref trim steps with the drawn blocks extracted, all 32 codes in signed order",
                   word="b", output="vamm", record="steps_point", undrawn=True),
     "tc_steps": dict(title="tektrimref second output, all 32 codes of its word in signed order", word="t",
                      output="vamm_tc", record="tc_steps_point", undrawn=False),
+    "tc_array": dict(title="tektrimref second output with the drawn blocks extracted, all 32 codes of its word in "
+                           "signed order", word="t", output="vamm_tc", record="tc_steps_point", undrawn=True),
 }
 
 CODES = list(range(-16, 16))
@@ -65,9 +66,9 @@ NODES = {
     "b": dict(sp="xbench.xdut.sp{}", sn="xbench.xdut.sn{}", snx="xbench.xdut.snx", spb="xbench.xdut.xarray.xsource_spb{}",
               snb="xbench.xdut.xarray.xsink_snb{}", g="xbench.xdut.xarray.xsource_g{}",
               h="xbench.xdut.xarray.xsink_h{}", vsn="xbench.xdut.xarray.xsink_vsn"),
-    "t": dict(sp="xbench.xdut.tp{}", sn="xbench.xdut.tn{}", snx="xbench.xdut.tnx", spb="xbench.xdut.xtc.xsource.spb{}",
-              snb="xbench.xdut.xtc.xsink.snb{}", g="xbench.xdut.xtc.xsource.g{}",
-              h="xbench.xdut.xtc.xsink.h{}", vsn="xbench.xdut.xtc.xsink.vsn"),
+    "t": dict(sp="xbench.xdut.tp{}", sn="xbench.xdut.tn{}", snx="xbench.xdut.tnx", spb="xbench.xdut.xtc.xsource_spb{}",
+              snb="xbench.xdut.xtc.xsink_snb{}", g="xbench.xdut.xtc.xsource_g{}",
+              h="xbench.xdut.xtc.xsink_h{}", vsn="xbench.xdut.xtc.xsink_vsn"),
 }
 
 

@@ -12,21 +12,23 @@ from .tree import bench_text
 # LOOPS
 # Each loop is cut at a MOS gate, so that nothing flows across the cut at DC and the gate's own capacitance stays
 # on the loop. The CTAT loop is cut at m2's gate because both of its loops pass there: m1 and m2 between a and b,
-# and m2 through the PMOS mirror back to b.
+# and m2 through the PMOS mirror back to b. A drawn block is one flat cell whose devices are renumbered and may be
+# split into fingers, so there the cut device is every MOS of the cell with its gate on the node and a diffusion on
+# the schematic device's other net. m2 is two fingers in the schematic as well, so it is always found that way.
 Loop = namedtuple("Loop", "name cell device node path")
-LOOPS = (
-    Loop("tree_unit", "tektrim_tree", "xa0", "d0", "xtree"),
-    Loop("tree_input", "tektrim_tree", "xain", "din", "xtree"),
-    Loop("ctat", "tektrim_ctat", "xm2", "b", "xbench.xdut.xctat"),
+Site = namedtuple("Site", "loop diffusion")
+SITES = (
+    Site(Loop("tree_unit", "tektrim_tree", "xa0", "d0", "xtree"), "a0"),
+    Site(Loop("tree_input", "tektrim_tree", "xain", "din", "xtree"), "ain"),
+    Site(Loop("ctat", "tektrim_ctat", None, "b", "xbench.xdut.xctat"), "vbc"),
 )
 GATE = 2    # MOS instance line: name, drain, gate, source, bulk
 
 # The core's regulated cascode, cut at the cascode's gate (mc2, gate on vcn, between vbp and m2's drain d2), the
 # amplifier xma's output. Cut at xma's gate instead, the return ratio reads -180 degrees at 1 Hz: xma's current is its
 # load's, a copy of Ibase, so its gate voltage is fixed by that current and the tiny pull of d2 on Ibase through m2
-# sets the sign at DC. The drawn bias block is one flat cell whose devices are renumbered and whose mc2 is two
-# fingers, so there the cascode is every MOS of tektrim_bias with its gate on vcn and a diffusion on the core's d2;
-# in the schematic it is xmc2 of tektrim_core.
+# sets the sign at DC. In the drawn bias block the cascode is every MOS of tektrim_bias with its gate on vcn and a
+# diffusion on the core's d2; in the schematic it is xmc2 of tektrim_core.
 CORE_SCHEMATIC = Loop("core_cascode", "tektrim_core", "xmc2", "vcn", "xbench.xdut.xbias.xcore")
 CORE_DRAWN = ("tektrim_bias", "xcore_d2", "vcn", "xbench.xdut.xbias")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -46,6 +48,26 @@ PHASE_STEP = 45
 
 # NETLIST CUT
 
+def drawn_devices(lines, cell, gate, diffusion):
+    """Every MOS of a flat cell with its gate on one net and a diffusion on another."""
+    start, end = cell_span(lines, cell)
+    found = tuple(words[0] for words in (lines[n].split() for n in range(start + 1, end))
+                  if len(words) > 5 and words[5] in MOS_MODELS and words[GATE] == gate
+                  and diffusion in (words[1], words[3]))
+    if not found:
+        raise BenchError(f"{cell} holds no device with the gate on {gate} and a diffusion on {diffusion}")
+    return found
+
+
+def site_loop(text, site):
+    """A loop as it stands in this netlist: the schematic's device, or every finger of the drawn one."""
+    lines = text.splitlines()
+    start, end = cell_span(lines, site.loop.cell)
+    if site.loop.device and any(lines[n].split()[:1] == [site.loop.device] for n in range(start + 1, end)):
+        return site.loop
+    return site.loop._replace(device=drawn_devices(lines, site.loop.cell, site.loop.node, site.diffusion))
+
+
 def core_loop(text):
     """The core's regulation loop as it stands in this netlist, drawn or schematic."""
     lines = text.splitlines()
@@ -55,11 +77,7 @@ def core_loop(text):
     # schematic core for other benches)
     if any(lines[n].split()[-1:] == [CORE_SCHEMATIC.cell] for n in range(start + 1, end)):
         return CORE_SCHEMATIC
-    found = [words[0] for words in (lines[n].split() for n in range(start + 1, end))
-             if len(words) > 5 and words[5] in MOS_MODELS and words[GATE] == gate and diffusion in (words[1], words[3])]
-    if not found:
-        raise BenchError(f"{cell} holds no device with the gate on {gate} and a diffusion on {diffusion}")
-    return Loop("core_cascode", cell, tuple(found), gate, path)
+    return Loop("core_cascode", cell, drawn_devices(lines, cell, gate, diffusion), gate, path)
 
 
 def probe_node(loop):
@@ -165,9 +183,9 @@ def margin(frequency, gain):
 class LoopBench(Bench):
     """The reference at code 00000 feeding the tree, every output loaded, with every loop cut and probed."""
 
-    def __init__(self, name="loop", loops=LOOPS):
+    def __init__(self, name="loop", sites=SITES):
         text = Path(setting("SIGNOFF_NETLIST")).read_text()
-        self.loops = tuple(loops) + (core_loop(text),)
+        self.loops = tuple(site_loop(text, site) for site in sites) + (core_loop(text),)
         for loop in self.loops:
             text = cut(text, loop)
         netlist = Path(setting("SIGNOFF_DIR")) / f"{name}_cells.spice"

@@ -148,7 +148,7 @@ xtc vdd 0 vbp vbn vbc iout_tc tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 tnx tc0 tc1 tc2 tc
 cline iout_tc 0 1p
 vamm iout_tc tree 0
 xload tree tektrimref_load
-.nodeset v(xtc.x)={{vdd-0.3}}
+{nodeset}
 """
 
 # the whole circuit as the trim bench drives it, with its output current as a voltage for .noise
@@ -194,6 +194,11 @@ def deck_text(name, body, header, netlist, root):
 
 # NETLIST
 
+def cell_nets(text, cell):
+    """Every node name on the instance lines of one subcircuit."""
+    return {word for line in subcircuit(text, cell) for word in line.split()[1:] if "=" not in word}
+
+
 def subcircuit(text, cell):
     """Instance lines of one subcircuit of a netlist, continuation lines joined."""
     lines = []
@@ -225,11 +230,16 @@ def instances(text, cell, models):
     return found
 
 
+# junction areas and perimeters, which an extracted block gives each device by its place in a strip
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
+
 def mos_groups(text, cell):
     """MOS instances of a cell grouped by their nodes and sizes, without MOS capacitors.
 
     Devices of one group sit at one operating point, so one perturbation of the whole group
-    gives each one's share.
+    gives each one's share. Neither the junctions nor the side that a finger's drain lies on split a
+    group, so a drawn block's units group as the schematic's do.
     """
     groups = {}
     for line in subcircuit(text, cell):
@@ -239,7 +249,8 @@ def mos_groups(text, cell):
         drain, gate, source = words[1:4]
         if drain == source:
             continue
-        key = (drain, gate, source, words[5], " ".join(sorted(words[6:])))
+        sizes = sorted(word for word in words[6:] if word.split("=")[0].lower() not in JUNCTIONS)
+        key = (*sorted((drain, source)), gate, words[5], " ".join(sizes))
         groups.setdefault(key, []).append(words[0])
     if not groups:
         raise model.ModelError(f"{cell} holds no MOS device")
@@ -247,7 +258,8 @@ def mos_groups(text, cell):
 
 
 def device(path, kind):
-    return f"n.{path}.n{kind}"
+    # ngspice keeps instance names in lower case, and an extracted block names its devices X0, X1 and on
+    return f"n.{path}.n{kind}".lower()
 
 
 # SIMULATOR
@@ -734,7 +746,9 @@ def fit(simulator, text):
                                  lambda: simulator.op("vdrain_c#branch")[0], lambda temperature: ctat_settle(
                                      simulator, temperature, nodes[temperature]["x"], nodes[temperature]["vbp"]))
     loop = spread_sigmas(loop_spreads)
-    tc_deck = TC.format(drivers=drivers(TC_PINS) + "\n" + drivers(SECOND_PINS, "low"))
+    # a drawn block that does not match its schematic, as under a planted schematic fault, names its nets by place
+    nodeset = ".nodeset v(xtc.x)={vdd-0.3}" if "x" in cell_nets(text, "tektrim_tc") else ""
+    tc_deck = TC.format(drivers=drivers(TC_PINS) + "\n" + drivers(SECOND_PINS, "low"), nodeset=nodeset)
     tc_on, tc_off = array_runs(simulator, "tc", tc_deck, TC_PINS, (("vbp", "vbp"), ("vbn", "vbn"), ("vbc", "vbc")),
                                nodes, 1, "vamm#branch")
 

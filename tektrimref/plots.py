@@ -53,7 +53,7 @@ def folders(bench, runs):
 # OUTPUT AGAINST CODE
 
 def steps_plot(runs, output):
-    figure, (axes,) = new_figure("Output against code at 1.08 V, -40 C\nboth drawn blocks extracted, sign-off run")
+    figure, (axes,) = new_figure("Output against code at 1.08 V, -40 C\nevery analog block extracted, sign-off run")
     counts = {}
     for folder in folders("steps", runs):
         corner = corner_of(folder)
@@ -108,14 +108,14 @@ def range_plot(runs, output, bench, points_of, title, limit, label):
 
 def trim_range_plot(runs, output):
     range_plot(runs, output, "trim_range", range_points, "Trimmed error over temperature, trimmed at 27 C and 1.2 V\n"
-               "both drawn blocks extracted, sign-off run", 7, "error against 10 uA (%)")
+               "every analog block extracted, sign-off run", 7, "error against 10 uA (%)")
 
 
 # START-UP AND CODE CHANGE
 
 def startup_plot(runs, output):
     figure, (ramp, change) = new_figure("Start-up after a 10 us ramp and a code change 00111 to 01000\n"
-                                        "both drawn blocks extracted, sign-off run", rows=2)
+                                        "every analog block extracted, sign-off run", rows=2)
     for folder in folders("startup", runs):
         if "ramp_us_10_" not in folder.name + "_":
             continue
@@ -141,7 +141,7 @@ def startup_plot(runs, output):
 
 def compliance_plot(runs, output):
     figure, (axes,) = new_figure("Output against output voltage at 1.08 V, code 00000\n"
-                                 "both drawn blocks extracted, sign-off run")
+                                 "every analog block extracted, sign-off run")
     for folder in folders("compliance", runs):
         corner = corner_of(folder)
         table = read_table(folder / "compliance.dat", 2)
@@ -203,7 +203,7 @@ def tc_codes_plot(runs, output, sweep=SWEEP):
     if not (sweep / "tc_sweep").is_dir():
         raise FileNotFoundError(f"no tc_sweep run under {sweep}; run make tc-plots")
     figure, (axes,) = new_figure("Second output over temperature at TC codes, both words 00000, typ, 1.2 V\n"
-                                 "both drawn blocks extracted, second output and CTAT loop schematic")
+                                 "every analog block extracted")
     for folder in folders("tc_sweep", sweep):
         for value, points in sorted(tc_sweep_points(folder).items()):
             points.sort()
@@ -229,7 +229,7 @@ def tc_range_points(folder):
 
 def tc_range_plot(runs, output):
     range_plot(runs, output, "tc_trim", tc_range_points, "Second output after both trims over supply and "
-               "temperature\ndrawn blocks extracted, second output and CTAT loop schematic, sign-off run", 2.5,
+               "temperature\nevery analog block extracted, sign-off run", 2.5,
                "iout_tc against 10 uA (%)")
 
 
@@ -246,11 +246,11 @@ def tree_copies(folder):
 
 def tree_plot(runs, output):
     """Every output's copy error over the 40 samples of each corner, a column of points for each output."""
-    figure, (axes,) = new_figure("Copy error of the twelve tree outputs, 27 C, 1.2 V, 40 mismatch samples a corner\n"
-                                 "reference with both drawn blocks extracted, tree schematic, sign-off run")
+    figure, (axes,) = new_figure("Copy error of the twelve tree outputs, reference trimmed at 27 C and 1.2 V, 40 mismatch "
+                                 "samples a corner\nevery analog block extracted, sign-off run")
     offsets = {"typ": -0.25, "slow": 0.0, "fast": 0.25}
     counts = {}
-    for folder in folders("tree", runs):
+    for folder in folders("trim", runs):
         if "_sample_" not in folder.name:
             continue
         corner = corner_of(folder)
@@ -272,7 +272,7 @@ def tree_plot(runs, output):
 def tree_enable_plot(runs, output):
     """The other outputs' largest move and the switched output's current while out11 is disabled and enabled."""
     figure, (others, switched) = new_figure("Tree output 11 disabled at 1 us and enabled at 8 us\n"
-                                            "reference with both drawn blocks extracted, tree schematic, sign-off run",
+                                            "every analog block extracted, sign-off run",
                                             rows=2)
     for folder in folders("tree_enable", runs):
         corner = corner_of(folder)
@@ -296,7 +296,7 @@ def tree_enable_plot(runs, output):
 def psrr_plot(runs, output):
     """Change of both outputs per volt of supply against frequency, in % of their DC currents."""
     figure, (axes,) = new_figure("Output change against supply frequency, code 00000, TC code 0, tree input load\n"
-                                 "both drawn blocks extracted, sign-off run")
+                                 "every analog block extracted, sign-off run")
     for folder in folders("psrr", runs):
         corner = corner_of(folder)
         dc = psrr_dc_currents(folder)
@@ -317,7 +317,7 @@ def pd_plot(runs, output):
     """iout and the supply current of the reference and the tree through pd high, the wake and pd high again, at
     every corner and both temperature ends."""
     figure, (outputs, supply) = new_figure("pd high to 20 us, low to 45 us, high again, words 00000, TC code 15\n"
-                                           "both drawn blocks extracted, tree schematic, sign-off run", rows=2)
+                                           "every analog block extracted, sign-off run", rows=2)
     for folder in folders("pd", runs):
         temperature = folder.name.rsplit("_", 1)[-1]
         if "_temp_" not in folder.name or temperature not in ("-40", "125"):

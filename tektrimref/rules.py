@@ -6,7 +6,7 @@ from .figures import BenchError, finite, setting
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURES = ("lu_b_um", "wide_space_errors")
-BLOCKS = ("tektrim_array", "tektrim_bias")
+BLOCKS = ("tektrim_array", "tektrim_bias", "tektrim_ctat", "tektrim_tc", "tektrim_tree")
 
 
 def run(command, name):

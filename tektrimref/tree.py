@@ -6,7 +6,7 @@ from .trim_range import SUPPLIES
 
 OUTPUTS = 12
 TEMPERATURES = (-40, 27, 125)
-MODES = ("tree", "range", "trim")
+MODES = ("range", "trim")
 
 
 def loads(supply, outputs=OUTPUTS):
@@ -79,16 +79,6 @@ class TreeBench(Bench):
         return input_current, input_voltage, outputs
 
 
-def tree(bench):
-    """Copies at the row's own supply and temperature."""
-    bench.set_supply(bench.supply)
-    input_current, input_voltage, outputs = bench.point()
-    print(f"input current {input_current * 1e6:.4f} uA")
-    for output in outputs:
-        print(f"copy_pct = {copy_pct(output, input_current):.4f}")
-    print(f"input_v = {input_voltage:.4f}")
-
-
 def spread(bench):
     """Copies over the supply and temperature range."""
     points = {}
@@ -106,7 +96,9 @@ def spread(bench):
 
 
 def trimmed(bench):
-    """The reference trimmed at the row's supply and temperature with the tree as its load, then every output."""
+    """The reference trimmed at the row's supply and temperature with the tree as its load, then every output against
+    the input and against 10 uA. This is the trim bench of the reference's rows, so its first three figures are the
+    reference's own."""
     bench.set_supply(bench.supply)
     points = {}
 
@@ -121,6 +113,8 @@ def trimmed(bench):
     print(f"i0_ua = {first * 1e6:.4f}")
     print(f"err27_pct = {error_pct(input_current):.4f}")
     for output in outputs:
+        print(f"copy_pct = {copy_pct(output, input_current):.4f}")
+    for output in outputs:
         print(f"tree_err27_pct = {error_pct(output):.4f}")
     print(f"input_v = {input_voltage:.4f}")
 
@@ -130,7 +124,7 @@ def main(arguments):
         sys.exit(f"usage: python3 -m tektrimref.tree {'|'.join(MODES)}")
     mode = arguments[0]
     bench = TreeBench(f"tree_{mode}")
-    {"tree": tree, "range": spread, "trim": trimmed}[mode](bench)
+    {"range": spread, "trim": trimmed}[mode](bench)
     bench.close()
 
 

@@ -1,4 +1,3 @@
-import sys
 from pathlib import Path
 
 from . import code
@@ -143,21 +142,3 @@ class Bench:
 
 def error_pct(current):
     return 100 * (current - TARGET) / TARGET
-
-
-def main():
-    bench = Bench("trim")
-    bench.set_supply(bench.supply)
-    k, current, first = closest_code(bench.measure)
-    bench.close()
-
-    print(f"err27_pct = {error_pct(current):.4f}")
-    print(f"code = {k}")
-    print(f"i0_ua = {first * 1e6:.4f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (SpiceError, ValueError, OSError) as error:
-        sys.exit(f"trim: {error}")

@@ -14,9 +14,23 @@ CONFIGS = sorted(path for path in (ROOT / "signoff").glob("*.toml") if not path.
 INCLUDE = re.compile(r"\s*\.include\s+(\S+)", re.IGNORECASE)
 
 
+def read(config):
+    """A configuration with the files that it includes, their tables merged and their lists joined."""
+    text = tomllib.loads(config.read_text())
+    included = text.pop("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        for key, value in read(ROOT / path).items():
+            if isinstance(value, list):
+                text[key] = text.get(key, []) + value
+            else:
+                assert key not in text, f"{config.name} and {path} both hold {key}"
+                text[key] = value
+    return text
+
+
 def listed_cells(config):
     """Every cell that a configuration lists, in its library, its own cell entries or a bench."""
-    text = tomllib.loads(config.read_text())
+    text = read(config)
     cells = set(text["library"]["cells"])
     cells.update(cell["name"] for cell in text.get("cell", []))
     for bench in text.get("bench", []):
@@ -27,7 +41,7 @@ def listed_cells(config):
 
 def decks(config):
     """The decks that a configuration's benches run."""
-    return [ROOT / bench["deck"] for bench in tomllib.loads(config.read_text()).get("bench", []) if "deck" in bench]
+    return [ROOT / bench["deck"] for bench in read(config).get("bench", []) if "deck" in bench]
 
 
 def included(deck):
@@ -60,9 +74,12 @@ def own_copies(text, cells):
 RUNS = [(config, deck) for config in CONFIGS for deck in decks(config)]
 
 
-def test_every_configuration_lists_both_drawn_leaves():
+DRAWN = {"tektrim_array", "tektrim_bias", "tektrim_ctat", "tektrim_tc", "tektrim_tree"}
+
+
+def test_every_configuration_lists_every_drawn_leaf():
     for config in CONFIGS:
-        assert {"tektrim_array", "tektrim_bias"} <= listed_cells(config), config.name
+        assert DRAWN <= listed_cells(config), config.name
 
 
 def test_every_bench_deck_is_run_by_a_configuration():

@@ -145,9 +145,30 @@ def test_a_cut_made_twice_fails():
 
 def test_every_loop_is_found_in_the_schematics():
     text = "".join((ROOT / "ip" / f"{cell}.sp").read_text() for cell in ("tektrim_tree", "tektrim_ctat"))
-    for item in loop.LOOPS:
-        text = loop.cut(text, item)
-        assert f"vloop_{item.name} loop_{item.name} {item.node} dc 0 ac 0" in text
+    for site in loop.SITES:
+        text = loop.cut(text, loop.site_loop(text, site))
+        assert f"vloop_{site.loop.name} loop_{site.loop.name} {site.loop.node} dc 0 ac 0" in text
+
+
+DRAWN_TREE = """\
+.subckt tektrim_tree vdd vss iin out0
+X4 a0 d0 vss vss sg13_lv_nmos w=6u l=10u
+X8 d0 iin s0 vss sg13_lv_nmos w=9u l=9u
+X9 vss d0 vss vss sg13_lv_nmos w=6u l=10u
+.ends tektrim_tree
+"""
+
+
+def test_a_drawn_loop_cuts_the_devices_on_its_gate_and_diffusion():
+    site = loop.SITES[0]
+    item = loop.site_loop(DRAWN_TREE, site)
+    assert item == site.loop._replace(device=("X4",))
+    assert "X4 a0 loop_tree_unit vss vss" in loop.cut(DRAWN_TREE, item)
+
+
+def test_a_drawn_loop_without_its_device_fails():
+    with pytest.raises(BenchError, match="no device"):
+        loop.site_loop(DRAWN_TREE.replace("X4 a0 d0", "X4 a0 iin"), loop.SITES[0])
 
 
 # THE CORE'S REGULATED CASCODE

@@ -118,8 +118,8 @@ def test_a_failed_operating_point_is_retried_once_and_logged(tmp_path):
 
 def test_bench_without_its_environment_fails(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    for module in ("tektrimref.trim", "tektrimref.trim_range"):
-        result = subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment,
+    for command in (["tektrimref.tree", "trim"], ["tektrimref.trim_range"]):
+        result = subprocess.run([sys.executable, "-m", *command], cwd=ROOT, env=environment,
                                 capture_output=True, text=True, timeout=120)
         assert result.returncode != 0
         assert "SIGNOFF_DIR is not set" in result.stderr

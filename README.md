@@ -244,23 +244,33 @@ unit is three 0.4/7 segments in series, so that every device stays inside the mo
 
 ## Layout
 
-Two blocks are drawn by gdstk scripts (run by `make layout`, which writes both GDS to build/layout):
+Every analog block is drawn by a gdstk script (run by `make layout`, which writes the five GDS to build/layout), so
+only the decoder's kit cells are simulated as schematics:
 
 | Block | Script | Size | Contents |
 |---|---|---|---|
 | tektrim_array | layout/tektrim_array.py | 142.4 x 144.7 um | the output mirror with both arrays: the PMOS units in one common-centroid grid and the NMOS units in another, each inside a ring of dummies, the cascodes, cascode bias (self-cascoded copy, diode stack, vcp bypass), bypasses and switches in periphery rows |
 | tektrim_bias | layout/tektrim_bias.py | 111.9 x 116.8 um | the start-up, the core and the power-down: the NMOS pair as a 3 x 3 common-centroid grid (m1 in the centre), the 66 PMOS units in one grid with a common centroid for the 1x branch, the diode and the regulation amplifier's load, the rsil string with a dummy segment at each end beside its outer active segments, the regulated cascode, the cascode biases, the clamps and start-up devices beside them, 10 pF of vbp bypass across the top |
+| tektrim_tc | layout/tektrim_tc.py | 137.3 x 147.1 um | the second output as output 1's array, with the 64 main units in one common-centroid grid in which the TC groups of 1, 2, 4 and 8 units and the units on vbp share the centre, the TC gate switches in a row of their own, 20 pF of vbp bypass |
+| tektrim_ctat | layout/tektrim_ctat.py | 68.1 x 68.9 um | the CTAT loop: its sixteen PMOS units as one common-centroid grid of both branches, m1 and m2 side by side, twelve rppd segments with a dummy at each end, its own start-up, the power-down devices and the vbc bypass |
+| tektrim_tree | layout/tektrim_tree.py | 199.6 x 119.5 um | twelve units as columns along the gate line, the input and its bias copy in the middle, each unit's two sink segments in one dummy-ended strip of eight 9/9 fingers with its amplifier, cascodes and enable logic above it |
 
-Each block carries its nets on a Metal3 spine with every port labelled on it. The lines referred to vdd (vbp, vcp and
-vq) run in each channel that holds vdd between the vdd track and a vdd shield of their own, and on the spine beside
-vdd, so their wiring lands on vdd rather than vss. `signoff run` on
-signoff/tektrim_array.toml and signoff/tektrim_bias.toml checks both blocks against the kit's DRC deck and their
-schematics, extracts them, and runs each configuration's row with both blocks extracted. layout/rules.py measures the
-latch-up tie distance and the wide-metal spacing on both GDS.
+Each block carries its nets on a Metal3 spine with every port labelled on it (the tree on Metal3 bars across its
+columns). The lines referred to vdd (vbp, vcp, vq, vbc and the TC lines) run in each channel that holds vdd between
+the vdd track and a vdd shield of their own, and on the spine beside vdd, so their wiring lands on vdd rather than
+vss. `signoff run` on each analog configuration checks all five blocks against the kit's DRC deck and their
+schematics, extracts them, and runs that configuration's row with every block extracted. layout/rules.py measures
+the latch-up tie distance and the wide-metal spacing on all five GDS.
 
 ![tektrim_array as drawn by layout/tektrim_array.py](doc/plots/layout.png)
 
 ![tektrim_bias as drawn by layout/tektrim_bias.py](doc/plots/bias_layout.png)
+
+![tektrim_tc as drawn by layout/tektrim_tc.py](doc/plots/tc_layout.png)
+
+![tektrim_ctat as drawn by layout/tektrim_ctat.py](doc/plots/ctat_layout.png)
+
+![tektrim_tree as drawn by layout/tektrim_tree.py](doc/plots/tree_layout.png)
 
 ## Use
 
@@ -280,8 +290,8 @@ targets:
 | `make trim-table` | runs the model bench at typ, slow and fast and writes the production trim table tektrimref/trim_table.csv (generated, committed) with its check |
 | `make flow` | takes the decoder through the kit's stock OpenROAD flow and times it at slow and fast |
 | `make plots` | draws the datasheet's curves in doc/plots from the last `make test` and the last `make tc-plots` sweep |
-| `make layout-plot` | draws doc/plots/layout.png and doc/plots/bias_layout.png |
-| `make steps-decks` | types out the steps decks tb/steps.sp, tb/array.sp and tb/tc_steps.sp (generated, committed) from tb/steps_gen.py; a test fails if a committed deck differs |
+| `make layout-plot` | draws the five layout plots in doc/plots |
+| `make steps-decks` | types out the steps decks tb/steps.sp, tb/array.sp, tb/tc_steps.sp and tb/tc_array.sp (generated, committed) from tb/steps_gen.py; a test fails if a committed deck differs |
 | `make gmid` | writes the gm/ID tables of the devices used to build/gmid/ and doc/plots/gmid.png |
 | `make tc-yield` | runs the second output's trim bench with 40 mismatch samples at each corner and summarises it (about 11 minutes on 8 cores) |
 | `make tc-plots` | sweeps the second output over temperature at five TC codes at typical and draws every datasheet plot |

@@ -309,15 +309,34 @@ typical, and the rest comes from the other devices.
 
 ## Layout
 
-Two blocks are drawn. tektrim_array, the output mirror with both arrays, measures 142.4 by 144.7 um (layout/tektrim_array.py).
-Its PMOS and NMOS units sit in two common-centroid grids inside rings of dummies, with every bit centred on its grid.
-tektrim_bias, the start-up, the core and the power-down, measures 111.9 by 116.8 um (layout/tektrim_bias.py). Its NMOS pair is a
-3 x 3 common-centroid grid with m1 in the centre, its 66 PMOS units share one centroid for the 1x branch, the diode
-and the regulation amplifier's load, and its rsil string is 24 equal segments between two dummy segments, each beside an outer active segment. 10 pF of
-vbp bypass runs across its top. In both blocks the lines referred to vdd (vbp, vcp and vq) run between vdd shields in
-each channel that holds vdd, and beside vdd on the spine. The decoder is kit cells
-and is not drawn here.
+Five blocks are drawn, and only the decoder's kit cells are not. The sizes are the scripts' bounding boxes, which
+the width and height rows of the blocks' configurations judge.
+
+| Block | Size | Area target |
+|---|---|---|
+| tektrim_array (output mirror and both arrays) | 142.4 x 144.7 um | 150 x 150 um |
+| tektrim_bias (start-up, core and power-down) | 111.9 x 116.8 um | 120 x 120 um |
+| tektrim_tc (second output) | 137.3 x 147.1 um | 140 x 150 um |
+| tektrim_ctat (CTAT loop) | 68.1 x 68.9 um | 70 x 70 um |
+| tektrim_tree (bias tree) | 199.6 x 119.5 um | 200 x 120 um |
+
+tektrim_array's PMOS and NMOS units sit in two common-centroid grids inside rings of dummies, with every bit centred on
+its grid. tektrim_bias has its NMOS pair as a 3 x 3 common-centroid grid with m1 in the centre, its 66 PMOS units
+share one centroid for the 1x branch, the diode and the regulation amplifier's load, and its rsil string is 24 equal
+segments between two dummy segments, each beside an outer active segment. 10 pF of vbp bypass runs across its top.
+tektrim_tc is drawn as the array, with the TC groups of 1, 2, 4 and 8 units and the 49 units on vbp sharing the
+centre of the PMOS grid (TC bit 0 in the centre). tektrim_ctat has its two PMOS branches in one 4 x 4
+common-centroid grid and its rppd string as twelve segments between two dummies. tektrim_tree stands its twelve units
+as columns along the gate line, six on each side of the input and its bias copy, each unit's two sink segments in one
+strip of eight fingers between two dummies. In every block the lines referred to vdd (vbp, vcp, vq, vbc and the TC
+lines) run between vdd shields in each channel that holds vdd, and beside vdd on the spine.
 
 ![tektrim_array](plots/layout.png)
 
 ![tektrim_bias](plots/bias_layout.png)
+
+![tektrim_tc](plots/tc_layout.png)
+
+![tektrim_ctat](plots/ctat_layout.png)
+
+![tektrim_tree](plots/tree_layout.png)

@@ -800,15 +800,146 @@ Cut at xma's gate instead, the return ratio read -180 degrees at 1 Hz: xma's cur
 so its gate voltage is held by that current and the small pull of d2 on Ibase through m2's Early voltage sets the sign
 of the voltage run, whose gate moved by -0.0104 V against 1 V in the series source.
 
+## Drawn second output, CTAT loop and tree
+
+### Gate area of the tree (R-33)
+
+The tree's schematic held 11,351 um2 of gate against the 7,400 um2 of sink gate that its 200 x 120 um area was set
+for. The sinks and the input diode alone hold 8,424 um2 (26 segments of 36/9), and they set the copy sigma, so the cut
+was made outside them.
+
+- **First trial, not kept.** Every unit's amplifier bias halved (the bias copy at 4.5/9), its xa at 3/10 and its 1 pF
+  capacitor at 5/10, the input's alike, took 1,120 um2 away. Every tree row stayed met, but tree_copy_range went from
+  -0.50 to -0.78 % at fast, tree_enable_peak from 0.25 to 0.39 % and tree_startup_peak from 1.24 to 1.55 (`signoff
+  sim` of the loop, tree_enable, tree_startup, tree_compliance and tree_range benches, tree schematic, both leaves
+  extracted). The input loop's gain at hot, which R-36 asks back, falls with a smaller bias, so the bias stays.
+- **Compensation alone.** The thirteen 10/10 capacitors left every regulation loop 83 to 87 degrees of phase margin,
+  far more than it needs. At 5/5 the margin fell to 69 degrees (fast, 125 C), but tree_enable_peak rose from 0.25 to
+  0.84 % at fast, against its 1 % limit: the cascode gate that an enable edge connects to a shares its charge with a
+  smaller capacitor, a dips further, and the dip reaches the gate line through the sink. At 6/6 the peak was 0.60 %,
+  at 7/7 0.45 % (`signoff sim` of tree_enable at fast, tree schematic, both leaves extracted).
+- **Kept: 7/7.** The thirteen capacitors at 7/7 take 663 um2 away, which leaves 10,688 um2 of gate. With them the loop
+  bench gives the units 78.9 degrees and the input 78.4 degrees at fast and 125 C (80.7 and 82.5 degrees at -40 C),
+  tree_copy_range is -0.507 % at fast (-0.503 % before), and the tree settles from a 10 us ramp in 11.40 us at slow and
+  125 C with a peak of 1.0 (11.36 us and 1.24 before; `signoff sim` of the loop, tree_range and tree_startup benches,
+  tree schematic, both leaves extracted).
+
+### Drawn second output (tektrim_tc)
+
+layout/tektrim_tc.py draws output 2 as the array script draws output 1, with the TC groups in the main device. It
+measures 137.3 x 147.1 um (the script's own print, and the tc_width and tc_height rows of the tektrim_tc
+configuration). The PMOS grid is the array's 13 x 7 with the main device split:
+
+```
+M 3 M d M M b M M d M 3 M
+M 2 M c M R M R M c M 2 M
+D M 3 M d M 1 M d M 3 M D
+D M M M B 0 a M M D M M D
+```
+
+and its mirror image above (M main on vbp, a to d the TC groups on k0 to k3, 0 to 3 the source bits, R the sink
+reference, B the cascode bias unit, D a dummy). TC bit 0 takes the centre, so source bit 0 and B sit beside it as
+singles. 49 main units around a taken centre cannot pair off by mirroring, so three unpaired main units at -3, +1 and
++2 in the middle row balance each other, and the mirror image of the one at -3 is a dummy at +3. Every other group
+has its centroid at the centre. The NMOS grid and the periphery are the array's, through functions that both scripts
+call.
+
+- **Too wide.** The array's cascode row with eight bypass gates ended at 142.5 um, and this block's spine holds 39
+  lines against 30. The 16 bypass gates are split 6 and 10 over the two periphery rows.
+- **TC switches in the switch row.** Their 14 tracks would have made the block 150.6 um tall. They sit in a row of
+  their own beside the NMOS periphery, with their channel below the periphery's.
+- **TC lines beside vss.** Unshielded in the switch channel they had 25 to 33 fF each to vss or logic nodes. They run
+  between vdd shields there and beside the shielded lines on the spine.
+- **Supply rejection with the block drawn.** With tektrim_tc and tektrim_ctat extracted, psrr_1mhz at slow rose to
+  4.70 and 5.09 %/V (iout, iout_tc) against 3.54 and 3.59 %/V with the second output's schematic (`signoff sim` of
+  the psrr bench at slow, the tree as schematic). vdd - vbp moved 3.04 mV/V against 2.12 mV/V. Moving the wiring
+  capacitance of vbp and of the TC lines onto vdd in a copy of the extracted netlist brought vbp back to 2.13 mV/V,
+  and moving that of vcp or x did not. At TC code 0 the TC lines sit on vbp through their pass gates, and in the grid
+  channels k2 ran beside pc (30 fF), while on the spine k3 ran beside vcp (17 fF), both drains that move against
+  vdd. The grid channels now put the TC lines and the source bits' lines next to vbp's shield, and the spine puts
+  vcp left of vdd: 4.45 and 4.48 %/V at slow.
+
+### Drawn CTAT loop (tektrim_ctat)
+
+layout/tektrim_ctat.py measures 68.1 x 68.9 um. The sixteen PMOS units are a 4 x 4 grid (ABBA, BAAB and their mirror
+image, A the vbc diode, B the b branch) in a dummy ring, with the start-up PMOS and the vbc bypass above it in one
+NWell. The rppd string stands beside it as twelve segments with a dummy at each end in a ptap ring. Below, four
+NMOS rows hold the pull-down stack in pairs, with m1 (one strip of four 0.7 um gates, two stacks of two sharing the
+vss diffusion), m2 and the power-down devices at their ends.
+
+- **m2 as one 8/1 device.** Its row stood 4 um taller and the block 72.9 um tall. m2 is two 4/1 fingers, in the
+  schematic as well.
+- **rppd bodies 0.9 um apart.** EXTBlock and pSD left 0.04 um gaps beside the heads (EXTB.b and pSD notch errors);
+  at 1.0 um Sal.b and EXTB.c failed. At 0.85 um every layer merges across neighbours.
+
+### Drawn tree (tektrim_tree)
+
+layout/tektrim_tree.py measures 199.6 x 119.5 um. Each unit is a band drawn along x and the whole cell is mirrored
+about the diagonal at the end, so the units stand as columns with the gate line across them. A unit's sink is one
+strip of eight 9/9 fingers in the order b b a a a a b b, between two dummies with every terminal on vss, and above it
+the amplifier column (xa, xcp), the cascode column (xc and xt as two 5 um fingers) and the load column in one NWell
+strip that crosses every band. The bands run units 0 to 5, the input, the bias copy, units 6 to 11, at a pitch of
+14.6 um. vss runs as two 8 um Metal3 bars over the sink strips' vss diffusions, so that a sink's current leaves
+without running along its channel, and the gate line as a 1 um Metal3 bar over the gate contacts.
+
+- **Floorplans on paper.** Columns of one-finger strips came to about 200 x 140 um, and a strip a band with 9 um long
+  dummies to about 200 x 138 um. The dummies are 9/1: a 9 um dummy costs 16 um of height, and every unit has the
+  same ones.
+- **pSD.b in the copy band.** The tie bar's pSD lay 0.18 um from the bias diodes'. The bar stops on either side of
+  that NWell island.
+- **M2.d.** A one-pin track had 0.142 um2 of Metal2. Every track now runs at least 0.5 um between via centres.
+- **V1.c1.** After the bar was cut, the vss via stacks landed where it had been. They follow the bar's real spans.
+- **The planted enable fault.** The gate-switched enable of unit 11 needs two more devices in its band, and the band
+  has no room for their lanes. The fault's two switches take the places of unit 11's sink dummies instead.
+
+The drawn tree keeps the other outputs within 0.58 % at fast while out11 is disabled and enabled (tree_enable_drawn,
+`signoff run signoff/tektrim_tree.toml`), against 0.45 % with the schematic.
+
+### Sign-off with every analog block drawn
+
+With the three new blocks extracted in every bench, a first local `signoff run signoff/tektrimref.toml --only spec`
+took 1,403 s against 1,238 s in the last clean-clone run, and its runs' own times added up to about 11,900 s. The
+rest of `make test` (five analog configurations, pytest) runs beside it on the same eight cores, so .ci/run would have
+gone past 30 minutes. What was tried and what was kept:
+
+- **KLU, not kept.** `.option klu` made one extracted steps run 18 % faster (30.2 against 24.6 s, the 32 currents
+  within 1e-6 relative) and one start-up run 9 % faster. In the next local `make test` one of the 120 steps runs at
+  slow and -40 C failed every fallback of its first operating point, with KLU's "singular matrix" warnings during gmin
+  stepping. The sparse solver stays.
+- **A looser reltol in the steps sweep, not kept.** reltol=1e-4 in place of 1e-5 saved 3 % of a steps run.
+- **Model groups.** The model bench perturbs every MOS group of the blocks that its block runs instantiate. An
+  extracted block gives each finger its own junction areas and may put a finger's drain on either side, so the drawn
+  CTAT loop and tree split into many more groups than their schematics, and one model run took 339 s against about
+  142 s. Groups now ignore the junction terms and the side of the drain.
+- **One trim bench for the reference and the tree.** The trim bench trimmed the reference into the tree's
+  equivalent, the tree_trim bench trimmed it again into the tree for the tree's input and trimmed rows, and the tree
+  bench read the copies at code 00000, each with 40 samples at every corner: 369 runs. The trim bench now trims the
+  reference into the tree itself and prints the tree's copies, its input voltage and its trimmed outputs as well, so
+  trim_27c, the function rows, tree_copy, tree_input, tree_input_ends and tree_trimmed read the same 129 runs. The
+  copies are now read at the trimmed code, within 1 % of 10 uA, rather than at code 00000.
+- **The pd deck.** With the tree drawn the pd transient stopped in power-down at typ and -40 C (timestep too small on
+  a load's line), with and without KLU. gmin=1e-13 in the deck, or rshunt=1e12, let it through; rshunt would add
+  its own current to the pd supply figures, so the deck takes the smaller gmin.
+
+Planted faults on the drawn blocks:
+
+- A schematic patch no longer reaches a drawn block, so tc_bit_on_vbp, ctat_injector_off, ctat_startup_on_pd and
+  tree_enable_gate_switch patch the block's drawing script as well and rebuild the layout (`make layout`), as
+  startup_pulldown did for the bias block. ctat_injector_off and tree_enable_gate_switch moved to the configurations
+  of their blocks, where ctat_startup and tree_enable_drawn catch them.
+- startup_pulldown shortens the shared start-up's pull-down, which the CTAT loop's drawing draws as well. The CTAT
+  script now lays out however many pull-down strips there are, so both drawings follow the patched schematic.
+- ctat_startup_on_pd was judged on pd_wake_blocks. With the CTAT loop drawn, the loop wakes within 9.1 us with its
+  injectors held off as without (4.45 against 4.43 us at fast and -40 C, 9.07 against 9.06 us at slow and 125 C), so
+  the row no longer sees it. The same fault leaves both injectors on while pd is high, which takes the supply current
+  in power-down to 28.7 uA at typ and 27 C (`signoff sim` of the pd bench on a patched copy), so it is judged on
+  pd_idd_typ now.
+- A spacing fault in the tree script (its Metal2 lanes at the narrow spacing) was tried for the rules bench, but the
+  script's own track check refuses to draw it, and a bench that errors is not a catch. The new scripts check their
+  own Metal2 and Metal3 spacing, so their planted faults are the connectivity faults above.
+
 ## Open points
 
-- A first trial at the tree's gate area (R-33), not kept: every unit's amplifier bias halved (the bias copy at
-  4.5/9), its xa at 3/10 and its 1 pF capacitor at 5/10, the input's alike, which takes 1,120 of the 11,351 um2 of
-  gate away (the sinks and the input diode alone hold 8,424 um2, more than the 7,400 um2 that the area target was set
-  for). Every tree row stayed met, but tree_copy_range went from -0.50 to -0.78 % at fast, tree_enable_peak from 0.25
-  to 0.39 % and tree_startup_peak from 1.24 to 1.55 (`signoff sim` of the loop, tree_enable, tree_startup,
-  tree_compliance and tree_range benches, tree schematic, both leaves extracted). The input loop's gain at hot, which
-  R-36 asks back, falls with it, so the area is left for the drawn tree.
 - The decoder leaks 1.1 nA at typical and 27 C, inside its 10 nA budget, but 160 to 270 nA at fast and 125 C
   (scratch ngspice run of the mapped netlist). One kit inverter alone leaks 5 to 15 nA there, so no mapping meets
   10 nA hot. The supply limit of the specification is set at typical only.
