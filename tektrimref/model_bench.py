@@ -808,7 +808,7 @@ def report_agreement(parameters, transistors, trimmed, at_range):
     codes = range(code.LOWEST, code.HIGHEST + 1)
     predicted = list(model.currents(parameters))
     measured = [transistors[k] for k in codes]
-    print("model against transistors at 27 C and 1.2 V (whole circuit, tektrim_array and tektrim_bias extracted):")
+    print("model against transistors at 27 C and 1.2 V (whole circuit, every analog block extracted):")
     for k, transistor, prediction in zip(codes, measured, predicted):
         print(f"  code {k:+3d}: transistors {transistor * 1e6:.4f} uA, model {prediction * 1e6:.4f} uA, "
               f"difference {100 * (prediction - transistor) / TARGET:+.4f} % of 10 uA")

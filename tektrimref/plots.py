@@ -246,8 +246,8 @@ def tree_copies(folder):
 
 def tree_plot(runs, output):
     """Every output's copy error over the 40 samples of each corner, a column of points for each output."""
-    figure, (axes,) = new_figure("Copy error of the twelve tree outputs, reference trimmed at 27 C and 1.2 V, 40 mismatch "
-                                 "samples a corner\nevery analog block extracted, sign-off run")
+    figure, (axes,) = new_figure("Copy error of the twelve tree outputs, reference trimmed, 27 C, 1.2 V\n"
+                                 "40 mismatch samples a corner, every analog block extracted, sign-off run")
     offsets = {"typ": -0.25, "slow": 0.0, "fast": 0.25}
     counts = {}
     for folder in folders("trim", runs):

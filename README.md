@@ -57,8 +57,8 @@ The part is trimmed the way production would, with readings at 27 C and 125 C on
 
 tektrim_tree carries iout to twelve loads across the chip as currents. iout flows into an NMOS input diode, and each
 output is a cascoded NMOS sink copy of it that sinks 10 uA from its load's own PMOS diode at vdd. The twelve sinks
-hold 7,776 um2 of gate for a copy sigma of 0.23 to 0.25 % over the 40 samples of each corner (sign-off run,
-schematic tree). Each unit regulates its own cascode with a small amplifier that
+hold 7,776 um2 of gate for a copy sigma of 0.25 to 0.26 % over the 40 samples of each corner (sign-off run, drawn
+tree extracted, copies read with the reference trimmed). Each unit regulates its own cascode with a small amplifier that
 holds the sink's drain at the diode's, so an output keeps its current from 0.3 V up to vdd at every corner.
 
 | Pin | Direction | Description |
@@ -71,33 +71,34 @@ holds the sink's drain at the diode's, so an output keeps its current from 0.3 V
 A disabled output keeps its sink on the gate line. Its current is steered into vdd through a second cascode, and the
 output cascode's gate goes to vss, so the gate line's charge never changes when an output is switched. The tree adds
 about 9 uA of bias from vdd (scratch block runs, schematic), and a disabled output draws its 10 uA from vdd as well.
-Every whole-circuit bench of the reference loads iout and iout_tc with an equivalent of the tree's input (its diode
-and, by scratch AC runs, 60 pF of gate as MOS capacitors), and the tree's own benches feed the whole tree from the
-reference.
+The trim bench and the tree's own benches feed the whole tree from the reference. Every other whole-circuit bench
+loads iout and iout_tc with an equivalent of the tree's input (its diode and, by scratch AC runs, 60 pF of gate as
+MOS capacitors).
 
 ## Results
 
-All figures below come from one .ci/run on a clean clone of the commit that shortened the pd deck after the
-supply-rejection repair and the power-down pin landed (2112806; empty HOME, TERM unset, 1,654 s), whose `signoff run` covered the three configurations at the corners
-typ (tt, 1.2 V, 27 C), slow (ss with wcs passives, 1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V, 125 C), with
-the conditions and mismatch samples that each row asks for. Every transistor bench simulates both drawn blocks,
-tektrim_bias (start-up, core and power-down) and tektrim_array (mirror and both arrays), extracted from their layouts
-(capacitance only), and the decoder's kit cells, the CTAT loop, the second output and the pin buffers as schematics.
-iout and iout_tc are loaded by the equivalent of the tree's input, and the tree's own rows and the power-down rows
-feed the whole tree (schematic) from iout. The netlist column of spec/values.csv says schematic for those rows because
-signoff names a deck extracted only when every block in it is drawn. The model rows compare the model bench's fit
-with the same transistors. The logic rows come from Icarus on the RTL and on the mapped decoder, the flow rows from
-the kit's OpenROAD flow, and the two rule rows from both drawn GDS.
+All figures below come from one .ci/run on a clean clone of the commit that drew the second output, the CTAT loop
+and the tree (343cf1c; empty HOME, TERM unset, 2,589 s), whose `signoff run` covered the six configurations at the
+corners typ (tt, 1.2 V, 27 C), slow (ss with wcs passives, 1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V,
+125 C), with the conditions and mismatch samples that each row asks for. Every transistor bench simulates the five
+drawn blocks, tektrim_bias (start-up, core and power-down), tektrim_array (mirror and both arrays), tektrim_tc (second
+output), tektrim_ctat (CTAT loop) and tektrim_tree, extracted from their layouts (capacitance only), and only the
+decoder's kit cells and the pin buffers as schematics. The trim bench trims the reference into the tree, as do the
+tree's own rows and the power-down rows, and the other benches load iout and iout_tc with the equivalent of the
+tree's input. The netlist column of spec/values.csv says schematic for the reference's rows because signoff names a
+deck extracted only when every block in it is drawn, and the decoder is kit cells. The model rows compare the model
+bench's fit with the same transistors. The logic rows come from Icarus on the RTL and on the mapped decoder, the
+flow rows from the kit's OpenROAD flow, and the two rule rows from all five drawn GDS.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| Trimmed output at 27 C, 1.2 V, typical | +/-2 % | -0.802 % | met |
-| Trimmed output at 27 C, 1.2 V, every corner | +/-2 % | -0.802 % (typ) | met |
-| Trimmed output at 27 C, 1.2 V, 40 mismatch samples at each corner | +/-2 % | +0.908 % (fast) | met |
+| Trimmed output at 27 C, 1.2 V, typical | +/-2 % | -0.800 % | met |
+| Trimmed output at 27 C, 1.2 V, every corner | +/-2 % | -0.800 % (typ) | met |
+| Trimmed output at 27 C, 1.2 V, 40 mismatch samples at each corner | +/-2 % | -0.929 % (fast) | met |
 | Trimmed output over supply and temperature | +/-7 % (stretch +/-5 %) | +2.82 % (fast) | met |
-| Adjacent step at 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.331 to 1.810 % | met |
-| Output change over 0 to 0.5 V at 1.08 V | 2 % | 0.067 % (fast) | met |
-| Settling after a 10 us supply ramp, -40 and 125 C | 20 us | 10.34 us (slow, 125 C) | met |
+| Adjacent step at 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.317 to 1.854 % | met |
+| Output change over 0 to 0.5 V at 1.08 V | 2 % | 0.066 % (fast) | met |
+| Settling after a 10 us supply ramp, -40 and 125 C | 20 us | 10.62 us (slow, 125 C) | met |
 | Settling after a 1 ms supply ramp, -40 and 125 C | 20 us | 0 us | met |
 | Supply current at typical, start-up included, both outputs | 60 uA | 38.4 uA | met |
 | Model against transistors, 32 codes at 27 C, 1.2 V | 0.4 % | 0.015 % (fast) | met |
@@ -106,8 +107,8 @@ the kit's OpenROAD flow, and the two rule rows from both drawn GDS.
 | Decoder setup slack, slow and fast, 5 % derate | at least 0 ns | 6.305 ns (slow) | met |
 | Decoder hold slack, slow and fast, 5 % derate | at least 0 ns | 1.418 ns (fast) | met |
 | Decoder routing and rule violations | 0 | 0 | met |
-| Latch-up tie distance (LU.b), both drawn blocks | 20 um | 16.76 um (tektrim_array) | met |
-| Spacings beside wide metal below the rule, both drawn blocks | 0 | 0 | met |
+| Latch-up tie distance (LU.b), all five drawn blocks | 20 um | 16.76 um (tektrim_array, tektrim_tc) | met |
+| Spacings beside wide metal below the rule, all five drawn blocks | 0 | 0 | met |
 
 The second output's rows are the project's own targets. Both chords, the drift and the total error hold on 10
 mismatch samples at each corner, each trimmed by the production procedure, and the other rows on the nominal part at
@@ -115,18 +116,18 @@ every corner:
 
 | Row | Target | Worst | Status |
 |---|---|---|---|
-| Chord of iout_tc from 27 to 125 C at TC code 0, 10 samples at each corner | at least +100 ppm/K | +210.5 ppm/K (fast) | met |
-| The same at TC code 15, 10 samples at each corner | at most -300 ppm/K | -316.7 ppm/K (slow) | met |
-| The same at TC code 15, nominal part | at most -300 ppm/K | -383.9 ppm/K (slow) | met |
-| Level change at 27 C, 1.2 V from TC code 0 to 15 | +/-3 % | +5.59 % (slow), -5.57 % (fast) | missed, open |
-| Drift after both trims, 1.08 to 1.32 V, -40 to 125 C, 10 samples at each corner | +/-1.2 % (stretch +/-0.75 %) | -0.986 % (slow) | met, stretch met (0.734 %, fast, nominal) |
-| Total error after both trims over the range, 10 samples at each corner | +/-2.5 % (stretch +/-2 %) | -1.399 % (slow) | met |
+| Chord of iout_tc from 27 to 125 C at TC code 0, 10 samples at each corner | at least +100 ppm/K | +209.1 ppm/K (fast) | met |
+| The same at TC code 15, 10 samples at each corner | at most -300 ppm/K | -312.7 ppm/K (slow) | met |
+| The same at TC code 15, nominal part | at most -300 ppm/K | -385.4 ppm/K (slow) | met |
+| Level change at 27 C, 1.2 V from TC code 0 to 15 | +/-3 % | +5.57 % (slow), -5.60 % (fast) | missed, open |
+| Drift after both trims, 1.08 to 1.32 V, -40 to 125 C, 10 samples at each corner | +/-1.2 % (stretch +/-0.75 %) | -0.987 % (slow) | met, stretch met (0.729 %, fast, nominal) |
+| Total error after both trims over the range, 10 samples at each corner | +/-2.5 % (stretch +/-2 %) | +1.676 % (fast) | met |
 | Adjacent step of the word t4..t0 at 1.08 V, -40 C | 0.8 to 2.4 % | 1.554 to 1.576 % | met |
-| Settling of iout_tc after a 10 us ramp, -40 and 125 C, TC code 0 and, with trimmed words, 15 | 20 us | 10.36 us (slow, 125 C) | met |
+| Settling of iout_tc after a 10 us ramp, -40 and 125 C, TC code 0 and, with trimmed words, 15 | 20 us | 10.63 us (slow, 125 C) | met |
 | Settling of iout_tc after a 1 ms ramp | 20 us | 0 us | met |
-| Settling of iout after t4..t0 and c3..c0 change together | 20 us | 0.89 us (slow, -40 C) | met |
-| Settling of iout_tc at TC code 15, bias, CTAT loop and second output alone, 10 us ramp | 20 us | 6.37 us (slow, 125 C) | met |
-| Phase margin of the CTAT loop, TC codes 15 and 0, -40 and 125 C | at least 45 degrees | 56.5 degrees at 99.8 MHz (fast, -40 C) | met |
+| Settling of iout after t4..t0 and c3..c0 change together | 20 us | 2.85 us (slow, -40 C) | met |
+| Settling of iout_tc at TC code 15, bias, CTAT loop and second output alone, 10 us ramp | 20 us | 6.24 us (slow, 125 C) | met |
+| Phase margin of the CTAT loop, TC codes 15 and 0, -40 and 125 C | at least 45 degrees | 72.5 degrees at 26.5 MHz (fast, -40 C) | met |
 | Supply current with both outputs, typical | 50 uA | 38.4 uA | met |
 | Model against transistors on iout_tc, TC codes 0 to 15 | 0.4 % | 0.043 % (fast) | met |
 
@@ -136,23 +137,23 @@ inside (doc/notes.md). The magnitude correction of the trim absorbs it, so the d
 part are met at every corner. At the resistor crossings it reached +7.08 % and -6.21 % (scratch tc_trim runs before the
 supply-rejection repair, doc/notes.md; not run again since).
 
-The bias tree's rows are the project's own targets, held with the reference feeding the tree (tree schematic):
+The bias tree's rows are the project's own targets, held with the reference feeding the drawn tree:
 
 | Row | Target | Worst | Status |
 |---|---|---|---|
-| Copy of every output, 27 C, 1.2 V, 40 samples at each corner | +/-1.5 % | -0.854 % (fast) | met |
-| Copy over 1.08 to 1.32 V and -40 to 125 C | +/-1 % | -0.503 % (fast) | met |
+| Copy of every output, 27 C, 1.2 V, reference trimmed, 40 samples at each corner | +/-1.5 % | +0.734 % (slow) | met |
+| Copy over 1.08 to 1.32 V and -40 to 125 C | +/-1 % | -0.567 % (fast) | met |
 | Tree input with the reference trimmed to 10 uA, 40 samples at each corner | at most 0.45 V | 0.374 V (slow) | met |
 | Tree input with the reference trimmed, nominal part at -40 and 125 C | at most 0.45 V | 0.386 V (slow, -40 C) | met |
-| Output change from 0.3 V to vdd at 1.08 V | under 1 % | 0.269 % (fast) | met |
-| Largest move of the other outputs when one is disabled and enabled | under 1 % | 0.246 % (fast) | met |
-| Settling of the other outputs to 0.1 % | 5 us | 0.34 us (fast) | met |
-| Current of a disabled output, from an operating point with it disabled | under 10 nA | 4.04 nA (fast, 125 C) | met |
-| Every output after the reference's trim, 40 samples at each corner | +/-2.5 % | -1.731 % (fast) | met |
-| Every output within 1 % after a 10 us supply ramp, -40 and 125 C | 20 us | 11.36 us (slow, 125 C) | met |
-| Peak of any output over its final current after the ramp | at most 2 | 1.24 (slow, -40 C) | met |
-| Phase margin of tree output 0's cascode loop, -40 and 125 C | at least 45 degrees | 85.0 degrees at 0.86 MHz (fast, 125 C) | met |
-| Phase margin of the tree input's cascode loop, -40 and 125 C | at least 45 degrees | 83.4 degrees at 0.86 MHz (fast, 125 C) | met |
+| Output change from 0.3 V to vdd at 1.08 V | under 1 % | 0.274 % (fast) | met |
+| Largest move of the other outputs when one is disabled and enabled | under 1 % | 0.578 % (fast) | met |
+| Settling of the other outputs to 0.1 % | 5 us | 0.86 us (fast) | met |
+| Current of a disabled output, from an operating point with it disabled | under 10 nA | 5.72 nA (fast, 125 C) | met |
+| Every output after the reference's trim, 40 samples at each corner | +/-2.5 % | +1.561 % (fast) | met |
+| Every output within 1 % after a 10 us supply ramp, -40 and 125 C | 20 us | 11.69 us (slow, 125 C) | met |
+| Peak of any output over its final current after the ramp | at most 2 | 1.17 (slow, -40 C) | met |
+| Phase margin of tree output 0's cascode loop, -40 and 125 C | at least 45 degrees | 80.1 degrees at 1.46 MHz (fast, 125 C) | met |
+| Phase margin of the tree input's cascode loop, -40 and 125 C | at least 45 degrees | 78.8 degrees at 1.48 MHz (fast, 125 C) | met |
 
 The supply-rejection and power-down rows are the project's own targets, from the plan's section 'Supply rejection and
 power-down'. The supply rows drive the supply with 1 V of AC at code 00000 and TC code 0, both outputs into the tree's
@@ -162,12 +163,12 @@ current of the reference and the tree from the transient:
 | Row | Target | Worst | Status |
 |---|---|---|---|
 | Change of each output with the supply at 1 Hz, every corner | at most 0.5 %/V | 0.454 %/V (slow, iout) | met |
-| The same at 1 MHz, every corner | at most 5 %/V | 4.61 %/V (slow, iout_tc) | met |
-| Supply current with pd high, reference and tree, typical, 27 C | at most 100 nA | 38.2 nA | met |
-| The same at 125 C, every corner | at most 2 uA | 2.41 uA (fast; 0.35 uA slow, 0.90 uA typ) | missed, open |
-| Both outputs under 100 nA after pd rises, -40 and 125 C | 5 us | 1.03 us (fast, 125 C) | met |
-| Both outputs and every tree output within 1 % after pd falls, -40 and 125 C | 20 us | 14.69 us (slow, 125 C) | met |
-| Second output within 1 % after pd falls, bias, CTAT loop and second output alone | 20 us | 9.01 us (slow, 125 C) | met |
+| The same at 1 MHz, every corner | at most 5 %/V | 4.48 %/V (slow, iout_tc) | met |
+| Supply current with pd high, reference and tree, typical, 27 C | at most 100 nA | 39.4 nA | met |
+| The same at 125 C, every corner | at most 2 uA | 2.40 uA (fast; 0.36 uA slow, 0.91 uA typ) | missed, open |
+| Both outputs under 100 nA after pd rises, -40 and 125 C | 5 us | 1.00 us (fast, 125 C) | met |
+| Both outputs and every tree output within 1 % after pd falls, -40 and 125 C | 20 us | 14.96 us (slow, 125 C) | met |
+| Second output within 1 % after pd falls, bias, CTAT loop and second output alone | 20 us | 9.06 us (slow, 125 C) | met |
 | Phase margin of the core's regulated cascode, -40 and 125 C | at least 45 degrees | 83.7 degrees at 6.7 MHz (fast, -40 C) | met |
 
 The supply current with pd high misses at fast and 125 C: the tree's twelve sinks and their steer cascodes leak
@@ -181,34 +182,42 @@ repair step by step and its failures are in doc/notes.md.
 
 ![iout and the supply current through pd high, the wake and pd high again](doc/plots/pd.png)
 
-The two analog configurations check DRC, LVS and extraction of both drawn blocks, and each holds one row on them:
+The five analog configurations each check DRC, LVS and extraction of all five drawn blocks and hold one row on their
+own block, beside the block's width and height:
 
 | Configuration | Row | Limit | Worst | Status |
 |---|---|---|---|---|
-| tektrim_array | Adjacent step at 1.08 V, -40 C, both drawn blocks extracted | 0.8 to 2.4 % | 1.5535 to 1.5757 % | met |
-| tektrim_bias | Start-up after a 10 us ramp at code 00000, -40 and 125 C | 20 us | 10.34 us (slow, 125 C) | met |
+| tektrim_array | Adjacent step at 1.08 V, -40 C, every drawn block extracted | 0.8 to 2.4 % | 1.5536 to 1.5757 % | met |
+| tektrim_bias | Start-up after a 10 us ramp at code 00000, -40 and 125 C | 20 us | 10.62 us (slow, 125 C) | met |
+| tektrim_tc | Adjacent step of the second word at 1.08 V, -40 C | 0.8 to 2.4 % | 1.5536 to 1.5757 % | met |
+| tektrim_ctat | Second output at TC code 15 within 1 % after a 10 us ramp, -40 and 125 C | 20 us | 6.24 us (slow, 125 C) | met |
+| tektrim_tree | Largest move of the other outputs when one is disabled and enabled | 1 % | 0.582 % (fast) | met |
+
+The widths and heights are those of the Layout table below, each inside its target (140 x 150, 70 x 70 and 200 x 120
+um for the three new blocks).
 
 ![Output against code at 1.08 V and -40 C, 40 mismatch samples at each corner](doc/plots/steps.png)
 
 The plots are drawn by `make plots` from the runs of the same sign-off run. The trim runs of that run give an
 untrimmed Ibase at 27 C and 1.2 V of 10.24 uA for the nominal part at typical, and over 40 samples a mean of 10.27,
-8.86 and 12.12 uA with a mismatch sigma of 1.07, 1.08 and 1.06 % at typ, slow and fast (the model's estimate from the
-kit's terms is 1.14 %). The mean sink-to-source unit ratio over the 40 samples of the steps runs is 1.0062, 1.0085 and
-1.0031. The supply current of both outputs peaks at 38.4 uA at typical during start-up. After a 10 us ramp the output
-settles within 5.30 us at typical (-40 C), 10.34 us at slow (125 C) and 3.80 us at fast (-40 C); the core now comes
-up through its regulated cascode and the cascode biases, which take longer than the diode-fed cascode before (3.72 us
-at worst). After a 1 ms ramp it has settled before the ramp ends. The start-up deck also times a code change across
-a major carry (00111 to 01000 and 10111 to 11000), which settles to 1 % within 1.96 to 2.84 us at every corner and
-temperature end. That is the production test time per code.
+8.86 and 12.12 uA with a mismatch sigma of 1.10, 1.12 and 1.09 % at typ, slow and fast (the model's estimate from the
+kit's terms is 1.14 %). The mean sink-to-source unit ratio over the 40 samples of the steps runs is 1.0048, 1.0071 and
+1.0018. The supply current of both outputs peaks at 38.4 uA at typical during start-up. After a 10 us ramp the output
+settles within 8.51 us at typical (125 C), 10.62 us at slow (125 C) and 6.53 us at fast (125 C). After a 1 ms ramp it
+has settled before the ramp ends. The start-up deck also times a code change across a major carry (00111 to 01000
+and 10111 to 11000), which settles to 1 % within 1.96 to 2.86 us at every corner and temperature end. That is the
+production test time per code.
 
 The model bench of the same run fits the model at each corner from its own block runs and draws 10,000 samples with
 the kit's four mismatch terms, the core's and the CTAT loop's at each fit temperature. Its supply term is refitted
-from the block runs over supply: 0.25, 0.28 and 0.23 %/V at typ, slow and fast (3.06 to 3.31 %/V before the repair).
-Every sample trims inside 2 % at 27 C and 1.2 V (worst +1.01 %, fast) and stays inside 7 % over the range (worst
-+4.58 %, slow). Of the second output's samples, trimmed by the production procedure, every one meets both chords, the
-drift and the total error at every corner (worst drift -1.09 %, typ). Every sample keeps all twelve tree outputs inside
-2.5 % of 10 uA (worst -1.84 %, fast). Its .noise estimate of the output noise is 19 to 23 pA/rtHz at 1 kHz and 2.6 to
-3.1 nA rms from 0.1 Hz to 100 kHz. doc/datasheet.md gives the curves, pins and production trim.
+from the block runs over supply: 0.25, 0.28 and 0.23 %/V at typ, slow and fast. Every sample trims inside 2 % at 27 C
+and 1.2 V (worst +1.02 %, fast) and stays inside 7 % over the range (worst +4.58 %, slow). Of the second output's
+samples, trimmed by the production procedure, every one meets the drift and the total error at every corner (worst
+drift -1.09 %, typ), and every one meets both chords except 6 of the 10,000 at slow, whose chord at TC code 15 is as
+shallow as -292.6 ppm/K against -300 ppm/K (the 10 transistor samples of CI meet it, worst -312.7 ppm/K). Every sample
+keeps all twelve tree outputs inside 2.5 % of 10 uA (worst -1.85 %, fast). Its .noise estimate of the output noise is
+19 to 23 pA/rtHz at 1 kHz and 2.6 to 3.1 nA rms from 0.1 Hz to 100 kHz. doc/datasheet.md gives the curves, pins and
+production trim.
 
 ## Blocks
 
@@ -282,7 +291,8 @@ make trim    # trims the reference at the typical corner and prints the code, Ib
 make test    # pytest, then signoff run on every configuration in signoff/, the open items and the wall time
 ```
 
-`make trim` prints `code` (the signed code k), `i0_ua` (Ibase, the code-00000 current) and `err27_pct`. Other
+`make trim` trims the reference into the tree and prints `code` (the signed code k), `i0_ua` (Ibase, the code-00000
+current) and `err27_pct`, then each tree output's `copy_pct` and `tree_err27_pct` and the tree's `input_v`. Other
 targets:
 
 | Target | Does |
@@ -304,13 +314,15 @@ datasheet is doc/datasheet.md.
 The project needs the `signoff` command, installed on this machine, which judges every row of the specification.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in signoff/pending, which lists every figure not met and every part not built yet. In the last run (the
-.ci/run of the Results above) tektrim_array and tektrim_bias ended SIGNOFF PASS, and tektrimref ended SIGNOFF OPEN,
+.ci/run of the Results above) the five analog configurations ended SIGNOFF PASS, and tektrimref ended SIGNOFF OPEN,
 so it is not signed off: of its 52 rows all but two were met. tc_level, the second output's level change from TC code
 0 to 15, and pd_idd_hot, the supply current with pd high at 125 C, stand in signoff/pending, each with its best figure
-and three recorded attempts. All eight planted faults were caught, seven in tektrimref (a layout rule, the decoder's
-sign, a sink unit's gate, a TC bit on vbp, a gate-switched tree output, the CTAT loop's injector and the CTAT loop's
-start-up on pd in place of its inverse, which leaves its injectors off after a wake) and one in tektrim_bias (the
-start-up pull-down).
+and three recorded attempts. All eight planted faults were caught: five in tektrimref (a layout rule, the decoder's
+sign, a sink unit's gate, a TC bit on vbp in the second output's drawing and schematic, and the CTAT loop's start-up
+on pd in place of its inverse, which leaves its injectors on in power-down), and one each in tektrim_bias (the
+start-up pull-down), tektrim_ctat (the CTAT loop's injector) and tektrim_tree (a gate-switched tree output). The run
+took 2,589 s, over the 30 minutes that the project aims at: tektrimref's rows took 1,799 s and its planted faults
+789 s, of which the sink-unit fault's three model runs, one after the other, took most (design notes).
 
 ## Files
 

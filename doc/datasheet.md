@@ -9,14 +9,15 @@ supply, slow and cold.
 ## Figures and their sources
 
 Every figure below names the run that made it and says whether it comes from the model, the schematic or the
-extracted layout. Transistor figures come from the sign-off run of .ci/run on a clean clone of the commit that
-shortened the pd deck after the supply-rejection repair and the power-down pin landed (2112806; `signoff run` on signoff/tektrimref.toml, and on
-signoff/tektrim_array.toml and signoff/tektrim_bias.toml for their rows). Both drawn blocks are extracted from their
-layouts, capacitance only: tektrim_bias (start-up, core and power-down) and tektrim_array (output mirror and both
-arrays). The decoder's kit cells, the CTAT
-loop, the second output, the bias tree and the pin buffers are schematics. Outside the tree's own benches, iout and
-iout_tc are loaded by an equivalent of the tree's input. Model figures come from the model bench of the same run. The corners are typ (tt,
-1.2 V, 27 C), slow (ss with wcs passives, 1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V, 125 C).
+extracted layout. Transistor figures come from the sign-off run of .ci/run on a clean clone of the commit that drew
+the second output, the CTAT loop and the tree (343cf1c; `signoff run` on signoff/tektrimref.toml, and on the five
+configurations of the drawn blocks for their rows). All five analog blocks are extracted from their layouts,
+capacitance only: tektrim_bias (start-up, core and power-down), tektrim_array (output mirror and both arrays),
+tektrim_tc (second output), tektrim_ctat (CTAT loop) and tektrim_tree. The decoder's kit cells and the pin buffers are
+schematics. The trim bench, the tree's benches and the power-down benches feed the tree from iout; elsewhere iout and
+iout_tc are loaded by an equivalent of the tree's input. Model figures come from the model bench of the same run. The
+corners are typ (tt, 1.2 V, 27 C), slow (ss with wcs passives, 1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V,
+125 C).
 
 ## Function
 
@@ -84,26 +85,25 @@ Production trims iout_tc with readings at 27 C and 125 C:
 
 ![iout_tc over temperature at TC codes 0 to 15](plots/tc_codes.png)
 
-The curves come from the tc_sweep bench at typical (`make tc-plots`, both drawn blocks extracted, second output and
-CTAT loop schematic). The second output's targets are the project's own, held at every corner of the sign-off run,
-both chords, the drift and the total error on 10 mismatch samples a corner and the rest on the nominal part (tc_trim,
-tc_steps, startup, ctat_startup and loop benches, both drawn blocks extracted, second output and CTAT loop
-schematic):
+The curves come from the tc_sweep bench at typical (`make tc-plots` on the clean clone of 343cf1c, every analog block
+extracted). The second output's targets are the project's own, held at every corner of the sign-off run, both chords,
+the drift and the total error on 10 mismatch samples a corner and the rest on the nominal part (tc_trim, tc_steps,
+startup, ctat_startup and loop benches, every analog block extracted):
 
 | Parameter | Conditions | Target | Worst | Status |
 |---|---|---|---|---|
-| Chord from 27 to 125 C at TC code 0 | magnitude code of the part, 10 samples a corner | at least +100 ppm/K | +210.5 ppm/K (fast) | met |
-| Chord from 27 to 125 C at TC code 15 | magnitude code of the part, 10 samples a corner | at most -300 ppm/K | -316.7 ppm/K (slow) | met |
-| The same, nominal part | magnitude code of the part | at most -300 ppm/K | -383.9 ppm/K (slow) | met |
-| Level change from TC code 0 to 15 | 27 C, 1.2 V | +/-3 % | +5.59 % (slow), -5.57 % (fast) | missed |
-| Drift after both trims | 1.08 to 1.32 V, -40 to 125 C, 10 samples a corner | +/-1.2 % (stretch +/-0.75 %) | -0.986 % (slow) | met (stretch met, 0.734 % on the nominal part at fast) |
-| Total error after both trims | 1.08 to 1.32 V, -40 to 125 C, 10 samples a corner | +/-2.5 % (stretch +/-2 %) | -1.399 % (slow) | met |
+| Chord from 27 to 125 C at TC code 0 | magnitude code of the part, 10 samples a corner | at least +100 ppm/K | +209.1 ppm/K (fast) | met |
+| Chord from 27 to 125 C at TC code 15 | magnitude code of the part, 10 samples a corner | at most -300 ppm/K | -312.7 ppm/K (slow) | met |
+| The same, nominal part | magnitude code of the part | at most -300 ppm/K | -385.4 ppm/K (slow) | met |
+| Level change from TC code 0 to 15 | 27 C, 1.2 V | +/-3 % | +5.57 % (slow), -5.60 % (fast) | missed |
+| Drift after both trims | 1.08 to 1.32 V, -40 to 125 C, 10 samples a corner | +/-1.2 % (stretch +/-0.75 %) | -0.987 % (slow) | met (stretch met, 0.729 % on the nominal part at fast) |
+| Total error after both trims | 1.08 to 1.32 V, -40 to 125 C, 10 samples a corner | +/-2.5 % (stretch +/-2 %) | +1.676 % (fast) | met |
 | Adjacent step of t4..t0 | 1.08 V, -40 C | 0.8 to 2.4 % | 1.554 to 1.576 % | met |
-| Settling to 1 % after a 10 us ramp | -40 and 125 C, TC code 0 and, with trimmed words, 15 | 20 us | 10.36 us (slow, 125 C) | met |
+| Settling to 1 % after a 10 us ramp | -40 and 125 C, TC code 0 and, with trimmed words, 15 | 20 us | 10.63 us (slow, 125 C) | met |
 | Settling to 1 % after a 1 ms ramp | -40 and 125 C | 20 us | 0 us | met |
-| Settling of iout to 1 % after t4..t0 and c3..c0 change together | -40 and 125 C | 20 us | 0.89 us (slow, -40 C) | met |
-| Settling of iout_tc at TC code 15, bias, CTAT loop and second output alone | 10 us ramp, -40 and 125 C | 20 us | 6.37 us (slow, 125 C) | met |
-| Phase margin of the CTAT loop | TC codes 15 and 0, -40 and 125 C | at least 45 degrees | 56.5 degrees at 99.8 MHz (fast, -40 C) | met |
+| Settling of iout to 1 % after t4..t0 and c3..c0 change together | -40 and 125 C | 20 us | 2.85 us (slow, -40 C) | met |
+| Settling of iout_tc at TC code 15, bias, CTAT loop and second output alone | 10 us ramp, -40 and 125 C | 20 us | 6.24 us (slow, 125 C) | met |
+| Phase margin of the CTAT loop | TC codes 15 and 0, -40 and 125 C | at least 45 degrees | 72.5 degrees at 26.5 MHz (fast, -40 C) | met |
 | Supply current of both outputs | typical, start-up included | 50 uA | 38.4 uA | met |
 
 The trimmed parts take TC codes 4, 6 and 3 and magnitude codes -2, 7 and -10 at typ, slow and fast. The level change
@@ -112,13 +112,13 @@ trim absorbs the change, so the trimmed figures are met.
 
 TC yield: the model bench draws 10,000 samples a corner with the core's and the CTAT loop's mismatch at each fit
 temperature and trims each by the same procedure; a rerun of `make tc-yield` trimmed 40 transistor samples a corner
-(schematic second output and CTAT loop, both drawn blocks extracted). Both columns below are from the design before
-the supply-rejection repair; `make tc-yield` has not been run on the repaired design yet. On the repaired design the
-model bench of the sign-off run gives, at typ, slow and fast: least chord at TC code 0 +173.6, +188.9 and +147.1 ppm/K;
-greatest chord at TC code 15 -431.4, -291.2 and -652.5 ppm/K, with 100, 99.91 and 100 % of samples inside -300 ppm/K;
-farthest drift 1.091, 1.075 and 1.085 % with every sample inside 1.2 %; farthest total error 1.737, 1.624 and
-1.861 %. The TC code 15 chord at slow has lost margin: Ibase's own coefficient rose from about 160 to 269 ppm/K at
-typ with the regulated cascode (model fit), which lifts every chord.
+(schematic second output and CTAT loop, the bias block and array extracted). Both columns below are from the design
+before the supply-rejection repair; `make tc-yield` has not been run on the repaired or the drawn design yet. With
+every block drawn, the model bench of the sign-off run gives, at typ, slow and fast: least chord at TC code 0 +173.7,
++188.9 and +147.3 ppm/K; greatest chord at TC code 15 -433.4, -292.6 and -656.0 ppm/K, with 100, 99.94 and 100 % of
+samples inside -300 ppm/K; farthest drift 1.089, 1.073 and 1.085 % with every sample inside 1.2 %; farthest total
+error 1.744, 1.632 and 1.855 %. The TC code 15 chord at slow has little margin: Ibase's own coefficient rose from
+about 160 to 269 ppm/K at typ with the regulated cascode (model fit), which lifts every chord.
 
 | Figure | Target | typ: 40 transistor samples, model | slow: transistors, model | fast: transistors, model |
 |---|---|---|---|---|
@@ -131,8 +131,8 @@ typ with the regulated cascode (model fit), which lifts every chord.
 The level change misses on every slow and fast sample, as on the nominal part. The rows of the sign-off take samples 1
 to 10 of the same fixed seeds; the one drift miss is sample 31.
 
-Second output after both trims over temperature at 1.08 and 1.32 V, the nominal part of each corner (both drawn
-blocks extracted, second output and CTAT loop schematic, sign-off run):
+Second output after both trims over temperature at 1.08 and 1.32 V, the nominal part of each corner (every analog
+block extracted, sign-off run):
 
 ![Second output over the range](plots/tc_range.png)
 
@@ -148,38 +148,38 @@ therefore never changes when an output is switched.
 |---|---|---|
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
-| iin | input | the reference current from iout, at 0.31 to 0.39 V (sign-off run, schematic tree) |
+| iin | input | the reference current from iout, at 0.31 to 0.39 V (sign-off run, drawn tree extracted) |
 | en0 to en11 | input | high enables the output, static CMOS on vdd |
 | out0 to out11 | output | sinks the copy of iin from its load while enabled, from 0.3 V to vdd |
 
 The tree draws about 9 uA of bias from vdd, and each disabled output 10 uA more (scratch block runs, schematic). Its targets are the project's own.
-They are held with the reference, both drawn blocks extracted, feeding the tree as a schematic, each output loaded by
-a 20/2 PMOS diode at vdd through 2 mm of Metal2 (sign-off run, tree, tree_range, tree_trim, tree_compliance,
-tree_enable, tree_startup and loop benches):
+They are held with the reference feeding the tree, every analog block extracted, each output loaded by a 20/2 PMOS
+diode at vdd through 2 mm of Metal2 (sign-off run, trim, tree_range, tree_compliance, tree_enable, tree_startup and loop
+benches). The copies are read with the reference trimmed:
 
 | Parameter | Conditions | Target | Worst | Status |
 |---|---|---|---|---|
-| Copy of every output against the input | 27 C, 1.2 V, 40 samples at each corner | +/-1.5 % | -0.854 % (fast) | met |
-| Copy over the range | 1.08 to 1.32 V, -40 to 125 C, every corner | +/-1 % | -0.503 % (fast, 125 C) | met |
+| Copy of every output against the input | 27 C, 1.2 V, 40 samples at each corner | +/-1.5 % | +0.734 % (slow) | met |
+| Copy over the range | 1.08 to 1.32 V, -40 to 125 C, every corner | +/-1 % | -0.567 % (fast, 125 C) | met |
 | Input voltage with the reference trimmed to 10 uA | 27 C, 1.2 V, 40 samples at each corner | at most 0.45 V | 0.374 V (slow) | met |
 | Input voltage with the reference trimmed to 10 uA | -40 and 125 C, nominal part | at most 0.45 V | 0.386 V (slow, -40 C) | met |
-| Output change from 0.3 V to vdd | 1.08 V, every corner | under 1 % | 0.269 % (fast) | met |
-| Largest move of the other outputs when one is disabled and enabled | every corner | under 1 % | 0.246 % (fast) | met |
-| Settling of the other outputs to 0.1 % | every corner | 5 us | 0.34 us (fast) | met |
-| Current of a disabled output from its load | operating point with it disabled, every corner | under 10 nA | 4.04 nA (fast, 125 C) | met |
-| Every output against 10 uA, reference trimmed at 27 C, 1.2 V | 40 samples at each corner | +/-2.5 % | -1.731 % (fast) | met |
-| Every output within 1 % of its final value after a 10 us supply ramp | -40 and 125 C, from the ramp's end | 20 us | 11.36 us (slow, 125 C) | met |
-| Peak of any output over its final current after the ramp | -40 and 125 C | at most 2 | 1.24 (slow, -40 C) | met |
-| Phase margin of an output's cascode loop (output 0) | -40 and 125 C | at least 45 degrees | 85.0 degrees at 0.86 MHz (fast, 125 C) | met |
-| Phase margin of the input's cascode loop | -40 and 125 C | at least 45 degrees | 83.4 degrees at 0.86 MHz (fast, 125 C) | met |
+| Output change from 0.3 V to vdd | 1.08 V, every corner | under 1 % | 0.274 % (fast) | met |
+| Largest move of the other outputs when one is disabled and enabled | every corner | under 1 % | 0.578 % (fast) | met |
+| Settling of the other outputs to 0.1 % | every corner | 5 us | 0.86 us (fast) | met |
+| Current of a disabled output from its load | operating point with it disabled, every corner | under 10 nA | 5.72 nA (fast, 125 C) | met |
+| Every output against 10 uA, reference trimmed at 27 C, 1.2 V | 40 samples at each corner | +/-2.5 % | +1.561 % (fast) | met |
+| Every output within 1 % of its final value after a 10 us supply ramp | -40 and 125 C, from the ramp's end | 20 us | 11.69 us (slow, 125 C) | met |
+| Peak of any output over its final current after the ramp | -40 and 125 C | at most 2 | 1.17 (slow, -40 C) | met |
+| Phase margin of an output's cascode loop (output 0) | -40 and 125 C | at least 45 degrees | 80.1 degrees at 1.46 MHz (fast, 125 C) | met |
+| Phase margin of the input's cascode loop | -40 and 125 C | at least 45 degrees | 78.8 degrees at 1.48 MHz (fast, 125 C) | met |
 
-Over the 480 copies of each corner the copy sigma is 0.268, 0.279 and 0.256 % at typ, slow and fast, of which the
-common part (the sigma of each sample's mean) is 0.210, 0.218 and 0.202 %. The model takes 0.172 % for an output's own
-devices and 0.172 % for the input side from the kit's four terms (0.243 % in all at typ), and its 10,000 samples all
-keep every output inside 2.5 % of 10 uA after trim (worst -1.70, -1.64 and -1.84 % at typ, slow and fast, model bench
-of the sign-off run).
+Over the 480 copies of each corner the copy sigma is 0.255, 0.252 and 0.259 % at typ, slow and fast, of which the
+common part (the sigma of each sample's mean) is 0.193, 0.192 and 0.195 %. The model takes 0.172 % for an output's own
+devices and 0.179 % for the input side from the kit's four terms (0.249 % in all at typ, drawn tree), and its 10,000
+samples all keep every output inside 2.5 % of 10 uA after trim (worst -1.72, -1.66 and -1.85 % at typ, slow and fast,
+model bench of the sign-off run).
 
-Copy error of the twelve outputs over the 40 samples of each corner (sign-off run):
+Copy error of the twelve outputs over the 40 samples of each corner, reference trimmed (sign-off run):
 
 ![Tree copies](plots/tree.png)
 
@@ -194,22 +194,21 @@ The supply-rejection and power-down targets are the project's own, from the plan
 power-down'. The supply rows drive the supply with 1 V of AC at code 00000 and TC code 0, both outputs into the
 tree's input equivalent (psrr bench); the power-down rows hold words 00000 and TC code 15 with the tree fed by iout
 and every tree output loaded, and take the supply current of the reference and the tree from the transient, as its
-mean over the 10 us before the wake (pd bench). Both drawn blocks extracted, tree, CTAT loop and second output
-schematic, sign-off run:
+mean over the 10 us before the wake (pd bench). Every analog block extracted, sign-off run:
 
 | Parameter | Conditions | Target | Worst | Status |
 |---|---|---|---|---|
 | Output change with the supply at 1 Hz | both outputs, every corner | at most 0.5 %/V | 0.454 %/V (slow, iout) | met |
-| Output change with the supply at 1 MHz | both outputs, every corner | at most 5 %/V | 4.61 %/V (slow, iout_tc) | met |
-| Supply current with pd high, reference and tree | typical, 27 C | at most 100 nA | 38.2 nA | met |
-| Supply current with pd high, reference and tree | 125 C, every corner | at most 2 uA | 2.41 uA (fast); 0.90 uA typ, 0.35 uA slow | missed |
-| Both outputs under 100 nA after pd rises | -40 and 125 C, every corner | 5 us | 1.03 us (fast, 125 C) | met |
-| Both outputs and every tree output within 1 % after pd falls | -40 and 125 C, every corner | 20 us | 14.69 us (slow, 125 C) | met |
-| iout_tc within 1 % after pd falls, bias, CTAT loop and second output alone | -40 and 125 C | 20 us | 9.01 us (slow, 125 C) | met |
+| Output change with the supply at 1 MHz | both outputs, every corner | at most 5 %/V | 4.48 %/V (slow, iout_tc) | met |
+| Supply current with pd high, reference and tree | typical, 27 C | at most 100 nA | 39.4 nA | met |
+| Supply current with pd high, reference and tree | 125 C, every corner | at most 2 uA | 2.40 uA (fast); 0.91 uA typ, 0.36 uA slow | missed |
+| Both outputs under 100 nA after pd rises | -40 and 125 C, every corner | 5 us | 1.00 us (fast, 125 C) | met |
+| Both outputs and every tree output within 1 % after pd falls | -40 and 125 C, every corner | 20 us | 14.96 us (slow, 125 C) | met |
+| iout_tc within 1 % after pd falls, bias, CTAT loop and second output alone | -40 and 125 C | 20 us | 9.06 us (slow, 125 C) | met |
 | Phase margin of the core's regulated cascode | -40 and 125 C | at least 45 degrees | 83.7 degrees at 6.7 MHz (fast, -40 C) | met |
 
-At 1 Hz the outputs move 0.243 %/V at typ, 0.454 and 0.454 %/V at slow and 0.255 %/V at fast; at 1 MHz 3.37 and
-3.69 %/V at typ, 4.38 and 4.61 %/V at slow and 2.07 and 3.21 %/V at fast (iout and iout_tc). Before the repair they
+At 1 Hz the outputs move 0.242 %/V at typ, 0.454 and 0.454 %/V at slow and 0.253 %/V at fast; at 1 MHz 3.41 and
+3.17 %/V at typ, 4.45 and 4.48 %/V at slow and 2.10 and 2.23 %/V at fast (iout and iout_tc). Before the repair they
 moved 2.9 to 4.0 %/V at 1 Hz and about 18 %/V at 1 MHz (psrr deck before the repair, design notes). The supply current with pd high misses at
 fast and 125 C, where the tree's sinks and steer cascodes leak 1.17 uA and the decoder's cells 0.53 uA with their
 inputs held (scratch pd runs, schematic); it is open in signoff/pending.
@@ -230,21 +229,21 @@ inputs held (scratch pd runs, schematic); it is open in signoff/pending.
 
 ## Performance
 
-Limits are the specification's. Transistor rows hold both drawn blocks extracted, at every corner, with the
+Limits are the specification's. Transistor rows hold every analog block extracted, at every corner, with the
 conditions and fixed-seed mismatch samples of each row.
 
 | Parameter | Conditions | Limit | Worst | Margin | Source |
 |---|---|---|---|---|---|
-| Trimmed output error | 27 C, 1.2 V, 40 samples at each corner | +/-2 % | +0.908 % (fast) | 1.09 % | extracted blocks |
+| Trimmed output error | 27 C, 1.2 V, 40 samples at each corner | +/-2 % | -0.929 % (fast) | 1.07 % | extracted blocks |
 | Trimmed output error | 1.08 to 1.32 V, -40 to 125 C, trimmed at 27 C, 1.2 V | +/-7 % (stretch +/-5 %) | +2.82 % (fast) | 4.18 % (stretch 2.18 %) | extracted blocks |
-| Adjacent step | 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.331 to 1.810 % | 0.53 % | extracted blocks |
-| Output change, 0 to 0.5 V output | 1.08 V, code 00000 | 2 % | 0.067 % (fast) | 1.93 % | extracted blocks |
-| Settling to 1 % after a 10 us supply ramp | -40 and 125 C | 20 us | 10.34 us (slow, 125 C) | 9.66 us | extracted blocks |
+| Adjacent step | 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.317 to 1.854 % | 0.52 % | extracted blocks |
+| Output change, 0 to 0.5 V output | 1.08 V, code 00000 | 2 % | 0.066 % (fast) | 1.93 % | extracted blocks |
+| Settling to 1 % after a 10 us supply ramp | -40 and 125 C | 20 us | 10.62 us (slow, 125 C) | 9.38 us | extracted blocks |
 | Settling to 1 % after a 1 ms supply ramp | -40 and 125 C | 20 us | 0 us | 20 us | extracted blocks |
 | Supply current with both outputs, start-up included | typical | 60 uA | 38.4 uA | 21.6 uA | extracted blocks |
 | Model against transistors, 32 codes | 27 C, 1.2 V | 0.4 % of 10 uA | 0.015 % (fast) | 0.385 % | model and extracted blocks |
 | Output change with the supply at 1 Hz (project's own target) | code 00000, TC code 0, both outputs | 0.5 %/V | 0.454 %/V (slow) | 0.046 %/V | extracted blocks |
-| Output change with the supply at 1 MHz (project's own target) | the same, tree input as the load | 5 %/V | 4.61 %/V (slow, iout_tc) | 0.39 %/V | extracted blocks |
+| Output change with the supply at 1 MHz (project's own target) | the same, tree input as the load | 5 %/V | 4.48 %/V (slow, iout_tc) | 0.52 %/V | extracted blocks |
 | Decoder outputs against the trim equations | RTL and mapped netlist | 0 failures | 0 | | Icarus |
 | Unknown decoder outputs with reset held | trim word unknown | 0 | 0 | | Icarus |
 | Decoder setup and hold slack | slow and fast cells, 5 % derate | at least 0 ns | 6.305 and 1.418 ns | | OpenROAD flow |
@@ -255,9 +254,9 @@ Typical figures of the same run:
 | Parameter | typ | slow | fast | Source |
 |---|---|---|---|---|
 | Untrimmed Ibase at 27 C, 1.2 V, mean of 40 samples | 10.27 uA | 8.86 uA | 12.12 uA | extracted blocks |
-| Mismatch sigma of Ibase, 40 samples | 1.07 % | 1.08 % | 1.06 % | extracted blocks |
+| Mismatch sigma of Ibase, 40 samples | 1.10 % | 1.12 % | 1.09 % | extracted blocks |
 | Mismatch sigma of Ibase from the kit's four terms | 1.14 % | 1.16 % | 1.12 % | model |
-| Sink-to-source unit ratio, mean of 40 samples | 1.0062 | 1.0085 | 1.0031 | extracted blocks |
+| Sink-to-source unit ratio, mean of 40 samples | 1.0048 | 1.0071 | 1.0018 | extracted blocks |
 | Trimmed code of the nominal part | -2 | +8 | -11 | extracted blocks |
 | Supply coefficient of Ibase, s | 0.25 %/V | 0.28 %/V | 0.23 %/V | model |
 | Temperature coefficient of Ibase, a1 | 269 ppm/K | 303 ppm/K | 226 ppm/K | model |
@@ -266,21 +265,21 @@ Typical figures of the same run:
 
 ## Curves
 
-Output against code at 1.08 V and -40 C, 40 mismatch samples at each corner (both blocks extracted, sign-off run):
+Output against code at 1.08 V and -40 C, 40 mismatch samples at each corner (every analog block extracted, sign-off run):
 
 ![Output against code](plots/steps.png)
 
-Trimmed error over temperature at 1.08, 1.2 and 1.32 V, each corner trimmed at 27 C and 1.2 V (both blocks extracted,
-sign-off run):
+Trimmed error over temperature at 1.08, 1.2 and 1.32 V, each corner trimmed at 27 C and 1.2 V (every analog block
+extracted, sign-off run):
 
 ![Trimmed error over temperature](plots/trim_range.png)
 
 Start-up from zero after a 10 us supply ramp, and the output after a code change from 00111 to 01000, which moves
-every source unit (both blocks extracted, sign-off run):
+every source unit (every analog block extracted, sign-off run):
 
 ![Start-up and code change](plots/startup.png)
 
-Output change over the output voltage at 1.08 V, code 00000 (both blocks extracted, sign-off run):
+Output change over the output voltage at 1.08 V, code 00000 (every analog block extracted, sign-off run):
 
 ![Output compliance](plots/compliance.png)
 
@@ -297,14 +296,14 @@ sink units, so the walk is needed. Over the 10,000 samples of the model at each 
 at the same code as a search over all 32 codes for every sample, after 2.8 to 3.1 measurements a part on average and
 4 at most (`make trim-table`, model).
 
-A code change settles to 1 % within 1.96 to 2.84 us at every corner and both temperature ends, which sets the test
-time per code (startup bench, both blocks extracted, sign-off run).
+A code change settles to 1 % within 1.96 to 2.86 us at every corner and both temperature ends, which sets the test
+time per code (startup bench, every analog block extracted, sign-off run).
 
 ## Noise
 
-The output noise current at code 00000 is an estimate from .noise of the whole circuit with both blocks extracted
-(model bench of the sign-off run): 20.6 pA/rtHz at 1 kHz at typical (18.8 at slow, 23.0 at fast), and 2.81 nA rms
-from 0.1 Hz to 100 kHz at typical (2.57 and 3.12 nA). The poly resistors of the core give 6.7 % of the noise power at
+The output noise current at code 00000 is an estimate from .noise of the whole circuit with every analog block
+extracted (model bench of the sign-off run): 20.6 pA/rtHz at 1 kHz at typical (18.8 at slow, 23.0 at fast), and
+2.80 nA rms from 0.1 Hz to 100 kHz at typical (2.56 and 3.12 nA). The poly resistors of the core give 6.7 % of the noise power at
 typical, and the rest comes from the other devices.
 
 ## Layout

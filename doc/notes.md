@@ -938,8 +938,33 @@ Planted faults on the drawn blocks:
   script's own track check refuses to draw it, and a bench that errors is not a catch. The new scripts check their
   own Metal2 and Metal3 spacing, so their planted faults are the connectivity faults above.
 
+.ci/run on a clean clone of the commit that drew the three blocks (343cf1c), with an empty HOME and TERM unset, was
+green in 2,589 s. The five analog configurations ended SIGNOFF PASS (DRC 0, LVS matched, each row met, three planted
+faults caught), tektrimref ended SIGNOFF OPEN on tc_level and pd_idd_hot alone, and its five planted faults were
+caught. That is over the 30 minutes aimed at: tektrimref's rows took 1,799 s and its faults 789 s. The faults' runs
+went one corner after another, so the sink-unit fault's three model runs (about 280 s each, against 142 s before the
+blocks were drawn) set the 789 s. Every run is slower with the three blocks extracted: a trim operating point of the
+whole circuit took 7.3 s, and 6.2 s with the extracted blocks' 338 dummies whose every terminal sits on one net taken
+out of a copy of the netlist (scratch ngspice run; the dummies carry no current, but each is a PSP instance). What is
+left to try: fewer or cheaper operating points in the model bench's whole-circuit comparisons, the faults' corners
+side by side, and a cheaper solve of the steps sweep.
+
+Against the run before, these figures moved by more than their printed scatter (the same run against the clean-clone
+run of 2112806):
+
+- The settling of iout after the second word and the TC code change together went from 0.89 to 2.85 us (slow,
+  -40 C), still far inside 20 us. We did not trace it further than the drawn second output and CTAT loop.
+- The CTAT loop's phase margin went from 56.5 degrees at 99.8 MHz to 72.5 degrees at 26.5 MHz (fast, -40 C): the
+  extracted wiring on b and vbc lowers the loop's crossing.
+- tree_enable_peak went from 0.25 to 0.58 % (fast), from the 7/7 capacitors (0.45 % on the schematic) and the drawn
+  tree. tree_off went from 4.04 to 5.72 nA (fast, 125 C).
+- The worst copy of tree_copy went from -0.854 % (fast) to +0.734 % (slow), now read at the trimmed code, and
+  tree_trimmed from -1.731 to +1.561 % (fast).
+
 ## Open points
 
+- .ci/run takes 2,589 s with every analog block drawn, over the 30 minutes aimed at (Sign-off with every analog
+  block drawn, above).
 - The decoder leaks 1.1 nA at typical and 27 C, inside its 10 nA budget, but 160 to 270 nA at fast and 125 C
   (scratch ngspice run of the mapped netlist). One kit inverter alone leaks 5 to 15 nA there, so no mapping meets
   10 nA hot. The supply limit of the specification is set at typical only.
