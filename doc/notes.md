@@ -954,8 +954,8 @@ run of 2112806):
 
 - The settling of iout after the second word and the TC code change together went from 0.89 to 2.85 us (slow,
   -40 C), still far inside 20 us. We did not trace it further than the drawn second output and CTAT loop.
-- The CTAT loop's phase margin went from 56.5 degrees at 99.8 MHz to 72.5 degrees at 26.5 MHz (fast, -40 C): the
-  extracted wiring on b and vbc lowers the loop's crossing.
+- The CTAT loop's phase margin went from 56.5 degrees at 99.8 MHz to 72.5 degrees at 26.5 MHz (fast, -40 C) with the
+  loop drawn and extracted. We did not split the change between its wiring and its redrawn m2.
 - tree_enable_peak went from 0.25 to 0.58 % (fast), from the 7/7 capacitors (0.45 % on the schematic) and the drawn
   tree. tree_off went from 4.04 to 5.72 nA (fast, 125 C).
 - The worst copy of tree_copy went from -0.854 % (fast) to +0.734 % (slow), now read at the trimmed code, and
