@@ -342,6 +342,13 @@ class Drawing:
         return placed, top
 
     # GLOBAL WIRING
+    def metal2_tracks(self):
+        """Every Metal2 track as it stands, each reaching past the vias at its ends."""
+        for tracks in self.tracks.values():
+            for level, x_left, x_right, width in tracks:
+                self.rect(METAL2, x_left - VIA / 2 - VIA_END, level - width / 2,
+                          x_right + VIA / 2 + VIA_END, level + width / 2)
+
     def spine(self, x0, ports=PORTS, shielded=SHIELDED, devices=None, followers=()):
         """Metal3 lines from x0, one per port and per net with more than one track, ending 0.5 um short of
         devices when that is given. The first shielded line present goes left of vdd, the others and then the
@@ -376,10 +383,7 @@ class Drawing:
                 self.rect(METAL3_PIN, centre - width / 2, low, centre + width / 2, low + 1.0)
                 self.cell.add(gdstk.Label(net, (snap(centre), snap(low + 0.5)), layer=METAL3_PIN[0],
                                           texttype=METAL3_PIN[1]))
-        for net, tracks in self.tracks.items():
-            for level, x_left, x_right, width in tracks:
-                self.rect(METAL2, x_left - VIA / 2 - VIA_END, level - width / 2,
-                          x_right + VIA / 2 + VIA_END, level + width / 2)
+        self.metal2_tracks()
         if devices is not None and cursor > devices - 0.5:
             sys.exit(f"spine ends at {cursor:.2f} um, past the devices at {devices:.2f} um")
         return cursor
@@ -454,11 +458,11 @@ def nmos_periphery():
             ptap_tall]
 
 
-def vbp_bypass(groups):
-    """10/10 PMOS gates from vbp to vdd, one strip for each count in groups, ntaps between."""
+def bypass_strips(groups, gate="vbp"):
+    """10/10 PMOS gates from a bias line to vdd, one strip for each count in groups, ntaps between."""
     items = [NTAP_TALL]
     for fingers in groups:
-        items += [("mos", dict(w=10.0, gates=[10.0] * fingers, sd=["vdd"] * (fingers + 1), gate="vbp", pmos=True)),
+        items += [("mos", dict(w=10.0, gates=[10.0] * fingers, sd=["vdd"] * (fingers + 1), gate=gate, pmos=True)),
                   NTAP_TALL]
     return items
 
@@ -503,7 +507,7 @@ def draw():
     nmos_grid = drawing.grid(x0, top + 1.0, nmos_rows, NMOS_CELLS, NMOS_UNIT, False, "vss")
 
     # PMOS GRID AND PERIPHERY, ONE NWELL
-    bypass = vbp_bypass((3, 3, 2))
+    bypass = bypass_strips((3, 3, 2))
     pmos_block(drawing, x0, nmos_grid["top"] + 2.0, pmos_rows, PMOS_CELLS, [bypass + cascode() + [NTAP_TALL], bypass])
 
     drawing.spine(0.5, devices=x0)

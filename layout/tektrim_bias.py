@@ -3,8 +3,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tektrim_array import (CNT, CNT_ENC, CONT, GATPOLY, M1_STUB, METAL1, NWELL, NWELL_ENC, PSD, SPACE, TIE, TRACK, VIA,
-                           VIA_END, WIDE_SPACE, Drawing, check_centroid, run)
+from tektrim_array import (CNT, CNT_ENC, CONT, GATPOLY, M1_STUB, METAL1, PSD, SPACE, TIE, TRACK, VIA, VIA_END,
+                           WIDE_SPACE, Drawing, bypass_strips, check_centroid, pmos_block, run)
 
 # GDS LAYERS (layers_def.drc)
 RES = (24, 0)
@@ -57,7 +57,6 @@ PMOS_HALF = [
     "ABABACBABAB",
 ]
 PMOS_CELLS = {"A": ("y1", "vbp"), "B": ("vbp", "vbp"), "C": ("vcn", "vbp"), "D": ("vdd", "vdd")}
-PMOS_UNIT = dict(w=0.8, gates=[6.0])
 PMOS_COUNTS = {"A": 32, "B": 32, "C": 2}
 
 
@@ -241,7 +240,6 @@ def draw():
     tops.append(string["top"])
 
     # PMOS GRID, START-UP, POWER-DOWN AND CASCODE PMOS, BYPASS, ONE NWELL
-    pmos_grid = drawing.grid(x0, max(tops) + 2.0, pmos_rows, PMOS_CELLS, PMOS_UNIT, True, "vdd")
     ntap = ("tap", 2.5, False, "vdd")
     sense = ("mos", dict(w=0.8, gates=[6.0], sd=["vdd", "sense"], gate="vbp", pmos=True))
     items = ([ntap] + [sense] * 4 + [
@@ -256,13 +254,7 @@ def draw():
         ("mos", dict(w=0.15, gates=[10.0, 10.0], sd=["vdd", None, "vq"], gate="vq", pmos=True)),
         ("mos", dict(w=2.5, gates=[5.0, 5.0], sd=["vdd", "vdd", "vdd"], gate="vq", pmos=True)),
         ntap])
-    placed, top = drawing.periphery_row(x0, pmos_grid["top"] + 1.0, items)
-    ntap_tall = ("tap", 10.0, False, "vdd")
-    bypass = ("mos", dict(w=10.0, gates=[10.0] * 4, sd=["vdd"] * 5, gate="vbp", pmos=True))
-    caps, top = drawing.periphery_row(x0, top + 1.0, [ntap_tall, bypass, ntap_tall, bypass, ntap_tall])
-    well_right = max(pmos_grid["right"], max(d["right"] for d in placed + caps))
-    drawing.rect(NWELL, x0 - NWELL_ENC, pmos_grid["low"] - NWELL_ENC, well_right + NWELL_ENC,
-                 max(d["activ"][3] for d in caps) + NWELL_ENC)
+    pmos_block(drawing, x0, max(tops) + 2.0, pmos_rows, PMOS_CELLS, [items, bypass_strips((4, 4))])
 
     return finish(drawing, x0, PORTS)
 

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tektrim_array import NTAP_TALL, PMOS_UNIT, SPACE, TIE, TRACK, Drawing, check_centroid, pmos_block, run
+from tektrim_array import PMOS_UNIT, SPACE, TIE, TRACK, Drawing, bypass_strips, check_centroid, pmos_block, run
 from tektrim_bias import (CNT, METAL1, PLOT_LAYERS, RES_WIDTH, RING_END, RING_SIDE, RPPD_CONT, RPPD_OVER, check_counts,
                           clear_of_tracks, finish, join, mirrored, pulldown, resistor)
 
@@ -100,9 +100,8 @@ def draw():
         ("mos", dict(w=0.3, gates=[0.13], sd=["vdd", "pdb"], gate="pd", pmos=True)),
         ("mos", dict(w=1.0, gates=[0.5], sd=["vdd", "vbc"], gate="pdb", pmos=True)),
         ntap]
-    bypass = ("mos", dict(w=10.0, gates=[10.0] * 4, sd=["vdd"] * 5, gate="vbc", pmos=True))
     pmos_block(drawing, x0 + string_width() + 1.0, top + 1.0, pmos_rows, PMOS_CELLS,
-               [startup, [NTAP_TALL, bypass, NTAP_TALL]])
+               [startup, bypass_strips((4,), "vbc")])
 
     # RESISTOR STRING, BESIDE THE PMOS
     resistor_string(drawing, x0, top)

@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from tektrim_array import (CNT, CNT_ENC, CNT_POLY_ACTIV, INVERTER, NMOS_CELLS, NMOS_HALF, NMOS_MIDDLE, NMOS_UNIT,
                            NTAP_TALL, PMOS_CELLS, SHIELDED, SMALL, WIDE_SPACE, Drawing, cascode, check_centroid,
-                           full_map, nmos_periphery, pmos_block, run, switch_row, switches, vbp_bypass)
+                           full_map, nmos_periphery, pmos_block, run, switch_row, switches, bypass_strips)
 from tektrim_bias import check_counts, check_tracks
 
 SPINE_WIDTH = 19.5
@@ -86,7 +86,7 @@ def draw():
     # PMOS GRID AND PERIPHERY, ONE NWELL
     # the sixteen vbp bypass gates split 6 and 10 over the two rows, so that the cascode row stays short
     pmos_block(drawing, x0, nmos_grid["top"] + 2.0, pmos_rows, PMOS_TC_CELLS,
-               [vbp_bypass((3, 3)) + cascode("iout_tc") + [NTAP_TALL], vbp_bypass((4, 3, 3))], FOLLOWERS)
+               [bypass_strips((3, 3)) + cascode("iout_tc") + [NTAP_TALL], bypass_strips((4, 3, 3))], FOLLOWERS)
 
     # on the spine vcp goes left of vdd, away from the TC lines, and the source bits' lines follow the TC lines
     drawing.spine(0.5, PORTS, ("vcp",) + tuple(net for net in SHIELDED_TC if net != "vcp"), x0, FOLLOWERS)

@@ -395,12 +395,9 @@ def draw():
         pin(drawing, net, x0, middle - 0.5, x1, middle + 0.5)
 
     # a track with one pin and no jumper is widened to the Metal2 minimum area (M2.d)
-    for net, tracks in drawing.tracks.items():
-        for track in tracks:
-            extend(track, (track[1] + track[2] - MIN_TRACK) / 2, (track[1] + track[2] + MIN_TRACK) / 2)
-        for level, x_left, x_right, width in tracks:
-            drawing.rect(METAL2, x_left - VIA / 2 - VIA_END, level - width / 2, x_right + VIA / 2 + VIA_END,
-                         level + width / 2)
+    for track in (track for tracks in drawing.tracks.values() for track in tracks):
+        extend(track, (track[1] + track[2] - MIN_TRACK) / 2, (track[1] + track[2] + MIN_TRACK) / 2)
+    drawing.metal2_tracks()
     check_tracks(drawing)
     metal3.check()
 
