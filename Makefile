@@ -42,14 +42,17 @@ trim: setup decoder layout
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # pytest and the configurations run side by side, each printed whole when all have ended: the analog
-# configurations and the tests hold few simulations, so they fill the cores that the reference's last long runs
-# leave idle.
+# configurations, the plan's targets and the tests fill the cores that the reference's last long runs leave idle.
+# signoff divides a configuration's cores among its planted faults; the reference's three faults take 12, so that
+# the model fault's three corners run at once, four cores each, rather than in two waves.
+FAULT_CORES = 12
 test: setup decoder layout
 	@start=$$(date +%s); status=0; \
 	mkdir -p build/ci; pids=""; \
 	$(PYTHON) -m pytest -q tests > build/ci/pytest.log 2>&1 & pids="$$!"; \
 	for config in $(CONFIGS); do \
-		signoff run $$config > build/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		jobs=""; [ $$config = signoff/tektrimref.toml ] && jobs="-j $(FAULT_CORES)"; \
+		signoff run $$jobs $$config > build/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	echo "== pytest"; cat build/ci/pytest.log; \
@@ -101,11 +104,11 @@ plots:
 .PHONY: tc-yield tc-plots
 tc-yield: setup decoder layout
 	rm -rf build/tc_yield
-	signoff sim signoff/tektrimref.toml tc_trim --corner typ,slow,fast --samples 40 --out build/tc_yield || true
+	signoff sim signoff/tektrimref_targets.toml tc_trim --corner typ,slow,fast --samples 40 --out build/tc_yield || true
 	$(PYTHON) -m tektrimref.tc_yield build/tc_yield
 
 # the second output over temperature at TC codes 0, 4, 8, 12 and 15 at typical, then the datasheet's plots
 tc-plots: setup decoder layout
 	rm -rf build/tc_sweep
-	signoff sim signoff/tektrimref.toml tc_sweep --corner typ --out build/tc_sweep
+	signoff sim signoff/tektrimref_targets.toml tc_sweep --corner typ --out build/tc_sweep
 	$(PYTHON) -m tektrimref.plots

@@ -245,9 +245,9 @@ R-26 to R-34.
        slow and the drift in 1 of 40 at fast. The loop's 1 x 1 um m1 carried most of a vbc unit's chord spread.
      - m1 on four times its gate area as two parallel stacks of two devices. At W/L 1 (1/1 devices) 2 of 40 slow
        samples still missed the c = 15 bracket, whose spread is mostly the core's; m1 is now 1.4/0.7 (W/L 2), whose
-       steeper current widens the bracket at slow (design notes, three recorded attempts). tc_trim verifies at seven
-       temperatures, and the TC rows take mismatch samples at every corner. The model draws the core's and the CTAT
-       loop's mismatch at each fit temperature.
+       steeper current widens the bracket at slow (design notes, three recorded attempts). tc_trim verifies over
+       temperature at both supply ends (seven temperatures then, every 5 K now), and the TC rows take mismatch
+       samples at every corner. The model draws the core's and the CTAT loop's mismatch at each fit temperature.
      - tc_bracket_c0, tc_bracket_c15, tc_drift and tc_total with 10 samples at each corner; the model bench's
        10,000-sample TC yield beside a rerun of `make tc-yield` in the datasheet
      - yes

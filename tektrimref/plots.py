@@ -13,7 +13,8 @@ from . import code  # noqa: E402
 from .post import psrr_dc_currents, read_table, step_currents  # noqa: E402
 from .tree import OUTPUTS as TREE_OUTPUTS  # noqa: E402
 
-RUNS = Path("build/signoff/tektrimref/spec")
+# the runs of both configurations of the whole reference: the specification's and the plan's targets'
+RUNS = (Path("build/signoff/tektrimref/spec"), Path("build/signoff/tektrimref_targets/spec"))
 PLOTS = Path("doc/plots")
 COLOURS = {"typ": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
 SUPPLY_STYLES = {1.08: ":", 1.2: "-", 1.32: "--"}
@@ -44,10 +45,14 @@ def finish(figure, axes, output):
 
 
 def folders(bench, runs):
-    found = sorted(path for path in (runs / bench).glob("*") if path.is_dir())
-    if not found:
-        raise FileNotFoundError(f"no {bench} runs under {runs}; run signoff run signoff/tektrimref.toml first")
-    return found
+    """The run folders of a bench under the first of the runs folders that holds it."""
+    roots = [runs] if isinstance(runs, Path) else list(runs)
+    for root in roots:
+        found = sorted(path for path in (root / bench).glob("*") if path.is_dir())
+        if found:
+            return found
+    raise FileNotFoundError(f"no {bench} runs under {', '.join(map(str, roots))}; run signoff run on "
+                            "signoff/tektrimref.toml and signoff/tektrimref_targets.toml first")
 
 
 # OUTPUT AGAINST CODE
@@ -343,7 +348,8 @@ PLOTS_MADE = {"steps.png": steps_plot, "trim_range.png": trim_range_plot, "start
 
 
 def main(runs=RUNS, plots=PLOTS):
-    runs, plots = Path(runs), Path(plots)
+    runs = Path(runs) if isinstance(runs, str) else runs
+    plots = Path(plots)
     plots.mkdir(parents=True, exist_ok=True)
     for name, draw in PLOTS_MADE.items():
         draw(runs, plots / name)

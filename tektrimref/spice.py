@@ -155,9 +155,13 @@ class Session:
 
     def op(self):
         """An operating point; a failed one is retried once with finer gmin steps, and a second failure raises."""
+        return self.solve("op")
+
+    def solve(self, analysis):
+        """An operating point or a DC sweep, whose first point is one; retried once as op() is."""
         start = len(self.output)
         try:
-            return self.command("op")
+            return self.command(analysis)
         except SpiceError as error:
             if self.exited is not None:
                 raise
@@ -165,11 +169,12 @@ class Session:
             # the session log with the reason
             del self.output[start:]
             self.retries += 1
-            self.log.write(f"# retry {self.retries}: the operating point failed ({error}); solved again with "
+            what = "the operating point" if analysis == "op" else f"the analysis '{analysis}'"
+            self.log.write(f"# retry {self.retries}: {what} failed ({error}); solved again with "
                            f"gminfactor={RETRY_GMINFACTOR}\n")
         self.command(f"option gminfactor={RETRY_GMINFACTOR}")
         try:
-            return self.command("op")
+            return self.command(analysis)
         finally:
             self.command(f"option gminfactor={self.gminfactor}")
 

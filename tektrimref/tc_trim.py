@@ -15,11 +15,11 @@ CURVATURE_RISE = 0.45e-2
 # VERIFICATION POINTS
 # The output rises with the supply at every temperature, so its extremes over 1.08 to 1.32 V lie at the supply's
 # ends, and 1.2 V is read at 27 C alone as the reference. Over temperature the drift is a shallow bowl with its
-# bottom near 0 to 20 C and its largest values at the ends; seven points no more than 35 K apart miss its bottom by
-# about 0.03 % at most (curvature near 9e-5 %/K^2 at typical). Fewer points let CI take mismatch samples.
-VERIFY_TEMPERATURES = (-40, -20, 0, 27, 55, 90, 125)
-VERIFY_POINTS = ((1.2, COLD),) + tuple((supply, temperature) for temperature in VERIFY_TEMPERATURES
-                                       for supply in (SUPPLIES[0], SUPPLIES[-1]))
+# bottom near 0 to 20 C and its largest values at the ends. At each supply end one DC sweep of the temperature reads
+# every 5 K from -40 to 125 C, each point solved from the one before it in a few Newton steps, where an operating
+# point at each temperature starts afresh with gmin stepping; 5 K miss the bowl's bottom by under 0.001 % (curvature
+# near 9e-5 %/K^2 at typical).
+VERIFY_LOW, VERIFY_HIGH, VERIFY_STEP = -40, 125, 5
 
 
 def chord(cold, hot):
@@ -83,16 +83,18 @@ def main():
 
     # THE TRIMMED PART OVER THE RANGE
     currents = {}
-    for temperature in VERIFY_TEMPERATURES:
-        bench.set_temperature(temperature)
-        for supply in sorted(supply for supply, at in VERIFY_POINTS if at == temperature):
-            bench.set_supply(supply)
-            currents[supply, temperature] = bench.currents()[1]
+    bench.set_temperature(COLD)
+    bench.set_supply(1.2)
+    currents[1.2, COLD] = bench.currents()[1]
+    for supply in (SUPPLIES[0], SUPPLIES[-1]):
+        bench.set_supply(supply)
+        for temperature, (_, current) in bench.temperature_sweep(VERIFY_LOW, VERIFY_HIGH, VERIFY_STEP).items():
+            currents[supply, temperature] = current
     bench.close()
 
     reference = currents[1.2, COLD]
     for (supply, temperature), current in currents.items():
-        print(f"at {supply} V and {temperature} C: {current * 1e6:.4f} uA, drift "
+        print(f"at {supply} V and {temperature:g} C: {current * 1e6:.4f} uA, drift "
               f"{drift_pct(current, reference):+.4f} %")
     print(f"code = {trimmed}")
     print(f"tc_code = {chosen}")

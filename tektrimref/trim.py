@@ -132,6 +132,25 @@ class Bench:
         self.session.command("destroy all")
         return currents
 
+    def temperature_sweep(self, start, stop, step):
+        """Both output currents at every point of a DC sweep of the temperature from start to stop, each point
+        solved from the one before it, as {temperature: (current, second current)}. One operating point and a
+        few Newton steps a point cost far less than an operating point at each temperature, each of which starts
+        afresh with gmin stepping. The temperature is left at stop."""
+        count = round((stop - start) / step) + 1
+        self.session.solve(f"dc temp {start} {stop} {step}")
+        temperatures = self.session.points("temp-sweep")
+        first, second = self.session.points("vamm#branch"), self.session.points("vamm_tc#branch")
+        self.session.command("destroy all")
+        self.set_temperature(stop)
+        expected = [start + n * step for n in range(count)]
+        if len(temperatures) != count or max(abs(a - b) for a, b in zip(temperatures, expected)) > 1e-6 * step:
+            raise SpiceError(f"the temperature sweep holds {len(temperatures)} points, not the {count} from {start} "
+                             f"to {stop} C in steps of {step} K")
+        if len(first) != count or len(second) != count:
+            raise SpiceError(f"the temperature sweep gave {len(first)} and {len(second)} currents for {count} points")
+        return {round(temperature, 6): (a, b) for temperature, a, b in zip(expected, first, second)}
+
     def measure(self, k):
         self.set_code(k)
         return self.current()

@@ -2,6 +2,7 @@ import os
 import stat
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -58,7 +59,23 @@ def test_time_out_ends_the_children(tmp_path):
     with pytest.raises(tools.TimedOut):
         tools.run([str(script)], "hang", tmp_path, tmp_path / "hang.log", limit=2)
     child = int(marker.read_text())
-    assert not Path(f"/proc/{child}").exists() or "Z" in Path(f"/proc/{child}/stat").read_text().split()[2]
+    # SIGKILL is delivered when the child is next scheduled, which on a loaded machine may come after raise returns:
+    # look up to 500 times, 10 ms apart
+    for _ in range(500):
+        if not alive(child):
+            break
+        time.sleep(0.01)
+    assert not alive(child)
+
+
+def alive(pid):
+    """Whether the sleep of that process id still runs (a zombie or another program under a reused id does not)."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)
+        name = Path(f"/proc/{pid}/comm").read_text().strip()
+    except OSError:
+        return False
+    return name == "sleep" and fields[1].split()[0] != "Z"
 
 
 def test_failing_yosys_fails(tmp_path, monkeypatch):

@@ -961,6 +961,47 @@ run of 2112806):
 - The worst copy of tree_copy went from -0.854 % (fast) to +0.734 % (slow), now read at the trimmed code, and
   tree_trimmed from -1.731 to +1.561 % (fast).
 
+### Sign-off time with every block drawn
+
+A later clean-clone .ci/run of 4a4402a (empty HOME, TERM unset, nothing else running but scratch runs of one core
+for part of it) took 3,117 s: tektrimref's rows 2,069 s and its faults 1,046 s, with 17,517 s of user time in all.
+The landing run of the same commit took 2,252 s (rows 1,564 s, faults 687 s) and failed on a pytest case, below.
+From the load average every 15 s, the rows kept all eight cores busy from about 8 to 34 minutes, and the faults ran
+on one or two, so the time goes to two things: the sum of the runs, and a tail in which the sink-unit fault's three
+model runs went one after another on one core each (signoff gives each of a configuration's faults the cores divided
+by the number of faults, 8 // 5 = 1).
+
+What one run costs (scratch ngspice runs of the sign-off's decks):
+
+- A steps run solves its 1,025 sweep points in 3,719 Newton iterations, 3.6 a point, and 46 of its 58 s go to
+  loading the devices, 12.5 ms an iteration for about 1,300 PSP instances. The sweep's first operating point takes
+  1.4 s.
+- Every `op` starts afresh. On the trim deck with the tree, an operating point took 265 iterations at code 00000
+  and 451 at the other codes, with or without a `reset` between them, and a second `op` with nothing changed took
+  513 iterations without noopiter. A DC sweep of the temperature solves each point from the one before in 3.7
+  iterations a point in steps of 1 K and 6.6 in steps of 5 K.
+- 338 of the 1,300 MOS in the whole circuit are dummies whose every terminal sits on one net. Taken out of a copy of
+  the extracted netlist they cut a steps run's analysis from 57.7 to 38.4 s, and they also moved sample 4's
+  code-00000 current by 0.4 %, because each dummy takes its own mismatch draw and the draws of the devices after it
+  shift. The netlist is signoff's extraction, so the dummies stay.
+
+What was changed, with no row, sample or corner less:
+
+- The plan's targets beyond the specification now run in their own configuration, signoff/tektrimref_targets.toml,
+  beside tektrimref: the loops, the second output's trim, steps and start-up bench, supply rejection, power-down and
+  the tree's own benches, with the planted TC and power-down faults. The rows that read the trim, start-up and model
+  benches stay with tektrimref, so no bench runs twice. Both take the whole reference from signoff/drawn/top.toml.
+- tektrimref runs with 12 cores, so that its three planted faults get four each and the model fault's three corners
+  run at once.
+- tc_trim verifies the trimmed part with one DC sweep of the temperature at each supply end, every 5 K from -40 to
+  125 C (34 points, against seven temperatures before). A run at typ took 44.3 s against 58.5 s before (`signoff sim
+  ... tc_trim --corner typ --samples 0 -j 1`), with the same codes and chords and tc_drift_pct 0.7073 % against
+  0.7076 %. The sweep's point at 1.32 V and 125 C gave 10.0050 uA against 10.0057 uA from an `op` there, within the
+  relative tolerance of 1e-4.
+- test_time_out_ends_the_children failed in the landing run: the killed `sleep` was still running when the test
+  looked, since SIGKILL takes effect when the process is next scheduled and all eight cores were busy. The test now
+  looks up to 500 times, 10 ms apart, and checks that the process under that id is still the `sleep`.
+
 ## Open points
 
 - .ci/run takes 2,589 s with every analog block drawn, over the 30 minutes aimed at (Sign-off with every analog
