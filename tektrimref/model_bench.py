@@ -316,9 +316,10 @@ class Simulator:
     def alter(self, name, parameter, value):
         self.command(f"alter @{name}[{parameter}]={float(value)!r}")
 
-    def sensitivity(self, devices, measure):
-        """Relative change of measure() per unit of delvto (V), factuo, w (m) and l (m), all devices moved."""
-        base = measure()
+    def sensitivity(self, devices, measure, base):
+        """Relative change of measure() from base, its value as the deck stands, per unit of delvto (V), factuo,
+        w (m) and l (m), all devices moved. Each operating point starts afresh, so base is the same for every group
+        perturbed from one state and is solved once."""
         result = []
         for term in TERMS:
             original = [self.parameter(name, term) for name in devices]
@@ -382,19 +383,22 @@ def reference_runs(simulator):
     return nodes, over_supply, vbp
 
 
-def group_response(simulator, prefix, names, kind, measure):
-    """The four mismatch terms of one MOS group (model.group_terms) from its perturbation at the deck's state."""
+def group_response(simulator, prefix, names, kind, measure, base):
+    """The four mismatch terms of one MOS group (model.group_terms) from its perturbation at the deck's state, where
+    measure() gives base."""
     devices = [device(f"{prefix}.{name}", kind) for name in names]
     width, length, multiplier = simulator.size(devices[0])
     rule = model.NMOS if kind.endswith("nmos") else model.PMOS
-    return model.group_terms(simulator.sensitivity(devices, measure), rule.sigmas(width, length, multiplier),
+    return model.group_terms(simulator.sensitivity(devices, measure, base), rule.sigmas(width, length, multiplier),
                              len(names))
 
 
 def group_sigmas(simulator, text, cell, prefix, measure):
     """Relative output sigma of every MOS group of a cell from its perturbation, and the group's count."""
     groups, kinds = mos_groups(text, cell)
-    return [(names[0], len(names), float(np.linalg.norm(group_response(simulator, prefix, names, kind, measure))))
+    base = measure()
+    return [(names[0], len(names),
+             float(np.linalg.norm(group_response(simulator, prefix, names, kind, measure, base))))
             for names, kind in zip(groups, kinds)]
 
 
@@ -410,8 +414,9 @@ def group_spreads(simulator, text, cell, prefix, measure, settle):
               for names in groups]
     for column, temperature in enumerate(FIT_TEMPERATURES):
         settle(temperature)
+        base = measure()
         for names, kind, (_, _, terms) in zip(groups, kinds, result):
-            terms[:, column] = group_response(simulator, prefix, names, kind, measure)
+            terms[:, column] = group_response(simulator, prefix, names, kind, measure, base)
     settle(27)
     return result
 
@@ -489,12 +494,13 @@ def unit_sensitivity(simulator, text, cell, prefix, gate, pins, pin, sign, posit
     def measure():
         return sign * simulator.op("vx#branch")[0]
 
+    base = measure()
     result = []
     for place in sorted(segments):
         devices = [device(f"{prefix}.{name}", kind) for name, kind in segments[place]]
         width, length, multiplier = simulator.size(devices[0])
         rule = model.NMOS if segments[place][0][1].endswith("nmos") else model.PMOS
-        result.append((place, simulator.sensitivity(devices, measure), rule.sigmas(width, length, multiplier)))
+        result.append((place, simulator.sensitivity(devices, measure, base), rule.sigmas(width, length, multiplier)))
     return result
 
 
@@ -544,14 +550,14 @@ def tree_runs(simulator, text):
 
     base = copies()
     groups, kinds = mos_groups(text, "tektrim_tree")
-    sides = ((channel_groups(text, "tektrim_tree", "out0"), lambda: copies()[0], []),
-             (channel_groups(text, "tektrim_tree", "iin"), lambda: copies().mean(), []))
+    sides = ((channel_groups(text, "tektrim_tree", "out0"), lambda: copies()[0], base[0], []),
+             (channel_groups(text, "tektrim_tree", "iin"), lambda: copies().mean(), base.mean(), []))
     for names, kind in zip(groups, kinds):
-        for members, measure, found in sides:
+        for members, measure, at_base, found in sides:
             if set(names) & members:
-                found.append((names[0], len(names),
-                              float(np.linalg.norm(group_response(simulator, "xtree", names, kind, measure)))))
-    own, common = sides[0][2], sides[1][2]
+                found.append((names[0], len(names), float(np.linalg.norm(
+                    group_response(simulator, "xtree", names, kind, measure, at_base)))))
+    own, common = sides[0][3], sides[1][3]
     if len(own) < 2 or not common:
         raise model.ModelError(f"the tree's own and common devices were not found: {own} {common}")
 

@@ -991,8 +991,11 @@ What was changed, with no row, sample or corner less:
   beside tektrimref: the loops, the second output's trim, steps and start-up bench, supply rejection, power-down and
   the tree's own benches, with the planted TC and power-down faults. The rows that read the trim, start-up and model
   benches stay with tektrimref, so no bench runs twice. Both take the whole reference from signoff/drawn/top.toml.
-- tektrimref runs with 12 cores, so that its three planted faults get four each and the model fault's three corners
-  run at once.
+- The model bench perturbs each MOS group from one state and solved the unperturbed operating point again for every
+  group. It now solves it once a state, which took a model run at typ from 361.9 to 316.4 s (scratch run of the
+  bench on the sign-off's typ netlist). Since an `op` converges within its tolerance by a path of its own, a few
+  group sigmas moved in their last printed digit (xm1's chord sigma 28.29 to 28.30 ppm/K) and worst27_pct from
+  0.8710 to 0.8711 %.
 - tc_trim verifies the trimmed part with one DC sweep of the temperature at each supply end, every 5 K from -40 to
   125 C (34 points, against seven temperatures before). A run at typ took 44.3 s against 58.5 s before (`signoff sim
   ... tc_trim --corner typ --samples 0 -j 1`), with the same codes and chords and tc_drift_pct 0.7073 % against
