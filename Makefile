@@ -41,25 +41,18 @@ trim: setup decoder layout
 # TESTS AND SIGN-OFF
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# pytest and the configurations run side by side, each printed whole when all have ended. The reference's own
-# configuration holds most of the runs and the model bench, which its locked rows queue late, so it takes the largest
-# share of the cores: 16 at a time against 8 for the plan's targets and 4 for each analog leaf, whose few runs end
-# early. signoff divides a configuration's cores among its planted faults, so the reference's three take five each
-# and the model fault's three corners run at once.
-REFERENCE_CORES = 16
-TARGET_CORES = 8
-LEAF_CORES = 4
+# pytest and the configurations run side by side, each printed whole when all have ended: the analog
+# configurations, the plan's targets and the tests fill the cores that the reference's last long runs leave idle.
+# signoff divides a configuration's cores among its planted faults; the reference's three faults take 12, so that
+# the model fault's three corners run at once, four cores each, rather than in two waves.
+FAULT_CORES = 12
 test: setup decoder layout
 	@start=$$(date +%s); status=0; \
 	mkdir -p build/ci; pids=""; \
 	$(PYTHON) -m pytest -q tests > build/ci/pytest.log 2>&1 & pids="$$!"; \
 	for config in $(CONFIGS); do \
-		case $$config in \
-			signoff/tektrimref.toml) cores=$(REFERENCE_CORES);; \
-			signoff/tektrimref_targets.toml) cores=$(TARGET_CORES);; \
-			*) cores=$(LEAF_CORES);; \
-		esac; \
-		signoff run -j $$cores $$config > build/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		jobs=""; [ $$config = signoff/tektrimref.toml ] && jobs="-j $(FAULT_CORES)"; \
+		signoff run $$jobs $$config > build/ci/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	echo "== pytest"; cat build/ci/pytest.log; \

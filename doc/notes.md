@@ -1001,6 +1001,15 @@ What was changed, with no row, sample or corner less:
   ... tc_trim --corner typ --samples 0 -j 1`), with the same codes and chords and tc_drift_pct 0.7073 % against
   0.7076 %. The sweep's point at 1.32 V and 125 C gave 10.0050 uA against 10.0057 uA from an `op` there, within the
   relative tolerance of 1e-4.
+- Clean-clone .ci/run of 999f846 (the configurations split, tektrimref on 12 cores, the TC sweep; empty HOME, TERM
+  unset): green in 2,628 s, with 17,529 s of user time. tektrimref's rows took 2,282 s and its faults 346 s, now in
+  one wave. tektrimref_targets ended at 1,330 s. The tail is tektrimref's: its locked rows queue the start-up and
+  model benches after the 129 trim and 120 steps runs, so the three model runs started at 1,911 s and ran with little
+  else beside them, and the model fault followed.
+- A next clean-clone .ci/run of 9c6af9e gave tektrimref 16 cores, tektrimref_targets 8 and each analog leaf 4, to
+  let the reference's queue reach its model bench sooner. It was green in 2,783 s with 18,296 s of user time: with
+  up to 37 runs sharing eight cores every run took longer, the model runs started at 1,801 s and took 607 s. That
+  split of the cores was not kept, and make test gives tektrimref 12 again.
 - test_time_out_ends_the_children failed in the landing run: the killed `sleep` was still running when the test
   looked, since SIGKILL takes effect when the process is next scheduled and all eight cores were busy. The test now
   looks up to 500 times, 10 ms apart, and checks that the process under that id is still the `sleep`.
