@@ -130,8 +130,8 @@ R-26 to R-34.
      - high
      - The trim benches included ip/tektrim_array.sp after the signoff netlist and left tektrim_array off their cell
        lists, so they would still have simulated the schematic array after it was drawn.
-     - tektrim_array is listed with its layout in signoff/tektrimref.toml and in every command bench's cells, and no
-       deck or command bench includes an ip/ file of a listed cell.
+     - tektrim_array is listed with its layout for both configurations of the whole reference (signoff/drawn/top.toml)
+       and in every command bench's cells, and no deck or command bench includes an ip/ file of a listed cell.
      - tests/test_decks.py writes the trim deck and fails on such an include, trim_27c and steps over 40 samples
      - yes
    * - R-16

@@ -78,8 +78,10 @@ MOS capacitors).
 ## Results
 
 All figures below come from one .ci/run on a clean clone of the commit that drew the second output, the CTAT loop
-and the tree (343cf1c; empty HOME, TERM unset, 2,589 s), whose `signoff run` covered the six configurations at the
-corners typ (tt, 1.2 V, 27 C), slow (ss with wcs passives, 1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V,
+and the tree (343cf1c; empty HOME, TERM unset, 2,589 s). The last .ci/run, on a clean clone of 69a670e (empty HOME,
+TERM unset, 2,486 s), judged the specification's rows in signoff/tektrimref.toml and the plan's targets beyond it in
+signoff/tektrimref_targets.toml side by side, and printed the same worst figure for every row. `signoff run` covered
+the configurations at the corners typ (tt, 1.2 V, 27 C), slow (ss with wcs passives, 1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V,
 125 C), with the conditions and mismatch samples that each row asks for. Every transistor bench simulates the five
 drawn blocks, tektrim_bias (start-up, core and power-down), tektrim_array (mirror and both arrays), tektrim_tc (second
 output), tektrim_ctat (CTAT loop) and tektrim_tree, extracted from their layouts (capacitance only), and only the
@@ -313,16 +315,20 @@ datasheet is doc/datasheet.md.
 
 The project needs the `signoff` command, installed on this machine, which judges every row of the specification.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in signoff/pending, which lists every figure not met and every part not built yet. In the last run (the
-.ci/run of the Results above) the five analog configurations ended SIGNOFF PASS, and tektrimref ended SIGNOFF OPEN,
-so it is not signed off: of its 52 rows all but two were met. tc_level, the second output's level change from TC code
-0 to 15, and pd_idd_hot, the supply current with pd high at 125 C, stand in signoff/pending, each with its best figure
-and three recorded attempts. All eight planted faults were caught: five in tektrimref (a layout rule, the decoder's
-sign, a sink unit's gate, a TC bit on vbp in the second output's drawing and schematic, and the CTAT loop's start-up
-on pd in place of its inverse, which leaves its injectors on in power-down), and one each in tektrim_bias (the
-start-up pull-down), tektrim_ctat (the CTAT loop's injector) and tektrim_tree (a gate-switched tree output). The run
-took 2,589 s, over the 30 minutes that the project aims at: tektrimref's rows took 1,799 s and its planted faults
-789 s, of which the sink-unit fault's three model runs, one after the other, took most (design notes).
+stands in signoff/pending, which lists every figure not met and every part not built yet. The specification's rows,
+with the plan's targets that read the same trim, start-up and model benches, are tektrimref's. The plan's other
+targets are tektrimref_targets', a configuration of the same whole circuit that runs beside it. In the last run
+(69a670e, above) the five analog configurations and tektrimref ended SIGNOFF PASS, and tektrimref_targets ended
+SIGNOFF OPEN, so it is not signed off: of its 26 rows all but two were met. tc_level, the second output's level change
+from TC code 0 to 15, and pd_idd_hot, the supply current with pd high at 125 C, stand in signoff/pending, each with
+its best figure and three recorded attempts. All eight planted faults were caught: three in tektrimref (a layout
+rule, the decoder's sign and a sink unit's gate), two in tektrimref_targets (a TC bit on vbp in the second output's
+drawing and schematic, and the CTAT loop's start-up on pd in place of its inverse, which leaves its injectors on in
+power-down), and one each in tektrim_bias (the start-up pull-down), tektrim_ctat (the CTAT loop's injector) and
+tektrim_tree (a gate-switched tree output). The run took 2,486 s, over the 30 minutes that the project aims at. Its
+17,278 s of user time need about 36 minutes of the eight cores by themselves, and tektrimref's locked rows queue its
+model bench behind the trim, steps and start-up runs, so the model runs and the model fault end the run with few
+cores busy (design notes, 'Sign-off time with every block drawn').
 
 ## Files
 

@@ -11,7 +11,9 @@ supply, slow and cold.
 Every figure below names the run that made it and says whether it comes from the model, the schematic or the
 extracted layout. Transistor figures come from the sign-off run of .ci/run on a clean clone of the commit that drew
 the second output, the CTAT loop and the tree (343cf1c; `signoff run` on signoff/tektrimref.toml, and on the five
-configurations of the drawn blocks for their rows). All five analog blocks are extracted from their layouts,
+configurations of the drawn blocks for their rows). The last clean-clone run, of 69a670e, judged the same rows with
+the plan's targets in signoff/tektrimref_targets.toml beside tektrimref and printed the same worst figure for every
+row; its second output's verification reads every 5 K from -40 to 125 C at both supply ends. All five analog blocks are extracted from their layouts,
 capacitance only: tektrim_bias (start-up, core and power-down), tektrim_array (output mirror and both arrays),
 tektrim_tc (second output), tektrim_ctat (CTAT loop) and tektrim_tree. The decoder's kit cells and the pin buffers are
 schematics. The trim bench, the tree's benches and the power-down benches feed the tree from iout; elsewhere iout and

@@ -1013,11 +1013,23 @@ What was changed, with no row, sample or corner less:
 - test_time_out_ends_the_children failed in the landing run: the killed `sleep` was still running when the test
   looked, since SIGKILL takes effect when the process is next scheduled and all eight cores were busy. The test now
   looks up to 500 times, 10 ms apart, and checks that the process under that id is still the `sleep`.
+- The final clean-clone .ci/run of 69a670e (tektrimref on 12 cores, the others on eight; empty HOME, TERM unset)
+  was green in 2,486 s with 17,278 s of user time. The five analog configurations and tektrimref ended SIGNOFF PASS,
+  tektrimref_targets SIGNOFF OPEN on tc_level and pd_idd_hot alone, and all eight planted faults were caught. Every
+  row printed the same worst figure as the run of 343cf1c. tektrimref's rows took 2,205 s and its faults 280 s;
+  tektrimref_targets ended at 1,362 s. The steps runs ran from 662 to 1,762 s, the start-up runs from 1,703 to
+  2,057 s and the model runs from 1,909 to 2,204 s.
+
+So the run stays over 30 minutes on this machine. Its user time alone fills the eight cores for 36 minutes, and the
+tail is the model bench, which the locked rows queue late, and its planted fault. What is left to try: fewer Newton
+iterations in the steps sweep (120 runs of about 46 s alone, a third of the user time), a trim walk that reaches its second and third codes by a
+forced sweep from the first in place of two fresh operating points, and the start-up deck's cases set by `alter` of
+its sources in place of `alterparam` and `reset` (about 3 s a reset, eight a run).
 
 ## Open points
 
-- .ci/run takes 2,589 s with every analog block drawn, over the 30 minutes aimed at (Sign-off with every analog
-  block drawn, above).
+- .ci/run takes 2,486 s with every analog block drawn, over the 30 minutes aimed at (Sign-off time with every block
+  drawn, above).
 - The decoder leaks 1.1 nA at typical and 27 C, inside its 10 nA budget, but 160 to 270 nA at fast and 125 C
   (scratch ngspice run of the mapped netlist). One kit inverter alone leaks 5 to 15 nA there, so no mapping meets
   10 nA hot. The supply limit of the specification is set at typical only.
