@@ -1022,9 +1022,9 @@ What was changed, with no row, sample or corner less:
 
 So the run stays over 30 minutes on this machine. Its user time alone fills the eight cores for 36 minutes, and the
 tail is the model bench, which the locked rows queue late, and its planted fault. What is left to try: fewer Newton
-iterations in the steps sweep (120 runs of about 46 s alone, a third of the user time), a trim walk that reaches its second and third codes by a
-forced sweep from the first in place of two fresh operating points, and the start-up deck's cases set by `alter` of
-its sources in place of `alterparam` and `reset` (about 3 s a reset, eight a run).
+iterations in the steps sweep (120 runs of about 46 s alone, a third of the user time), a trim walk that reaches its
+second and third codes by a forced sweep from the first in place of two fresh operating points, and the start-up
+deck's cases set by `alter` of its sources in place of `alterparam` and `reset` (about 3 s a reset, eight a run).
 
 ## Open points
 
