@@ -134,9 +134,9 @@ class Bench:
 
     def temperature_sweep(self, start, stop, step):
         """Both output currents at every point of a DC sweep of the temperature from start to stop, each point
-        solved from the one before it, as {temperature: (current, second current)}. One operating point and a
-        few Newton steps a point cost far less than an operating point at each temperature, each of which starts
-        afresh with gmin stepping. The temperature is left at stop."""
+        solved from the one before it, as {temperature: (current, second current)}. Only the first point takes
+        gmin stepping, which an operating point at each temperature would repeat. The temperature is left at
+        stop."""
         count = round((stop - start) / step) + 1
         self.session.solve(f"dc temp {start} {stop} {step}")
         temperatures = self.session.points("temp-sweep")
