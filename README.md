@@ -100,8 +100,8 @@ flow rows from the kit's OpenROAD flow, and the two rule rows from all five draw
 | Trimmed output over supply and temperature | +/-7 % (stretch +/-5 %) | +2.82 % (fast) | met |
 | Adjacent step at 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.317 to 1.854 % | met |
 | Output change over 0 to 0.5 V at 1.08 V | 2 % | 0.066 % (fast) | met |
-| Settling after a 10 us supply ramp, -40 and 125 C | 20 us | 10.62 us (slow, 125 C) | met |
-| Settling after a 1 ms supply ramp, -40 and 125 C | 20 us | 0 us | met |
+| Settling after a 10 us supply ramp, from the ramp's end, -40 and 125 C | 20 us | 10.62 us (slow, 125 C) | met |
+| Settling after a 1 ms supply ramp, from the ramp's end, -40 and 125 C | 20 us | 0 us | met |
 | Supply current at typical, start-up included, both outputs | 60 uA | 38.4 uA | met |
 | Model against transistors, 32 codes at 27 C, 1.2 V | 0.4 % | 0.015 % (fast) | met |
 | Decoder against the trim equations, RTL and mapped netlist | 0 failures | 0 | met |
@@ -125,10 +125,10 @@ every corner:
 | Drift after both trims, 1.08 to 1.32 V, -40 to 125 C, 10 samples at each corner | +/-1.2 % (stretch +/-0.75 %) | -0.987 % (slow) | met, stretch met (0.729 %, fast, nominal) |
 | Total error after both trims over the range, 10 samples at each corner | +/-2.5 % (stretch +/-2 %) | +1.676 % (fast) | met |
 | Adjacent step of the word t4..t0 at 1.08 V, -40 C | 0.8 to 2.4 % | 1.554 to 1.576 % | met |
-| Settling of iout_tc after a 10 us ramp, -40 and 125 C, TC code 0 and, with trimmed words, 15 | 20 us | 10.63 us (slow, 125 C) | met |
-| Settling of iout_tc after a 1 ms ramp | 20 us | 0 us | met |
+| Settling of iout_tc after a 10 us ramp, from the ramp's end, -40 and 125 C, TC code 0 and, with trimmed words, 15 | 20 us | 10.63 us (slow, 125 C) | met |
+| Settling of iout_tc after a 1 ms ramp, from the ramp's end | 20 us | 0 us | met |
 | Settling of iout after t4..t0 and c3..c0 change together | 20 us | 2.85 us (slow, -40 C) | met |
-| Settling of iout_tc at TC code 15, bias, CTAT loop and second output alone, 10 us ramp | 20 us | 6.24 us (slow, 125 C) | met |
+| Settling of iout_tc at TC code 15, bias, CTAT loop and second output alone, 10 us ramp, from the ramp's end | 20 us | 6.24 us (slow, 125 C) | met |
 | Phase margin of the CTAT loop, TC codes 15 and 0, -40 and 125 C | at least 45 degrees | 72.5 degrees at 26.5 MHz (fast, -40 C) | met |
 | Supply current with both outputs, typical | 50 uA | 38.4 uA | met |
 | Model against transistors on iout_tc, TC codes 0 to 15 | 0.4 % | 0.043 % (fast) | met |
@@ -148,14 +148,17 @@ The bias tree's rows are the project's own targets, held with the reference feed
 | Tree input with the reference trimmed to 10 uA, 40 samples at each corner | at most 0.45 V | 0.374 V (slow) | met |
 | Tree input with the reference trimmed, nominal part at -40 and 125 C | at most 0.45 V | 0.386 V (slow, -40 C) | met |
 | Output change from 0.3 V to vdd at 1.08 V | under 1 % | 0.274 % (fast) | met |
-| Largest move of the other outputs when one is disabled and enabled | under 1 % | 0.578 % (fast) | met |
-| Settling of the other outputs to 0.1 % | 5 us | 0.86 us (fast) | met |
-| Current of a disabled output, from an operating point with it disabled | under 10 nA | 5.72 nA (fast, 125 C) | met |
+| Largest move of the other outputs when one is disabled and enabled, reference at code 00000 | under 1 % | 0.578 % (fast) | met |
+| Settling of the other outputs to 0.1 %, reference at code 00000 | 5 us | 0.86 us (fast) | met |
+| Current of a disabled output, from an operating point with it disabled, reference at code 00000 | under 10 nA | 5.72 nA (fast, 125 C) | met |
 | Every output after the reference's trim, 40 samples at each corner | +/-2.5 % | +1.561 % (fast) | met |
-| Every output within 1 % after a 10 us supply ramp, -40 and 125 C | 20 us | 11.69 us (slow, 125 C) | met |
+| Every output within 1 % after a 10 us supply ramp, from the ramp's end, -40 and 125 C | 20 us | 11.69 us (slow, 125 C) | met |
 | Peak of any output over its final current after the ramp | at most 2 | 1.17 (slow, -40 C) | met |
 | Phase margin of tree output 0's cascode loop, -40 and 125 C | at least 45 degrees | 80.1 degrees at 1.46 MHz (fast, 125 C) | met |
 | Phase margin of the tree input's cascode loop, -40 and 125 C | at least 45 degrees | 78.8 degrees at 1.48 MHz (fast, 125 C) | met |
+
+With the reference trimmed at fast, a disabled output's current from its load is higher than in the row at code
+00000 (scratch run of the whole circuit into the drawn tree, 1.32 V, 125 C; no sign-off row reads it).
 
 The supply-rejection and power-down rows are the project's own targets, from the plan's section 'Supply rejection and
 power-down'. The supply rows drive the supply with 1 V of AC at code 00000 and TC code 0, both outputs into the tree's
@@ -166,8 +169,8 @@ current of the reference and the tree from the transient:
 |---|---|---|---|
 | Change of each output with the supply at 1 Hz, every corner | at most 0.5 %/V | 0.454 %/V (slow, iout) | met |
 | The same at 1 MHz, every corner | at most 5 %/V | 4.48 %/V (slow, iout_tc) | met |
-| Supply current with pd high, reference and tree, typical, 27 C | at most 100 nA | 39.4 nA | met |
-| The same at 125 C, every corner | at most 2 uA | 2.40 uA (fast; 0.36 uA slow, 0.91 uA typ) | missed, open |
+| Supply current with pd high, reference and tree, typical, 27 C, the current that the tree's outputs sink from their loads not included | at most 100 nA | 39.4 nA | met |
+| The same at 125 C, every corner, the current that the tree's outputs sink from their loads not included | at most 2 uA | 2.40 uA (fast; 0.36 uA slow, 0.91 uA typ) | missed, open |
 | Both outputs under 100 nA after pd rises, -40 and 125 C | 5 us | 1.00 us (fast, 125 C) | met |
 | Both outputs and every tree output within 1 % after pd falls, -40 and 125 C | 20 us | 14.96 us (slow, 125 C) | met |
 | Second output within 1 % after pd falls, bias, CTAT loop and second output alone | 20 us | 9.06 us (slow, 125 C) | met |
@@ -190,10 +193,10 @@ own block, beside the block's width and height:
 | Configuration | Row | Limit | Worst | Status |
 |---|---|---|---|---|
 | tektrim_array | Adjacent step at 1.08 V, -40 C, every drawn block extracted | 0.8 to 2.4 % | 1.5536 to 1.5757 % | met |
-| tektrim_bias | Start-up after a 10 us ramp at code 00000, -40 and 125 C | 20 us | 10.62 us (slow, 125 C) | met |
+| tektrim_bias | Start-up after a 10 us ramp at code 00000, from the ramp's end, -40 and 125 C | 20 us | 10.62 us (slow, 125 C) | met |
 | tektrim_tc | Adjacent step of the second word at 1.08 V, -40 C | 0.8 to 2.4 % | 1.5536 to 1.5757 % | met |
-| tektrim_ctat | Second output at TC code 15 within 1 % after a 10 us ramp, -40 and 125 C | 20 us | 6.24 us (slow, 125 C) | met |
-| tektrim_tree | Largest move of the other outputs when one is disabled and enabled | 1 % | 0.582 % (fast) | met |
+| tektrim_ctat | Second output at TC code 15 within 1 % after a 10 us ramp, from the ramp's end, -40 and 125 C | 20 us | 6.24 us (slow, 125 C) | met |
+| tektrim_tree | Largest move of the other outputs when one is disabled and enabled, reference at code 00000 | 1 % | 0.582 % (fast) | met |
 
 The widths and heights are those of the Layout table below, each inside its target (140 x 150, 70 x 70 and 200 x 120
 um for the three new blocks).
@@ -205,10 +208,10 @@ untrimmed Ibase at 27 C and 1.2 V of 10.24 uA for the nominal part at typical, a
 8.86 and 12.12 uA with a mismatch sigma of 1.10, 1.12 and 1.09 % at typ, slow and fast (the model's estimate from the
 kit's terms is 1.14 %). The mean sink-to-source unit ratio over the 40 samples of the steps runs is 1.0048, 1.0071 and
 1.0018. The supply current of both outputs peaks at 38.4 uA at typical during start-up. After a 10 us ramp the output
-settles within 8.51 us at typical (125 C), 10.62 us at slow (125 C) and 6.53 us at fast (125 C). After a 1 ms ramp it
-has settled before the ramp ends. The start-up deck also times a code change across a major carry (00111 to 01000
-and 10111 to 11000), which settles to 1 % within 1.96 to 2.86 us at every corner and temperature end. That is the
-production test time per code.
+settles, counted from the ramp's end, within 8.51 us at typical (125 C), 10.62 us at slow (125 C) and 6.53 us at fast
+(125 C). After a 1 ms ramp it has settled before the ramp ends. The start-up deck also times a code change across a
+major carry (00111 to 01000 and 10111 to 11000), which settles to 1 % within 1.96 to 2.86 us at every corner and
+temperature end. That is the production test time per code.
 
 The model bench of the same run fits the model at each corner from its own block runs and draws 10,000 samples with
 the kit's four mismatch terms, the core's and the CTAT loop's at each fit temperature. Its supply term is refitted

@@ -101,10 +101,10 @@ startup, ctat_startup and loop benches, every analog block extracted):
 | Drift after both trims | 1.08 to 1.32 V, -40 to 125 C, 10 samples a corner | +/-1.2 % (stretch +/-0.75 %) | -0.987 % (slow) | met (stretch met, 0.729 % on the nominal part at fast) |
 | Total error after both trims | 1.08 to 1.32 V, -40 to 125 C, 10 samples a corner | +/-2.5 % (stretch +/-2 %) | +1.676 % (fast) | met |
 | Adjacent step of t4..t0 | 1.08 V, -40 C | 0.8 to 2.4 % | 1.554 to 1.576 % | met |
-| Settling to 1 % after a 10 us ramp | -40 and 125 C, TC code 0 and, with trimmed words, 15 | 20 us | 10.63 us (slow, 125 C) | met |
-| Settling to 1 % after a 1 ms ramp | -40 and 125 C | 20 us | 0 us | met |
+| Settling to 1 % after a 10 us ramp | -40 and 125 C, from the ramp's end, TC code 0 and, with trimmed words, 15 | 20 us | 10.63 us (slow, 125 C) | met |
+| Settling to 1 % after a 1 ms ramp | -40 and 125 C, from the ramp's end | 20 us | 0 us | met |
 | Settling of iout to 1 % after t4..t0 and c3..c0 change together | -40 and 125 C | 20 us | 2.85 us (slow, -40 C) | met |
-| Settling of iout_tc at TC code 15, bias, CTAT loop and second output alone | 10 us ramp, -40 and 125 C | 20 us | 6.24 us (slow, 125 C) | met |
+| Settling of iout_tc at TC code 15, bias, CTAT loop and second output alone | 10 us ramp, -40 and 125 C, from the ramp's end | 20 us | 6.24 us (slow, 125 C) | met |
 | Phase margin of the CTAT loop | TC codes 15 and 0, -40 and 125 C | at least 45 degrees | 72.5 degrees at 26.5 MHz (fast, -40 C) | met |
 | Supply current of both outputs | typical, start-up included | 50 uA | 38.4 uA | met |
 
@@ -166,14 +166,17 @@ benches). The copies are read with the reference trimmed:
 | Input voltage with the reference trimmed to 10 uA | 27 C, 1.2 V, 40 samples at each corner | at most 0.45 V | 0.374 V (slow) | met |
 | Input voltage with the reference trimmed to 10 uA | -40 and 125 C, nominal part | at most 0.45 V | 0.386 V (slow, -40 C) | met |
 | Output change from 0.3 V to vdd | 1.08 V, every corner | under 1 % | 0.274 % (fast) | met |
-| Largest move of the other outputs when one is disabled and enabled | every corner | under 1 % | 0.578 % (fast) | met |
-| Settling of the other outputs to 0.1 % | every corner | 5 us | 0.86 us (fast) | met |
-| Current of a disabled output from its load | operating point with it disabled, every corner | under 10 nA | 5.72 nA (fast, 125 C) | met |
+| Largest move of the other outputs when one is disabled and enabled | every corner, reference at code 00000 | under 1 % | 0.578 % (fast) | met |
+| Settling of the other outputs to 0.1 % | every corner, reference at code 00000 | 5 us | 0.86 us (fast) | met |
+| Current of a disabled output from its load | operating point with it disabled, every corner, reference at code 00000 | under 10 nA | 5.72 nA (fast, 125 C) | met |
 | Every output against 10 uA, reference trimmed at 27 C, 1.2 V | 40 samples at each corner | +/-2.5 % | +1.561 % (fast) | met |
 | Every output within 1 % of its final value after a 10 us supply ramp | -40 and 125 C, from the ramp's end | 20 us | 11.69 us (slow, 125 C) | met |
 | Peak of any output over its final current after the ramp | -40 and 125 C | at most 2 | 1.17 (slow, -40 C) | met |
 | Phase margin of an output's cascode loop (output 0) | -40 and 125 C | at least 45 degrees | 80.1 degrees at 1.46 MHz (fast, 125 C) | met |
 | Phase margin of the input's cascode loop | -40 and 125 C | at least 45 degrees | 78.8 degrees at 1.48 MHz (fast, 125 C) | met |
+
+With the reference trimmed at fast, a disabled output's current from its load is higher than in the row at code 00000
+(scratch run of the whole circuit into the drawn tree, 1.32 V, 125 C; no sign-off row reads it).
 
 Over the 480 copies of each corner the copy sigma is 0.255, 0.252 and 0.259 % at typ, slow and fast, of which the
 common part (the sigma of each sample's mean) is 0.193, 0.192 and 0.195 %. The model takes 0.172 % for an output's own
@@ -186,7 +189,7 @@ Copy error of the twelve outputs over the 40 samples of each corner, reference t
 ![Tree copies](plots/tree.png)
 
 Output 11, at the far end of the gate line, disabled at 1 us and enabled at 8 us, with the largest move of the other
-eleven outputs (sign-off run):
+eleven outputs, reference at code 00000 (sign-off run):
 
 ![Tree enable](plots/tree_enable.png)
 
@@ -202,8 +205,8 @@ mean over the 10 us before the wake (pd bench). Every analog block extracted, si
 |---|---|---|---|---|
 | Output change with the supply at 1 Hz | both outputs, every corner | at most 0.5 %/V | 0.454 %/V (slow, iout) | met |
 | Output change with the supply at 1 MHz | both outputs, every corner | at most 5 %/V | 4.48 %/V (slow, iout_tc) | met |
-| Supply current with pd high, reference and tree | typical, 27 C | at most 100 nA | 39.4 nA | met |
-| Supply current with pd high, reference and tree | 125 C, every corner | at most 2 uA | 2.40 uA (fast); 0.91 uA typ, 0.36 uA slow | missed |
+| Supply current with pd high, reference and tree | typical, 27 C; the current that the tree's outputs sink from their loads not included | at most 100 nA | 39.4 nA | met |
+| Supply current with pd high, reference and tree | 125 C, every corner; the current that the tree's outputs sink from their loads not included | at most 2 uA | 2.40 uA (fast); 0.91 uA typ, 0.36 uA slow | missed |
 | Both outputs under 100 nA after pd rises | -40 and 125 C, every corner | 5 us | 1.00 us (fast, 125 C) | met |
 | Both outputs and every tree output within 1 % after pd falls | -40 and 125 C, every corner | 20 us | 14.96 us (slow, 125 C) | met |
 | iout_tc within 1 % after pd falls, bias, CTAT loop and second output alone | -40 and 125 C | 20 us | 9.06 us (slow, 125 C) | met |
@@ -240,8 +243,8 @@ conditions and fixed-seed mismatch samples of each row.
 | Trimmed output error | 1.08 to 1.32 V, -40 to 125 C, trimmed at 27 C, 1.2 V | +/-7 % (stretch +/-5 %) | +2.82 % (fast) | 4.18 % (stretch 2.18 %) | extracted blocks |
 | Adjacent step | 1.08 V, -40 C, 40 samples at each corner | 0.8 to 2.4 % | 1.317 to 1.854 % | 0.52 % | extracted blocks |
 | Output change, 0 to 0.5 V output | 1.08 V, code 00000 | 2 % | 0.066 % (fast) | 1.93 % | extracted blocks |
-| Settling to 1 % after a 10 us supply ramp | -40 and 125 C | 20 us | 10.62 us (slow, 125 C) | 9.38 us | extracted blocks |
-| Settling to 1 % after a 1 ms supply ramp | -40 and 125 C | 20 us | 0 us | 20 us | extracted blocks |
+| Settling to 1 % after a 10 us supply ramp | -40 and 125 C, from the ramp's end | 20 us | 10.62 us (slow, 125 C) | 9.38 us | extracted blocks |
+| Settling to 1 % after a 1 ms supply ramp | -40 and 125 C, from the ramp's end | 20 us | 0 us | 20 us | extracted blocks |
 | Supply current with both outputs, start-up included | typical | 60 uA | 38.4 uA | 21.6 uA | extracted blocks |
 | Model against transistors, 32 codes | 27 C, 1.2 V | 0.4 % of 10 uA | 0.015 % (fast) | 0.385 % | model and extracted blocks |
 | Output change with the supply at 1 Hz (project's own target) | code 00000, TC code 0, both outputs | 0.5 %/V | 0.454 %/V (slow) | 0.046 %/V | extracted blocks |
@@ -298,8 +301,10 @@ sink units, so the walk is needed. Over the 10,000 samples of the model at each 
 at the same code as a search over all 32 codes for every sample, after 2.8 to 3.1 measurements a part on average and
 4 at most (`make trim-table`, model).
 
-A code change settles to 1 % within 1.96 to 2.86 us at every corner and both temperature ends, which sets the test
-time per code (startup bench, every analog block extracted, sign-off run).
+A code change across a major carry (00111 to 01000 and 10111 to 11000) settles to 1 % within 1.96 to 2.86 us at every
+corner and both temperature ends (startup bench, every analog block extracted, sign-off run); the bench times no other
+change of b4..b0. Changes that switch more units the same way, such as 10000 to 11111 or 11111 to 01111, settle more
+slowly at the slow corner and 125 C (scratch startup runs of the whole circuit into the drawn tree, 1.08 V).
 
 ## Noise
 
